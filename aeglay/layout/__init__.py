@@ -1,0 +1,1 @@
+"""Layout generators, run inside KLayout."""

@@ -1,0 +1,31 @@
+# Layout build
+#
+# Run inside KLayout: klayout -zz -r scripts/build_layout.py -rd cell=npn_pair -rd output=build/gds
+import importlib
+import os
+import sys
+
+root = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, root)
+
+from aeglay.layout import pcell  # noqa: E402
+
+# Generators by cell name
+GENERATORS = {
+    "npn_pair": "aeglay.layout.npn_pair",
+}
+
+name = globals().get("cell", "")
+folder = globals().get("output", os.path.join(root, "build", "gds"))
+if name not in GENERATORS:
+    sys.exit(f"build_layout: unknown cell '{name}', known: {', '.join(sorted(GENERATORS))}")
+
+# Draw, then write the GDS and the record beside it
+print(f"build_layout: drawing {name}", flush=True)
+layout = pcell.new_layout()
+top, record = importlib.import_module(GENERATORS[name]).build(layout)
+os.makedirs(folder, exist_ok=True)
+gds = os.path.join(folder, f"{name}.gds")
+layout.write(gds)
+record.write(os.path.join(folder, f"{name}.json"))
+print(f"build_layout: wrote {gds}, {top.bbox().width() / 1000:.2f} x {top.bbox().height() / 1000:.2f} um", flush=True)

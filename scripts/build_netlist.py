@@ -1,0 +1,25 @@
+# Netlist build
+import argparse
+import os
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+
+from aeglay import cells  # noqa: E402
+
+# Schematics by cell name
+SCHEMATICS = {
+    "npn_pair": cells.npn_pair,
+}
+
+parser = argparse.ArgumentParser(description="Write the SPICE schematic of a cell.")
+parser.add_argument("cell", choices=sorted(SCHEMATICS))
+parser.add_argument("--output", default="build/netlist")
+arguments = parser.parse_args()
+
+# Write the subcircuit
+os.makedirs(arguments.output, exist_ok=True)
+path = os.path.join(arguments.output, f"{arguments.cell}.spice")
+circuit = SCHEMATICS[arguments.cell]()
+circuit.write(path)
+print(f"build_netlist: wrote {path}, {len(circuit.devices)} devices", flush=True)

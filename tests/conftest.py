@@ -1,0 +1,47 @@
+# Shared test fixtures
+import os
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import klayout.db as db
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from aeglay import kit  # noqa: E402
+
+
+def progress(message):
+    print(f"  .. {message}", flush=True)
+
+
+@pytest.fixture(scope="session")
+def pair_layout(tmp_path_factory):
+    """Draw the npn pair once, with the kit's PCells, into a folder of its own."""
+    folder = tmp_path_factory.mktemp("gds")
+    environment = dict(os.environ, KLAYOUT_PATH=str(kit.klayout_path()))
+    progress("drawing npn_pair in KLayout")
+    subprocess.run([shutil.which("klayout") or "klayout", "-zz", "-r", str(ROOT / "scripts" / "build_layout.py"),
+                    "-rd", "cell=npn_pair", "-rd", f"output={folder}"],
+                   check=True, env=environment, cwd=ROOT, timeout=300)
+    return folder / "npn_pair.gds", folder / "npn_pair.json"
+
+
+def edit_layout(source, target, edit):
+    """Copy a GDS through klayout.db, letting 'edit' change its top cell on the way."""
+    layout = db.Layout()
+    layout.read(str(source))
+    top = layout.top_cell()
+    edit(layout, top)
+    layout.write(str(target))
+    shutil.copy(Path(source).with_suffix(".json"), Path(target).with_suffix(".json"))
+    return Path(target)
+
+
+def units_by_x(top):
+    """Return the npn13G2 instances of the top cell, left to right."""
+    instances = [instance for instance in top.each_inst() if instance.cell.name.startswith("npn13G2")]
+    return sorted(instances, key=lambda instance: instance.trans.disp.x)

@@ -1,0 +1,28 @@
+# Planted fault patch tests
+import subprocess
+import tomllib
+import pytest
+
+from conftest import ROOT, progress
+
+PATCHES = sorted((ROOT / "tests" / "faults").glob("*.patch"))
+
+
+def test_every_fault_has_its_patch_or_a_pending_row():
+    pending = (ROOT / "signoff" / "pending").read_text()
+    configuration = tomllib.loads((ROOT / "signoff" / "relaxation_clock.toml").read_text())
+    faults = configuration["fault"]
+    progress(f"faults in the configuration: {', '.join(fault['name'] for fault in faults)}")
+    for fault in faults:
+        present = (ROOT / fault["patch"]).is_file()
+        listed = f"relaxation_clock:faults:{fault['name']} " in pending
+        assert present != listed, f"{fault['name']}: patch present is {present}, pending row is {listed}"
+
+
+@pytest.mark.parametrize("patch", PATCHES, ids=[path.stem for path in PATCHES])
+def test_patch_says_what_it_is_and_applies(patch):
+    progress(f"{patch.name}: header and dry run")
+    assert patch.read_text().startswith("Deliberate test bug"), patch.name
+    result = subprocess.run(["patch", "-p1", "--dry-run", "--silent", "-i", str(patch)],
+                            cwd=ROOT, capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout + result.stderr

@@ -1,0 +1,47 @@
+# aeglay
+
+aeglay is a Python library of matched layout primitives for IHP SG13G2 and the clock blocks built from them. You describe a cell once in Python. From that description aeglay writes the schematic netlist and draws the layout with the kit's SG13_dev PCells, and the `signoff` command judges both.
+
+The first block is the 10 MHz emitter-coupled relaxation clock (2.5 V) of a UHF/UWB RFID tag front end. A four-stage CML ring oscillator with quadrature outputs and a tail-current trim follow it.
+
+| cell | what it is | state |
+|---|---|---|
+| `npn_pair` | common-centroid npn13G2 pair with dummies and a substrate guard ring (doc/npn_pair.md) | drawn, DRC and LVS clean in `signoff run` |
+| `relaxation_clock` | the tag's reference clock | specification locked, schematic and tile not built yet |
+
+## Set-up
+
+On a fresh machine, run these two commands from the repository's root:
+
+```
+make         # build every layout and netlist, then signoff run signoff/relaxation_clock.toml
+make test    # run the tests
+```
+
+Both create a Python environment in `build/venv` with the dependencies pinned in `pyproject.toml`. The machine must also provide KLayout, ngspice, Magic, Netgen, the ihp-sg13g2 kit under `PDK_ROOT` (default `/opt/pdk`) and `signoff`. `.ci/run` checks that each of them is present, then runs the same steps as CI.
+
+## Sign-off
+
+The project needs the `signoff` command, which is its sign-off. It runs the kit's DRC deck, LVS, extraction, the specification benches and the planted faults on what the Makefile has built. Its last line is the verdict.
+
+| last line | meaning |
+|---|---|
+| SIGNOFF PASS | signed off; only this line means that |
+| SIGNOFF OPEN | everything that failed is listed in `signoff/pending`, so the block is not signed off |
+| SIGNOFF FAIL | something failed that is not listed |
+
+`signoff/pending` holds every row of the specification that is not met or not built yet, with its reason. CI prints it on every run.
+
+## Layout of the repository
+
+| path | contents |
+|---|---|
+| `aeglay/kit.py` | SG13G2 layers, grid and rules, read from the kit's own files |
+| `aeglay/circuit.py` | circuit records and the SPICE netlist writer |
+| `aeglay/cells.py` | sizes and schematics of the primitive cells |
+| `aeglay/layout/` | PCell placement, the npn pair and the guard ring |
+| `aeglay/checks/matching.py` | centroid, dummy and guard-ring checks on a generated GDS |
+| `scripts/` | layout and netlist build scripts called by the Makefile |
+| `signoff/` | the sign-off configuration, the locked limits and the open items |
+| `tests/` | pytest cases, with planted faults in `tests/faults/` |
+| `doc/` | user guides and the design review table |
