@@ -26,8 +26,12 @@ $(VENV)/installed: pyproject.toml
 
 # Layouts and schematics
 layout: $(CELLS:%=build/gds/%.gds)
+
+# Give each KLayout run its own TMPDIR. The kit's PCell library writes its preprocessed
+# modules there under fixed names and deletes them, so parallel runs break each other.
 build/gds/%.gds: $(SOURCES)
-	$(KLAYOUT) -zz -r scripts/build_layout.py -rd cell=$* -rd output=build/gds
+	mkdir -p build/tmp/$*
+	TMPDIR=$(abspath build/tmp/$*) $(KLAYOUT) -zz -r scripts/build_layout.py -rd cell=$* -rd output=build/gds
 
 netlist: $(CELLS:%=build/netlist/%.spice)
 build/netlist/%.spice: $(SOURCES) $(VENV)/installed

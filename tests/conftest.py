@@ -22,7 +22,9 @@ def progress(message):
 def pair_layout(tmp_path_factory):
     """Draw the npn pair once, with the kit's PCells, into a folder of its own."""
     folder = tmp_path_factory.mktemp("gds")
-    environment = dict(os.environ, KLAYOUT_PATH=str(kit.klayout_path()))
+    # Keep the kit's preprocessed PCell modules apart from other KLayout runs
+    scratch = tmp_path_factory.mktemp("klayout_tmp")
+    environment = dict(os.environ, KLAYOUT_PATH=str(kit.klayout_path()), TMPDIR=str(scratch))
     progress("drawing npn_pair in KLayout")
     subprocess.run([shutil.which("klayout") or "klayout", "-zz", "-r", str(ROOT / "scripts" / "build_layout.py"),
                     "-rd", "cell=npn_pair", "-rd", f"output={folder}"],
