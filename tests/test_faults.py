@@ -23,6 +23,6 @@ def test_every_fault_has_its_patch_or_a_pending_row():
 def test_patch_says_what_it_is_and_applies(patch):
     progress(f"{patch.name}: header and dry run")
     assert patch.read_text().startswith("Deliberate test bug"), patch.name
-    result = subprocess.run(["patch", "-p1", "--dry-run", "--silent", "-i", str(patch)],
+    result = subprocess.run(["patch", "-p1", "--dry-run", "--fuzz=0", "-i", str(patch)],
                             cwd=ROOT, capture_output=True, text=True)
     assert result.returncode == 0, result.stdout + result.stderr

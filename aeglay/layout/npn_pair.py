@@ -42,7 +42,7 @@ def build(layout, size=cells.NpnPairSize()):
     below = [frame.bottom - space - width - index * (width + space) for index in range(2)]
     buses = {"C1": above[0], "C2": above[1], "E1": above[2], "E2": above[3], "B1": below[0], "B2": below[1]}
     for name, bottom in buses.items():
-        pcell.pin(top, "Metal2", name, db.Box(left, bottom, right, bottom + width))
+        pcell.pin(top, "Metal2", name, bus_box(left, right, bottom, width))
 
     # Straps of every unit, the same for both devices
     collector_strap = db.Box(collector.left, collector.bottom, collector.left + width, above[1] + width)
@@ -68,6 +68,7 @@ def build(layout, size=cells.NpnPairSize()):
     ring = guard_ring.surround(top, "VSS")
 
     # Dummies shorted to the ring
+    emitter_metal = emitter_contact(unit)
     for device, x in zip(pattern, origins):
         if device != "dummy":
             continue
@@ -76,7 +77,6 @@ def build(layout, size=cells.NpnPairSize()):
                                               collector.left + width, ring.inner.top).transformed(shift))
         pcell.rectangle(top, "Metal1", db.Box(base_strap.left, ring.inner.bottom,
                                               base_strap.right, base.top).transformed(shift))
-        emitter_metal = emitter_contact(unit)
         pcell.rectangle(top, "Metal1", db.Box(emitter_metal.left, base.top, emitter_metal.right,
                                               emitter_metal.bottom).transformed(shift))
 
