@@ -3,19 +3,20 @@ import subprocess
 import tomllib
 import pytest
 
+from aeglay.checks.parts import read_pending
 from conftest import ROOT, progress
 
 PATCHES = sorted((ROOT / "tests" / "faults").glob("*.patch"))
 
 
 def test_every_fault_has_its_patch_or_a_pending_row():
-    pending = (ROOT / "signoff" / "pending").read_text()
+    pending = read_pending(ROOT / "signoff" / "pending")
     configuration = tomllib.loads((ROOT / "signoff" / "relaxation_clock.toml").read_text())
     faults = configuration["fault"]
     progress(f"faults in the configuration: {', '.join(fault['name'] for fault in faults)}")
     for fault in faults:
         present = (ROOT / fault["patch"]).is_file()
-        listed = f"relaxation_clock:faults:{fault['name']} " in pending
+        listed = f"relaxation_clock:faults:{fault['name']}" in pending
         assert present != listed, f"{fault['name']}: patch present is {present}, pending row is {listed}"
 
 

@@ -167,3 +167,148 @@ def test_missing_or_garbled_record_fails(pair_layout, tmp_path):
     progress("garbled record")
     with pytest.raises(RecordError, match="not JSON"):
         matching.check(str(gds), str(garbled))
+
+
+# Guard ring contacts and metal
+
+def ring_frame(layout, top):
+    """Return the outer and inner boxes of the drawn ring, from the top cell's Activ."""
+    activ = db.Region(top.shapes(layout.layer(*kit.layer("Activ")))).merged()
+    polygon = next(activ.each())
+    return polygon.bbox(), db.Polygon(list(polygon.each_point_hole(0))).bbox()
+
+
+def side_band(layout, top, side):
+    outer, inner = ring_frame(layout, top)
+    return {
+        "bottom": db.Box(outer.left, outer.bottom, outer.right, inner.bottom),
+        "top": db.Box(outer.left, inner.top, outer.right, outer.top),
+        "left": db.Box(outer.left, outer.bottom, inner.left, outer.top),
+        "right": db.Box(inner.right, outer.bottom, outer.right, outer.top),
+    }[side]
+
+
+def side_contacts(layout, top, side):
+    """Return the contact shapes of one ring side in the top cell, ordered along the side."""
+    band = side_band(layout, top, side)
+    shapes = top.shapes(layout.layer(*kit.layer("Cont")))
+    found = [shape for shape in shapes.each() if band.contains(shape.box.center())]
+    horizontal = side in ("bottom", "top")
+    return sorted(found, key=lambda shape: shape.box.left if horizontal else shape.box.bottom)
+
+
+def gap_between(first, second, horizontal):
+    return second.box.left - first.box.right if horizontal else second.box.bottom - first.box.top
+
+
+def open_gap(layout, top, side, index, length):
+    """Remove contacts after the one at 'index' and move the next one so that the gap is 'length'."""
+    horizontal = side in ("bottom", "top")
+    contacts = side_contacts(layout, top, side)
+    following = index + 1
+    while gap_between(contacts[index], contacts[following], horizontal) < length:
+        following += 1
+    shift = gap_between(contacts[index], contacts[following], horizontal) - length
+    moved = contacts[following].box.moved(-shift, 0) if horizontal else contacts[following].box.moved(0, -shift)
+    contacts[following].box = moved
+    for shape in contacts[index + 1:following]:
+        shape.delete()
+
+
+def test_drawn_ring_gaps_match_a_hand_count(pair_layout):
+    gds, _ = pair_layout
+    # Bottom side by hand: 43.20 um long, contacts 0.16 um at a 0.345 um pitch from 0.17 um in from each
+    # end, so 124 fit in 42.86 um and leave 0.265 um, of which 0.130 um goes before the first one.
+    # The right end is then 0.170 + 0.265 - 0.130 = 0.305 um clear, the largest gap of the side.
+    # Left side: the column starts 0.51 um up and fits 51 contacts with 0.080 um left, 0.040 um before
+    # the first, so the gap above the corner contact is 0.51 + 0.04 - 0.33 = 0.220 um.
+    notes = []
+    progress("ring contact gaps of the drawn pair")
+    assert matching.check(str(gds), str(gds.with_suffix(".json")), notes) == []
+    assert "bottom side: 124 contacts, largest gap 0.305 um (limit 6.000 um)" in notes, notes
+    assert "left side: 53 contacts, largest gap 0.220 um (limit 6.000 um)" in notes, notes
+
+
+@pytest.mark.parametrize("side", ["bottom", "top", "left", "right"])
+def test_side_without_contacts_fails(pair_layout, tmp_path, side):
+    gds, _ = pair_layout
+
+    def strip(layout, top):
+        for shape in side_contacts(layout, top, side):
+            shape.delete()
+
+    progress(f"ring with the contacts of its {side} side removed")
+    problems = run(edit_layout(gds, tmp_path / "npn_pair.gds", strip))
+    assert problems == [f"pair: the {side} side of the guard ring has no contact under Metal1"], problems
+
+
+@pytest.mark.parametrize("side", ["bottom", "top", "left", "right"])
+def test_ring_metal_cut_fails(pair_layout, tmp_path, side):
+    gds, _ = pair_layout
+
+    def cut(layout, top):
+        # Cut a 0.5 um gap across one side of the ring's Metal1, a quarter along, clear of the VSS label
+        band = side_band(layout, top, side)
+        if side in ("bottom", "top"):
+            x = band.left + band.width() // 4
+            gap = db.Box(x - 250, band.bottom - 10, x + 250, band.top + 10)
+        else:
+            y = band.bottom + band.height() // 4
+            gap = db.Box(band.left - 10, y - 250, band.right + 10, y + 250)
+        shapes = top.shapes(layout.layer(*kit.layer("Metal1")))
+        remaining = db.Region(shapes) - db.Region(gap)
+        shapes.clear()
+        shapes.insert(remaining)
+
+    progress(f"ring with its Metal1 cut on the {side} side")
+    problems = run(edit_layout(gds, tmp_path / "npn_pair.gds", cut))
+    assert problems == ["pair: the guard ring's Metal1 is not one closed shape around the pair"], problems
+
+
+@pytest.mark.parametrize("side", ["bottom", "left"])
+@pytest.mark.parametrize("excess,fails", [(5, True), (-5, False)])
+def test_contact_gap_at_the_limit(pair_layout, tmp_path, side, excess, fails):
+    gds, _ = pair_layout
+    limit = matching.contact_gap_limit()
+
+    def widen(layout, top):
+        open_gap(layout, top, side, 10, limit + excess)
+
+    progress(f"{side} side with a contact gap {excess:+d} nm from the limit")
+    problems = run(edit_layout(gds, tmp_path / "npn_pair.gds", widen))
+    if fails:
+        expected = (f"pair: the {side} side of the guard ring has a {(limit + excess) / 1000:.3f} um stretch "
+                    f"without a contact, over the {limit / 1000:.3f} um limit")
+        assert problems == [expected], problems
+    else:
+        assert problems == [], problems
+
+
+@pytest.mark.parametrize("larger", ["first", "second"])
+def test_largest_of_two_gaps_is_reported(pair_layout, tmp_path, larger):
+    gds, _ = pair_layout
+    lengths = [7000, 8000] if larger == "second" else [8000, 7000]
+
+    def widen(layout, top):
+        # Open the gap further along the side first, so that the indices before it stay put
+        open_gap(layout, top, "bottom", 60, lengths[1])
+        open_gap(layout, top, "bottom", 10, lengths[0])
+
+    progress(f"bottom side with gaps of {lengths[0]} and {lengths[1]} nm")
+    problems = run(edit_layout(gds, tmp_path / "npn_pair.gds", widen))
+    assert len(problems) == 1 and "has a 8.000 um stretch" in problems[0], problems
+
+
+def test_ring_that_is_no_rectangle_fails(pair_layout, tmp_path):
+    gds, _ = pair_layout
+
+    def bump(layout, top):
+        # Grow a tab of diffusion and implant out of the bottom side
+        outer, _ = ring_frame(layout, top)
+        tab = db.Box(outer.center().x - 500, outer.bottom - 500, outer.center().x + 500, outer.bottom + 10)
+        for name in ("Activ", "pSD"):
+            top.shapes(layout.layer(*kit.layer(name))).insert(tab)
+
+    progress("ring with a tab on its bottom side")
+    problems = run(edit_layout(gds, tmp_path / "npn_pair.gds", bump))
+    assert problems == ["pair: the guard ring is not a rectangular frame, so its sides cannot be checked"], problems

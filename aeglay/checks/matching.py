@@ -154,33 +154,106 @@ def check_centroids(units, group):
     return problems
 
 
-def check_ring(layout, top, netlist, regions, units, group):
-    """A closed pSD Activ ring with contacts and Metal1 on the ring net must hold every unit in one hole."""
+def contact_gap_limit():
+    """Return the longest gap allowed between neighbouring ring contacts, in database units.
+
+    The figure is the kit's latch-up value LU_d (a substrate tie's Activ may reach at most 6 um beyond a
+    contact, rule LU.d1). The gap itself is held to that value, not to twice it, to leave room for the
+    ring's width across the stretch.
+    """
+    return kit.rule_dbu("LU_d")
+
+
+def enclosing_frame(region, pair):
+    """Return the first polygon of a merged region that has a hole holding every point of the pair."""
+    for polygon in region.each():
+        for hole in range(polygon.holes()):
+            inside = db.Region(db.Polygon(list(polygon.each_point_hole(hole))))
+            if (pair - inside).is_empty():
+                return polygon, hole
+    return None, None
+
+
+def ring_sides(polygon, hole):
+    """Split a rectangular frame into its four sides, each with the corner squares at both of its ends."""
+    outer = polygon.bbox()
+    inner = db.Polygon(list(polygon.each_point_hole(hole))).bbox()
+    return {
+        "bottom": (db.Box(outer.left, outer.bottom, outer.right, inner.bottom), True),
+        "top": (db.Box(outer.left, inner.top, outer.right, outer.top), True),
+        "left": (db.Box(outer.left, outer.bottom, inner.left, outer.top), False),
+        "right": (db.Box(inner.right, outer.bottom, outer.right, outer.top), False),
+    }
+
+
+def is_rectangular_frame(polygon, hole):
+    return (polygon.holes() == 1 and db.Polygon(list(polygon.each_point_hull())).is_box()
+            and db.Polygon(list(polygon.each_point_hole(hole))).is_box())
+
+
+def largest_gap(side, horizontal, contacts):
+    """Return the contact count and the longest stretch of a side, ends included, with no contact over it."""
+    start, stop = (side.left, side.right) if horizontal else (side.bottom, side.top)
+    spans = []
+    for contact in contacts.each():
+        box = contact.bbox()
+        if side.contains(box.center()):
+            spans.append((box.left, box.right) if horizontal else (box.bottom, box.top))
+    spans.sort()
+    gap = 0
+    reached = start
+    for low, high in spans:
+        gap = max(gap, low - reached)
+        reached = max(reached, high)
+    gap = max(gap, stop - reached)
+    return len(spans), gap
+
+
+def check_ring(layout, top, netlist, regions, units, group, notes=None):
+    """The pair must sit in a closed pSD Activ ring under a closed Metal1 ring, contacted on all four sides."""
     activ = db.Region(top.begin_shapes_rec(layout.layer(*kit.layer("Activ"))))
     implant = db.Region(top.begin_shapes_rec(layout.layer(*kit.layer("pSD"))))
     contacts = db.Region(top.begin_shapes_rec(layout.layer(*kit.layer("Cont"))))
     metal = db.Region(top.begin_shapes_rec(layout.layer(*kit.layer("Metal1"))))
-    rings = (activ & implant).merged()
     pair = db.Region()
     for unit in units:
         pair.insert(db.Box(unit.x - 1, unit.y - 1, unit.x + 1, unit.y + 1))
-    for polygon in rings.each():
-        for hole in range(polygon.holes()):
-            inside = db.Region(db.Polygon(list(polygon.each_point_hole(hole))))
-            if not (pair - inside).is_empty():
-                continue
-            ring = db.Region(polygon)
-            tied = contacts & ring & metal
-            if tied.is_empty():
-                return [f"{group.name}: the ring around the pair has no contact under Metal1"]
-            net = net_at(netlist, regions, "Metal1", next(tied.each()).bbox().center())
-            if net != group.ring_net:
-                return [f"{group.name}: the ring around the pair is on {net}, not {group.ring_net}"]
-            return []
-    return [f"{group.name}: no guard ring, no closed pSD Activ shape has a hole that holds the pair"]
+
+    # Diffusion ring
+    polygon, hole = enclosing_frame((activ & implant).merged(), pair)
+    if polygon is None:
+        return [f"{group.name}: no guard ring, no closed pSD Activ shape has a hole that holds the pair"]
+    if not is_rectangular_frame(polygon, hole):
+        return [f"{group.name}: the guard ring is not a rectangular frame, so its sides cannot be checked"]
+    ring = db.Region(polygon)
+
+    # Metal ring over the diffusion
+    metal_polygon, _ = enclosing_frame((metal & ring).merged(), pair)
+    if metal_polygon is None:
+        return [f"{group.name}: the guard ring's Metal1 is not one closed shape around the pair"]
+    tied = contacts.inside(ring & db.Region(metal_polygon))
+    if tied.is_empty():
+        return [f"{group.name}: the ring around the pair has no contact under Metal1"]
+    net = net_at(netlist, regions, "Metal1", next(tied.each()).bbox().center())
+    if net != group.ring_net:
+        return [f"{group.name}: the ring around the pair is on {net}, not {group.ring_net}"]
+
+    # Contacts along each side
+    problems = []
+    limit = contact_gap_limit()
+    for name, (side, horizontal) in ring_sides(polygon, hole).items():
+        count, gap = largest_gap(side, horizontal, tied)
+        if count == 0:
+            problems.append(f"{group.name}: the {name} side of the guard ring has no contact under Metal1")
+        elif gap > limit:
+            problems.append(f"{group.name}: the {name} side of the guard ring has a {um(gap)} um stretch "
+                            f"without a contact, over the {um(limit)} um limit")
+        if notes is not None:
+            notes.append(f"{name} side: {count} contacts, largest gap {um(gap)} um (limit {um(limit)} um)")
+    return problems
 
 
-def check(gds_path, record_path):
+def check(gds_path, record_path, notes=None):
     """Run every matching check on one layout; return the list of problems."""
     if not os.path.isfile(gds_path):
         raise MatchingError(f"no layout at {gds_path}")
@@ -197,7 +270,7 @@ def check(gds_path, record_path):
         problems += assign_roles(units, group)
         problems += check_dummies(units)
         problems += check_centroids(units, group)
-        problems += check_ring(layout, top, netlist, regions, units, group)
+        problems += check_ring(layout, top, netlist, regions, units, group, notes)
     return problems
 
 
@@ -208,11 +281,14 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
     record_path = arguments.record or os.path.splitext(arguments.gds)[0] + ".json"
     print(f"matching: checking {arguments.gds}", flush=True)
+    notes = []
     try:
-        problems = check(arguments.gds, record_path)
+        problems = check(arguments.gds, record_path, notes)
     except (MatchingError, records.RecordError, kit.KitError) as error:
         print(f"matching: ERROR {error}", flush=True)
         return 2
+    for note in notes:
+        print(f"matching: {note}", flush=True)
     for problem in problems:
         print(f"matching: FAIL {problem}", flush=True)
     if problems:

@@ -30,7 +30,7 @@ The project needs the `signoff` command, which is its sign-off. It runs the kit'
 | SIGNOFF OPEN | everything that failed is listed in `signoff/pending`, so the block is not signed off |
 | SIGNOFF FAIL | something failed that is not listed |
 
-`signoff/pending` holds every row of the specification that is not met or not built yet, with its reason. CI prints it on every run.
+`signoff/pending` holds every row of the specification that is not met or not built yet, with its reason. It also holds a row `aeglay:build:PART` for each part of the specification that does not exist yet. The parts and their files are listed in `tests/cases/parts.csv`, and `make test` fails when a part's files exist while its row stands, or when a file is missing and no row stands. The list is empty only when everything is built and met. CI prints it on every run.
 
 ## Layout of the repository
 
@@ -41,6 +41,7 @@ The project needs the `signoff` command, which is its sign-off. It runs the kit'
 | `aeglay/cells.py` | sizes and schematics of the primitive cells |
 | `aeglay/layout/` | PCell placement, the npn pair and the guard ring |
 | `aeglay/checks/matching.py` | centroid, dummy and guard-ring checks on a generated GDS |
+| `aeglay/checks/parts.py` | holds `signoff/pending` to the parts table `tests/cases/parts.csv` |
 | `scripts/` | layout and netlist build scripts called by the Makefile |
 | `signoff/` | the sign-off configuration, the locked limits and the open items |
 | `tests/` | pytest cases, with planted faults in `tests/faults/` |

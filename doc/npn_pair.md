@@ -53,9 +53,15 @@ The matching check (`aeglay/checks/matching.py`) reads the GDS and the record. I
 |---|---|
 | centroid | the emitter centroids of Q1 and Q2 coincide exactly, on the 5 nm grid |
 | dummies | every row of units begins and ends with a dummy |
-| guard ring | one merged pSD Activ shape has a hole that holds every unit, with contacts under Metal1 on VSS |
+| guard ring | one merged pSD Activ shape is a rectangular frame whose hole holds every unit |
+| ring metal | the Metal1 over that frame is one closed shape around the pair, on VSS |
+| ring contacts | each of the four sides carries contacts under that Metal1, with no stretch longer than 6 um free of contacts |
 
-A missing or unreadable GDS or record stops the check with an error, which counts as a failure.
+The contact gap is measured along each side, from either end of the side and between neighbouring contacts, and a side owns the corner squares at both of its ends. The 6 um limit is the kit's latch-up value LU_d (a substrate tie's Activ may reach at most 6 um beyond a contact, rule LU.d1), read from the kit's technology parameters. The gap itself is held to that value, not to twice it. Between two contacts no point of the ring is then more than 3 um from one along the ring, which leaves room for the ring's width. At a corner, the stretch from the end of each side to its first contact is held to the same 6 um. The kit's DRC and the extraction see neither a ring with one side uncontacted nor a cut in its Metal1, which is why the check looks for both.
+
+The drawn ring has 124 contacts on its bottom and top sides and 53 on each of its left and right sides. Its largest gap is 0.305 um (the clearance at one end of the bottom side), as the matching check prints it. The same figure follows by hand from the 0.16 um contact, the 0.345 um pitch and the 43.20 um side, and tests/test_matching.py holds the check to it.
+
+The ring check handles rectangular rings only. A ring of any other outline fails with a message that says so. A missing or unreadable GDS or record stops the check with an error, which counts as a failure.
 
 ## Results
 
