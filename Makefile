@@ -11,9 +11,10 @@ export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
 CELLS := npn_pair
+NETLISTS := npn_pair relaxation_core
 SOURCES := $(wildcard aeglay/*.py aeglay/*/*.py scripts/*.py)
 
-.PHONY: all layout netlist check-matching signoff test venv clean
+.PHONY: all layout netlist check-matching signoff test venv clean core fixtures
 
 all: signoff
 
@@ -33,7 +34,7 @@ build/gds/%.gds: $(SOURCES)
 	mkdir -p build/tmp/$*
 	TMPDIR=$(abspath build/tmp/$*) $(KLAYOUT) -zz -r scripts/build_layout.py -rd cell=$* -rd output=build/gds
 
-netlist: $(CELLS:%=build/netlist/%.spice)
+netlist: $(NETLISTS:%=build/netlist/%.spice)
 build/netlist/%.spice: $(SOURCES) $(VENV)/installed
 	$(PYTHON) scripts/build_netlist.py $* --output build/netlist
 
@@ -44,6 +45,36 @@ check-matching: layout $(VENV)/installed
 # Sign-off of everything built
 signoff: layout netlist check-matching
 	$(SIGNOFF) run signoff/relaxation_clock.toml
+
+# Core oscillation at the nine points of the specification
+# Each run folder under build/runs gets the kit's .spiceinit, and run_bench.py sets PDK=ihp-sg13g2.
+BENCH = $(PYTHON) scripts/run_bench.py
+CORE_FIGURES := freq_mhz,swing_v,emitter_min_v,vce_max_v,supply_ua
+core: $(VENV)/installed
+	$(BENCH) benches/core_oscillation.sp --figures $(CORE_FIGURES) --core --reference \
+		--output build/runs/core --csv build/runs/core/figures.csv
+	$(PYTHON) -m aeglay.analysis.relaxation
+
+# Simulated tables under tests/cases that the analysis tests read
+fixtures: $(VENV)/installed
+	$(BENCH) benches/npn_vbe.sp --figures vbe_2ua,vbe_5ua,vbe_12p5ua,vbe_25ua,vbe_50ua \
+		--output build/runs/npn_vbe --csv tests/cases/npn_vbe.csv
+	$(BENCH) benches/rppd_resistance.sp --figures r_narrow,r_unit,r_wide \
+		--output build/runs/rppd --csv tests/cases/rppd_resistance.csv
+	$(BENCH) benches/cmim_capacitance.sp --figures c_small_ff,c_large_ff \
+		--output build/runs/cmim --csv tests/cases/cmim_capacitance.csv
+	$(BENCH) benches/core_oscillation.sp --figures $(CORE_FIGURES) --corners tt --temps 27 --core \
+		--param iref=5e-6 --size capacitor_side=21.5 --size capacitor_units=4 \
+		--output build/runs/core_fit --csv tests/cases/core_fit.csv
+	$(BENCH) benches/core_oscillation.sp --figures $(CORE_FIGURES) --corners tt --temps 27 --core \
+		--param iref=5e-6 --size capacitor_side=21.5 --size capacitor_units=2 \
+		--output build/runs/core_fit_half --csv tests/cases/core_fit.csv --append
+	$(BENCH) benches/core_oscillation.sp --figures $(CORE_FIGURES) --core --reference \
+		--output build/runs/core --csv tests/cases/core_points.csv
+	$(BENCH) benches/core_oscillation.sp --figures $(CORE_FIGURES) --corners tt --temps 27 --vdd 2.25 \
+		--core --reference --output build/runs/core_line_low --csv tests/cases/core_line.csv
+	$(BENCH) benches/core_oscillation.sp --figures $(CORE_FIGURES) --corners tt --temps 27 --vdd 2.75 \
+		--core --reference --output build/runs/core_line_high --csv tests/cases/core_line.csv --append
 
 test: layout $(VENV)/installed
 	$(PYTHON) -m pytest -v -s

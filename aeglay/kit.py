@@ -156,3 +156,127 @@ def model_terminals(name, kit=KIT):
     if name not in table:
         raise KitError(f"device model '{name}' is not in the {kit} model files")
     return table[name]
+
+
+# Model file values
+
+def model_file(name, kit=KIT):
+    path = model_directory(kit) / name
+    if not path.is_file():
+        raise KitError(f"model file {name} is not in {model_directory(kit)}")
+    return path
+
+
+def evaluate(expression, names=None, where=""):
+    """Evaluate a parameter expression of a model file: numbers, names, + - * / ** and parentheses."""
+    import ast
+    names = names or {}
+    text = expression.strip().strip("'\"{}")
+    try:
+        tree = ast.parse(text, mode="eval")
+    except SyntaxError as error:
+        raise KitError(f"{where}: cannot read value '{expression}'") from error
+
+    def value(node):
+        if isinstance(node, ast.Expression):
+            return value(node.body)
+        if isinstance(node, ast.Constant) and isinstance(node.value, (int, float)):
+            return float(node.value)
+        if isinstance(node, ast.Name):
+            if node.id not in names:
+                raise KitError(f"{where}: '{expression}' uses {node.id}, which has no value here")
+            return float(names[node.id])
+        if isinstance(node, ast.UnaryOp) and isinstance(node.op, (ast.USub, ast.UAdd)):
+            operand = value(node.operand)
+            return -operand if isinstance(node.op, ast.USub) else operand
+        if isinstance(node, ast.BinOp) and isinstance(node.op, (ast.Add, ast.Sub, ast.Mult, ast.Div, ast.Pow)):
+            left, right = value(node.left), value(node.right)
+            try:
+                return {ast.Add: lambda: left + right, ast.Sub: lambda: left - right,
+                        ast.Mult: lambda: left * right, ast.Div: lambda: left / right,
+                        ast.Pow: lambda: left ** right}[type(node.op)]()
+            except (ZeroDivisionError, OverflowError) as error:
+                raise KitError(f"{where}: cannot evaluate '{expression}': {error}") from error
+        raise KitError(f"{where}: cannot read value '{expression}'")
+
+    return value(tree)
+
+
+ASSIGNMENT = re.compile(r"([A-Za-z_][A-Za-z0-9_]*)\s*=\s*('[^']*'|\{[^}]*\}|[^\s=]+)")
+
+
+def assignments(text, strict=True, where=""):
+    """Return the name = value pairs of one line of a model file, in order; refuse anything else on it."""
+    body = text.split(";")[0]
+    if strict and ASSIGNMENT.sub("", body).strip():
+        raise KitError(f"{where}: cannot read '{text.strip()}'")
+    pairs = []
+    for name, value in ASSIGNMENT.findall(body):
+        # Drop a closing parenthesis that belongs to a .model card's wrapped parameter list
+        while value.count(")") > value.count("("):
+            value = value[:-1]
+        pairs.append((name, value))
+    return pairs
+
+
+@lru_cache(maxsize=None)
+def library_parameters(name, section, kit=KIT):
+    """Return the .param values of one .LIB section of a corner file, evaluated in order."""
+    path = model_file(name, kit)
+    lines = path.read_text(errors="replace").splitlines()
+    start = [index for index, line in enumerate(lines) if line.split()[:2] == [".LIB", section]
+             or [word.lower() for word in line.split()[:2]] == [".lib", section.lower()]]
+    if not start:
+        raise KitError(f"{name} has no section {section}")
+    values = {}
+    for line in lines[start[0] + 1:]:
+        words = line.split()
+        if words and words[0].lower() == ".endl":
+            return values
+        if words and words[0].lower() == ".param":
+            pairs = assignments(line.strip()[len(words[0]):], where=f"{name} section {section}")
+            if not pairs:
+                raise KitError(f"{name} section {section}: cannot read '{line.strip()}'")
+            for key, expression in pairs:
+                values[key] = evaluate(expression, values, f"{name} section {section}")
+    raise KitError(f"{name} section {section} has no .ENDL")
+
+
+def card(name, keyword, title, kit=KIT):
+    """Return the raw name = value pairs of a .model or .subckt card, continuation lines included."""
+    path = model_file(name, kit)
+    lines = path.read_text(errors="replace").splitlines()
+    for index, line in enumerate(lines):
+        words = line.split()
+        if len(words) >= 2 and words[0].lower() == keyword and words[1] == title:
+            pairs = {}
+            # The title line also holds the ports of a .subckt or the type of a .model
+            for key, value in assignments(" ".join(words[2:]), strict=False):
+                pairs.setdefault(key, value)
+            for following in lines[index + 1:]:
+                stripped = following.strip()
+                if stripped.startswith("*") or not stripped:
+                    continue
+                if stripped.startswith("+"):
+                    body = stripped[1:]
+                elif keyword == ".subckt" and stripped.lower().startswith(".param"):
+                    body = stripped[len(".param"):]
+                else:
+                    break
+                for key, value in assignments(body, where=f"{name} {keyword} {title}"):
+                    pairs.setdefault(key, value)
+            return pairs
+    raise KitError(f"{name} has no {keyword} {title}")
+
+
+def card_values(name, keyword, title, wanted, names=None, kit=KIT):
+    """Evaluate the wanted entries of a card, in the given names (corner parameters, instance sizes)."""
+    pairs = card(name, keyword, title, kit)
+    scope = dict(names or {})
+    result = {}
+    for key in wanted:
+        if key not in pairs:
+            raise KitError(f"{name}: {keyword} {title} has no parameter {key}")
+        result[key] = evaluate(pairs[key], scope, f"{name} {title}.{key}")
+        scope[key] = result[key]
+    return result

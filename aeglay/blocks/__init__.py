@@ -1,0 +1,1 @@
+"""Clock blocks: sizes and schematics."""
