@@ -71,6 +71,8 @@ fixtures: $(VENV)/installed
 		--output build/runs/core_fit_half --csv tests/cases/core_fit.csv --append
 	$(BENCH) benches/core_oscillation.sp --figures $(CORE_FIGURES) --core --reference \
 		--output build/runs/core --csv tests/cases/core_points.csv
+	$(BENCH) tests/cases/core_duty.sp --figures freq_mhz,duty_error_pp --corners tt --temps 27 --core \
+		--reference --output build/runs/core_duty --csv tests/cases/core_duty.csv
 	$(BENCH) benches/core_oscillation.sp --figures $(CORE_FIGURES) --corners tt --temps 27 --vdd 2.25 \
 		--core --reference --output build/runs/core_line_low --csv tests/cases/core_line.csv
 	$(BENCH) benches/core_oscillation.sp --figures $(CORE_FIGURES) --corners tt --temps 27 --vdd 2.75 \

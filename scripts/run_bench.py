@@ -20,7 +20,7 @@ from aeglay.blocks import relaxation_core  # noqa: E402
 
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
 # Convergence notes during the operating point (gmin stepping, a singular matrix on the way) are not failures
-FAILURE = re.compile(r"^\s*error|timestep too small|failed!|aborted|cannot|could not", re.IGNORECASE)
+FAILURE = re.compile(r"^\s*error\b|timestep too small|failed!|aborted|cannot|could not", re.IGNORECASE)
 
 
 class BenchError(RuntimeError):
@@ -45,15 +45,15 @@ def header(point_corner, temp, parameters, netlist):
 
 def prepare(folder, deck, point_corner, temp, parameters, netlist):
     """Write one run folder: the kit's .spiceinit, the DUT netlist and the deck behind its header."""
+    text = deck.read_text().splitlines()
+    if not text or not text[0].strip():
+        raise BenchError(f"{deck} has no title line")
     folder.mkdir(parents=True, exist_ok=True)
     # Keep each run on one thread, so that parallel runs share the cores evenly
     init = kit.spiceinit().read_text() + "\nset num_threads=1\n"
     (folder / ".spiceinit").write_text(init)
     if netlist:
         shutil.copy(netlist, folder / netlist.name)
-    text = deck.read_text().splitlines()
-    if not text or not text[0].strip():
-        raise BenchError(f"{deck} has no title line")
     body = [text[0]] + header(point_corner, temp, parameters, netlist) + text[1:]
     (folder / "run.sp").write_text("\n".join(body) + "\n")
 
@@ -66,8 +66,11 @@ def read_figures(log, wanted):
             raise BenchError(f"the run reports: {line.strip()}")
         match = FIGURE.match(line)
         if match:
+            name = match.group(1)
+            if name in wanted and name in figures:
+                raise BenchError(f"the run printed {name} twice")
             try:
-                figures[match.group(1)] = float(match.group(2))
+                figures[name] = float(match.group(2))
             except ValueError as error:
                 raise BenchError(f"cannot read the figure in '{line.strip()}'") from error
     missing = [name for name in wanted if name not in figures]
@@ -90,9 +93,11 @@ def run(folder, wanted):
 def parse_assignments(items, what):
     values = {}
     for item in items:
-        if "=" not in item:
+        name, _, value = item.partition("=")
+        if not name or not value:
             raise BenchError(f"{what} '{item}' is not NAME=VALUE")
-        name, value = item.split("=", 1)
+        if name in values:
+            raise BenchError(f"{what} {name} is given twice")
         values[name] = value
     return values
 
@@ -126,8 +131,16 @@ def main(argv=None):
     netlist = None
     fields = {}
     if arguments.core:
-        fields = {name: type(getattr(relaxation_core.CoreSize(), name))(value)
-                  for name, value in parse_assignments(arguments.size, "size").items()}
+        fields = {}
+        for name, value in parse_assignments(arguments.size, "size").items():
+            default = getattr(relaxation_core.CoreSize(), name, None)
+            if default is None:
+                raise BenchError(f"CoreSize has no field {name}")
+            try:
+                fields[name] = type(default)(value)
+            except ValueError as error:
+                kind = "whole number" if isinstance(default, int) else "number"
+                raise BenchError(f"size {name} = {value} is not a {kind}") from error
         size = relaxation_core.CoreSize(**fields)
         # Record the side of C_T with every core run, so that a table names the design it belongs to
         fields = {"capacitor_side": size.capacitor_side, **fields}
@@ -195,4 +208,8 @@ def main(argv=None):
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    try:
+        sys.exit(main())
+    except (BenchError, relaxation.AnalysisError, kit.KitError) as error:
+        print(f"run_bench: ERROR {error}", flush=True)
+        sys.exit(2)

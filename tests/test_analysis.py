@@ -156,6 +156,30 @@ def test_turn_on_step_by_hand():
     assert point.delta_v == pytest.approx(0.0922, abs=0.0005)
 
 
+# Duty
+
+def test_duty_of_unequal_tails_matches_simulation():
+    row = table("core_duty.csv")[0]
+    analysed = relaxation.duty_error(CoreSize(), relaxation.Reference(), relaxation.corner("tt"), 27.0,
+                                     extra_first_a=2.5e-6)
+    progress(f"tails of about 27.5 and 25 uA: analysis {analysed:+.3f} pp, simulation {float(row['duty_error_pp']):+.3f} pp")
+    assert analysed == pytest.approx(float(row["duty_error_pp"]), abs=0.3)
+    assert float(row["duty_error_pp"]) > 0
+
+
+def test_duty_terms_by_hand():
+    # By hand: 1 % more current in the first tail gives 1.01 / 2.01 - 0.5 = +0.249 pp, less the switch
+    # delay's share, and 1 ns of skew at 9.7 MHz gives +0.97 pp. The sign follows the larger tail.
+    size, reference, typical = CoreSize(), relaxation.Reference(), relaxation.corner("tt")
+    mismatch = relaxation.duty_error(size, reference, typical, 27.0, first_ratio=1.01)
+    reverse = relaxation.duty_error(size, reference, typical, 27.0, first_ratio=1 / 1.01)
+    skew = relaxation.duty_error(size, reference, typical, 27.0, skew_s=1e-9)
+    progress(f"1 % tail mismatch {mismatch:+.3f} pp, reversed {reverse:+.3f} pp, 1 ns skew {skew:+.3f} pp")
+    assert mismatch == pytest.approx(0.249 * (1 - 0.043), abs=0.01)
+    assert reverse == pytest.approx(-mismatch, abs=0.005)
+    assert skew == pytest.approx(0.97, abs=0.01)
+
+
 # Hand ratio
 
 def test_slow_run_against_fast_passives_fails_the_bound():

@@ -200,6 +200,13 @@ def reference_current(reference, point_corner, temp):
     raise AnalysisError(f"the reference current does not settle at {point_corner.name}, {temp} C")
 
 
+def reference_vce(reference, point_corner, temp):
+    """V_CE of the planned reference npn13G2, one V_BE under a cascode whose base sits two V_BE above VSS."""
+    current = reference_current(reference, point_corner, temp)
+    unit = current * reference.device_current_ratio / reference.device_units
+    return Npn(point_corner.hbt).vbe(unit, temp)
+
+
 # Core
 
 @dataclass
@@ -422,6 +429,25 @@ def within_bounds(ratio, bounds=HAND_RATIO_BOUNDS):
     return bounds[0] <= ratio <= bounds[1]
 
 
+# Duty
+
+def duty_error(size, reference, point_corner, temp, extra_first_a=0.0, first_ratio=1.0, skew_s=0.0):
+    """Share of the period in which Q1 conducts, less one half, in pp.
+
+    While Q1 conducts, E2 ramps on the second tail, so that half lasts C (k V_D - delta) / I_T2 + t_s.
+    The same pair and followers set both ramps, so V_BE offsets of the pair cancel, and only the
+    tails and the skew of the output stage remain.
+    """
+    point = clock(size, reference, point_corner, temp)
+    second = point.tail_ua * 1e-6
+    first = second * first_ratio + extra_first_a
+    charge = (2 * point.capacitance_pf * 1e-12 + EMITTER_CAPACITANCE) * point.ramp_v
+    conducting = charge / second + SWITCH_DELAY
+    other = charge / first + SWITCH_DELAY
+    share = conducting / (conducting + other) + skew_s / (conducting + other)
+    return 100 * (share - 0.5)
+
+
 # Budgets and the frequency window
 
 def line_sensitivity(size, reference, point_corner, temp, low=2.25, high=2.75):
@@ -545,15 +571,17 @@ def report(points_path=ROOT / "tests" / "cases" / "core_points.csv"):
 
     # Every corner and temperature from the analysis
     lines += ["", "## Operating points", "",
-              "| corner | temp (C) | I_REF (uA) | I_T (uA) | clamp (uA) | V_D (V) | delta (mV) | k V_D - delta (V) | tail headroom (V) | largest V_CE (V), device |",
-              "|---|---|---|---|---|---|---|---|---|---|"]
+              "| corner | temp (C) | I_REF (uA) | I_T (uA) | clamp (uA) | V_D (V) | delta (mV) | k V_D - delta (V) "
+              "| tail headroom (V) | largest V_CE (V), device | planned reference V_CE (V) |",
+              "|---|---|---|---|---|---|---|---|---|---|---|"]
     for name in corners():
         for temp in TEMPERATURES:
             point = clock(size, reference, corner(name), temp)
             device = max(point.vce, key=point.vce.get)
             lines.append(f"| {name} | {temp:g} | {point.reference_ua:.2f} | {point.tail_ua:.2f} | {point.clamp_ua:.2f} "
                          f"| {point.clamp_v:.3f} | {point.delta_v * 1e3:.1f} | {point.ramp_v:.3f} "
-                         f"| {point.tail_headroom_v:.3f} | {point.vce_max_v:.3f}, {device} |")
+                         f"| {point.tail_headroom_v:.3f} | {point.vce_max_v:.3f}, {device} "
+                         f"| {reference_vce(reference, corner(name), temp):.3f} |")
 
     # Window of the frequency row
     study = window_study(size, reference)

@@ -42,7 +42,7 @@ class CoreSize:
             "pair_units", "follower_units", "clamp_units", "upper_units", "lower_units", "capacitor_units",
             "tail_units", "follower_source_units", "cascode_source_units", "reference_units")}
         for name, count in counts.items():
-            if not isinstance(count, int) or count < 1:
+            if isinstance(count, bool) or not isinstance(count, int) or count < 1:
                 raise CircuitError(f"relaxation_core: {name} must be a whole number of units, not {count}")
         if self.capacitor_units % 2:
             raise CircuitError(f"relaxation_core: C_T needs an even number of units, not {self.capacitor_units}")

@@ -7,7 +7,8 @@ The first block is the 10 MHz emitter-coupled relaxation clock (2.5 V) of a UHF/
 | cell | what it is | state |
 |---|---|---|
 | `npn_pair` | common-centroid npn13G2 pair with dummies and a substrate guard ring (doc/npn_pair.md) | drawn, DRC and LVS clean in `signoff run` |
-| `relaxation_clock` | the tag's reference clock | specification locked, schematic and tile not built yet |
+| `relaxation_core` | the clock's oscillator core, with an ideal reference current in its bench (doc/analysis.md) | schematic and nine-point bench, within 2.3 % of the hand analysis |
+| `relaxation_clock` | the tag's reference clock | specification locked, whole schematic and tile not built yet |
 
 ## Set-up
 
@@ -32,6 +33,13 @@ The project needs the `signoff` command, which is its sign-off. It runs the kit'
 
 `signoff/pending` holds every row of the specification that is not met or not built yet, with its reason. It also holds a row `aeglay:build:PART` for each part of the specification that does not exist yet. The parts and their files are listed in `tests/cases/parts.csv`, and `make test` fails when a part's files exist while its row stands, or when a file is missing and no row stands. The list is empty only when everything is built and met. CI prints it on every run.
 
+## Other targets
+
+| command | what it does |
+|---|---|
+| `make core` | runs the core oscillation bench at the nine points of the specification and prints the tables of doc/analysis.md |
+| `make fixtures` | runs again every deck whose table lies in `tests/cases` |
+
 ## Layout of the repository
 
 | path | contents |
@@ -40,9 +48,12 @@ The project needs the `signoff` command, which is its sign-off. It runs the kit'
 | `aeglay/circuit.py` | circuit records and the SPICE netlist writer |
 | `aeglay/cells.py` | sizes and schematics of the primitive cells |
 | `aeglay/layout/` | PCell placement, the npn pair and the guard ring |
+| `aeglay/analysis/relaxation.py` | hand analysis of the relaxation clock, read from the kit's model files |
+| `aeglay/blocks/relaxation_core.py` | sizes and schematic of the relaxation clock core |
 | `aeglay/checks/matching.py` | centroid, dummy and guard-ring checks on a generated GDS |
 | `aeglay/checks/parts.py` | holds `signoff/pending` to the parts table `tests/cases/parts.csv` |
-| `scripts/` | layout and netlist build scripts called by the Makefile |
+| `benches/` | ngspice decks: the core oscillation bench and the device decks behind the analysis |
+| `scripts/` | layout, netlist and bench run scripts called by the Makefile |
 | `signoff/` | the sign-off configuration, the locked limits and the open items |
 | `tests/` | pytest cases, with planted faults in `tests/faults/` |
 | `doc/` | user guides and the design review table |

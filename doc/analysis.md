@@ -1,0 +1,164 @@
+# Relaxation clock analysis
+
+The relaxation clock is an emitter-coupled multivibrator. A cross-coupled npn13G2 pair (Q1, Q2) has the timing capacitor C_T between its emitters E1 and E2, and an hv NMOS tail of current I_T on each emitter. Each collector reaches its load through a cascode (Q5, Q6) biased at VCAS. The load is a string of rppd units, R_A from VDD to the tap T and R_B from T to the clamp node L, with a diode-connected npn13G2 (D1, D2) clamping L one V_BE below VDD. The followers Q3 and Q4 take the taps to the opposite bases (B2, B1), and each has its own hv NMOS source.
+
+`aeglay.analysis.relaxation` holds the hand analysis of this core. It reads the corners from `signoff/relaxation_clock.limits.toml` and the corner values (rsh_rppd, cap_carea, vbic_is and the model cards) from the kit's model files under `$PDK_ROOT`, so nothing of the kit is typed into it. It decides the sizes in `aeglay.blocks.relaxation_core.CoreSize` and the reference in `aeglay.analysis.relaxation.Reference`, and `make test` holds those committed values to what the design functions give.
+
+## The core schematic
+
+`aeglay.blocks.relaxation_core.relaxation_core()` writes the core as the subcircuit `relaxation_core`. `make netlist` places it in `build/netlist/relaxation_core.spice`. Every mirror output repeats the reference unit, so the ratios are whole numbers and no instance carries `m=`.
+
+| port | function |
+|---|---|
+| VDD | supply, 2.25 to 2.75 V |
+| VSS | ground and substrate |
+| IREF | drain and gate of the mirror's reference unit, fed by the bench |
+
+| device | size | count | nets |
+|---|---|---|---|
+| Q1, Q2 pair | npn13G2 Nx = 1 | 2 units each | C1 B1 E1, C2 B2 E2 |
+| Q5, Q6 cascodes | npn13G2 Nx = 1 | 2 units each | L1 VCAS C1, L2 VCAS C2 |
+| Q3, Q4 followers | npn13G2 Nx = 1 | 1 unit each | VDD T1 B2, VDD T2 B1 |
+| D1, D2 clamps | npn13G2 Nx = 1, diode | 1 unit each | VDD VDD L1, VDD VDD L2 |
+| R_A, R_B | rppd w = 1 um, l = 15.2 um (3975 ohm) | 2 and 3 units per side | VDD to T, T to L |
+| C_T | cap_cmim 22.515 x 22.515 um (764 fF) | 4 units, 2 each way round | E1 and E2 |
+| R_CAS | rppd w = 0.5 um, l = 155 um (78.9 kohm) | 1 | VDD to VCAS |
+| tails | sg13_hv_nmos w = 16 um, l = 8 um | 5 units each | E1, E2 |
+| follower sources | sg13_hv_nmos w = 16 um, l = 8 um | 1 unit each | B1, B2 |
+| VCAS source | sg13_hv_nmos w = 16 um, l = 8 um | 1 unit | VCAS |
+| mirror reference | sg13_hv_nmos w = 16 um, l = 8 um | 1 unit | IREF |
+
+The tap ratio k = R_A / (R_A + R_B) is 2/5, a ratio of equal units. Half of the C_T units are drawn each way round, so that both plates see E1 and E2 alike. VCAS is set by R_CAS and one mirror unit at about 0.4 V below VDD, which leaves about 0.3 V across the conducting pair transistor and 0.4 V across the conducting cascode.
+
+The reference that feeds IREF in the block is not built yet. It will give I_REF = (V_BE,REF - c V_T) / R_REF with R_REF an rppd of w = 1 um and l = 437.35 um (112.4 kohm at 27 C) and c = 5.651. The reference npn13G2 is planned as one unit carrying I_REF, so its current density is 0.379 of that of a clamp diode at tt and 27 C. In the core bench an ideal current source stands in for it, set at each point to the current that this law gives there.
+
+## Frequency
+
+While Q1 conducts it carries both tail currents, the clamp holds L1 at VDD - V_D, and the tap T1 falls by k V_D. The emitter of the off transistor falls at I_T / (C_T + C_E) until the off transistor regenerates. That happens once it carries I_on = epsilon V_T / R_A, where the loop gain through R_A and the follower reaches one. Each ramp therefore stops short of k V_D by delta = V_T ln m with m = 2 I_T / I_on. The switch itself takes a time t_s, in which the taps and clamp nodes swing through their resistors. The half period is
+
+    T / 2 = (2 C_T + C_E) (k V_D - delta) / I_T + t_s
+
+V_D is the clamp diode's V_BE at 2 I_T less the string current V_D / (R_A + R_B). I_T is five reference units, corrected for the tail's drain voltage by lambda = 1.23 %/V about the reference unit's gate voltage.
+
+V_BE comes from the VBIC card of npn13G2 in the kit (IS, NF with TNF, EA, XIS, VER, VEF, RE with XRE), scaled by the corner's vbic_is and vbic_re. The rppd resistance is rsh_rppd l / (w + 0.012 um) plus two heads of 35e-6 / w ohm, with the kit's tc1 and tc2 on the body and tc1rc on the heads. The cap_cmim capacitance is cap_carea w l plus 2 CJSW (w + l), with TC1 and TC2. Against their own simulations (tables in tests/cases, written by the decks in benches/) V_BE agrees within 0.4 mV over five currents, three corners and three temperatures, the resistance within 0.2 % and the capacitance within 0.1 %.
+
+Four constants were fitted once to simulation and are then held fixed.
+
+| constant | value | from |
+|---|---|---|
+| epsilon, turn-on factor | 0.438 | tt, 27 C, I_REF = 5 uA, C_T of 4 and of 2 units of 21.5 um (tests/cases/core_fit.csv) |
+| t_s, switch delay | 2.228 ns | the same two runs |
+| sigma, sag of the conducting emitter before a switch | 1.099 V_T | the lowest emitter voltage of the first run |
+| C_E, emitter node to ground | 20 fF | the ramp slope of the first run |
+| lambda and V_GS of the mirror unit | 1.23 %/V, 0.8025 V at 27 C, -0.576 mV/K | a DC sweep of one unit against five at tt |
+| tail knee | 0.30 V | the drain voltage at which the tail current is 1.5 % below its value at 1 V, ss, -40 C |
+
+A fixed m was tried first. It met the tt, 27 C run but read 2.3 % low at fast, -40 C and 3.4 % high at fast, 85 C with a constant reference current, with the wrong sign of drift. Scaling m with the loop-gain current, and taking the switch time apart from the ramp, brought every point of that set within 2.4 %.
+
+## Temperature and the reference
+
+I_T and the ramp k V_D - delta both fall as the temperature rises, so the reference is chosen to make I_T / (k V_D - delta), and with it the frequency, flat to first order. `flat_reference()` solves for the c that makes the typical frequency equal at -40 and 85 C, with R_REF adjusted so that I_REF stays 5 uA at 27 C, and gives c = 5.651. Only the combination c - ln(rho) enters the current to first order, where rho is the reference's current density over the clamp's, so the density ratio of 0.379 is set by the reference device (one unit at I_REF) and c follows from it. With V_BE,REF and V_D drawn from the same kind of junction, a shift of the HBT corner moves I_T and the ramp together, and the analysis gives -0.06 % at hbt wcs and +0.05 % at hbt bcs.
+
+`centred_size()` then picks the side of the C_T units, on the 5 nm grid, that centres the typical frequency at 9.70 MHz. It gives 22.515 um and 9.698 MHz.
+
+## Analysis against simulation
+
+The table compares the analysis with `benches/core_oscillation.sp` at the nine points, run by `make core` (ngspice-45, each point in its own folder under build/runs/core with the kit's .spiceinit and one thread). The simulated figures are those of tests/cases/core_points.csv, written by that run on 2026-12-22. The frequency comes from ten whole periods between the third and thirteenth rising crossings of E1 - E2, the swing is the peak-to-peak of E1, and every figure is taken over the same ten periods. Each cell of the last three columns reads analysis / simulation.
+
+| corner | temp (C) | f analysis (MHz) | f simulated (MHz) | ratio | swing (V) | lowest E (V) | largest V_CE (V) |
+|---|---|---|---|---|---|---|---|
+| tt | -40 | 9.661 | 9.646 | 0.9984 | 0.514 / 0.524 | 0.587 / 0.582 | 1.208 / 1.219 |
+| tt | 27 | 9.698 | 9.704 | 1.0006 | 0.420 / 0.432 | 0.792 / 0.790 | 1.029 / 1.040 |
+| tt | 85 | 9.661 | 9.810 | 1.0154 | 0.336 / 0.340 | 0.986 / 0.995 | 0.885 / 0.886 |
+| slow | -40 | 8.024 | 7.950 | 0.9908 | 0.514 / 0.526 | 0.330 / 0.322 | 1.214 / 1.228 |
+| slow | 27 | 8.056 | 8.016 | 0.9951 | 0.421 / 0.435 | 0.531 / 0.527 | 1.037 / 1.053 |
+| slow | 85 | 8.028 | 8.122 | 1.0117 | 0.338 / 0.344 | 0.722 / 0.728 | 0.895 / 0.895 |
+| fast | -40 | 11.835 | 11.926 | 1.0077 | 0.517 / 0.521 | 0.838 / 0.839 | 1.205 / 1.214 |
+| fast | 27 | 11.877 | 11.979 | 1.0085 | 0.422 / 0.430 | 1.046 / 1.048 | 1.024 / 1.033 |
+| fast | 85 | 11.827 | 12.089 | 1.0222 | 0.336 / 0.338 | 1.243 / 1.254 | 0.879 / 0.880 |
+
+Every figure lies within 2.3 % of simulation for the frequency and within 3.5 % for the levels, inside the 10 % that the analysis must meet. `make test` holds the frequency to 5 % and the levels to 10 % against this table.
+
+The analysis does not follow the simulated temperature drift. It reads the typical frequency flat (9.661, 9.698, 9.661 MHz), while the simulation rises by 1.7 % from -40 to 85 C. The turn-on factor and the switch delay are taken as independent of temperature, and the residue of 1.5 % at 85 C is the part of the drift that they leave out. By the analysis' own sensitivity of -3.5 % drift per unit of c, a c near 6.13 would flatten the simulated drift. That correction is left for the whole block, whose real reference brings its own temperature terms.
+
+The largest V_CE belongs to the cascode, at the moment its pair transistor turns on. Its current then passes V_T / (R_A + R_B), where the drop across the string and the rise of its own V_BE balance, so V_CE,max = VDD - VCAS - V_T + V_BE(V_T / (R_A + R_B)). Above about 60 C the follower, at k V_D + V_F, takes over.
+
+The operating points of the analysis at every corner and temperature follow. The tail headroom is the lowest emitter voltage less the 0.30 V tail knee.
+
+| corner | temp (C) | I_REF (uA) | I_T (uA) | clamp (uA) | V_D (V) | delta (mV) | k V_D - delta (V) | tail headroom (V) | largest V_CE (V), device | planned reference V_CE (V) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | -40 | 6.11 | 30.56 | 19.61 | 0.818 | 80.4 | 0.247 | 0.287 | 1.208, cascode as its pair turns on | 0.794 |
+| tt | 27 | 5.00 | 25.06 | 13.18 | 0.734 | 92.1 | 0.202 | 0.492 | 1.029, cascode as its pair turns on | 0.708 |
+| tt | 85 | 3.97 | 19.96 | 7.68 | 0.647 | 97.7 | 0.161 | 0.686 | 0.885, follower | 0.626 |
+| slow | -40 | 5.59 | 27.87 | 17.75 | 0.822 | 80.5 | 0.249 | 0.030 | 1.214, cascode as its pair turns on | 0.798 |
+| slow | 27 | 4.59 | 22.94 | 12.00 | 0.740 | 92.2 | 0.204 | 0.231 | 1.037, cascode as its pair turns on | 0.714 |
+| slow | 85 | 3.67 | 18.37 | 7.07 | 0.654 | 98.1 | 0.164 | 0.422 | 0.895, follower | 0.633 |
+| fast | -40 | 6.76 | 33.92 | 21.96 | 0.816 | 80.4 | 0.246 | 0.538 | 1.205, cascode as its pair turns on | 0.791 |
+| fast | 27 | 5.52 | 27.76 | 14.73 | 0.731 | 92.1 | 0.200 | 0.746 | 1.024, cascode as its pair turns on | 0.705 |
+| fast | 85 | 4.37 | 22.03 | 8.53 | 0.643 | 97.6 | 0.160 | 0.943 | 0.879, follower | 0.622 |
+
+The clamp carries 7.1 uA at its weakest (slow, 85 C), so 2 I_T (R_A + R_B) stays above V_D at every corner.
+
+## Duty
+
+While Q1 conducts, E2 ramps on the second tail, so that half period is (2 C_T + C_E)(k V_D - delta) / I_T2 + t_s, and the other half has I_T1 in its place. The same pair, followers and load strings set both ramps, so the V_BE offsets of the pair cancel and do not enter the duty. What remains is the tail ratio, I_T1 / (I_T1 + I_T2) less the switch delay's share, and the skew of the output stage over the period. `duty_error()` gives +0.238 pp for 1 % more current in the first tail and +0.97 pp for 1 ns of skew at 9.7 MHz.
+
+The sign is anchored on a known asymmetry. The test deck tests/cases/core_duty.sp adds an ideal 2.5 uA beside the E1 tail, which makes the tails 27.56 and 25.06 uA, and measures the share of ten periods in which B1 is above B2. It read +2.388 pp (tt, 27 C, tests/cases/core_duty.csv, 2026-12-22), where the analysis gives +2.268 pp and the bare current ratio +2.38 pp.
+
+## Budgets
+
+| quantity | figure | budget | source |
+|---|---|---|---|
+| supply current of the core, tt, 27 C | 70.3 uA (simulated 70.3 uA) | | analysis and core_points.csv |
+| planned reference cell, two legs | 10.0 uA | | analysis |
+| planned comparator | 20.0 uA | | plan |
+| CLK into 100 fF at 10 MHz | 2.5 uA | | 100 fF x 2.5 V x 10 MHz |
+| supply current, whole block | 102.8 uA | 200 uA | sum |
+| device area of the core and R_REF | 5025 um2 | 20,000 um2 for the tile | analysis, before routing, rings and spacing |
+| lowest emitter voltage, slow, -40 C, 2.25 V | 0.330 V (simulated 0.322 V) | 0.30 V tail knee | 0.030 V of headroom in the analysis, 0.022 V in simulation |
+| largest V_CE of the core, any corner | 1.214 V (simulated 1.228 V, slow, -40 C) | 1.4 V | cascode as its pair turns on |
+| largest V_CE of the planned reference npn13G2 | 0.798 V (slow, -40 C) | 1.4 V | one V_BE, under a cascode whose base is planned at two V_BE above VSS |
+
+The device area splits into C_T 2028 um2, the hv NMOS mirror 1792 um2, the npn13G2 units 539 um2 at the PCell's 6.7 um pitch, R_CAS and R_REF 515 um2 and the load strings 152 um2. The tile is planned at 100 x 100 um.
+
+The headroom at slow, -40 C is thin. The tail current at the lowest emitter voltage is about 1.3 % below its value at 1 V there, which the linear lambda of the analysis does not fully follow, and it accounts for part of the -0.9 % of the analysis at that point.
+
+## Frequency window
+
+The frequency row asks for 8 to 12 MHz at every corner from -40 to 85 C, a span of 1.5. The terms that share it are listed below, each as the frequency over that at tt, 27 C and 2.5 V, from the analysis.
+
+| term | analysis |
+|---|---|
+| rppd and cap_cmim wcs | 0.8335 |
+| rppd and cap_cmim bcs | 1.2208 |
+| hbt wcs | 0.9994 |
+| hbt bcs | 1.0005 |
+| supply 2.25 V | 0.9972 |
+| supply 2.75 V | 1.0028 |
+| temperature -40 C, tt | 0.9962 |
+| temperature 85 C, tt | 0.9962 |
+| rppd tc2 alone, -40 C | 0.9982 |
+| rppd tc2 alone, 85 C | 0.9987 |
+
+The corner values alone, with the frequency going as 1 / (R_REF C_T), give (286 / 234) (1.1 / 0.9) = 1.494, which is 99.6 % of the span and leaves 0.2 % at each end. In the analysis the passives take 1.4646 instead, because C_E, the switch delay (4.3 % of each half period) and the rppd heads and plate perimeter do not follow the corners. That leaves 1.2 % at each end.
+
+The supply takes 0.28 % at each end (1.11 %/V in the analysis, 1.05 %/V simulated at tt, 27 C). The tail mirror of the core is a plain one, and the replica-biased mirror of the block is meant to take this term toward the 0.3 %/V of the plan. If the supply had to use the whole 1.2 %, it could take 4.8 %/V. With the curvature of 0.38 % left by the first-order temperature match, it can take 3.3 %/V. The tc2 of rppd costs 0.18 % at -40 C, and it is part of that curvature.
+
+The analysis puts the whole corners at 8.024 to 11.877 MHz, a spread of 1.480 inside the span, with a best centre of 9.73 MHz for equal margins. The simulation of the same design gives 7.950 MHz at slow, -40 C and 12.089 MHz at fast, 85 C, a spread of 1.521, because of its 1.7 % temperature drift. No centre fits that spread. The record of this first design is therefore as follows.
+
+| attempt | design | slow lowest (MHz) | fast highest (MHz) | source |
+|---|---|---|---|---|
+| 1 | c = 5.651 from the analysis, core bench with the ideal reference | 7.950 at -40 C | 12.089 at 85 C | core_points.csv, 2026-12-22 |
+
+The frequency row stays open in signoff/pending until the whole block is simulated. The next attempt takes c from the simulated drift, which the analysis expects to bring the spread to about 1.48.
+
+## Running the analysis
+
+You print every table of this page with
+
+```
+make core                                   # the nine simulated points into build/runs/core
+build/venv/bin/python -m aeglay.analysis.relaxation
+```
+
+`make fixtures` runs every deck whose table lies in tests/cases again. Each run of ngspice on this core reports that the rppd body-to-substrate voltage is above the model's vmax for the resistors near VDD. The kit's rppd card sets no vmax, and the warning was left as it is.
