@@ -121,6 +121,8 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
 
     wanted = [name.strip() for name in arguments.figures.split(",") if name.strip()]
+    if not wanted:
+        raise BenchError("no figure is named, so no run could fail")
     points = [(relaxation.corner(name), float(temp)) for name in arguments.corners.split(",")
               for temp in arguments.temps.split(",")]
     if arguments.vdd is not None:
@@ -131,7 +133,6 @@ def main(argv=None):
     netlist = None
     fields = {}
     if arguments.core:
-        fields = {}
         for name, value in parse_assignments(arguments.size, "size").items():
             default = getattr(relaxation_core.CoreSize(), name, None)
             if default is None:
@@ -147,6 +148,17 @@ def main(argv=None):
         netlist = arguments.output / "relaxation_core.spice"
         arguments.output.mkdir(parents=True, exist_ok=True)
         relaxation_core.relaxation_core(size).write(netlist)
+
+    # Check the table to append to before any run
+    names = list(parameters) + (["iref"] if arguments.reference else []) + list(fields)
+    columns = ["corner", "temp", "vdd"] + [name for index, name in enumerate(names) if name not in names[:index]] + wanted
+    command = " ".join(["scripts/run_bench.py"] + [str(item) for item in (argv or sys.argv[1:])])
+    if arguments.csv and arguments.append:
+        if not arguments.csv.is_file():
+            raise BenchError(f"there is no table {arguments.csv} to append to")
+        lines = [line for line in arguments.csv.read_text().splitlines() if not line.startswith("#")]
+        if not lines or lines[0].split(",") != columns:
+            raise BenchError(f"{arguments.csv} has other columns than {','.join(columns)}")
 
     # Run folders
     jobs = []
@@ -187,12 +199,7 @@ def main(argv=None):
 
     # Table of figures
     if arguments.csv:
-        command = " ".join(["scripts/run_bench.py"] + [str(item) for item in (argv or sys.argv[1:])])
-        columns = list(rows[0])
         if arguments.append:
-            lines = [line for line in arguments.csv.read_text().splitlines() if not line.startswith("#")]
-            if not lines or lines[0].split(",") != columns:
-                raise BenchError(f"{arguments.csv} has other columns than {','.join(columns)}")
             handle = open(arguments.csv, "a", newline="")
             handle.write(f"# Appended by {command}\n")
         else:

@@ -150,3 +150,23 @@ def test_bad_size_on_the_command_line_fails(tmp_path, item, message):
     with pytest.raises(run_bench.BenchError, match=message):
         run_bench.main([str(ROOT / "benches" / "core_oscillation.sp"), "--figures", "freq_mhz", "--core",
                         "--size", item, "--output", str(tmp_path)])
+
+
+def test_no_figure_named_fails(tmp_path):
+    progress("--figures with no name")
+    with pytest.raises(run_bench.BenchError, match="no figure"):
+        run_bench.main([str(ROOT / "benches" / "core_oscillation.sp"), "--figures", ",", "--output", str(tmp_path)])
+
+
+def test_append_to_absent_or_other_table_fails(tmp_path):
+    arguments = [str(ROOT / "benches" / "core_oscillation.sp"), "--figures", "freq_mhz", "--corners", "tt",
+                 "--temps", "27", "--output", str(tmp_path / "runs"), "--append", "--csv"]
+    progress("append to a table that does not exist")
+    with pytest.raises(run_bench.BenchError, match="no table"):
+        run_bench.main(arguments + [str(tmp_path / "absent.csv")])
+    progress("append to a table with other columns")
+    other = tmp_path / "other.csv"
+    other.write_text("# Written by hand\ncorner,temp,vdd,swing_v\ntt,27,2.5,0.4\n")
+    with pytest.raises(run_bench.BenchError, match="other columns"):
+        run_bench.main(arguments + [str(other)])
+    assert not (tmp_path / "runs").exists()

@@ -245,8 +245,8 @@ def core(size, point_corner, temp, reference_current_a, vdd=None, turn_on_factor
     through R_A and the follower reaches one, so each ramp stops short of k V_D by delta = V_T ln m
     with m = 2 I_T / I_on. The switch itself takes t_s, in which the internal nodes swing through
     their resistors, and adds it to each half period while the falling emitter goes on falling
-    at the ramp's slope. Just before the switch the conducting emitter
-    sags by sigma V_T, which shifts the whole emitter waveform down without changing its period.
+    at the ramp's slope. Just before the switch the conducting emitter sags by sigma V_T, which
+    shifts the whole emitter waveform down without changing its period.
     """
     size.validate()
     vdd = point_corner.vdd if vdd is None else vdd
@@ -270,6 +270,7 @@ def core(size, point_corner, temp, reference_current_a, vdd=None, turn_on_factor
     for _ in range(50):
         on = 2 * tail
         vbe_on = device.vbe(on / size.pair_units, temp)
+        # Take the follower sources' drains 1 V below VDD, between the two levels of B1 and B2
         follower = size.follower_source_units * unit_current * mirror_gain(vdd - 1.0, reference_drain)
         vbe_follower = device.vbe(follower / size.follower_units, temp)
 
@@ -302,7 +303,7 @@ def core(size, point_corner, temp, reference_current_a, vdd=None, turn_on_factor
     half_period = (2 * capacitance + emitter_capacitance) * ramp / tail + switch_delay
     frequency = 1 / (2 * half_period)
 
-    # Cascode bias and collector-emitter voltages
+    # Cascode bias and collector-emitter voltages, the VCAS source's drain taken at its 0.4 V design drop
     cascode_current = size.cascode_source_units * unit_current * mirror_gain(vdd - 0.4, reference_drain)
     cascode = vdd - cascode_current * cascode_resistor
     vbe_cascode = device.vbe(on / size.pair_units, temp)
