@@ -11,7 +11,7 @@ export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
 CELLS := npn_pair
-NETLISTS := npn_pair relaxation_core
+NETLISTS := npn_pair relaxation_core relaxation_clock
 SOURCES := $(wildcard aeglay/*.py aeglay/*/*.py scripts/*.py)
 
 .PHONY: all layout netlist check-matching signoff test venv clean core fixtures

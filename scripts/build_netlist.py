@@ -6,11 +6,13 @@ import sys
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
 from aeglay import cells  # noqa: E402
+from aeglay.blocks.relaxation_clock import relaxation_clock  # noqa: E402
 from aeglay.blocks.relaxation_core import relaxation_core  # noqa: E402
 
 # Schematics by cell name
 SCHEMATICS = {
     "npn_pair": cells.npn_pair,
+    "relaxation_clock": relaxation_clock,
     "relaxation_core": relaxation_core,
 }
 

@@ -299,3 +299,28 @@ def test_clamp_that_cannot_conduct_fails():
     progress("load string of one tenth the length")
     with pytest.raises(relaxation.AnalysisError, match="clamp does not conduct"):
         relaxation.core(size, relaxation.corner("tt"), 27.0, 5e-6)
+
+
+# Whole block
+
+def test_block_reference_is_the_law_with_c_from_density():
+    # By hand: the V_BE/R npn13G2 runs at I_REF / 8 in 32 unit areas, 1/256 of the density of one unit
+    # at I_REF, so its V_BE is that unit's less NF V_T ln 256, which is c = 1.018 x 5.545 = 5.645.
+    # NF's temperature term and the Early factor at the lower density leave up to 0.7 % at 85 C.
+    from aeglay.blocks.relaxation_clock import ClockSize
+    bias = ClockSize().bias
+    block = relaxation.block_reference(bias)
+    law = relaxation.Reference(c=1.018 * math.log(256), resistor_width=bias.resistor_width,
+                               resistor_length=bias.resistor_length, resistor_units=bias.resistor_units)
+    typical = relaxation.corner("tt")
+    for temp in relaxation.TEMPERATURES:
+        ours = relaxation.reference_current(block, typical, temp)
+        plain = relaxation.reference_current(law, typical, temp)
+        progress(f"{temp:g} C: V_BE/R cell {ours * 1e6:.4f} uA, law with c = 5.645 {plain * 1e6:.4f} uA")
+        assert ours == pytest.approx(plain, rel=1e-2)
+
+
+def test_block_hand_ratio_of_a_stopped_clock_fails():
+    progress("block hand ratio at 0 MHz")
+    with pytest.raises(relaxation.AnalysisError, match="0 MHz"):
+        relaxation.block_hand_ratio(0.0, relaxation.corner("tt"), 27.0)

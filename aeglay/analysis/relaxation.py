@@ -180,12 +180,14 @@ class Reference:
     resistor_length: float = 437.35
     device_units: int = 1
     device_current_ratio: float = 1.0
+    resistor_units: int = 1
 
 
 def reference_current(reference, point_corner, temp):
     """Solve I_REF = (V_BE,REF(I_REF) - c V_T) / R_REF at one corner and temperature."""
     values = kit_values(point_corner.res, point_corner.cap, point_corner.hbt)
-    resistance = rppd(reference.resistor_width, reference.resistor_length, temp, values["rsh_rppd"])
+    resistance = reference.resistor_units * rppd(reference.resistor_width, reference.resistor_length, temp,
+                                                 values["rsh_rppd"])
     device = Npn(point_corner.hbt)
     thermal = thermal_voltage(temp)
     current = 5e-6
@@ -238,7 +240,8 @@ class CorePoint:
 
 
 def core(size, point_corner, temp, reference_current_a, vdd=None, turn_on_factor=TURN_ON_FACTOR,
-         switch_delay=SWITCH_DELAY, sag_factor=SAG_FACTOR, emitter_capacitance=EMITTER_CAPACITANCE):
+         switch_delay=SWITCH_DELAY, sag_factor=SAG_FACTOR, emitter_capacitance=EMITTER_CAPACITANCE,
+         replica=False):
     """Frequency, swing, headroom and V_CE of the core at one corner, temperature and reference current.
 
     The off transistor regenerates once it carries I_on = epsilon V_T / R_A, where the loop gain
@@ -247,6 +250,9 @@ def core(size, point_corner, temp, reference_current_a, vdd=None, turn_on_factor
     their resistors, and adds it to each half period while the falling emitter goes on falling
     at the ramp's slope. Just before the switch the conducting emitter sags by sigma V_T, which
     shifts the whole emitter waveform down without changing its period.
+
+    With replica set, the mirror's reference unit sits at the replica emitter level VDD - V_F - V_BE
+    of the block, and otherwise at its own gate voltage.
     """
     size.validate()
     vdd = point_corner.vdd if vdd is None else vdd
@@ -264,8 +270,11 @@ def core(size, point_corner, temp, reference_current_a, vdd=None, turn_on_factor
     sag = sag_factor * thermal
 
     # Settle the tail current against the tail drain voltage it sets
-    reference_drain = mirror_vgs(temp)
     unit_current = reference_current_a / size.reference_units
+    reference_drain = mirror_vgs(temp)
+    if replica:
+        follower_unit = unit_current * size.follower_source_units / size.follower_units
+        reference_drain = vdd - device.vbe(follower_unit, temp) - device.vbe(unit_current, temp)
     tail = size.tail_units * unit_current
     for _ in range(50):
         on = 2 * tail
@@ -407,6 +416,32 @@ def centred_size(size, reference, target_mhz=TARGET_MHZ):
 
     side = bisect(error, 5.0, 75.0, steps=40)
     return replace(size, capacitor_side=round(side / 0.005) * 0.005)
+
+
+# Whole block
+
+def block_reference(bias):
+    """The block's V_BE/R cell as a reference law: c = 0, the npn13G2 at a low current density."""
+    return Reference(c=0.0, resistor_width=bias.resistor_width, resistor_length=bias.resistor_length,
+                     resistor_units=bias.resistor_units,
+                     device_units=bias.reference_npn_nx * bias.reference_npn_count,
+                     device_current_ratio=1 / bias.pmos_reference_units)
+
+
+def block(point_corner, temp, vdd=None, size=None):
+    """The core inside the whole block: the V_BE/R reference and the replica-biased mirror."""
+    from aeglay.blocks.relaxation_clock import ClockSize
+    size = size or ClockSize()
+    reference = block_reference(size.bias)
+    output = reference_current(reference, point_corner, temp) * size.bias.pmos_output_units \
+        / size.bias.pmos_reference_units
+    return core(size.core, point_corner, temp, output, vdd, replica=True)
+
+
+def block_hand_ratio(simulated_mhz, point_corner, temp, vdd=None, size=None):
+    if not simulated_mhz > 0:
+        raise AnalysisError(f"a simulated frequency of {simulated_mhz} MHz has no hand ratio")
+    return simulated_mhz / block(point_corner, temp, vdd, size).frequency_mhz
 
 
 # Hand ratio

@@ -76,11 +76,14 @@ def string(circuit, name, top, bottom, count, size):
                     w=micrometres(size.resistor_width), l=micrometres(size.resistor_length))
 
 
-def relaxation_core(size=CoreSize()):
-    """Schematic of the cross-coupled core with its loads, clamps, C_T and mirror, biased through IREF."""
+def mirror_unit(size):
+    return {"w": micrometres(size.mos_width), "l": micrometres(size.mos_length), "ng": 1}
+
+
+def add_core(circuit, size, gate):
+    """Add the cross-coupled core with its loads, clamps, C_T, VCAS and mirror outputs on the gate line."""
     size.validate()
-    circuit = Circuit("relaxation_core", CORE_PORTS)
-    mos = {"w": micrometres(size.mos_width), "l": micrometres(size.mos_length), "ng": 1}
+    mos = mirror_unit(size)
 
     for side, other in (("1", "2"), ("2", "1")):
         # Pair transistor and its cascode
@@ -97,9 +100,9 @@ def relaxation_core(size=CoreSize()):
 
         # Tail and follower sources
         units(circuit, f"MT{side}", size.tail_units,
-              lambda name: circuit.add(name, "sg13_hv_nmos", [f"E{side}", "IREF", "VSS", "VSS"], **mos))
+              lambda name: circuit.add(name, "sg13_hv_nmos", [f"E{side}", gate, "VSS", "VSS"], **mos))
         units(circuit, f"MF{side}", size.follower_source_units,
-              lambda name: circuit.add(name, "sg13_hv_nmos", [f"B{side}", "IREF", "VSS", "VSS"], **mos))
+              lambda name: circuit.add(name, "sg13_hv_nmos", [f"B{side}", gate, "VSS", "VSS"], **mos))
 
     # Timing capacitor, half of the units each way round so that both plates see E1 and E2 alike
     plate = micrometres(size.capacitor_side)
@@ -111,9 +114,13 @@ def relaxation_core(size=CoreSize()):
     circuit.add("RCAS", "rppd", ["VDD", "VCAS", "VSS"], w=micrometres(size.cascode_resistor_width),
                 l=micrometres(size.cascode_resistor_length))
     units(circuit, "MC", size.cascode_source_units,
-          lambda name: circuit.add(name, "sg13_hv_nmos", ["VCAS", "IREF", "VSS", "VSS"], **mos))
+          lambda name: circuit.add(name, "sg13_hv_nmos", ["VCAS", gate, "VSS", "VSS"], **mos))
 
-    # Mirror reference
+
+def relaxation_core(size=CoreSize()):
+    """Schematic of the core alone, its mirror referenced to a diode-connected unit at IREF."""
+    circuit = Circuit("relaxation_core", CORE_PORTS)
+    add_core(circuit, size, "IREF")
     units(circuit, "MR", size.reference_units,
-          lambda name: circuit.add(name, "sg13_hv_nmos", ["IREF", "IREF", "VSS", "VSS"], **mos))
+          lambda name: circuit.add(name, "sg13_hv_nmos", ["IREF", "IREF", "VSS", "VSS"], **mirror_unit(size)))
     return circuit

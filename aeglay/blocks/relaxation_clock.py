@@ -1,0 +1,172 @@
+"""Relaxation clock block."""
+
+from dataclasses import dataclass, field
+
+from aeglay.blocks.relaxation_core import CoreSize, add_core, micrometres, mirror_unit, npn, units
+from aeglay.circuit import Circuit, CircuitError
+
+CLOCK_PORTS = ["VDD", "VSS", "EN", "CLK"]
+
+
+@dataclass(frozen=True)
+class BiasSize:
+    """Reference cell, start-up and replica-biased mirror, lengths in um.
+
+    The reference is a V_BE/R cell whose npn13G2 runs at a low current density, so that its V_BE is
+    the V_BE of a unit at I_REF less c V_T with c = NF ln(area ratio / current ratio).
+    """
+    reference_npn_nx: int = 4           # Nx of each npn13G2 of the V_BE/R device
+    reference_npn_count: int = 8
+    resistor_width: float = 1.0         # R_REF, equal rppd units in series
+    resistor_length: float = 54.67
+    resistor_units: int = 8
+    pmos_width: float = 4.0             # sg13_hv_pmos unit of the reference's mirror
+    pmos_length: float = 4.0
+    pmos_reference_units: int = 8       # diode of the mirror, carrying I_REF
+    pmos_output_units: int = 8          # I_REF into the replica
+    pmos_start_units: int = 4           # start-up sense
+    follower_width: float = 8.0         # hv NMOS from the V_BE/R collector node to R_REF
+    follower_length: float = 2.0
+    cascode_width: float = 8.0          # hv NMOS cascode of the V_BE/R npn13G2
+    cascode_length: float = 2.0
+    return_pmos_width: float = 8.0      # sg13_hv_pmos mirror that returns the replica's current
+    return_pmos_length: float = 4.0
+    sense_width: float = 0.3            # weak hv NMOS pull-down of the start-up sense node
+    sense_length: float = 80.0
+    kick_width: float = 0.5             # hv PMOS that lifts Y to start the cell
+    kick_length: float = 2.0
+    loop_capacitor_side: float = 8.0    # cap_cmim on the V_BE/R collector node
+
+
+@dataclass(frozen=True)
+class OutputSize:
+    """Comparator on B1 and B2, and the CMOS buffer to CLK, lengths in um."""
+    input_width: float = 8.0
+    input_length: float = 1.0
+    load_width: float = 4.0             # sg13_hv_pmos loads and mirrors of the comparator
+    load_length: float = 1.0
+    sink_width: float = 4.0             # hv NMOS mirror that turns one side round to the output
+    sink_length: float = 1.0
+    tail_units: int = 2                 # units of the core's mirror in the comparator tail
+    logic_length: float = 0.45
+    logic_nmos_width: float = 1.0
+    logic_pmos_width: float = 2.0
+    first_pmos_width: float = 3.0       # sets the first inverter's threshold near the middle of CO
+    driver_nmos_width: float = 3.0      # last inverter, which drives the 100 fF on CLK
+    driver_pmos_width: float = 8.0
+
+
+@dataclass(frozen=True)
+class ClockSize:
+    # C_T is a little smaller than the core bench's, to centre the whole block at 9.70 MHz
+    core: CoreSize = field(default_factory=lambda: CoreSize(capacitor_side=22.355))
+    bias: BiasSize = field(default_factory=BiasSize)
+    output: OutputSize = field(default_factory=OutputSize)
+
+
+def mos(circuit, name, kind, drain, gate, source, width, length):
+    body = "VDD" if kind == "pmos" else "VSS"
+    circuit.add(name, f"sg13_hv_{kind}", [drain, gate, source, body], w=micrometres(width),
+                l=micrometres(length), ng=1)
+
+
+def inverter(circuit, name, input_net, output, width_n, width_p, length):
+    mos(circuit, f"{name}_N", "nmos", output, input_net, "VSS", width_n, length)
+    mos(circuit, f"{name}_P", "pmos", output, input_net, "VDD", width_p, length)
+
+
+def add_bias(circuit, size, core):
+    """Add the V_BE/R reference, its start-up and the replica-biased mirror that drives the gate line NG."""
+    unit = mirror_unit(core)
+
+    def pmos_units(name, count, drain):
+        units(circuit, name, count, lambda each: mos(circuit, each, "pmos", drain, "P", "VDD",
+                                                       size.pmos_width, size.pmos_length))
+
+    # V_BE/R cell: the follower holds R_REF at the V_BE of QREF, whose collector current is set by MPY
+    pmos_units("MP0", size.pmos_reference_units, "P")
+    mos(circuit, "MNF", "nmos", "P", "Y", "X", size.follower_width, size.follower_length)
+    resistor_nodes = ["X"] + [f"RREF_N{index}" for index in range(1, size.resistor_units)] + ["VSS"]
+    for index in range(size.resistor_units):
+        circuit.add(f"RREF_{index + 1}", "rppd", [resistor_nodes[index], resistor_nodes[index + 1], "VSS"],
+                    w=micrometres(size.resistor_width), l=micrometres(size.resistor_length))
+    for index in range(1, size.reference_npn_count + 1):
+        circuit.add(f"QREF_{index}", "npn13G2", ["QC", "X", "VSS", "VSS"], Nx=size.reference_npn_nx,
+                    le="0.9u", we="0.07u")
+    # Cascode QREF with an hv NMOS, which stands any voltage that the start-up puts on Y
+    pmos_units("MPY", 1, "Y")
+    mos(circuit, "MNC", "nmos", "Y", "W", "QC", size.cascode_width, size.cascode_length)
+    circuit.add("CY", "cap_cmim", ["Y", "VSS"], w=micrometres(size.loop_capacitor_side),
+                l=micrometres(size.loop_capacitor_side))
+
+    # Cascode bias two V_BE above VSS
+    pmos_units("MPW", 1, "W")
+    npn(circuit, "DW1", "W", "W", "WM")
+    npn(circuit, "DW2", "WM", "WM", "VSS")
+
+    # Start-up: S stays low and the kick lifts Y until the cell's own current pulls S up
+    pmos_units("MPS", size.pmos_start_units, "S")
+    mos(circuit, "MSD", "nmos", "S", "EN", "VSS", size.sense_width, size.sense_length)
+    mos(circuit, "MKICK", "pmos", "Y", "S", "VDD", size.kick_width, size.kick_length)
+
+    # Replica-biased mirror: the reference unit MR has its drain held near the emitter level
+    # VDD - V_F - V_BE by the NMOS cascode MCAS, whose gate sits at the follower level of a replica
+    # follower. Its current returns through two mirrors to sink from the gate line, which I_REF feeds,
+    # so the gate line integrates the difference and is the loop's only slow node.
+    pmos_units("MPO", size.pmos_output_units, "NG")
+    npn(circuit, "QRF", "VDD", "VDD", "BR")
+    circuit.add("MFR_1", "sg13_hv_nmos", ["BR", "NG", "VSS", "VSS"], **unit)
+    units(circuit, "MR", core.reference_units,
+          lambda each: circuit.add(each, "sg13_hv_nmos", ["D", "NG", "VSS", "VSS"], **unit))
+    circuit.add("MCAS", "sg13_hv_nmos", ["H", "BR", "D", "VSS"], **unit)
+    mos(circuit, "MPH", "pmos", "H", "H", "VDD", size.return_pmos_width, size.return_pmos_length)
+    mos(circuit, "MPJ", "pmos", "J", "H", "VDD", size.return_pmos_width, size.return_pmos_length)
+    circuit.add("MNJ", "sg13_hv_nmos", ["J", "J", "VSS", "VSS"], **unit)
+    circuit.add("MNG", "sg13_hv_nmos", ["NG", "J", "VSS", "VSS"], **unit)
+
+    # Enable: EN low holds the PMOS line and VCAS at VDD, Y and the gate line at VSS, and the kick off
+    mos(circuit, "MENP", "pmos", "P", "EN", "VDD", 2.0, 0.45)
+    mos(circuit, "MENS", "pmos", "S", "EN", "VDD", 1.0, 0.45)
+    mos(circuit, "MENY", "nmos", "Y", "ENB", "VSS", 1.0, 0.45)
+    mos(circuit, "MENG", "nmos", "NG", "ENB", "VSS", 2.0, 0.45)
+    mos(circuit, "MENV", "pmos", "VCAS", "EN", "VDD", 2.0, 0.45)
+
+
+def add_output(circuit, size, core):
+    """Add the comparator on B1 and B2 and the buffer that gives CLK high while Q1 conducts."""
+    unit = mirror_unit(core)
+
+    # Comparator: NMOS pair, PMOS diode loads, both sides mirrored to a push-pull output
+    mos(circuit, "MCP1", "nmos", "N1", "B1", "CS", size.input_width, size.input_length)
+    mos(circuit, "MCP2", "nmos", "N2", "B2", "CS", size.input_width, size.input_length)
+    units(circuit, "MCT", size.tail_units,
+          lambda each: circuit.add(each, "sg13_hv_nmos", ["CS", "NG", "VSS", "VSS"], **unit))
+    mos(circuit, "MCL1", "pmos", "N1", "N1", "VDD", size.load_width, size.load_length)
+    mos(circuit, "MCL2", "pmos", "N2", "N2", "VDD", size.load_width, size.load_length)
+    mos(circuit, "MCM1", "pmos", "N3", "N1", "VDD", size.load_width, size.load_length)
+    mos(circuit, "MCM2", "pmos", "CO", "N2", "VDD", size.load_width, size.load_length)
+    mos(circuit, "MCN3", "nmos", "N3", "N3", "VSS", size.sink_width, size.sink_length)
+    mos(circuit, "MCN4", "nmos", "CO", "N3", "VSS", size.sink_width, size.sink_length)
+    mos(circuit, "MENC", "nmos", "CO", "ENB", "VSS", 1.0, 0.45)
+
+    # Buffer: CO is high while Q2 conducts, so one inverter, a NAND with EN and the driver follow
+    length = size.logic_length
+    inverter(circuit, "IB1", "CO", "Q1ON", size.logic_nmos_width, size.first_pmos_width, length)
+    mos(circuit, "MNA1", "nmos", "CLKB", "Q1ON", "NA", 2 * size.logic_nmos_width, length)
+    mos(circuit, "MNA2", "nmos", "NA", "EN", "VSS", 2 * size.logic_nmos_width, length)
+    mos(circuit, "MPA1", "pmos", "CLKB", "Q1ON", "VDD", size.logic_pmos_width, length)
+    mos(circuit, "MPA2", "pmos", "CLKB", "EN", "VDD", size.logic_pmos_width, length)
+    inverter(circuit, "IDRV", "CLKB", "CLK", size.driver_nmos_width, size.driver_pmos_width, length)
+
+
+def relaxation_clock(size=ClockSize()):
+    """Schematic of the whole relaxation clock, flat, with ports VDD, VSS, EN and CLK."""
+    if size.core.reference_units < 1:
+        raise CircuitError("relaxation_clock needs at least one reference unit in its replica")
+    circuit = Circuit("relaxation_clock", CLOCK_PORTS)
+    inverter(circuit, "IEN", "EN", "ENB", size.output.logic_nmos_width, size.output.logic_pmos_width,
+             size.output.logic_length)
+    add_core(circuit, size.core, "NG")
+    add_bias(circuit, size.bias, size.core)
+    add_output(circuit, size.output, size.core)
+    return circuit

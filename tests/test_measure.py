@@ -1,0 +1,259 @@
+# Waveform measurement tests
+import importlib.util
+import math
+import shutil
+import subprocess
+
+import pytest
+
+from aeglay import measure
+from conftest import ROOT, progress
+
+VDD = 2.5
+
+
+def square(path, frequency_hz, duty, cycles=20, start_high=False, step=0.05e-9, rise=0.2e-9, until=None,
+           extra=None):
+    """Write a trapezoidal clock as wrdata would, with v(clk) and a constant i(vdd) of -100 uA."""
+    period = 1 / frequency_hz
+    offset = 0.3 * period if start_high else 0.0
+    end = until if until is not None else cycles * period
+    lines = ["time v(clk) i(vdd)" + (" " + " ".join(extra) if extra else "")]
+    count = int(end / step) + 1
+    for index in range(count):
+        time = index * step
+        phase = ((time + offset) % period) / period * period
+        high_time = duty * period
+        if phase < rise:
+            value = VDD * phase / rise
+        elif phase < high_time:
+            value = VDD
+        elif phase < high_time + rise:
+            value = VDD * (1 - (phase - high_time) / rise)
+        else:
+            value = 0.0
+        row = [f"{time:.6e}", f"{value:.6e}", "-1.0e-04"]
+        if extra:
+            row += [f"{float(index % 7):.3e}" for _ in extra]
+        lines.append(" ".join(row))
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def run(bench, folder, *options, corner="tt", temp="27"):
+    """Run aeglay.measure as signoff would, in a clean process, and return its exit code and output."""
+    environment = {"SIGNOFF_DIR": str(folder), "SIGNOFF_CORNER": corner, "SIGNOFF_TEMP": temp,
+                   "SIGNOFF_VDD": str(VDD), "PDK_ROOT": "/opt/pdk", "PATH": "/usr/bin:/bin"}
+    result = subprocess.run(["python3", "-m", "aeglay.measure", bench, *options], cwd=ROOT, env=environment,
+                            capture_output=True, text=True)
+    return result.returncode, result.stdout + result.stderr
+
+
+def figures(output):
+    values = {}
+    for line in output.splitlines():
+        name, _, value = line.partition(" = ")
+        if value:
+            values[name] = float(value)
+    return values
+
+
+# Duty in both edge orders
+
+@pytest.mark.parametrize("duty,expected", [(0.3, -20.0), (0.7, 20.0)])
+@pytest.mark.parametrize("start_high", [False, True])
+def test_duty_in_both_edge_orders(tmp_path, duty, expected, start_high):
+    path = square(tmp_path / "waveform.txt", 10e6, duty, start_high=start_high)
+    waveform = measure.read(path)
+    result = measure.clock(waveform["time"], waveform["v(clk)"], VDD / 2)
+    progress(f"{duty:.0%} duty, window opening {'high' if start_high else 'low'}: {result.duty_error_pp:+.3f} pp")
+    assert result.duty_error_pp == pytest.approx(expected, abs=0.05)
+    assert result.frequency_mhz == pytest.approx(10.0, rel=1e-4)
+
+
+def test_frequency_from_interpolated_crossings(tmp_path):
+    # A crossing count over 2 us would read 9.5 and 10.0 MHz alike, the whole periods do not
+    for frequency in (9.55e6, 9.95e6):
+        path = square(tmp_path / "waveform.txt", frequency, 0.5, until=2e-6)
+        waveform = measure.read(path)
+        result = measure.clock(waveform["time"], waveform["v(clk)"], VDD / 2)
+        progress(f"{frequency / 1e6} MHz over 2 us reads {result.frequency_mhz:.4f} MHz")
+        assert result.frequency_mhz == pytest.approx(frequency / 1e6, rel=1e-4)
+
+
+def test_stopped_clock_reads_zero(tmp_path):
+    path = tmp_path / "waveform.txt"
+    path.write_text("time v(clk) i(vdd)\n" + "".join(f"{index * 1e-9:.3e} 0.0 -1e-4\n" for index in range(3000)))
+    progress("complete waveform of a stopped clock")
+    code, output = run("oscillation", tmp_path, "--until", "2.9e-6")
+    assert code == 0, output
+    assert figures(output)["freq_mhz"] == 0.0
+
+
+def test_missing_edge_fails(tmp_path):
+    path = square(tmp_path / "waveform.txt", 10e6, 0.5)
+    lines = path.read_text().splitlines()
+    # Hold the clock high from before one falling edge until after the next rising edge
+    for index in range(1 + int(0.52e-6 / 0.05e-9), 1 + int(0.62e-6 / 0.05e-9)):
+        time, _, current = lines[index].split()
+        lines[index] = f"{time} {VDD:.6e} {current}"
+    path.write_text("\n".join(lines) + "\n")
+    waveform = measure.read(path)
+    progress("one falling edge missing")
+    with pytest.raises(measure.MeasureError, match="edge is missing"):
+        measure.clock(waveform["time"], waveform["v(clk)"], VDD / 2)
+
+
+def test_missing_truncated_and_garbled_waveforms_fail(tmp_path):
+    progress("no waveform")
+    code, output = run("oscillation", tmp_path, "--until", "2e-6")
+    assert code != 0 and "there is no waveform" in output
+    path = square(tmp_path / "waveform.txt", 10e6, 0.5, until=2e-6)
+    text = path.read_text()
+
+    progress("waveform cut at 1 us")
+    path.write_text(text[: len(text) // 2].rsplit("\n", 1)[0] + "\n")
+    code, output = run("oscillation", tmp_path, "--until", "2e-6")
+    assert code != 0 and "cut short" in output
+
+    progress("waveform whose last line is cut in the middle")
+    path.write_text(text.rstrip("\n")[:-8] + "\n")
+    code, output = run("oscillation", tmp_path, "--until", "2e-6")
+    assert code != 0
+
+    progress("waveform with a garbled line")
+    lines = text.splitlines()
+    lines[100] = "1.2e-9 2.5x -1e-4"
+    path.write_text("\n".join(lines) + "\n")
+    code, output = run("oscillation", tmp_path, "--until", "2e-6")
+    assert code != 0 and "not a number" in output
+
+    progress("waveform without its header")
+    path.write_text("\n".join(lines[1:]) + "\n")
+    code, output = run("oscillation", tmp_path)
+    assert code != 0 and "header" in output
+
+
+def test_supply_over_whole_periods(tmp_path):
+    square(tmp_path / "waveform.txt", 10e6, 0.5, until=2e-6)
+    progress("supply current of a constant -100 uA")
+    code, output = run("oscillation", tmp_path, "--until", "2e-6")
+    assert code == 0, output
+    assert figures(output)["supply_ua"] == pytest.approx(100.0, rel=1e-6)
+
+
+def test_hand_ratio_needs_a_known_corner(tmp_path):
+    square(tmp_path / "waveform.txt", 10e6, 0.5, until=2e-6)
+    progress("hand ratio at a corner that does not exist")
+    code, output = run("oscillation", tmp_path, "--until", "2e-6", "--hand", corner="nokit")
+    assert code != 0
+
+
+# Line sensitivity
+
+def test_line_sensitivity_by_hand(tmp_path):
+    # By hand: 9.55 and 9.95 MHz over 0.5 V is 0.4 / 9.75 / 0.5 = 8.205 %/V
+    square(tmp_path / "low.txt", 9.55e6, 0.5, until=2e-6)
+    square(tmp_path / "high.txt", 9.95e6, 0.5, until=2e-6)
+    progress("9.55 MHz at 2.25 V and 9.95 MHz at 2.75 V")
+    code, output = run("line", tmp_path, "--until", "2e-6", "--low", "2.5", "--high", "3.0")
+    assert code == 0, output
+    assert figures(output)["line_pct_per_v"] == pytest.approx(8.205, abs=0.005)
+
+
+# Start-up
+
+def settling_clock(path, periods, enable=0.1e-6, step=0.02e-9):
+    """Write a clock whose successive periods are given, its first rising edge 20 ns after enable."""
+    edges = [enable + 20e-9]
+    for period in periods:
+        edges.append(edges[-1] + period)
+    end = edges[-1] + 0.2 * periods[-1]
+    lines = ["time v(clk)"]
+    count = int(end / step) + 1
+    position = 0
+    for index in range(count):
+        time = index * step
+        while position + 1 < len(edges) and time >= edges[position + 1]:
+            position += 1
+        if time < edges[0]:
+            value = 0.0
+        else:
+            length = periods[min(position, len(periods) - 1)]
+            phase = (time - edges[position]) / length
+            value = VDD if phase < 0.5 else 0.0
+        lines.append(f"{time:.6e} {value:.4e}")
+    path.write_text("\n".join(lines) + "\n")
+    return edges
+
+
+@pytest.mark.parametrize("error,settled_at", [(0.0099, 0), (0.0101, 1)])
+def test_startup_just_inside_and_outside_one_percent(tmp_path, error, settled_at):
+    # The first period is off by just under or just over 1 %, the rest are equal
+    final = 100e-9
+    periods = [final * (1 + error)] + [final] * 12
+    edges = settling_clock(tmp_path / "waveform.txt", periods)
+    progress(f"first period {error:.2%} long")
+    waveform = measure.read(tmp_path / "waveform.txt")
+    seconds = measure.startup(waveform["time"], waveform["v(clk)"], VDD / 2, 0.1e-6)
+    assert seconds == pytest.approx(edges[settled_at] - 0.1e-6, abs=0.05e-9)
+
+
+def test_clock_that_never_settles_reads_the_window(tmp_path):
+    periods = [100e-9 * (1 + 0.02 * (-1) ** index) for index in range(12)]
+    settling_clock(tmp_path / "waveform.txt", periods)
+    waveform = measure.read(tmp_path / "waveform.txt")
+    progress("periods alternating by 2 %")
+    seconds = measure.startup(waveform["time"], waveform["v(clk)"], VDD / 2, 0.1e-6)
+    assert seconds == pytest.approx(waveform["time"][-1] - 0.1e-6)
+
+
+# Collector-emitter stress
+
+@pytest.mark.parametrize("order", ["pair first", "cascode first"])
+def test_largest_vce_in_either_order(tmp_path, order):
+    names = ["vce_pair1", "vce_cascode5"] if order == "pair first" else ["vce_cascode5", "vce_pair1"]
+    values = {"vce_pair1": [0.3, 0.9, 0.4], "vce_cascode5": [0.2, 1.1, 0.5]}
+    lines = ["time " + " ".join(names)]
+    for index in range(3):
+        lines.append(f"{index * 1e-9:.3e} " + " ".join(f"{values[name][index]:.3f}" for name in names))
+    (tmp_path / "waveform.txt").write_text("\n".join(lines) + "\n")
+    progress(f"two V_CE columns, {order}")
+    code, output = run("stress", tmp_path)
+    assert code == 0, output
+    assert figures(output)["vce_max_v"] == pytest.approx(1.1)
+    assert "vce_cascode5" in output
+
+
+# Planted bug: swapped edge labels
+
+def test_swapped_edge_labels_fail_the_anchor(tmp_path):
+    copy = tmp_path / "measure.py"
+    shutil.copy(ROOT / "aeglay" / "measure.py", copy)
+    patch = ROOT / "tests" / "faults" / "duty_edges_swapped.patch"
+    progress(f"applying {patch.name} to a copy of aeglay/measure.py")
+    subprocess.run(["patch", "--fuzz=0", str(copy), str(patch)], check=True, capture_output=True)
+    spec = importlib.util.spec_from_file_location("swapped_measure", copy)
+    swapped = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(swapped)
+    path = square(tmp_path / "waveform.txt", 10e6, 0.3)
+    waveform = swapped.read(path)
+    result = swapped.clock(waveform["time"], waveform["v(clk)"], VDD / 2)
+    progress(f"30 % duty reads {result.duty_error_pp:+.3f} pp with the edges swapped")
+    assert not math.isclose(result.duty_error_pp, -20.0, abs_tol=0.3)
+
+
+def test_last_periods_only(tmp_path):
+    # Join 10 MHz and then 9 MHz; the last eight periods see only the second clock
+    first = square(tmp_path / "first.txt", 10e6, 0.5, until=1e-6).read_text().splitlines()
+    second = square(tmp_path / "second.txt", 9e6, 0.5, until=1.5e-6).read_text().splitlines()
+    lines = first[:]
+    for row in second[2:]:
+        time, value, current = row.split()
+        lines.append(f"{float(time) + 1e-6:.6e} {value} {current}")
+    (tmp_path / "waveform.txt").write_text("\n".join(lines) + "\n")
+    waveform = measure.read(tmp_path / "waveform.txt")
+    progress("10 MHz then 9 MHz, the last 8 periods")
+    result = measure.clock(waveform["time"], waveform["v(clk)"], VDD / 2, periods=8)
+    assert result.frequency_mhz == pytest.approx(9.0, rel=1e-4)
+    assert result.periods == 8 and result.count > 9
