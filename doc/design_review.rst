@@ -6,7 +6,7 @@ This table holds the findings against the relaxation clock plan, with the fix th
 First review of the plan
 ------------------------
 
-These nine findings are those of the plan's first review (Design review of the relaxation clock plan, first table). The hand analysis and the core bench give the first checks of findings 1, 4, 7 and 9.
+These nine findings are those of the plan's first review (Design review of the relaxation clock plan, first table). The hand analysis and the core bench give the first checks of findings 1, 4, 7 and 9, and the benches of the whole schematic those of findings 2, 3, 5 and 6.
 
 .. list-table::
    :header-rows: 1
@@ -26,32 +26,32 @@ These nine findings are those of the plan's first review (Design review of the r
      - With C_T cut, the timing_cap_open frequency fault voids the run (a floating plate or no CLK edge), and inner probes are unreachable under a layout fault.
      - high
      - freq_mhz reads 0 MHz for a complete waveform with fewer than two rising crossings, rshunt goes in [spice] options, probed nets are labelled in the top cell, and V_CE has its own bench (doc/benches.md).
-     - Not built yet. The measurements come with the schematic benches and the cut with the tile. Open rows ``relaxation_clock:faults:timing_cap_open``, ``relaxation_clock:faults:timing_cap_open_frequency``, ``aeglay:build:measurements`` and ``aeglay:build:tile``.
+     - ``test_stopped_clock_reads_zero`` (aeglay/measure.py reads 0 MHz for a complete waveform of a stopped clock, and fails a missing, cut or garbled one). The cut of C_T, rshunt and the labels come with the tile. Open rows ``relaxation_clock:faults:timing_cap_open``, ``relaxation_clock:faults:timing_cap_open_frequency`` and ``aeglay:build:tile``.
    * - 3
      - Duty from both edge orders cannot see a swapped edge, because high and low time add up to the period.
      - high
      - The sign is anchored at a known asymmetry. Synthetic 30 % and 70 % waveforms, and a deck with tails of 27.5 and 25 uA that must read +2.4 +- 0.3 pp, with a deliberate-bug patch that swaps the edge labels.
-     - For the core, ``test_duty_of_unequal_tails_matches_simulation`` reads +2.388 pp from tests/cases/core_duty.sp (analysis +2.268 pp). The CLK measurement, its synthetic waveforms and the patch come with the schematic benches. Open rows ``relaxation_clock:spec:duty_corners`` and ``aeglay:build:measurements``.
+     - ``test_duty_in_both_edge_orders`` (30 % and 70 % read -20 and +20 pp, opening high or low). The project row duty_anchor on tests/cases/anchor.sp read +2.46 pp in the signoff run of 2026-12-22, and the planted fault duty_edges_swapped, which swaps the edges in a copy of aeglay/measure.py, must fail it in every signoff run (``test_swapped_edge_labels_fail_the_anchor`` checks the same patch on a 30 % waveform). For the core alone, ``test_duty_of_unequal_tails_matches_simulation`` reads +2.388 pp.
    * - 4
      - Line sensitivity widens the frequency window at both ends, because the slow corner runs at 2.25 V and the fast at 2.75 V. The window needs 0.4 %/V or less in the plan's arithmetic.
      - high
      - Replica-biased tail mirror with a target of 0.3 %/V, no cascoded tail, and the frequency row's analysis recorded from the first schematic runs.
-     - ``test_line_sensitivity_matches_simulation``: the core's plain mirror gives 1.11 %/V in the analysis and 1.05 %/V in simulation at tt, 27 C (tests/cases/core_line.csv). The frequency window record in doc/analysis.md. The replica-biased mirror and the line bench come with the whole block, open rows ``relaxation_clock:spec:line_sensitivity`` and ``aeglay:build:bench_line``.
+     - ``test_line_sensitivity_matches_simulation``: the core's plain mirror gives 1.11 %/V in the analysis and 1.05 %/V in simulation at tt, 27 C (tests/cases/core_line.csv). The frequency window record in doc/analysis.md. The whole block has the replica-biased mirror, and its line bench gave +0.02 to +0.18 %/V at the nine points in the signoff run of 2026-12-22. Open row ``relaxation_clock:spec:line_sensitivity`` until the tile is extracted.
    * - 5
      - Wiring capacitors in the decks are counted twice after extraction, and would fail LVS in the schematic.
      - medium
      - No capacitors in decks or schematic, a maximum step of 0.1 ns, and a cshunt only as a measured fallback.
-     - benches/core_oscillation.sp carries no capacitor and sets a 0.1 ns maximum step. Its 14 runs for doc/analysis.md finished without "timestep too small", which scripts/run_bench.py treats as a failure (``test_failure_line_fails``). No cshunt was needed. The comparison on the extracted netlist comes with the tile, open row ``aeglay:build:extraction``.
+     - ``test_deck_follows_the_bench_rules`` holds every signoff deck to no capacitor but the 100 fF on CLK and a 0.1 ns maximum step, and benches/core_oscillation.sp follows the same rules. No transient stopped on "timestep too small" and no cshunt was needed. The operating point with EN high failed at some corners, so every block bench now starts with EN low (doc/benches.md). The comparison on the extracted netlist comes with the tile, open row ``aeglay:build:extraction``.
    * - 6
      - The reference npn13G2 and the start-up transients can exceed the 1.4 V V_CE limit, and a window of the last periods sees neither.
      - medium
      - The reference npn13G2 is cascoded, VCAS comes up before the tails, and V_CE is measured from EN low through enable, disable and re-enable on every npn13G2.
-     - The analysis gives the V_CE of every core device at every corner (largest 1.214 V, simulated 1.228 V, slow, -40 C, the cascode as its pair turns on) and about one V_BE for the planned reference. The stress bench comes with the whole block, open rows ``relaxation_clock:spec:vce_margin`` and ``aeglay:build:bench_stress``.
+     - The stress bench runs from EN low through enable, a disable and a re-enable at every corner and temperature, and ``test_stress_bench_covers_every_npn`` holds it to every npn13G2 of the block, the V_BE/R device and its bias diodes included. It peaked at 1.243 V (slow, -40 C) in the signoff run of 2026-12-22. A first version with an npn13G2 cascode on the reference saw 2.53 V during start-up, so the cascode became an hv NMOS. VCAS is held at VDD while EN is low. Open row ``relaxation_clock:spec:vce_margin`` until the tile is extracted.
    * - 7
      - A hand_ratio bound of 0.8 to 1.25 cannot catch swapped slow and fast passives, which move the hand value by 1.494.
      - medium
      - The bound is 0.9 to 1.1 (``HAND_RATIO_BOUNDS``).
-     - ``test_slow_run_against_fast_passives_fails_the_bound`` (0.67), ``test_factor_of_two_fails_the_bound``, ``test_ratio_just_past_each_bound_fails`` and ``test_worst_ratio_either_order``. The project row on every corner comes with the oscillation bench, open row ``aeglay:build:bench_oscillation``.
+     - ``test_slow_run_against_fast_passives_fails_the_bound`` (0.67), ``test_factor_of_two_fails_the_bound``, ``test_ratio_just_past_each_bound_fails`` and ``test_worst_ratio_either_order``. The project row hand_formula ran at every corner and temperature in the signoff run of 2026-12-22 (0.992 to 1.010).
    * - 8
      - The CI budget does not survive 2 cores once the benches and faults run.
      - medium

@@ -8,7 +8,7 @@ The first block is the 10 MHz emitter-coupled relaxation clock (2.5 V) of a UHF/
 |---|---|---|
 | `npn_pair` | common-centroid npn13G2 pair with dummies and a substrate guard ring (doc/npn_pair.md) | drawn, DRC and LVS clean in `signoff run` |
 | `relaxation_core` | the clock's oscillator core, with an ideal reference current in its bench (doc/analysis.md) | schematic and nine-point bench, within 2.3 % of the hand analysis |
-| `relaxation_clock` | the tag's reference clock | specification locked, whole schematic and tile not built yet |
+| `relaxation_clock` | the tag's reference clock (doc/relaxation_clock.md) | schematic meets every row in `signoff run`; tile not drawn yet |
 
 ## Set-up
 
@@ -50,9 +50,11 @@ The project needs the `signoff` command, which is its sign-off. It runs the kit'
 | `aeglay/layout/` | PCell placement, the npn pair and the guard ring |
 | `aeglay/analysis/relaxation.py` | hand analysis of the relaxation clock, read from the kit's model files |
 | `aeglay/blocks/relaxation_core.py` | sizes and schematic of the relaxation clock core |
+| `aeglay/blocks/relaxation_clock.py` | sizes and schematic of the whole relaxation clock |
 | `aeglay/checks/matching.py` | centroid, dummy and guard-ring checks on a generated GDS |
 | `aeglay/checks/parts.py` | holds `signoff/pending` to the parts table `tests/cases/parts.csv` |
-| `benches/` | ngspice decks: the core oscillation bench and the device decks behind the analysis |
+| `benches/` | ngspice decks: the block's benches, the core bench and the device decks behind the analysis |
+| `aeglay/measure.py` | waveform measurements, run as each bench's post script |
 | `scripts/` | layout, netlist and bench run scripts called by the Makefile |
 | `signoff/` | the sign-off configuration, the locked limits and the open items |
 | `tests/` | pytest cases, with planted faults in `tests/faults/` |

@@ -30,7 +30,7 @@ The relaxation clock is an emitter-coupled multivibrator. A cross-coupled npn13G
 
 The tap ratio k = R_A / (R_A + R_B) is 2/5, a ratio of equal units. Half of the C_T units are drawn each way round, so that both plates see E1 and E2 alike. VCAS is set by R_CAS and one mirror unit at about 0.4 V below VDD, which leaves about 0.3 V across the conducting pair transistor and 0.4 V across the conducting cascode.
 
-The reference that feeds IREF in the block is not built yet. It will give I_REF = (V_BE,REF - c V_T) / R_REF with R_REF an rppd of w = 1 um and l = 437.35 um (112.4 kohm at 27 C) and c = 5.651. The reference npn13G2 is planned as one unit carrying I_REF, so its current density is 0.379 of that of a clamp diode at tt and 27 C. In the core bench an ideal current source stands in for it, set at each point to the current that this law gives there.
+In the core bench an ideal current source feeds IREF, set at each point to the current of the reference law I_REF = (V_BE,REF - c V_T) / R_REF, with R_REF an rppd of w = 1 um and l = 437.35 um (112.4 kohm at 27 C), c = 5.651, and the reference npn13G2 one unit carrying I_REF, so that its current density is 0.379 of that of a clamp diode at tt and 27 C. The whole block builds this law as a V_BE/R cell (doc/relaxation_clock.md).
 
 ## Frequency
 
@@ -149,8 +149,13 @@ The analysis puts the whole corners at 8.024 to 11.877 MHz, a spread of 1.480 in
 | attempt | design | slow lowest (MHz) | fast highest (MHz) | source |
 |---|---|---|---|---|
 | 1 | c = 5.651 from the analysis, core bench with the ideal reference | 7.950 at -40 C | 12.089 at 85 C | core_points.csv, 2026-12-22 |
+| 2 | whole block, V_BE/R cell with c = 5.645, replica-biased mirror, C_T of 22.355 um | 8.057 at 27 C | 11.953 at -40 C | signoff run of 2026-12-22 (doc/relaxation_clock.md) |
 
-The frequency row stays open in signoff/pending until the whole block is simulated. The next attempt takes c from the simulated drift, which the analysis expects to bring the spread to about 1.48.
+In the whole block the typical frequency moves by only 0.19 % over temperature and the line sensitivity is 0.02 to 0.18 %/V, so the spread of the nine points is 1.484 and the row is met on the schematic. C_T was chosen from the block's simulated frequency at tt, 27 C (9.571 MHz at 22.515 um), scaled to 9.70 MHz. The row stays open in signoff/pending until it holds after extraction.
+
+## The whole block
+
+`block()` evaluates the core inside the whole block. Its reference is the V_BE/R cell of the block, read as the law with c = 0 and the npn13G2 at 1/256 of the density of one unit at I_REF, and its mirror reference sits at the replica level VDD - V_F - V_BE instead of at its own gate voltage. `block_hand_ratio()` gives the simulated frequency over this figure, and the oscillation bench prints it as hand_ratio for the project row hand_formula (0.9 to 1.1). In the signoff run of 2026-12-22 it lay between 0.992 and 1.010 at the nine points.
 
 ## Running the analysis
 

@@ -17,7 +17,23 @@ The oscillator core has its own deck, `benches/core_oscillation.sp`, which `make
 
 ## Benches of the whole block
 
-The benches of the relaxation clock are not built yet. When they are, each is a plain ngspice deck in `benches/` as the plan's Benches section describes, and each also follows the two rules below. Both rules come from the second review of the plan (doc/design_review.rst), and both stand as open rows in `signoff/pending` until the benches that follow them exist.
+Each bench of the block is a plain ngspice deck that signoff runs at every corner and temperature, on the schematic until the tile exists. The deck instantiates `xdut VDD 0 EN CLK relaxation_clock`, feeds it from `{vdd}`, loads CLK with 100 fF and sets a maximum step of 0.1 ns. It writes its waveform with `wrdata` (`wr_singlescale` and `wr_vecnames` set), and its `post` script, `python3 -m aeglay.measure BENCH`, prints the figures.
+
+| bench | stimulus | figures |
+|---|---|---|
+| oscillation | EN steps high at 10 ns with C_T pre-charged, 2.8 us | freq_mhz, duty_error_pp and supply_ua over the last 8 whole periods, hand_ratio against the analysis |
+| line | the oscillation run at 2.25 V and at 2.75 V | line_pct_per_v, the change over the mean frequency per volt |
+| startup | EN steps high at 0.1 us from rest, 4 us | startup_us |
+| stress | EN low, high at 0.2 us, low at 2.2 us, high again at 2.7 us, 4.2 us | vce_max_v over every npn13G2 of the block |
+| anchor (tests/cases) | the oscillation run with 2.5 uA more in the E1 tail | duty_error_pp, which must read +2.4 pp |
+
+Every bench starts from rest with EN low. An operating point with EN high had no solution at some corners and in most Monte Carlo samples (ngspice ended in "timestep too small" after gmin and source stepping), so the bias is brought up in the transient instead. The pre-charge of C_T sits near the level that the emitters take while EN is low, 0.2 V apart, for the same reason.
+
+aeglay/measure.py refuses a waveform that is missing, empty, without its header, cut short of the run's end, or holds a value that is not a number. It also refuses a window in which one period departs from the median by more than 25 %, or in which the periods and falling edges do not match, because either means a missing or extra edge. A complete waveform with fewer than two rising crossings reads 0 MHz, so a stopped clock fails the frequency row on a number. The start-up time is taken from the EN step to the first period after which every period lies within 1 % of the last. A clock that shows fewer than five periods after that reads the whole window.
+
+The duty is the share of the measured periods that CLK spends above VDD/2, summed over rising-to-falling and falling-to-rising edge pairs, so it reads the same whether the window opens high or low. Because the two orders agree by construction, the sign is anchored on the anchor bench, where the project row duty_anchor asks for 2.1 to 2.7 pp. The planted fault duty_edges_swapped (tests/faults) swaps the edges in a copy and must fail that row.
+
+Each deck also follows the two rules below, which come from the second review of the plan (doc/design_review.rst).
 
 ### Load on CLK
 

@@ -1,0 +1,88 @@
+# Relaxation clock
+
+`relaxation_clock` is the 10 MHz reference clock of the tag. An emitter-coupled npn13G2 multivibrator sets the period, a V_BE/R reference sets its tail currents through a replica-biased mirror, and a comparator and CMOS buffer turn the core's swing into CLK. Every MOS device is a thick-oxide (hv) device, because the supply reaches 2.75 V. `aeglay.blocks.relaxation_clock.relaxation_clock()` writes the whole block as one flat subcircuit, and `make netlist` places it in `build/netlist/relaxation_clock.spice`. The tile is not drawn yet.
+
+## Ports
+
+| port | direction | function |
+|---|---|---|
+| VDD | supply | 2.5 V, 2.25 to 2.75 V |
+| VSS | supply | ground and substrate |
+| EN | input | CMOS level; high enables the clock, low removes every bias current and holds CLK low |
+| CLK | output | CMOS clock, 0 to VDD, high while Q1 conducts; budgeted to drive 100 fF |
+
+## Circuit
+
+### Core
+
+The core is that of doc/analysis.md, with the same devices and sizes except C_T. The four cap_cmim units are 22.355 um square in the block (2.98 pF in all), against 22.515 um in the core bench, which centres the block at 9.70 MHz. Its mirror outputs (five units per tail, one per follower source and one for VCAS) hang on the gate line NG.
+
+### Reference
+
+The reference is a V_BE/R cell. The hv NMOS follower MNF holds R_REF (eight rppd units of 1 x 54.67 um, 112.9 kohm at 27 C) at the V_BE of QREF, and its drain current returns through the PMOS diode MP0 as I_REF. QREF is eight npn13G2 of Nx = 4, and the PMOS unit MPY gives it one eighth of I_REF. Its current density is therefore 1/256 of that of one unit at I_REF, and its V_BE is that unit's less NF V_T ln 256. The cell thus gives I_REF = (V_BE - c V_T) / R_REF with c = 5.645, the law that the analysis chose for a flat frequency (c = 5.651 there).
+
+| quantity | value at tt, 27 C |
+|---|---|
+| I_REF | 4.97 uA |
+| V_BE/R node X | 0.561 V |
+| QREF current | 0.62 uA in 32 unit areas |
+
+An hv NMOS (MNC) cascodes QREF, with its gate two V_BE above VSS (DW1, DW2, fed by MPW). QREF then sees about one V_BE, and the cascode stands any voltage that the start-up puts on Y. A 0.1 pF cap_cmim (8 um square) on Y keeps the cell's loop stable. With a 3 um square in its place the cell oscillated in simulation (tt, 27 C).
+
+The start-up senses the cell's own current. MPS, a copy of four PMOS units, pulls the node S up against MSD, an hv NMOS of 0.3 x 80 um whose gate is EN. While the cell is off, S stays low and the PMOS kick MKICK lifts Y until MNF conducts. Once the cell runs, S rises to within 30 mV of VDD and the kick is off.
+
+### Replica-biased mirror
+
+The mirror's reference unit MR has its drain held near the emitter level VDD - V_F - V_BE, so that it sees about the same drain voltage as the tails at every supply. A replica follower QRF, with its base at VDD and one mirror unit below it, gives the level BR = VDD - V_F, and the hv NMOS cascode MCAS, gated by BR, holds the drain of MR one V_GS below it. MR's current returns through the PMOS mirror MPH-MPJ and the NMOS mirror MNJ-MNG, which sinks it from NG. I_REF (MPO, eight PMOS units) feeds NG, so NG integrates the difference, and its own gate capacitance makes it the loop's only slow node.
+
+The body effect of MCAS leaves MR's drain about 0.25 V below the emitter level at tt. That costs about 0.3 % of tail current, nearly the same at every supply, and the line sensitivity stays under 0.4 %/V.
+
+### Output
+
+An hv NMOS differential pair (MCP1, MCP2) compares B1 and B2 with a tail of two mirror units. PMOS diode loads on both sides are mirrored to a push-pull output CO, which is high while Q2 conducts. The inverter IB1, a NAND with EN and the driver IDRV (3 and 8 um, 0.45 um long) follow to CLK. The PMOS of IB1 is 3 um wide, which puts its threshold near the middle of CO's swing and brings the skew between the rising and falling edges of CLK under 0.1 ns at tt.
+
+### Enable
+
+EN low holds the PMOS line P and VCAS at VDD and pulls Y, the gate line NG and the comparator output CO to VSS. Every bias current stops, VCAS stays high while the tails come up, and the NAND holds CLK low.
+
+## Results
+
+The figures below come from `signoff run signoff/relaxation_clock.toml` on 2026-12-22 (signoff 1.6c, ngspice-45), on the schematic, because the tile does not exist yet. Each row holds at tt, slow and fast, each at -40, 27 and 85 C.
+
+| row | limit | schematic, worst | where |
+|---|---|---|---|
+| frequency | 8 to 12 MHz | 8.057 and 11.953 MHz | slow, 27 C and fast, -40 C |
+| duty_mismatch, mean +- 3 sigma of 30 samples | +-2 pp | -0.64 to +0.88 pp | tt |
+| duty_corners | +-2 pp | +0.43 pp | fast, 85 C |
+| supply_current | 200 uA | 112.1 uA | tt |
+| line_sensitivity | +-5 %/V | +0.18 %/V | fast, 85 C |
+| startup | 2 us | 1.50 us | slow, 27 C |
+| vce_margin | 1.4 V | 1.243 V | slow, -40 C |
+| hand_formula (project) | 0.9 to 1.1 | 0.992 and 1.010 | slow, 27 C and fast, 85 C |
+| duty_anchor (project) | 2.1 to 2.7 pp | +2.46 pp | tt |
+
+The frequency at each point follows, in MHz.
+
+| corner | -40 C | 27 C | 85 C |
+|---|---|---|---|
+| tt | 9.717 | 9.699 | 9.708 |
+| slow (ss, wcs, 2.25 V) | 8.061 | 8.057 | 8.077 |
+| fast (ff, bcs, 2.75 V) | 11.953 | 11.917 | 11.910 |
+
+The frequency row is the tightest. Its margins are 0.71 % at slow, 27 C and 0.39 % at fast, -40 C, and the extracted wiring capacitance will take part of them. The typical frequency moves by 0.19 % over temperature, where the analysis of the core had expected it flat. The line sensitivity of 0.02 to 0.18 %/V is well inside the 0.4 %/V that the frequency window needs (doc/analysis.md).
+
+Every row is met on the schematic. Each stays open in signoff/pending until the tile exists, because the rows must hold after extraction.
+
+## Benches
+
+| bench | deck | figures | CPU time of one run at tt, 27 C |
+|---|---|---|---|
+| oscillation | benches/oscillation.sp | freq_mhz, duty_error_pp, supply_ua, hand_ratio | 31 s |
+| line | benches/line.sp | line_pct_per_v | 59 s |
+| startup | benches/startup.sp | startup_us | 43 s |
+| stress | benches/stress.sp | vce_max_v | 45 s |
+| anchor | tests/cases/anchor.sp | duty_error_pp with unequal tails | 30 s |
+
+The times are user CPU seconds of one ngspice thread, measured by rerunning each bench's tt, 27 C deck from the signoff run above with `/usr/bin/time`. A whole `signoff run` then runs 39 oscillation runs (nine points and 30 Monte Carlo samples), nine of each other bench, the anchor twice (once under the planted fault duty_edges_swapped) and the npn_pair checks. That came to 50.8 CPU minutes (7 min 12 s on 8 cores) in the run above, against a budget of 70 for signoff. The Monte Carlo fault tail_widened, still to come, adds another 30 oscillation runs, about 15 CPU minutes.
+
+doc/benches.md describes the decks and aeglay/measure.py.
