@@ -30,8 +30,8 @@ class Waveform:
 def read(path, until=None):
     """Read a table written by ngspice's wrdata with wr_singlescale and wr_vecnames set.
 
-    A missing file, a header without time, a line with a missing or unreadable value, time that does
-    not rise, and a table that ends before 'until' (in s) all fail.
+    A missing file, a header without time, a line with a missing or unreadable value, time that runs
+    backward, and a table that ends before 'until' (in s) all fail.
     """
     path = Path(path)
     if not path.is_file():
@@ -53,8 +53,9 @@ def read(path, until=None):
             raise MeasureError(f"{path}:{number} holds a value that is not a number: {error}") from error
         if not all(math.isfinite(value) for value in values):
             raise MeasureError(f"{path}:{number} holds a value that is not finite")
-        if values[0] <= previous:
-            raise MeasureError(f"{path}:{number}: time does not rise")
+        # Allow a repeated time point, which ngspice can write at a breakpoint
+        if values[0] < previous:
+            raise MeasureError(f"{path}:{number}: time runs backward")
         previous = values[0]
         for name, value in zip(names, values):
             columns[name].append(value)

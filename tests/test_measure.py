@@ -128,6 +128,13 @@ def test_missing_truncated_and_garbled_waveforms_fail(tmp_path):
     code, output = run("oscillation", tmp_path, "--until", "2e-6")
     assert code != 0 and "not a number" in output
 
+    progress("waveform whose time runs backward")
+    lines_back = text.splitlines()
+    lines_back[200], lines_back[201] = lines_back[201], lines_back[200]
+    path.write_text("\n".join(lines_back) + "\n")
+    code, output = run("oscillation", tmp_path, "--until", "2e-6")
+    assert code != 0 and "backward" in output
+
     progress("waveform without its header")
     path.write_text("\n".join(lines[1:]) + "\n")
     code, output = run("oscillation", tmp_path)
@@ -257,3 +264,14 @@ def test_last_periods_only(tmp_path):
     result = measure.clock(waveform["time"], waveform["v(clk)"], VDD / 2, periods=8)
     assert result.frequency_mhz == pytest.approx(9.0, rel=1e-4)
     assert result.periods == 8 and result.count > 9
+
+
+def test_repeated_time_point_is_read(tmp_path):
+    path = square(tmp_path / "waveform.txt", 10e6, 0.5, until=2e-6)
+    lines = path.read_text().splitlines()
+    lines.insert(500, lines[499])
+    path.write_text("\n".join(lines) + "\n")
+    progress("waveform with one time point written twice")
+    code, output = run("oscillation", tmp_path, "--until", "2e-6")
+    assert code == 0, output
+    assert figures(output)["freq_mhz"] == pytest.approx(10.0, rel=1e-4)
