@@ -83,6 +83,6 @@ Every row is met on the schematic. Each stays open in signoff/pending until the 
 | stress | benches/stress.sp | vce_max_v | 45 s |
 | anchor | tests/cases/anchor.sp | duty_error_pp with unequal tails | 30 s |
 
-The times are user CPU seconds of one ngspice thread, measured by rerunning each bench's tt, 27 C deck from the signoff run above with `/usr/bin/time`. A whole `signoff run` then runs 39 oscillation runs (nine points and 30 Monte Carlo samples), nine of each other bench, the anchor twice (once under the planted fault duty_edges_swapped) and the npn_pair checks. That came to 50.8 CPU minutes (7 min 12 s on 8 cores) in the run above, against a budget of 70 for signoff. The Monte Carlo fault tail_widened, still to come, adds another 30 oscillation runs, about 15 CPU minutes.
+The times are user CPU seconds of one ngspice thread, measured by rerunning each bench's tt, 27 C deck from the signoff run above with `/usr/bin/time`. A whole `signoff run` then runs 39 oscillation runs (nine points and 30 Monte Carlo samples), nine of each other bench, the anchor twice (once under the planted fault duty_edges_swapped) and the npn_pair checks. That came to 50.8 CPU minutes (7 min 12 s on 8 cores) in the run above, against a budget of 70 for signoff. The whole of `.ci/run` on a fresh clone pinned to two cores (`taskset -c 0,1`, HOME empty) took 23 min 0 s of wall time and 44.4 CPU minutes on 2026-12-22, of which the signoff step took 22 min 38 s. The Monte Carlo fault tail_widened, still to come, adds another 30 oscillation runs, about 15 CPU minutes, which leaves little of the 70 for the jitter and drift benches.
 
 doc/benches.md describes the decks and aeglay/measure.py.
