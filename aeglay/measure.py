@@ -10,6 +10,7 @@ from pathlib import Path
 SETTLING_PERIODS = 5     # periods that a start-up must still show after it is declared settled
 STARTUP_TOLERANCE = 0.01
 PERIOD_SPREAD = 0.25      # largest departure of one period from the median in a settled window
+STOPPED_PERIODS = 2.5     # periods without a rising edge at the end of a waveform that mean a stop
 
 
 class MeasureError(RuntimeError):
@@ -93,7 +94,7 @@ def clock(time, values, level, start=0.0, periods=None):
     """Frequency and duty from the whole periods between the first and last rising crossing after start.
 
     With periods given, only the last that many whole periods count, which are the best settled.
-    A clock with fewer than two rising crossings reads 0 MHz and 0 pp. The duty is the share of
+    A clock with fewer than two rising crossings, or none in its last 2.5 periods, reads 0 MHz and 0 pp. The duty is the share of
     those periods that the signal spends above the level, summed over rising-to-falling and
     falling-to-rising edge pairs, so it reads the same whether the window opens high or low.
     """
@@ -116,6 +117,10 @@ def clock(time, values, level, start=0.0, periods=None):
     if lengths[0] < (1 - PERIOD_SPREAD) * median or lengths[-1] > (1 + PERIOD_SPREAD) * median:
         raise MeasureError(f"periods from {lengths[0] * 1e9:.3f} to {lengths[-1] * 1e9:.3f} ns around "
                            f"{median * 1e9:.3f} ns, so an edge is missing or extra")
+
+    # Read a clock that stops before the end of the waveform as stopped, whatever it did before
+    if time[-1] - last > STOPPED_PERIODS * median:
+        return Clock(0.0, 0.0, 0, count, math.nan, math.nan)
 
     # High time from each rising edge to the next falling edge, and low time the other way round
     high = sum(fall - rise for rise, fall in zip(rising[:-1], inside))

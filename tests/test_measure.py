@@ -90,6 +90,19 @@ def test_stopped_clock_reads_zero(tmp_path):
     assert figures(output)["freq_mhz"] == 0.0
 
 
+def test_clock_that_stops_reads_zero(tmp_path):
+    path = square(tmp_path / "waveform.txt", 10e6, 0.5, until=1.5e-6)
+    lines = path.read_text().splitlines()
+    last = float(lines[-1].split()[0])
+    step = 0.05e-9
+    lines += [f"{last + index * step:.6e} 0.0 -1.0e-04" for index in range(1, int(0.5e-6 / step))]
+    path.write_text("\n".join(lines) + "\n")
+    waveform = measure.read(path)
+    progress("clock that runs for 1.5 us and then stops for 0.5 us")
+    result = measure.clock(waveform["time"], waveform["v(clk)"], VDD / 2, periods=8)
+    assert result.frequency_mhz == 0.0
+
+
 def test_missing_edge_fails(tmp_path):
     path = square(tmp_path / "waveform.txt", 10e6, 0.5)
     lines = path.read_text().splitlines()
