@@ -1,7 +1,9 @@
 """SG13G2 kit access."""
 
+import ast
 import json
 import math
+import operator
 import os
 import re
 import xml.etree.ElementTree as ElementTree
@@ -167,9 +169,12 @@ def model_file(name, kit=KIT):
     return path
 
 
+OPERATORS = {ast.Add: operator.add, ast.Sub: operator.sub, ast.Mult: operator.mul, ast.Div: operator.truediv,
+             ast.Pow: operator.pow}
+
+
 def evaluate(expression, names=None, where=""):
     """Evaluate a parameter expression of a model file: numbers, names, + - * / ** and parentheses."""
-    import ast
     names = names or {}
     text = expression.strip().strip("'\"{}")
     try:
@@ -189,12 +194,9 @@ def evaluate(expression, names=None, where=""):
         if isinstance(node, ast.UnaryOp) and isinstance(node.op, (ast.USub, ast.UAdd)):
             operand = value(node.operand)
             return -operand if isinstance(node.op, ast.USub) else operand
-        if isinstance(node, ast.BinOp) and isinstance(node.op, (ast.Add, ast.Sub, ast.Mult, ast.Div, ast.Pow)):
-            left, right = value(node.left), value(node.right)
+        if isinstance(node, ast.BinOp) and type(node.op) in OPERATORS:
             try:
-                return {ast.Add: lambda: left + right, ast.Sub: lambda: left - right,
-                        ast.Mult: lambda: left * right, ast.Div: lambda: left / right,
-                        ast.Pow: lambda: left ** right}[type(node.op)]()
+                return OPERATORS[type(node.op)](value(node.left), value(node.right))
             except (ZeroDivisionError, OverflowError) as error:
                 raise KitError(f"{where}: cannot evaluate '{expression}': {error}") from error
         raise KitError(f"{where}: cannot read value '{expression}'")
@@ -224,8 +226,8 @@ def library_parameters(name, section, kit=KIT):
     """Return the .param values of one .LIB section of a corner file, evaluated in order."""
     path = model_file(name, kit)
     lines = path.read_text(errors="replace").splitlines()
-    start = [index for index, line in enumerate(lines) if line.split()[:2] == [".LIB", section]
-             or [word.lower() for word in line.split()[:2]] == [".lib", section.lower()]]
+    start = [index for index, line in enumerate(lines)
+             if [word.lower() for word in line.split()[:2]] == [".lib", section.lower()]]
     if not start:
         raise KitError(f"{name} has no section {section}")
     values = {}
@@ -244,6 +246,11 @@ def library_parameters(name, section, kit=KIT):
 
 def card(name, keyword, title, kit=KIT):
     """Return the raw name = value pairs of a .model or .subckt card, continuation lines included."""
+    return dict(parsed_card(name, keyword, title, kit))
+
+
+@lru_cache(maxsize=None)
+def parsed_card(name, keyword, title, kit=KIT):
     path = model_file(name, kit)
     lines = path.read_text(errors="replace").splitlines()
     for index, line in enumerate(lines):

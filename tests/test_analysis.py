@@ -245,7 +245,7 @@ def copied_models(tmp_path, monkeypatch):
     models = tmp_path / "models"
     shutil.copytree(kit.model_directory(), models)
     monkeypatch.setattr(kit, "model_directory", lambda name=kit.KIT: models)
-    for cached in (kit.library_parameters, relaxation.kit_values, relaxation.rppd_constants,
+    for cached in (kit.library_parameters, kit.parsed_card, relaxation.kit_values, relaxation.rppd_constants,
                    relaxation.cmim_constants):
         cached.cache_clear()
     return models
@@ -254,7 +254,7 @@ def copied_models(tmp_path, monkeypatch):
 @pytest.fixture
 def clear_caches():
     yield
-    for cached in (kit.library_parameters, relaxation.kit_values, relaxation.rppd_constants,
+    for cached in (kit.library_parameters, kit.parsed_card, relaxation.kit_values, relaxation.rppd_constants,
                    relaxation.cmim_constants):
         cached.cache_clear()
 
