@@ -3,7 +3,7 @@
 from dataclasses import dataclass, field
 
 from aeglay.blocks.relaxation_core import CoreSize, add_core, micrometres, mirror_unit, npn, units
-from aeglay.circuit import Circuit, CircuitError
+from aeglay.circuit import Circuit
 
 CLOCK_PORTS = ["VDD", "VSS", "EN", "CLK"]
 
@@ -161,8 +161,6 @@ def add_output(circuit, size, core):
 
 def relaxation_clock(size=ClockSize()):
     """Schematic of the whole relaxation clock, flat, with ports VDD, VSS, EN and CLK."""
-    if size.core.reference_units < 1:
-        raise CircuitError("relaxation_clock needs at least one reference unit in its replica")
     circuit = Circuit("relaxation_clock", CLOCK_PORTS)
     inverter(circuit, "IEN", "EN", "ENB", size.output.logic_nmos_width, size.output.logic_pmos_width,
              size.output.logic_length)
