@@ -227,6 +227,40 @@ def line(folder, arguments):
     return {"freq_low_mhz": low, "freq_high_mhz": high, "line_pct_per_v": change}
 
 
+DRIFT_FILES = (("cold", -40), ("room", 27), ("hot", 85))
+
+
+def drift(frequencies):
+    """Largest change in % of the frequency from its value at 27 C, with the temperature where it lies.
+
+    A clock that stops at one temperature changes by 100 %, which fails the row on a number.
+    """
+    if 27 not in frequencies:
+        raise MeasureError("there is no frequency at 27 C to compare with")
+    room = frequencies[27]
+    if room <= 0:
+        return 100.0, 27
+    changes = {temp: 100 * (frequency - room) / room for temp, frequency in frequencies.items() if temp != 27}
+    if not changes:
+        raise MeasureError("there is no frequency away from 27 C")
+    worst = max(changes, key=lambda temp: (abs(changes[temp]), temp))
+    return abs(changes[worst]), worst
+
+
+def temperature(folder, arguments):
+    vdd = float(environment("SIGNOFF_VDD")) if arguments.vdd is None else arguments.vdd
+    frequencies, figures = {}, {}
+    for name, temp in DRIFT_FILES:
+        waveform = read(folder / f"{name}.txt", arguments.until)
+        frequencies[temp] = clock(waveform["time"], waveform["v(clk)"], vdd / 2, arguments.start,
+                                  arguments.periods).frequency_mhz
+        figures[f"freq_{name}_mhz"] = frequencies[temp]
+    change, worst = drift(frequencies)
+    print(f"drift: largest change at {worst} C", flush=True)
+    figures["drift_pct"] = change
+    return figures
+
+
 def start(folder, arguments):
     waveform = read(folder / arguments.file, arguments.until)
     vdd = float(environment("SIGNOFF_VDD")) if arguments.vdd is None else arguments.vdd
@@ -243,7 +277,7 @@ def stress(folder, arguments):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Measure a bench's waveform and print its figures.")
-    parser.add_argument("bench", choices=["oscillation", "line", "startup", "stress"])
+    parser.add_argument("bench", choices=["oscillation", "line", "startup", "stress", "drift"])
     parser.add_argument("--folder", type=Path, help="run folder (default: $SIGNOFF_DIR)")
     parser.add_argument("--file", default="waveform.txt")
     parser.add_argument("--until", type=float, help="time in s that a complete waveform reaches")
@@ -257,7 +291,7 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
 
     folder = arguments.folder or Path(environment("SIGNOFF_DIR", "."))
-    benches = {"oscillation": oscillation, "line": line, "startup": start, "stress": stress}
+    benches = {"oscillation": oscillation, "line": line, "startup": start, "stress": stress, "drift": temperature}
     try:
         figures = benches[arguments.bench](folder, arguments)
     except MeasureError as error:

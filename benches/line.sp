@@ -4,14 +4,18 @@ Relaxation clock line sensitivity
 * The supply starts at the corner's own and is set to each end of the range below
 .param supply={vdd}
 vdd VDD 0 {supply}
-ven EN 0 pwl(0 0 10n 0 20n {supply})
+ven EN 0 pwl(0 0 0.1n {supply})
 xdut VDD 0 EN CLK relaxation_clock
 cload CLK 0 100f
 
-* Start from rest with EN low and C_T pre-charged 0.2 V apart near the level that the emitters take there
-.ic v(xdut.E1)={supply-0.9} v(xdut.E2)={supply-1.1}
+* Solve the operating point with EN low, which always converges, while .ic holds C_T 0.2 V apart near
+* the EN-low emitter level and the bias nodes near their running levels. EN then rises in 0.1 ns, so the
+* bias starts close to its running point and the clock runs from the first period. An operating point
+* with EN high has no solution at some corners and in many Monte Carlo samples.
+.ic v(xdut.E1)={supply-0.9} v(xdut.E2)={supply-1.1} v(xdut.NG)=0.78 v(xdut.P)={supply-0.85} v(xdut.Y)=1.45
++ v(xdut.X)=0.56 v(xdut.VCAS)={supply-0.4}
 
-.tran 0.1n 2.8u 0 0.1n
+.tran 0.1n 1.8u 0 0.1n
 
 .control
 set wr_singlescale

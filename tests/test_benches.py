@@ -40,6 +40,8 @@ def test_every_deck_writes_what_its_post_script_reads():
         assert "wr_vecnames" in text and "wr_singlescale" in text
         if " line " in f" {bench['post']} ":
             assert "wrdata low.txt" in text and "wrdata high.txt" in text
+        elif " drift " in f" {bench['post']} ":
+            assert all(f"wrdata {name}.txt" in text for name in ("cold", "room", "hot"))
         else:
             assert "wrdata waveform.txt" in text
         until = re.search(r"--until (\S+)", bench["post"]).group(1)
@@ -84,3 +86,13 @@ def test_stress_bench_covers_every_npn():
         measured.add((nodes[0], nodes[1] if len(nodes) > 1 else "VSS"))
     progress(f"{len(pairs)} collector-emitter pairs of npn13G2 in relaxation_clock")
     assert measured == pairs, (sorted(pairs - measured), sorted(measured - pairs))
+
+
+def test_drift_deck_writes_each_temperature_to_its_file():
+    from aeglay.measure import DRIFT_FILES
+    text = (ROOT / "benches" / "drift.sp").read_text()
+    progress("benches/drift.sp: option temp before each wrdata")
+    order = re.findall(r"^option temp=(\S+)$|^wrdata (\w+)\.txt", text, re.MULTILINE)
+    pairs = [(name, float(temp)) for (temp, _), (_, name) in zip(order[0::2], order[1::2])]
+    assert pairs == [(name, float(temp)) for name, temp in DRIFT_FILES], pairs
+    assert not re.search(r"^\s*reset\b", text, re.MULTILINE), "reset would restore the corner's own .temp"

@@ -288,3 +288,48 @@ def test_repeated_time_point_is_read(tmp_path):
     code, output = run("oscillation", tmp_path, "--until", "2e-6")
     assert code == 0, output
     assert figures(output)["freq_mhz"] == pytest.approx(10.0, rel=1e-4)
+
+
+# Temperature drift
+
+@pytest.mark.parametrize("cold, hot", [(10.15e6, 9.79e6), (9.79e6, 10.15e6)])
+def test_drift_picks_the_same_worst_in_both_orders(tmp_path, cold, hot):
+    # By hand: 0.15 / 10.00 is 1.5 % above, 0.21 / 10.00 is 2.1 % below 27 C
+    square(tmp_path / "room.txt", 10.00e6, 0.5, until=2e-6)
+    square(tmp_path / "cold.txt", cold, 0.5, until=2e-6)
+    square(tmp_path / "hot.txt", hot, 0.5, until=2e-6)
+    progress(f"{cold / 1e6:.2f} MHz at -40 C and {hot / 1e6:.2f} MHz at 85 C against 10.00 MHz at 27 C")
+    code, output = run("drift", tmp_path, "--until", "2e-6")
+    assert code == 0, output
+    assert figures(output)["drift_pct"] == pytest.approx(2.1, abs=0.005)
+
+
+def test_drift_just_past_its_limit_reads_above_it(tmp_path):
+    square(tmp_path / "room.txt", 10.0e6, 0.5, until=2e-6)
+    square(tmp_path / "cold.txt", 10.205e6, 0.5, until=2e-6)
+    square(tmp_path / "hot.txt", 9.9e6, 0.5, until=2e-6)
+    progress("2.05 % above at -40 C")
+    code, output = run("drift", tmp_path, "--until", "2e-6")
+    assert code == 0, output
+    assert 2.0 < figures(output)["drift_pct"] < 2.1
+
+
+def test_drift_of_a_clock_that_stops_is_whole(tmp_path):
+    square(tmp_path / "room.txt", 10.0e6, 0.5, until=2e-6)
+    square(tmp_path / "cold.txt", 10.0e6, 0.5, until=2e-6)
+    (tmp_path / "hot.txt").write_text("time v(clk)\n" + "".join(f"{index * 1e-8:.6e} 0.0\n" for index in range(201)))
+    progress("a clock that stops at 85 C")
+    code, output = run("drift", tmp_path, "--until", "2e-6")
+    assert code == 0, output
+    assert figures(output)["drift_pct"] == 100.0
+
+
+def test_drift_with_a_missing_temperature_fails(tmp_path):
+    square(tmp_path / "room.txt", 10.0e6, 0.5, until=2e-6)
+    square(tmp_path / "cold.txt", 10.1e6, 0.5, until=2e-6)
+    progress("no waveform at 85 C")
+    code, output = run("drift", tmp_path, "--until", "2e-6")
+    assert code != 0 and "hot.txt" in output, output
+    progress("no frequency at 27 C")
+    with pytest.raises(measure.MeasureError):
+        measure.drift({-40: 10.1, 85: 9.9})

@@ -5,17 +5,19 @@ Relaxation clock duty anchor
 * Q1 conducts, so the duty must read 27.5 / 52.5 - 0.5 = +2.4 pp. The source belongs to this deck only.
 
 vdd VDD 0 {vdd}
-ven EN 0 pwl(0 0 10n 0 20n {vdd})
+ven EN 0 pwl(0 0 0.1n {vdd})
 xdut VDD 0 EN CLK relaxation_clock
 cload CLK 0 100f
 iextra xdut.E1 0 2.5u
 
-* Start from rest with EN low and C_T pre-charged near the level that the emitters take there, 0.2 V
-* apart, so that the core starts in one state once the bias has come up. A pre-charge far from that
-* level leaves the operating point without a solution at some corners.
-.ic v(xdut.E1)={vdd-0.9} v(xdut.E2)={vdd-1.1}
+* Solve the operating point with EN low, which always converges, while .ic holds C_T 0.2 V apart near
+* the EN-low emitter level and the bias nodes near their running levels. EN then rises in 0.1 ns, so the
+* bias starts close to its running point and the clock runs from the first period. An operating point
+* with EN high has no solution at some corners and in many Monte Carlo samples.
+.ic v(xdut.E1)={vdd-0.9} v(xdut.E2)={vdd-1.1} v(xdut.NG)=0.78 v(xdut.P)={vdd-0.85} v(xdut.Y)=1.45
++ v(xdut.X)=0.56 v(xdut.VCAS)={vdd-0.4}
 
-.tran 0.1n 2.8u 0 0.1n
+.tran 0.1n 1.8u 0 0.1n
 
 .control
 set wr_singlescale
