@@ -14,7 +14,7 @@ CELLS := npn_pair
 NETLISTS := npn_pair relaxation_core relaxation_clock
 SOURCES := $(wildcard aeglay/*.py aeglay/*/*.py scripts/*.py)
 
-.PHONY: all layout netlist check-matching signoff test venv clean core fixtures
+.PHONY: all layout netlist check-matching signoff test venv clean core fixtures mc plots
 
 all: signoff
 
@@ -22,7 +22,7 @@ all: signoff
 venv: $(VENV)/installed
 $(VENV)/installed: pyproject.toml
 	$(PYTHON_BASE) -m venv $(VENV)
-	$(PYTHON) -m pip install --quiet --disable-pip-version-check -e '.[test]'
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -e '.[test,plot]'
 	touch $@
 
 # Layouts and schematics
@@ -77,6 +77,18 @@ fixtures: $(VENV)/installed
 		--core --reference --output build/runs/core_line_low --csv tests/cases/core_line.csv
 	$(BENCH) benches/core_oscillation.sp --figures $(CORE_FIGURES) --corners tt --temps 27 --vdd 2.75 \
 		--core --reference --output build/runs/core_line_high --csv tests/cases/core_line.csv --append
+
+# Monte Carlo of the oscillation bench at tt, 27 C, with a report and histograms in build/mc
+RUNS ?= 300
+SEED ?= 0
+CORES ?= $(shell nproc)
+mc: netlist $(VENV)/installed
+	$(PYTHON) scripts/monte_carlo.py --runs $(RUNS) --seed $(SEED) --cores $(CORES) --out build/mc
+
+# Datasheet plots in doc/ from the last signoff run
+PLOT_RUN ?= build/signoff/relaxation_clock
+plots: $(VENV)/installed
+	$(PYTHON) scripts/plots.py $(PLOT_RUN)
 
 test: layout $(VENV)/installed
 	$(PYTHON) -m pytest -v -s

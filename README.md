@@ -39,6 +39,8 @@ The project needs the `signoff` command, which is its sign-off. It runs the kit'
 |---|---|
 | `make core` | runs the core oscillation bench at the nine points of the specification and prints the tables of doc/analysis.md |
 | `make fixtures` | runs again every deck whose table lies in `tests/cases` |
+| `make mc` | runs the oscillation bench at tt with 300 Monte Carlo samples (`RUNS=`, `SEED=`, `CORES=`) and writes a report with duty and frequency histograms to `build/mc` (doc/benches.md, Monte Carlo) |
+| `make plots` | draws the datasheet plots doc/frequency_temperature.png and doc/duty_samples.png from the last `signoff run` |
 
 ## Layout of the repository
 

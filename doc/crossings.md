@@ -1,0 +1,98 @@
+# Corner crossings of the relaxation clock
+
+The frequency of `relaxation_clock` is set by the rppd reference resistor, the cap_cmim timing capacitor and the V_BE of the npn13G2, while its hv MOS devices carry the mirror, the comparator and the start-up. The locked corners tt, slow and fast move all of these one way, so this study runs the crossings that the specification's ranges allow, where passives, transistors and supply move apart. It was run once on the schematic, outside CI, because the tile is not drawn yet.
+
+## Points
+
+Every crossing below is a corner of `signoff/crossings.toml` and runs at -40, 27 and 85 C.
+
+| crossing | what it is |
+|---|---|
+| `slow` at -40 C | slow and cold. This is the locked slow corner and already one of the nine points of `signoff run`, so it is listed here for completeness only. |
+| `slow_2v75` | the slow corner at 2.75 V |
+| `fast_2v25` | the fast corner at 2.25 V (fast and hot at low supply) |
+| `mos_slow_passives_fast_2v25`, `_2v75` | MOS ss and HBT wcs, with rppd and cap_cmim bcs |
+| `mos_fast_passives_slow_2v25`, `_2v75` | MOS ff and HBT bcs, with rppd and cap_cmim wcs |
+| `mos_slow_hbt_fast`, `mos_fast_hbt_slow` | MOS ss with HBT bcs at 2.25 V, and MOS ff with HBT wcs at 2.75 V, both at typical passives |
+| `slow_hbt_fast`, `fast_hbt_slow` | the locked slow and fast corners with only the HBT corner reversed |
+
+The kit models the HBT corners apart from the MOS corners (cornerHBT.lib and cornerMOShv.lib), so nothing ties a slow MOS corner to a slow HBT. The HBT sets V_BE in both the reference current (V_BE - c V_T) / R_REF and the swing on C_T, and it sets the V_CE of every npn13G2, so the last four crossings test the HBT against the MOS. The first two of them do so at typical passives. The other two reverse the HBT where the frequency margin is least, at the locked slow and fast corners.
+
+## Running the study
+
+Run the study from the repository's root after `make netlist`:
+
+```
+signoff sim signoff/crossings.toml oscillation startup stress --schematic --samples 0 -j 3 --out build/crossings \
+    --corner slow,slow_2v75,fast_2v25,mos_slow_passives_fast_2v25,mos_slow_passives_fast_2v75,mos_fast_passives_slow_2v25,mos_fast_passives_slow_2v75,mos_slow_hbt_fast,mos_fast_hbt_slow,slow_hbt_fast,fast_hbt_slow
+```
+
+`--samples 0` leaves out the Monte Carlo row duty_mismatch, which is not part of the study. Each run's deck, log and waveform are placed in `build/crossings/spec`. The configuration repeats the benches of `signoff/relaxation_clock.toml` without the hand ratio, because `aeglay.analysis` knows only the locked corners. For the same reason the crossings are not compared with the hand analysis. signoff also runs the oscillation bench once more at each corner's own temperature for the supply_current row, which adds 11 runs that repeat the 27 C figures (85 C for `slow`). The command exits with status 1 while the two points under Misses give no value.
+
+The full run under Results took 63.4 CPU minutes (21 min 47 s on three cores), of which 21.9 went to 44 runs of the older 2.8 us oscillation bench. The current oscillation bench took 13.6 CPU minutes for the same 44 runs, so the whole study now takes about 55 CPU minutes, or 19 minutes on three cores. One run takes about 19 s for oscillation, 41 s for startup and 40 s for stress.
+
+## Results
+
+The figures below come from two `signoff sim` runs of `signoff/crossings.toml` on the schematic on 2026-12-23 (signoff 1.6c, ngspice-45). The oscillation figures come from a run of the oscillation bench alone on commit c3d9046. The start-up and stress figures come from the full run, made on commit c43e704 just before the oscillation bench changed. The startup and stress decks, their measurements in `aeglay/measure.py` and the netlist of the block are the same in both commits. On the older oscillation bench (2.8 us, 8 periods) the full run's frequencies lay within 0.11 % and its duty figures within 0.01 pp of those below.
+
+| crossing | MOS | HBT | res | cap | vdd (V) | temp (C) | freq_mhz | duty_error_pp | supply_ua | startup_us | vce_max_v |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| `slow` | ss | wcs | wcs | wcs | 2.25 | -40 | 8.061 | -0.08 | 123.0 | 1.11 | 1.243 |
+| `slow_2v75` | ss | wcs | wcs | wcs | 2.75 | -40 | 8.062 | +0.03 | 124.8 | 1.00 | 1.230 |
+| `slow_2v75` | ss | wcs | wcs | wcs | 2.75 | 27 | 8.059 | +0.12 | 103.3 | 1.13 | 1.063 |
+| `slow_2v75` | ss | wcs | wcs | wcs | 2.75 | 85 | 8.074 | +0.31 | 83.5 | 1.15 | 0.962 |
+| `fast_2v25` | ff | bcs | bcs | bcs | 2.25 | -40 | 11.943 | -0.12 | 150.0 | 0.90 | 1.214 |
+| `fast_2v25` | ff | bcs | bcs | bcs | 2.25 | 27 | 11.906 | -0.02 | 123.4 | 0.95 | 1.042 |
+| `fast_2v25` | ff | bcs | bcs | bcs | 2.25 | 85 | 11.899 | +0.18 | 99.0 | 1.18 | 0.935 |
+| `mos_slow_passives_fast_2v25` | ss | wcs | bcs | bcs | 2.25 | -40 | 11.896 | -0.10 | 151.8 | 0.91 | 1.246 |
+| `mos_slow_passives_fast_2v25` | ss | wcs | bcs | bcs | 2.25 | 27 | 11.863 | -0.02 | 125.8 | 1.28 | 1.078 |
+| `mos_slow_passives_fast_2v25` | ss | wcs | bcs | bcs | 2.25 | 85 | 11.842 | +0.15 | 101.8 | 1.35 | 0.956 |
+| `mos_slow_passives_fast_2v75` | ss | wcs | bcs | bcs | 2.75 | -40 | 11.894 | +0.03 | 154.0 | 0.95 | 1.240 |
+| `mos_slow_passives_fast_2v75` | ss | wcs | bcs | bcs | 2.75 | 27 | 11.867 | +0.13 | 128.1 | 0.93 | 1.066 |
+| `mos_slow_passives_fast_2v75` | ss | wcs | bcs | bcs | 2.75 | 85 | 11.851 | +0.35 | 104.3 | 1.15 | 0.966 |
+| `mos_fast_passives_slow_2v25` | ff | bcs | wcs | wcs | 2.25 | -40 | 8.085 | -0.08 | 121.5 | 0.88 | 1.205 |
+| `mos_fast_passives_slow_2v25` | ff | bcs | wcs | wcs | 2.25 | 27 | 8.079 | -0.01 | 99.5 | 1.08 | 1.039 |
+| `mos_fast_passives_slow_2v25` | ff | bcs | wcs | wcs | 2.25 | 85 | 8.111 | +0.16 | 79.3 | 1.24 | 0.932 |
+| `mos_fast_passives_slow_2v75` | ff | bcs | wcs | wcs | 2.75 | -40 | 8.093 | +0.07 | 124.2 | 0.73 | 1.203 |
+| `mos_fast_passives_slow_2v75` | ff | bcs | wcs | wcs | 2.75 | 27 | 8.086 | +0.17 | 102.2 | 0.81 | 1.046 |
+| `mos_fast_passives_slow_2v75` | ff | bcs | wcs | wcs | 2.75 | 85 | 8.118 | +0.38 | 82.2 | 1.01 | 0.940 |
+| `mos_slow_hbt_fast` | ss | bcs | typ | typ | 2.25 | -40 | 9.750 | -0.09 | 133.7 | 1.06 | 1.218 |
+| `mos_slow_hbt_fast` | ss | bcs | typ | typ | 2.25 | 27 | 9.725 | -0.02 | 109.5 | 1.31 | 1.042 |
+| `mos_slow_hbt_fast` | ss | bcs | typ | typ | 2.25 | 85 | 9.730 | +0.16 | 87.2 | 1.17 | 0.929 |
+| `mos_fast_hbt_slow` | ff | wcs | typ | typ | 2.75 | -40 | 9.692 | +0.07 | 139.3 | 1.11 | 1.234 |
+| `mos_fast_hbt_slow` | ff | wcs | typ | typ | 2.75 | 27 | 9.683 | +0.16 | 115.9 | no value | no value |
+| `mos_fast_hbt_slow` | ff | wcs | typ | typ | 2.75 | 85 | 9.693 | +0.37 | 94.5 | 1.34 | 0.968 |
+| `slow_hbt_fast` | ss | bcs | wcs | wcs | 2.25 | -40 | 8.099 | -0.08 | 121.0 | 1.06 | 1.216 |
+| `slow_hbt_fast` | ss | bcs | wcs | wcs | 2.25 | 27 | 8.087 | -0.02 | 98.9 | 1.37 | 1.039 |
+| `slow_hbt_fast` | ss | bcs | wcs | wcs | 2.25 | 85 | 8.107 | +0.15 | 78.4 | 1.36 | 0.927 |
+| `fast_hbt_slow` | ff | wcs | bcs | bcs | 2.75 | -40 | 11.885 | +0.06 | 155.6 | 1.08 | 1.240 |
+| `fast_hbt_slow` | ff | wcs | bcs | bcs | 2.75 | 27 | 11.862 | +0.17 | 129.8 | no value | no value |
+| `fast_hbt_slow` | ff | wcs | bcs | bcs | 2.75 | 85 | 11.850 | +0.40 | 106.2 | 1.28 | 0.969 |
+
+"no value" marks a run in which ngspice found no operating point, so the bench printed nothing (see Misses).
+
+The supply current is stated at tt only (200 uA), and the crossings draw 78.4 to 155.6 uA.
+
+### Comparison with the locked corners
+
+The locked corners' figures are those of doc/relaxation_clock.md, section Results.
+
+| row | limit | locked corners, worst | crossings, worst | where |
+|---|---|---|---|---|
+| frequency | 8 to 12 MHz | 8.057 and 11.953 MHz | 8.059 and 11.943 MHz | `slow_2v75`, 27 C and `fast_2v25`, -40 C |
+| duty_corners | +-2 pp | +0.43 pp | +0.40 pp | `fast_hbt_slow`, 85 C |
+| startup | 2 us | 1.50 us | 1.37 us | `slow_hbt_fast`, 27 C |
+| vce_margin | 1.4 V | 1.243 V | 1.246 V | `mos_slow_passives_fast_2v25`, -40 C |
+
+The frequency follows the passives. With the transistors slow and the passives fast the clock runs at 11.84 to 11.90 MHz, against 11.91 to 11.95 MHz at the fast corner, and with the transistors fast and the passives slow it runs at 8.08 to 8.12 MHz, against 8.06 to 8.08 MHz at the slow corner. The supply moves it by less than 0.1 % between 2.25 and 2.75 V at either corner. A reversed HBT pulls the frequency inward, to 8.087 MHz at `slow_hbt_fast` and 11.862 MHz at `fast_hbt_slow` (27 C), so the locked corners, where the HBT moves with the MOS devices, still bound the frequency. The highest V_CE of the study lies 3 mV above that of the locked corners and leaves 154 mV of margin. On the older oscillation bench, the full run's `slow` corner gave the frequencies of doc/relaxation_clock.md at all three temperatures, and its worst start-up (1.50 us at 27 C) and V_CE (1.243 V at -40 C).
+
+## Misses
+
+No crossing misses a row on its figures. Four runs gave no value:
+
+- startup and stress at `mos_fast_hbt_slow`, 27 C (MOS ff, HBT wcs, typical passives, 2.75 V)
+- startup and stress at `fast_hbt_slow`, 27 C (MOS ff, HBT wcs, passives bcs, 2.75 V)
+
+In each, ngspice found no operating point with EN low. Gmin and source stepping failed, the VBIC temperature limiting function received NaN, and the transient operating point ended in "timestep too small". A run without a value fails its row, so these points fail startup and vce_margin as they stand. The oscillation bench, whose `.ic` holds the emitters and the bias nodes, solves both points.
+
+The clock itself runs at both points. The operating point was checked in separate ngspice decks with EN low, which use the kit's `.spiceinit` with one thread. At MOS ff, HBT wcs and typical passives it fails at 27 C and 2.75 V. It solves at every other point tried, which were 26 and 28 C, -20 to 60 C in coarser steps, 2.25 to 2.7 V at 27 C, and 27 C and 2.75 V with tt or ss MOS devices or with the HBT typical. A `.nodeset` on the thermal nodes of the 23 npn13G2 instances alone, at their 28 C values (below 10 nK), lets it solve at 27 C. With a `.nodeset` on every node from the 28 C solution, the start-up and stress decks run at 27 C and give 1.06 us and 1.068 V (typical passives) and 1.07 us and 1.070 V (passives bcs). A `.nodeset` only guides the solver and leaves the solution free. These diagnostic runs were not made through signoff and are not part of the table.
