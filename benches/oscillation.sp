@@ -6,10 +6,10 @@ ven EN 0 pwl(0 0 0.1n {vdd})
 xdut VDD 0 EN CLK relaxation_clock
 cload CLK 0 100f
 
-* Solve the operating point with EN low, which always converges, while .ic holds C_T 0.2 V apart near
-* the EN-low emitter level and the bias nodes near their running levels. EN then rises in 0.1 ns, so the
-* bias starts close to its running point and the clock runs from the first period. An operating point
-* with EN high has no solution at some corners and in many Monte Carlo samples.
+* Solve the operating point with EN low, which converged at every point tried, while .ic holds the
+* C_T plates 0.2 V apart near their EN-low level and the bias nodes near their running levels. EN then
+* rises in 0.1 ns, so the bias starts close to its running point and the clock runs from its first
+* period. An operating point with EN high has no solution at some corners and in many Monte Carlo samples.
 .ic v(xdut.E1)={vdd-0.9} v(xdut.E2)={vdd-1.1} v(xdut.NG)=0.78 v(xdut.P)={vdd-0.85} v(xdut.Y)=1.45
 + v(xdut.X)=0.56 v(xdut.VCAS)={vdd-0.4}
 

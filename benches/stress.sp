@@ -6,6 +6,11 @@ ven EN 0 pwl(0 0 0.2u 0 0.21u {vdd} 2.2u {vdd} 2.21u 0 2.7u 0 2.71u {vdd})
 xdut VDD 0 EN CLK relaxation_clock
 cload CLK 0 100f
 
+* Hold the C_T plates 20 mV apart near their EN-low level while the operating point is solved. Without
+* it the EN-low operating point had no solution at one crossing (MOS ff, HBT wcs, 2.75 V, 27 C), where
+* the plates sit exactly level. The 20 mV stands for the pair's own offset and is gone within the start.
+.ic v(xdut.E1)={vdd-0.32} v(xdut.E2)={vdd-0.34}
+
 .tran 0.1n 4.2u 0 0.1n
 
 .control

@@ -96,3 +96,11 @@ def test_drift_deck_writes_each_temperature_to_its_file():
     pairs = [(name, float(temp)) for (temp, _), (_, name) in zip(order[0::2], order[1::2])]
     assert pairs == [(name, float(temp)) for name, temp in DRIFT_FILES], pairs
     assert not re.search(r"^\s*reset\b", text, re.MULTILINE), "reset would restore the corner's own .temp"
+
+
+@pytest.mark.parametrize("deck", DECKS, ids=[deck.stem for deck in DECKS])
+def test_every_probed_net_is_in_the_block(deck):
+    nets = {net.upper() for device in relaxation_clock().devices for net in device.nets}
+    probed = {name.upper() for name in re.findall(r"xdut\.(\w+)", deck.read_text(), re.IGNORECASE)}
+    progress(f"{deck.relative_to(ROOT)}: {', '.join(sorted(probed)) or 'no inner net'}")
+    assert probed <= nets, sorted(probed - nets)
