@@ -27,13 +27,13 @@ signoff sim signoff/crossings.toml oscillation startup stress --schematic --samp
     --corner slow,slow_2v75,fast_2v25,mos_slow_passives_fast_2v25,mos_slow_passives_fast_2v75,mos_fast_passives_slow_2v25,mos_fast_passives_slow_2v75,mos_slow_hbt_fast,mos_fast_hbt_slow,slow_hbt_fast,fast_hbt_slow
 ```
 
-`--samples 0` leaves out the Monte Carlo row duty_mismatch, which is not part of the study. Each run's deck, log and waveform are placed in `build/crossings/spec`. The configuration repeats the benches of `signoff/relaxation_clock.toml` without the hand ratio, because `aeglay.analysis` knows only the locked corners. For the same reason the crossings are not compared with the hand analysis. signoff also runs the oscillation bench once more at each corner's own temperature for the supply_current row, which adds 11 runs that repeat the 27 C figures (85 C for `slow`). The command exits with status 1 while the two points under Misses give no value.
+`--samples 0` leaves out the Monte Carlo row duty_mismatch, which is not part of the study. Each run's deck, log and waveform are placed in `build/crossings/spec`. The configuration repeats the benches of `signoff/relaxation_clock.toml` without the hand ratio, because `aeglay.analysis` knows only the locked corners. For the same reason the crossings are not compared with the hand analysis. signoff also runs the oscillation bench once more at each corner's own temperature for the supply_current row, which adds 11 runs that repeat the 27 C figures (85 C for `slow`).
 
 The full run under Results took 63.4 CPU minutes (21 min 47 s on three cores), of which 21.9 went to 44 runs of the older 2.8 us oscillation bench. The current oscillation bench took 13.6 CPU minutes for the same 44 runs, so the whole study now takes about 55 CPU minutes, or 19 minutes on three cores. One run takes about 19 s for oscillation, 41 s for startup and 40 s for stress.
 
 ## Results
 
-The figures below come from two `signoff sim` runs of `signoff/crossings.toml` on the schematic on 2026-12-23 (signoff 1.6c, ngspice-45). The oscillation figures come from a run of the oscillation bench alone on commit c3d9046. The start-up and stress figures come from the full run, made on commit c43e704 just before the oscillation bench changed. The startup and stress decks, their measurements in `aeglay/measure.py` and the netlist of the block are the same in both commits. On the older oscillation bench (2.8 us, 8 periods) the full run's frequencies lay within 0.11 % and its duty figures within 0.01 pp of those below.
+The figures below come from three `signoff sim` runs of `signoff/crossings.toml` on the schematic on 2026-12-23 (signoff 1.6c, ngspice-45). The oscillation figures come from a run of the oscillation bench alone on commit c3d9046. The start-up and stress figures come from the full run, made on commit c43e704 just before the oscillation bench changed. The netlist of the block and the start-up and stress measurements in `aeglay/measure.py` are the same in both commits. The start-up and stress decks gained their 20 mV hold on C_T after that run (see Misses), and only the two points marked * were run again with it. On the older oscillation bench (2.8 us, 8 periods) the full run's frequencies lay within 0.11 % and its duty figures within 0.01 pp of those below.
 
 | crossing | MOS | HBT | res | cap | vdd (V) | temp (C) | freq_mhz | duty_error_pp | supply_ua | startup_us | vce_max_v |
 |---|---|---|---|---|---|---|---|---|---|---|---|
@@ -60,16 +60,16 @@ The figures below come from two `signoff sim` runs of `signoff/crossings.toml` o
 | `mos_slow_hbt_fast` | ss | bcs | typ | typ | 2.25 | 27 | 9.725 | -0.02 | 109.5 | 1.31 | 1.042 |
 | `mos_slow_hbt_fast` | ss | bcs | typ | typ | 2.25 | 85 | 9.730 | +0.16 | 87.2 | 1.17 | 0.929 |
 | `mos_fast_hbt_slow` | ff | wcs | typ | typ | 2.75 | -40 | 9.692 | +0.07 | 139.3 | 1.11 | 1.234 |
-| `mos_fast_hbt_slow` | ff | wcs | typ | typ | 2.75 | 27 | 9.683 | +0.16 | 115.9 | no value | no value |
+| `mos_fast_hbt_slow` | ff | wcs | typ | typ | 2.75 | 27 | 9.683 | +0.16 | 115.9 | 1.02 * | 1.068 * |
 | `mos_fast_hbt_slow` | ff | wcs | typ | typ | 2.75 | 85 | 9.693 | +0.37 | 94.5 | 1.34 | 0.968 |
 | `slow_hbt_fast` | ss | bcs | wcs | wcs | 2.25 | -40 | 8.099 | -0.08 | 121.0 | 1.06 | 1.216 |
 | `slow_hbt_fast` | ss | bcs | wcs | wcs | 2.25 | 27 | 8.087 | -0.02 | 98.9 | 1.37 | 1.039 |
 | `slow_hbt_fast` | ss | bcs | wcs | wcs | 2.25 | 85 | 8.107 | +0.15 | 78.4 | 1.36 | 0.927 |
 | `fast_hbt_slow` | ff | wcs | bcs | bcs | 2.75 | -40 | 11.885 | +0.06 | 155.6 | 1.08 | 1.240 |
-| `fast_hbt_slow` | ff | wcs | bcs | bcs | 2.75 | 27 | 11.862 | +0.17 | 129.8 | no value | no value |
+| `fast_hbt_slow` | ff | wcs | bcs | bcs | 2.75 | 27 | 11.862 | +0.17 | 129.8 | 1.05 * | 1.070 * |
 | `fast_hbt_slow` | ff | wcs | bcs | bcs | 2.75 | 85 | 11.850 | +0.40 | 106.2 | 1.28 | 0.969 |
 
-"no value" marks a run in which ngspice found no operating point, so the bench printed nothing (see Misses).
+The two figures marked * come from the mended start-up and stress decks (see Misses), run on 2026-12-23 with `signoff sim signoff/crossings.toml startup stress --schematic --samples 0 --corner mos_fast_hbt_slow,fast_hbt_slow --at temp=27 --out build/crossings_mended -j 2` on commit 2ab8a79.
 
 The supply current is stated at tt only (200 uA), and the crossings draw 78.4 to 155.6 uA.
 
@@ -88,11 +88,8 @@ The frequency follows the passives. With the transistors slow and the passives f
 
 ## Misses
 
-No crossing misses a row on its figures. Four runs gave no value:
+No crossing misses a row on its figures. In the first run, four runs gave no value: the start-up and stress benches at `mos_fast_hbt_slow` and at `fast_hbt_slow`, both at 27 C (MOS ff, HBT wcs, 2.75 V). In each, ngspice found no operating point with EN low. Gmin and source stepping failed, the VBIC temperature limiting function received NaN, and the transient operating point ended in "timestep too small". The oscillation bench, whose `.ic` holds the emitters and the bias nodes, solved both points.
 
-- startup and stress at `mos_fast_hbt_slow`, 27 C (MOS ff, HBT wcs, typical passives, 2.75 V)
-- startup and stress at `fast_hbt_slow`, 27 C (MOS ff, HBT wcs, passives bcs, 2.75 V)
+The clock itself runs there. The operating point was checked in separate ngspice decks with EN low, which use the kit's `.spiceinit` with one thread. At MOS ff, HBT wcs and typical passives it fails at 27 C and 2.75 V. It solves at every other point tried, which were 26 and 28 C, -20 to 60 C in coarser steps, 2.25 to 2.7 V at 27 C, and 27 C and 2.75 V with tt or ss MOS devices or with the HBT typical. A `.nodeset` on the emitters, or more gmin and source steps, did not help. A `.nodeset` on the thermal nodes of the 23 npn13G2 instances alone, at their 28 C values (below 10 nK), lets it solve at 27 C.
 
-In each, ngspice found no operating point with EN low. Gmin and source stepping failed, the VBIC temperature limiting function received NaN, and the transient operating point ended in "timestep too small". A run without a value fails its row, so these points fail startup and vce_margin as they stand. The oscillation bench, whose `.ic` holds the emitters and the bias nodes, solves both points.
-
-The clock itself runs at both points. The operating point was checked in separate ngspice decks with EN low, which use the kit's `.spiceinit` with one thread. At MOS ff, HBT wcs and typical passives it fails at 27 C and 2.75 V. It solves at every other point tried, which were 26 and 28 C, -20 to 60 C in coarser steps, 2.25 to 2.7 V at 27 C, and 27 C and 2.75 V with tt or ss MOS devices or with the HBT typical. A `.nodeset` on the thermal nodes of the 23 npn13G2 instances alone, at their 28 C values (below 10 nK), lets it solve at 27 C. With a `.nodeset` on every node from the 28 C solution, the start-up and stress decks run at 27 C and give 1.06 us and 1.068 V (typical passives) and 1.07 us and 1.070 V (passives bcs). A `.nodeset` only guides the solver and leaves the solution free. These diagnostic runs were not made through signoff and are not part of the table.
+The start-up and stress decks were mended instead. Their `.ic` now holds the C_T plates 20 mV apart near their EN-low level (VDD - 0.32 V and VDD - 0.34 V) while the operating point is solved, which stands for the pair's own offset and leaves every other node free. Both points then solve, with the figures marked * above. At the slow corner, 27 C, the mended start-up deck reads 1.47 us against 1.50 us before. The failing case is kept as two corners of `signoff/crossings.toml` and not of `signoff/relaxation_clock.toml`, because a corner there runs every row at three temperatures, about 12 CPU minutes more in every CI run.
