@@ -30,7 +30,7 @@ Each bench of the block is a plain ngspice deck that signoff runs at every corne
 
 Every bench solves its operating point with EN low. An operating point with EN high had no solution at some corners and in most Monte Carlo samples (ngspice ended in "timestep too small" after gmin and source stepping). The start-up and stress benches then raise EN at a fixed time and watch the whole start from rest.
 
-The oscillation, line, drift and anchor benches have no use for the start, which takes up to 1.5 us. Their `.ic` holds the C_T plates 0.2 V apart near the EN-low emitter level, and the bias nodes NG, P, Y, X and VCAS near their running levels at tt, 27 C (0.78 V, VDD - 0.85 V, 1.45 V, 0.56 V and VDD - 0.4 V). EN rises within 0.1 ns of the start, so the bias begins close to its running point and the clock runs from its first period. After 1.1 us the last four whole periods are measured. Against the earlier 2.8 us runs from rest (signoff run of 2026-12-22), the nine frequencies agreed within 0.06 % (slow, 85 C, where the gate line NG settles slowest) and the duties within 0.01 pp. A run costs 18 CPU s in place of 31. Because `.ic` reaches these nets by name, each must carry a label in the tile.
+The oscillation, line, drift and anchor benches have no use for the start, which takes up to 1.5 us. Their `.ic` holds the C_T plates 0.2 V apart near the EN-low emitter level, and the bias nodes NG, P, Y, X and VCAS near their running levels at tt, 27 C (0.78 V, VDD - 0.85 V, 1.45 V, 0.56 V and VDD - 0.4 V). EN rises within 0.1 ns of the start, so the bias begins close to its running point and the clock runs from its first period. After 1.1 us the last four whole periods are measured. Against the earlier 2.8 us runs from rest, the nine frequencies agreed within 0.06 % (slow, 85 C, where the gate line NG settles slowest) and the duties within 0.01 pp, in the signoff runs of 2026-12-22 and 2026-12-23. A run costs 18 CPU s in place of 31. Because `.ic` reaches these nets by name, each must carry a label in the tile.
 
 The drift bench sets each temperature with `option temp` in its control block and never calls `reset`, because `reset` restores the corner's own `.temp`. A clock that stops at one temperature reads a drift of 100 %.
 

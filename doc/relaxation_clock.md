@@ -47,42 +47,64 @@ EN low holds the PMOS line P and VCAS at VDD and pulls Y, the gate line NG and t
 
 ## Results
 
-The figures below come from `signoff run signoff/relaxation_clock.toml` on 2026-12-22 (signoff 1.6c, ngspice-45), on the schematic, because the tile does not exist yet. Each row holds at tt, slow and fast, each at -40, 27 and 85 C.
+The figures below come from `signoff run signoff/relaxation_clock.toml` on 2026-12-23 (signoff 1.6c, ngspice-45, commit a1ddb78), on the schematic, because the tile does not exist yet. Each row holds at tt, slow and fast, each at -40, 27 and 85 C.
 
 | row | limit | schematic, worst | where |
 |---|---|---|---|
-| frequency | 8 to 12 MHz | 8.057 and 11.953 MHz | slow, 27 C and fast, -40 C |
+| frequency | 8 to 12 MHz | 8.055 and 11.953 MHz | slow, 27 C and fast, -40 C |
 | duty_mismatch, mean +- 3 sigma of 30 samples | +-2 pp | -0.64 to +0.88 pp | tt |
 | duty_corners | +-2 pp | +0.43 pp | fast, 85 C |
 | supply_current | 200 uA | 112.1 uA | tt |
 | line_sensitivity | +-5 %/V | +0.18 %/V | fast, 85 C |
-| startup | 2 us | 1.50 us | slow, 27 C |
-| vce_margin | 1.4 V | 1.243 V | slow, -40 C |
+| startup | 2 us | 1.47 us | slow, 27 C |
+| vce_margin | 1.4 V | 1.241 V | slow, -40 C |
+| temperature_drift (stretch) | 2 % | 0.30 % | fast |
 | hand_formula (project) | 0.9 to 1.1 | 0.992 and 1.010 | slow, 27 C and fast, 85 C |
 | duty_anchor (project) | 2.1 to 2.7 pp | +2.46 pp | tt |
 
-The frequency at each point follows, in MHz.
+The frequency at each point follows, in MHz. doc/frequency_temperature.png draws it.
 
 | corner | -40 C | 27 C | 85 C |
 |---|---|---|---|
-| tt | 9.717 | 9.699 | 9.708 |
-| slow (ss, wcs, 2.25 V) | 8.061 | 8.057 | 8.077 |
+| tt | 9.717 | 9.699 | 9.707 |
+| slow (ss, wcs, 2.25 V) | 8.061 | 8.055 | 8.073 |
 | fast (ff, bcs, 2.75 V) | 11.953 | 11.917 | 11.910 |
 
-The frequency row is the tightest. Its margins are 0.71 % at slow, 27 C and 0.39 % at fast, -40 C, and the extracted wiring capacitance will take part of them. The typical frequency moves by 0.19 % over temperature, where the analysis of the core had expected it flat. The line sensitivity of 0.02 to 0.18 %/V is well inside the 0.4 %/V that the frequency window needs (doc/analysis.md).
+The frequency row is the tightest. Its margins are 0.69 % at slow, 27 C and 0.39 % at fast, -40 C, and the extracted wiring capacitance will take part of them. The typical frequency moves by 0.19 % over temperature, where the analysis of the core had expected it flat. The drift bench reads the same 0.19 % at tt from one deck, and 0.22 % at slow and 0.30 % at fast, which match the nine frequencies above. The line sensitivity of 0.02 to 0.18 %/V is well inside the 0.4 %/V that the frequency window needs (doc/analysis.md).
 
 Every row is met on the schematic. Each stays open in signoff/pending until the tile exists, because the rows must hold after extraction.
+
+### Monte Carlo
+
+The 30 samples of duty_mismatch have a mean of +0.12 pp and a sigma of 0.25 pp (doc/duty_samples.png). A longer run, `make mc RUNS=300 SEED=7`, drew 300 other samples (ngspice seeds 70001 to 70300) and gave a mean of +0.06 pp, a sigma of 0.20 pp and mean +- 3 sigma of -0.55 to +0.67 pp. Its frequency has a sigma of 0.097 MHz (1.0 %) about 9.69 MHz. doc/monte_carlo.md holds that report with its histograms. It took 5737 CPU s for 304 runs, 18.9 s a run.
+
+### Crossings
+
+doc/crossings.md runs the oscillation, start-up and stress benches at eleven crossings of process, passives, HBT and supply. No crossing misses a row. The frequency follows the passives and stays inside the locked corners' 8.055 to 11.953 MHz.
+
+### Planted faults
+
+| fault | planted by | caught by | figure in report.json |
+|---|---|---|---|
+| tail_widened | tests/faults/tail_widened.patch draws each unit of the E1 tail 18.88 um wide in place of 16 um | duty_mismatch | mean +- 3 sigma of +3.52 to +5.12 pp |
+| duty_edges_swapped | tests/faults/duty_edges_swapped.patch swaps the rising and falling crossings | duty_anchor | -2.46 pp |
+| ring_deleted, dummy_deleted, ring_spacing_cut | patches to the npn_pair generator (doc/npn_pair.md) | the matching check, DRC | |
+
+With tail_widened the E1 tail carries 1.18 times the current of the E2 tail. CLK is high while Q1 conducts, and that half period ends when the E2 tail has ramped C_T, so the duty moves by 1.18 / 2.18 - 0.5 = +4.13 pp. A schematic run of the oscillation bench at tt, 27 C with the patch read +4.254 pp against +0.054 pp without it (signoff sim on 2026-12-23), a shift of +4.20 pp. Over the 30 samples of the fault run the mean moved from +0.12 to +4.32 pp, the same shift.
 
 ## Benches
 
 | bench | deck | figures | CPU time of one run at tt, 27 C |
 |---|---|---|---|
-| oscillation | benches/oscillation.sp | freq_mhz, duty_error_pp, supply_ua, hand_ratio | 31 s |
-| line | benches/line.sp | line_pct_per_v | 59 s |
+| oscillation | benches/oscillation.sp | freq_mhz, duty_error_pp, supply_ua, hand_ratio | 18 s |
+| line | benches/line.sp | line_pct_per_v | 36 s |
 | startup | benches/startup.sp | startup_us | 43 s |
 | stress | benches/stress.sp | vce_max_v | 45 s |
-| anchor | tests/cases/anchor.sp | duty_error_pp with unequal tails | 30 s |
+| drift | benches/drift.sp | drift_pct | 53 s |
+| anchor | tests/cases/anchor.sp | duty_error_pp with unequal tails | 18 s |
 
-The times are user CPU seconds of one ngspice thread, measured by rerunning each bench's tt, 27 C deck from the signoff run above with `/usr/bin/time`. A whole `signoff run` then runs 39 oscillation runs (nine points and 30 Monte Carlo samples), nine of each other bench, the anchor twice (once under the planted fault duty_edges_swapped) and the npn_pair checks. That came to 50.8 CPU minutes (7 min 12 s on 8 cores) in the run above, against a budget of 70 for signoff. The whole of `.ci/run` on a fresh clone pinned to two cores (`taskset -c 0,1`, HOME empty) took 23 min 0 s of wall time and 44.4 CPU minutes on 2026-12-22, of which the signoff step took 22 min 38 s. The Monte Carlo fault tail_widened, still to come, adds another 30 oscillation runs, about 15 CPU minutes, which leaves little of the 70 for the jitter and drift benches.
+The times are user CPU seconds of one ngspice thread, measured by rerunning a bench's tt, 27 C deck with `/usr/bin/time` (oscillation, line and drift on 2026-12-23, the others on 2026-12-22). The oscillation, line, drift and anchor benches start with the bias pre-charged (doc/benches.md), which brought one oscillation run from 31 s to 18 s.
+
+A whole `signoff run` makes 39 oscillation runs (nine points and 30 Monte Carlo samples), nine runs of line, startup and stress, three of drift, the anchor twice (once under duty_edges_swapped), 30 oscillation runs under tail_widened and the npn_pair checks. From the times above that is about 44 CPU minutes, against a budget of 70 for signoff.
 
 doc/benches.md describes the decks and aeglay/measure.py.
