@@ -56,12 +56,12 @@ These nine findings are those of the plan's first review (Design review of the r
      - The CI budget does not survive 2 cores once the benches and faults run.
      - medium
      - Budget in CPU minutes (100 in all, 70 for signoff), pre-charged C_T, and the cost of each bench recorded.
-     - One core run of 2.2 us costs about 7 CPU seconds on one thread (``make core``, 9 runs in 34 s of wall time on 2 jobs). The core runs are not part of CI, which reads their committed tables. The cost of each signoff bench comes with the schematic benches.
+     - One core run of 2.2 us costs about 7 CPU seconds on one thread (``make core``, 9 runs in 34 s of wall time on 2 jobs). The core runs are not part of CI, which reads their committed tables. The signoff benches cost 18 to 53 CPU seconds a run (doc/relaxation_clock.md, Benches). The oscillation benches start with the bias pre-charged, which took a run from 31 to 18 s.
    * - 9
      - The duty budget has a wrong V_BE term, no skew term and a thin margin for the tail_widened fault.
      - low
      - Duty is I_T1 / (I_T1 + I_T2) plus the skew over the period, skew is budgeted at 0.5 ns, and tail_widened is raised to 18 %.
-     - ``duty_error()`` in the analysis and ``test_duty_terms_by_hand`` (+0.238 pp for 1 % of tail mismatch, +0.97 pp for 1 ns of skew). The Monte Carlo and the fault come later, open rows ``relaxation_clock:spec:duty_mismatch`` and ``relaxation_clock:faults:tail_widened``.
+     - ``duty_error()`` in the analysis and ``test_duty_terms_by_hand`` (+0.238 pp for 1 % of tail mismatch, +0.97 pp for 1 ns of skew). In the signoff run of 2026-12-23 the 30 samples gave -0.64 to +0.88 pp on the schematic, and tail_widened at 18 % was caught at +3.52 to +5.12 pp. A schematic run at tt, 27 C moved by +4.20 pp under the patch, against +4.13 pp by hand.
 
 Second review of the plan
 -------------------------
