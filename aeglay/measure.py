@@ -169,6 +169,28 @@ def startup(time, values, level, enable):
     return rising[settled] - enable
 
 
+@dataclass
+class Spread:
+    jitter_pct: float
+    period: float
+    periods: int
+
+
+def period_jitter(time, values, level, start, periods):
+    """Rms of the whole periods after start about their mean, as a share of the mean in %.
+
+    Fewer than 'periods' whole periods, a stopped clock, and a missing or extra edge all fail.
+    """
+    result = clock(time, values, level, start)
+    if result.periods < periods:
+        raise MeasureError(f"{result.periods} whole periods after {start:.4g} s, fewer than {periods}")
+    rising = [edge for edge in crossings(time, values, level, True) if result.first <= edge <= result.last]
+    lengths = [after - before for before, after in zip(rising, rising[1:])]
+    mean = sum(lengths) / len(lengths)
+    spread = math.sqrt(sum((length - mean) ** 2 for length in lengths) / (len(lengths) - 1))
+    return Spread(100 * spread / mean, mean, len(lengths))
+
+
 def largest(waveform, prefix):
     """Return the column name and value of the largest sample over every column that starts with prefix."""
     chosen = [name for name in waveform.names if name.startswith(prefix)]
@@ -275,9 +297,16 @@ def stress(folder, arguments):
     return {"vce_max_v": value}
 
 
+def jitter(folder, arguments):
+    waveform = read(folder / arguments.file, arguments.until)
+    vdd = float(environment("SIGNOFF_VDD")) if arguments.vdd is None else arguments.vdd
+    spread = period_jitter(waveform["time"], waveform["v(clk)"], vdd / 2, arguments.start, arguments.periods or 200)
+    return {"jitter_pct": spread.jitter_pct, "period_ns": spread.period * 1e9, "jitter_periods": spread.periods}
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Measure a bench's waveform and print its figures.")
-    parser.add_argument("bench", choices=["oscillation", "line", "startup", "stress", "drift"])
+    parser.add_argument("bench", choices=["oscillation", "line", "startup", "stress", "drift", "jitter"])
     parser.add_argument("--folder", type=Path, help="run folder (default: $SIGNOFF_DIR)")
     parser.add_argument("--file", default="waveform.txt")
     parser.add_argument("--until", type=float, help="time in s that a complete waveform reaches")
@@ -291,7 +320,8 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
 
     folder = arguments.folder or Path(environment("SIGNOFF_DIR", "."))
-    benches = {"oscillation": oscillation, "line": line, "startup": start, "stress": stress, "drift": temperature}
+    benches = {"oscillation": oscillation, "line": line, "startup": start, "stress": stress, "drift": temperature,
+               "jitter": jitter}
     try:
         figures = benches[arguments.bench](folder, arguments)
     except MeasureError as error:

@@ -10,7 +10,9 @@ from aeglay.blocks.relaxation_clock import ClockSize, relaxation_clock
 from conftest import ROOT, progress
 
 CONFIGURATION = tomllib.loads((ROOT / "signoff" / "relaxation_clock.toml").read_text())
-DECKS = [ROOT / bench["deck"] for bench in CONFIGURATION["bench"]]
+# Command benches write their own decks, so only the jitter deck stands for them here
+DECKS = [ROOT / bench["deck"] for bench in CONFIGURATION["bench"] if "deck" in bench]
+PROBING = DECKS + [ROOT / "benches" / "jitter.sp", ROOT / "benches" / "jitter_noise.sp"]
 
 
 @pytest.mark.parametrize("deck", DECKS, ids=[deck.stem for deck in DECKS])
@@ -35,6 +37,8 @@ def test_deck_follows_the_bench_rules(deck):
 
 def test_every_deck_writes_what_its_post_script_reads():
     for bench in CONFIGURATION["bench"]:
+        if "deck" not in bench:
+            continue
         text = (ROOT / bench["deck"]).read_text()
         progress(f"{bench['name']}: {bench['post']}")
         assert "wr_vecnames" in text and "wr_singlescale" in text
@@ -98,7 +102,7 @@ def test_drift_deck_writes_each_temperature_to_its_file():
     assert not re.search(r"^\s*reset\b", text, re.MULTILINE), "reset would restore the corner's own .temp"
 
 
-@pytest.mark.parametrize("deck", DECKS, ids=[deck.stem for deck in DECKS])
+@pytest.mark.parametrize("deck", PROBING, ids=[deck.stem for deck in PROBING])
 def test_every_probed_net_is_in_the_block(deck):
     nets = {net.upper() for device in relaxation_clock().devices for net in device.nets}
     probed = {name.upper() for name in re.findall(r"xdut\.(\w+)", deck.read_text(), re.IGNORECASE)}

@@ -333,3 +333,75 @@ def test_drift_with_a_missing_temperature_fails(tmp_path):
     progress("no frequency at 27 C")
     with pytest.raises(measure.MeasureError):
         measure.drift({-40: 10.1, 85: 9.9})
+
+
+# Period jitter
+
+def clock_from_periods(path, periods, start=0.2e-6, rise=0.2e-9):
+    """Write a clock whose successive periods are given, with only the corners of each edge as points."""
+    lines = ["time v(clk)", "0.000000000e+00 0.0"]
+    edge = start
+    for period in periods:
+        for time, value in ((edge, 0.0), (edge + rise, VDD), (edge + period / 2, VDD),
+                            (edge + period / 2 + rise, 0.0)):
+            lines.append(f"{time:.12e} {value}")
+        edge += period
+    lines.append(f"{edge:.12e} 0.0")
+    lines.append(f"{edge + 0.3 * periods[-1]:.12e} 0.0")
+    path.write_text("\n".join(lines) + "\n")
+    return edge + 0.3 * periods[-1]
+
+
+def test_jitter_of_a_known_period_sequence(tmp_path):
+    # Periods of 100 ns with deviations of known rms, in a fixed pseudo-random order
+    deviations = [0.1e-9 * math.sin(2.7 * index * index) for index in range(206)]
+    periods = [100e-9 + deviation for deviation in deviations]
+    until = clock_from_periods(tmp_path / "waveform.txt", periods)
+    # The first rising edge lies before --start, and the last period ends without one
+    counted = periods[1:-1]
+    mean = sum(counted) / len(counted)
+    expected = 100 * math.sqrt(sum((period - mean) ** 2 for period in counted) / (len(counted) - 1)) / mean
+    progress(f"{len(counted)} periods of 100 ns, rms {expected:.4f} %")
+    code, output = run("jitter", tmp_path, "--until", f"{until:.9e}", "--start", "0.25e-6", "--periods", "200")
+    assert code == 0, output
+    assert figures(output)["jitter_pct"] == pytest.approx(expected, rel=1e-3)
+    assert figures(output)["jitter_periods"] == len(counted)
+
+
+def test_jitter_with_a_missing_edge_fails(tmp_path):
+    periods = [100e-9] * 205
+    clock_from_periods(tmp_path / "waveform.txt", periods)
+    lines = (tmp_path / "waveform.txt").read_text().splitlines()
+    # Drop the falling edge of period 100 and the rising edge after it, so CLK stays high
+    del lines[2 + 4 * 100 + 2: 2 + 4 * 100 + 6]
+    (tmp_path / "waveform.txt").write_text("\n".join(lines) + "\n")
+    waveform = measure.read(tmp_path / "waveform.txt")
+    progress("one low phase missing in 205 periods")
+    with pytest.raises(measure.MeasureError, match="edge is missing|missing or extra"):
+        measure.period_jitter(waveform["time"], waveform["v(clk)"], VDD / 2, 0.0, 200)
+
+
+def test_jitter_of_too_few_periods_fails(tmp_path):
+    clock_from_periods(tmp_path / "waveform.txt", [100e-9] * 199)
+    waveform = measure.read(tmp_path / "waveform.txt")
+    progress("199 periods where 200 are asked for")
+    with pytest.raises(measure.MeasureError, match="fewer than 200"):
+        measure.period_jitter(waveform["time"], waveform["v(clk)"], VDD / 2, 0.0, 200)
+
+
+def test_jitter_of_a_stopped_clock_fails(tmp_path):
+    path = tmp_path / "waveform.txt"
+    path.write_text("time v(clk)\n" + "".join(f"{index * 1e-8:.3e} 0.0\n" for index in range(3000)))
+    progress("complete waveform of a stopped clock")
+    code, output = run("jitter", tmp_path, "--until", "2.9e-5")
+    assert code != 0 and "fewer than 200" in output
+
+
+def test_jitter_of_an_empty_or_missing_file_fails(tmp_path):
+    progress("no waveform")
+    code, output = run("jitter", tmp_path)
+    assert code != 0 and "there is no waveform" in output
+    progress("empty waveform")
+    (tmp_path / "waveform.txt").write_text("")
+    code, output = run("jitter", tmp_path)
+    assert code != 0 and "is empty" in output

@@ -1,0 +1,30 @@
+Relaxation clock jitter
+* Relaxation clock jitter bench, the oscillation bench run for 200 periods with noise sources
+
+vdd VDD 0 {vdd}
+ven EN 0 pwl(0 0 10n 0 20n {vdd})
+xdut VDD 0 EN CLK relaxation_clock
+cload CLK 0 100f
+
+* White current sources sized by aeglay.noise from benches/jitter_noise.sp, redrawn every
+* noise_step: the tail noise across C_T, the bias loop's noise into the gate line, and the noise
+* of the loads and followers at each base. trrandom is used because ngspice seeds the white
+* noise of trnoise from its process id, so no seed repeats it.
+iramp xdut.E1 xdut.E2 dc 0 trrandom(2 {noise_step} 0 {noise_ramp} 0)
+ibias xdut.NG 0 dc 0 trrandom(2 {noise_step} 0 {noise_bias} 0)
+ib1 xdut.B1 0 dc 0 trrandom(2 {noise_step} 0 {noise_threshold} 0)
+ib2 xdut.B2 0 dc 0 trrandom(2 {noise_step} 0 {noise_threshold} 0)
+
+* Start from rest with EN low and C_T pre-charged, as in the oscillation bench
+.ic v(xdut.E1)={vdd-0.9} v(xdut.E2)={vdd-1.1}
+
+.tran 0.1n {stop} 0 0.1n
+
+.control
+set wr_singlescale
+set wr_vecnames
+run
+wrdata waveform.txt v(CLK)
+.endc
+
+.end

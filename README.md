@@ -57,6 +57,7 @@ The project needs the `signoff` command, which is its sign-off. It runs the kit'
 | `aeglay/checks/parts.py` | holds `signoff/pending` to the parts table `tests/cases/parts.csv` |
 | `benches/` | ngspice decks: the block's benches, the core bench and the device decks behind the analysis |
 | `aeglay/measure.py` | waveform measurements, run as each bench's post script |
+| `aeglay/noise.py` | the jitter bench: noise sources sized from .noise, and the transient that measures the jitter |
 | `scripts/` | layout, netlist and bench run scripts, the Monte Carlo report and the datasheet plots, all called by the Makefile |
 | `signoff/` | the sign-off configuration, the locked limits, the open items and the crossing study's configuration (doc/crossings.md) |
 | `tests/` | pytest cases, with planted faults in `tests/faults/` |

@@ -100,3 +100,76 @@ Signoff's start-up file is used because it is the one that the sample ran with. 
 ### Datasheet plots
 
 `make plots` draws doc/frequency_temperature.png (freq_mhz at every corner against temperature, with the limits of the frequency row) and doc/duty_samples.png (duty_error_pp of each Monte Carlo sample, with its limits and mean +- 3 sigma) from the last `signoff run`, in build/signoff/relaxation_clock. `make plots PLOT_RUN=FOLDER` takes another signoff run. The script fails on a missing point or sample, and each plot names its run folder and the time at which signoff wrote spec/values.csv.
+
+## Jitter
+
+The jitter bench runs the oscillation bench for 200 periods with white current sources that stand for the circuit's own noise. `python3 -m aeglay.noise bench` sizes the sources from .noise at each corner's operating point, runs the transient and prints jitter_pct, the rms of the periods of CLK about their mean as a share of the mean period. It is a signoff command bench, because the sizing needs a .noise run and a transient at the same corner:
+
+```
+[[bench]]
+name = "jitter"
+cell = "relaxation_clock"
+command = "python3 -m aeglay.noise bench --periods 200 --start 2e-6"
+```
+
+### Sizing from .noise
+
+`benches/jitter_noise.sp` holds the core in one state. A source holds E1 - E2 at -0.1 V, a quarter of the way along a ramp, so that the current that would charge C_T flows in the source and reads as a voltage through a CCVS. With EN high the operating point has no solution at some corners, so the deck pins the gate line NG through a 1 MH inductor and moves the pin, in a DC sweep, to where it draws no current. With the pin, the operating point solves at every corner without a nodeset. At tt, where it also solves without the pin, the densities of both decks agree within 0.01 % from 1 kHz up. The run fails when the held core sits between its two states (T1 and T2 less than 0.15 V apart).
+
+Six .noise sweeps give the density of three outputs, each referred to its own injection point and to NG. The input-referred density is the output density over the squared transimpedance from that point, so a white current there with the fitted density gives the output density back. aeglay.noise fits non-negative densities, weighing each frequency by its own density:
+
+| source | injection point | fitted to | band |
+|---|---|---|---|
+| ramp | across C_T, E1 to E2 | the held C_T current, jointly with the bias source | 100 kHz to 30 MHz |
+| bias | gate line NG | the held C_T current, jointly with the ramp source | 100 kHz to 30 MHz |
+| threshold | B1 and B2, each to VSS | the voltage of each base, with the bias source's share held | 1 MHz to 300 MHz |
+
+The C_T current holds two parts. Above about 5 MHz it is nearly white. Below, it is many times that (30 times at 1 MHz, tt), and referred to NG it is flat from 100 kHz to 3 MHz. That part is the noise of the reference and the mirror, which reaches every tail through NG and falls off with the bias loop above about 1 MHz. A white source at NG reproduces it with the loop's own shape, and moves both tails and the follower sources together as the real noise does. The threshold source holds the noise of the loads, clamps and followers at the bases, whose difference sets the moment at which the off transistor turns on. The held state has one base on each side, so both bases get the mean of the two fitted densities. The run fails when a fitted density departs from .noise by more than 30 % anywhere in its band.
+
+| corner | ramp (pA/sqrt(Hz)) | bias (pA/sqrt(Hz)) | threshold (pA/sqrt(Hz)) | ramp current (uA) | worst fit |
+|---|---|---|---|---|---|
+| tt | 1.492 | 1.962 | 2.494 | 24.97 | 15 % |
+| slow | 1.423 | 1.858 | 1.966 | 18.27 | 25 % |
+| fast | 1.494 | 2.010 | 3.325 | 33.81 | 17 % |
+
+Each source is redrawn every 1 ns with an rms of sqrt(S / (2 x 1 ns)) per draw, for a one-sided density S in A^2/Hz. The bench uses ngspice's trrandom (Gaussian) and not trnoise. ngspice seeds the white and 1/f noise of trnoise from its process id at start-up, and neither `.option seed` nor `setseed` reaches that generator, so every trnoise run is a new draw. This is what signoff's remark "trrandom repeats; trnoise does not" means. trrandom draws from the generator that signoff's `.option seed` sets, so a run repeats exactly. Two runs of 20 periods at tt gave jitter_pct = 0.106937 both times.
+
+Flicker noise below 100 kHz is left out, and so is the base noise above about 500 MHz, which draws every 1 ns do not reach. The record of 200 periods reaches down to about 50 kHz. At 100 kHz, the lower end of the fitted band, the fitted ramp density is already 8 % under .noise at every corner, and the gap grows toward lower frequencies.
+
+### Measurement
+
+The transient is the oscillation bench with the four sources added, and it runs until 200 whole periods and 3 more, at the hand analysis' frequency and 3 % longer, follow the start at 2 us. `aeglay.measure.period_jitter` takes every whole period between rising crossings of VDD/2 after the start. It uses the same checks as the frequency measurement, so a missing or extra edge fails the run, and it fails when fewer than 200 periods follow the start or the clock has stopped. `python3 -m aeglay.measure jitter` makes the same measurement on any waveform.txt.
+
+The figures below come from `signoff sim build/jitter_try/try.toml jitter --schematic` on 2026-12-23 (signoff 1.6c, ngspice-45), with the [[bench]] entry above. The CPU time is the user time of the ngspice run, as the bench prints it (transient_cpu_s). One run of about 208 periods estimates the rms to within about 5 % (one sigma, 1 / sqrt(2 (N - 1))), which covers the difference between this run and an earlier one that started at 2.5 us.
+
+| corner | jitter_pct | rms (ps) | period (ns) | periods | transient CPU (s) | start at 2.5 us |
+|---|---|---|---|---|---|---|
+| tt | 0.0784 | 80.8 | 103.09 | 208 | 326 | 0.0777 % |
+| slow | 0.0994 | 123.0 | 123.82 | 209 | 389 | 0.1003 % |
+| fast | 0.0684 | 57.2 | 83.67 | 209 | 287 | 0.0673 % |
+
+The slow corner lies at the 0.1 % limit of the stretch row, within the uncertainty of one run, and read 0.1003 % in the earlier run. Its threshold source is the smallest of the three, but its period is the longest and its ramp current the lowest.
+
+### Checks of the bench
+
+These runs used `python3 -m aeglay.noise bench` at tt with signoff's header, started at 2.5 us, and give about 207 periods each unless noted.
+
+| run | jitter_pct | against |
+|---|---|---|
+| every source | 0.0775 % (213 periods) | |
+| no noise (--scale 0), tt | 0.0027 % (213 periods) | the numerical floor, 29 times below |
+| no noise, slow and fast | 0.0011 % and 0.0097 % | 0.1003 % and 0.0673 % with noise |
+| ramp source alone, 4 times its amplitude | 0.0456 % | 0.0526 % by hand, a ratio of 0.87 |
+| bias source alone | 0.0427 % | |
+| threshold sources alone, drawn every 1 ns | 0.0706 % | |
+| threshold sources alone, drawn every 0.5 ns | 0.0745 % | 5.6 % more, within the uncertainty |
+
+The hand figure integrates the white current across C_T over each period. Its charge adds to that of the tail, so each period ends late by that charge over the ramp current I_T, and sigma_T = sqrt(S T / 2) / I_T for a one-sided S. With S = 16 x 1.492^2 pA^2/Hz, T = 103.09 ns and I_T = 24.97 uA that is 54.3 ps, or 0.0526 %. A sizing that took a one-sided density as two-sided would have read a ratio of 0.62, and one that did the reverse 1.23. With the ramp source's share taken as a quarter of its run at 4 times, the three sources alone add in quadrature to 0.083 %, against 0.0775 % with all of them.
+
+The floor at fast comes from a pattern of three periods (83.657, 83.670 and 83.673 ns) that repeats because the period is close to 251/3 ns of the 1 ns draw grid. In the runs without noise, every period that starts after 2 us lies within 6, 8 and 14 ps of the mean of the last 100 at tt, slow and fast. At slow a period that starts after 1.5 us can still be 185 ps off, so the start cannot move earlier.
+
+`tests/test_jitter_sizing.py` holds the sizing to .noise on two static cases. In `tests/cases/noise_rc.sp`, a 10 kohm resistor with 1 pF, .noise integrates to kT/C within 0.1 %, and a trrandom current sized from it gives a transient variance of 0.984 times the .noise density integrated over the same band (weighed by the spectrum of a sample held for one draw). The same run with the density doubled or halved reads 2.0 or 0.5 and must fail the 20 % tolerance. In `tests/cases/noise_core.sp`, relaxation_core held the same way at tt, the summed variance of B1 and B2 is 0.91 of .noise (drawn every 1 ns over 1.5 us), and the C_T current averaged over 50 ns windows, about one ramp, is 1.03 of .noise (drawn every 5 ns over 12 us). The windowed check resolves about 10 %. Over six seeds it read 0.93 to 1.18, so it catches a factor of 2 and not a small error.
+
+### Cost
+
+A whole run at a corner costs 287 to 389 CPU seconds, nearly all of it the transient, and the three corners 17 CPU minutes with the sizing (1.9 to 3.3 s each), against the 12 that the jitter bench has in the CI budget. The draws every 1 ns cost about 20 % (3 us at tt took 38.2 s with them and 31.8 s without), because ngspice restarts its step at each draw. Without them, 200 periods after the settling still cost about 240 s at tt at the 0.1 ns maximum step. About 150 periods at every corner would fit in 12 minutes, with a one-sigma uncertainty of about 6 %.
