@@ -47,7 +47,7 @@ EN low holds the PMOS line P and VCAS at VDD and pulls Y, the gate line NG and t
 
 ## Results
 
-The figures below come from `signoff run signoff/relaxation_clock.toml` on 2026-12-23 (signoff 1.6c, ngspice-45, commit a1ddb78), on the schematic, because the tile does not exist yet. Each row holds at tt, slow and fast, each at -40, 27 and 85 C.
+The figures below come from `signoff run signoff/relaxation_clock.toml` on 2026-12-23 (signoff 1.6c, ngspice-45, commit a1ddb78, and commit da2cdab for the jitter row, whose bench came later), on the schematic, because the tile does not exist yet. Each row holds at tt, slow and fast, each at -40, 27 and 85 C.
 
 | row | limit | schematic, worst | where |
 |---|---|---|---|
@@ -59,6 +59,7 @@ The figures below come from `signoff run signoff/relaxation_clock.toml` on 2026-
 | startup | 2 us | 1.47 us | slow, 27 C |
 | vce_margin | 1.4 V | 1.241 V | slow, -40 C |
 | temperature_drift (stretch) | 2 % | 0.30 % | fast |
+| jitter (stretch) | 0.1 % of the period | 0.0994 % | slow |
 | hand_formula (project) | 0.9 to 1.1 | 0.992 and 1.010 | slow, 27 C and fast, 85 C |
 | duty_anchor (project) | 2.1 to 2.7 pp | +2.46 pp | tt |
 
@@ -73,6 +74,8 @@ The frequency at each point follows, in MHz. doc/frequency_temperature.png draws
 The frequency row is the tightest. Its margins are 0.69 % at slow, 27 C and 0.39 % at fast, -40 C, and the extracted wiring capacitance will take part of them. The typical frequency moves by 0.19 % over temperature, where the analysis of the core had expected it flat. The drift bench reads the same 0.19 % at tt from one deck, and 0.22 % at slow and 0.30 % at fast, which match the nine frequencies above. The line sensitivity of 0.02 to 0.18 %/V is well inside the 0.4 %/V that the frequency window needs (doc/analysis.md).
 
 Every row is met on the schematic. Each stays open in signoff/pending until the tile exists, because the rows must hold after extraction.
+
+The jitter row reads 0.078 % at tt, 0.099 % at slow and 0.068 % at fast, from 208 or 209 periods each. One run estimates the rms to within about 5 %, so the slow corner sits on its limit. doc/benches.md (Jitter) describes the sizing of the noise sources and the checks of the bench.
 
 ### Monte Carlo
 
@@ -102,9 +105,12 @@ With tail_widened the E1 tail carries 1.18 times the current of the E2 tail. CLK
 | stress | benches/stress.sp | vce_max_v | 45 s |
 | drift | benches/drift.sp | drift_pct | 53 s |
 | anchor | tests/cases/anchor.sp | duty_error_pp with unequal tails | 18 s |
+| jitter | benches/jitter_noise.sp, benches/jitter.sp | jitter_pct | 378 s (see below) |
 
 The times are user CPU seconds of one ngspice thread, measured by rerunning a bench's tt, 27 C deck with `/usr/bin/time` (oscillation, line and drift on 2026-12-23, the others on 2026-12-22). The oscillation, line, drift and anchor benches start with the bias pre-charged (doc/benches.md), which brought one oscillation run from 31 s to 18 s.
 
-A whole `signoff run` makes 39 oscillation runs (nine points and 30 Monte Carlo samples), nine runs of line, startup and stress, three of drift, the anchor twice (once under duty_edges_swapped), 30 oscillation runs under tail_widened and the npn_pair checks. From the times above that is about 44 CPU minutes, against a budget of 70 for signoff.
+The jitter bench sizes its sources in 2 to 5 CPU s and then runs 21 to 30 us of transient, which took 372 s at tt, 450 s at slow and 321 s at fast in the run of 2026-12-23.
+
+A whole `signoff run` makes 39 oscillation runs (nine points and 30 Monte Carlo samples), nine runs of line, startup and stress, three of drift and jitter, the anchor twice (once under duty_edges_swapped), 30 oscillation runs under tail_widened and the npn_pair checks. On 8 cores the run of 2026-12-23 (commit da2cdab) took 76.9 CPU minutes (4552 s user and 59 s system, by `/usr/bin/time`) and 23 min 28 s of wall time. That is over the plan's budget of 70 CPU minutes for signoff. The single-run times above add up to about 62 minutes. The three jitter transients took 1143 s in this run against 1002 s in their first runs on a quieter machine, which suggests that the rest is the slowing of each run while eight run at once. The fault tail_widened runs its 30 samples on one core, so it alone takes about 11 minutes of the wall time.
 
 doc/benches.md describes the decks and aeglay/measure.py.
