@@ -105,7 +105,7 @@ With tail_widened the E1 tail carries 1.18 times the current of the E2 tail. CLK
 | stress | benches/stress.sp | vce_max_v | 45 s |
 | drift | benches/drift.sp | drift_pct | 53 s |
 | anchor | tests/cases/anchor.sp | duty_error_pp with unequal tails | 18 s |
-| jitter | benches/jitter_noise.sp, benches/jitter.sp | jitter_pct | 378 s (see below) |
+| jitter | benches/jitter_noise.sp, benches/jitter.sp | jitter_pct | 374 s (see below) |
 
 The times are user CPU seconds of one ngspice thread, measured by rerunning a bench's tt, 27 C deck with `/usr/bin/time` (oscillation, line and drift on 2026-12-23, the others on 2026-12-22). The oscillation, line, drift and anchor benches start with the bias pre-charged (doc/benches.md), which brought one oscillation run from 31 s to 18 s.
 
