@@ -361,20 +361,13 @@ def cpu_seconds():
     return resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
 
 
-def environment(name, default=None):
-    value = os.environ.get(name, default)
-    if value is None:
-        raise NoiseError(f"{name} is not set, so the run's corner is unknown")
-    return value
-
-
 def bench(arguments):
-    folder = Path(arguments.folder or environment("SIGNOFF_DIR"))
-    header = Path(arguments.header or environment("SIGNOFF_HEADER")).resolve()
-    netlist = Path(arguments.netlist or environment("SIGNOFF_NETLIST")).resolve()
-    point = relaxation.corner(environment("SIGNOFF_CORNER"))
-    temp = float(environment("SIGNOFF_TEMP", str(point.temp)))
-    vdd = float(environment("SIGNOFF_VDD", str(point.vdd)))
+    folder = Path(arguments.folder or measure.environment("SIGNOFF_DIR"))
+    header = Path(arguments.header or measure.environment("SIGNOFF_HEADER")).resolve()
+    netlist = Path(arguments.netlist or measure.environment("SIGNOFF_NETLIST")).resolve()
+    point = relaxation.corner(measure.environment("SIGNOFF_CORNER"))
+    temp = float(measure.environment("SIGNOFF_TEMP", str(point.temp)))
+    vdd = float(measure.environment("SIGNOFF_VDD", str(point.vdd)))
     folder.mkdir(parents=True, exist_ok=True)
 
     # Size the sources from .noise with the core held

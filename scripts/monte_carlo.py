@@ -219,11 +219,23 @@ def histogram(samples, result, title, label, path, limits=()):
     save(figure, path)
 
 
+def limits():
+    return tomllib.loads(LIMITS.read_text())
+
+
+def limits_row(table, name):
+    """The one row of the limits file with this name."""
+    rows = [entry for entry in table.get("spec", []) if entry.get("name") == name]
+    if len(rows) != 1:
+        raise MonteCarloError(f"{LIMITS} holds {len(rows)} rows named {name}")
+    return rows[0]
+
+
 def duty_limits():
-    rows = [row for row in tomllib.loads(LIMITS.read_text()).get("spec", []) if row.get("name") == "duty_mismatch"]
-    if len(rows) != 1 or "min" not in rows[0] or "max" not in rows[0]:
+    row = limits_row(limits(), "duty_mismatch")
+    if "min" not in row or "max" not in row:
         raise MonteCarloError(f"{LIMITS} has no duty_mismatch row with min and max")
-    return rows[0]["min"], rows[0]["max"]
+    return row["min"], row["max"]
 
 
 def plot_histograms(samples, duty, frequency, run, duty_path, frequency_path):

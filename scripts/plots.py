@@ -6,7 +6,6 @@ import json
 import math
 import re
 import sys
-import tomllib
 from datetime import datetime, timezone
 from pathlib import Path
 
@@ -18,17 +17,6 @@ from monte_carlo import MonteCarloError, pyplot, save  # noqa: E402
 ROOT = monte_carlo.ROOT
 WHERE = re.compile(r"^(\w+) temp=(-?\d+(?:\.\d*)?)$")
 COLOURS = {"tt": "#4c72b0", "slow": "#55a868", "fast": "#dd8452"}
-
-
-def limits_file():
-    return tomllib.loads(monte_carlo.LIMITS.read_text())
-
-
-def row(limits, name):
-    rows = [entry for entry in limits.get("spec", []) if entry.get("name") == name]
-    if len(rows) != 1:
-        raise MonteCarloError(f"{monte_carlo.LIMITS} holds {len(rows)} rows named {name}")
-    return rows[0]
 
 
 def read_frequencies(table, corners, temps):
@@ -85,8 +73,8 @@ def source(folder):
 
 
 def frequency_plot(folder, path):
-    limits = limits_file()
-    frequency = row(limits, "frequency")
+    limits = monte_carlo.limits()
+    frequency = monte_carlo.limits_row(limits, "frequency")
     corners = [corner["name"] for corner in limits.get("corner", [])]
     temps = [float(temp) for temp in frequency.get("at", {}).get("temp", [])]
     if not corners or not temps or "min" not in frequency or "max" not in frequency:
@@ -160,7 +148,7 @@ def main(argv=None):
     parser.add_argument("--output", type=Path, default=monte_carlo.DOC)
     arguments = parser.parse_args(argv)
 
-    count = arguments.samples or row(limits_file(), "duty_mismatch").get("samples")
+    count = arguments.samples or monte_carlo.limits_row(monte_carlo.limits(), "duty_mismatch").get("samples")
     if not isinstance(count, int):
         raise MonteCarloError("the duty_mismatch row names no sample count; give --samples")
     print(f"plots: reading {arguments.folder}", flush=True)
