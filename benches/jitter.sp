@@ -2,7 +2,7 @@ Relaxation clock jitter
 * Relaxation clock jitter bench, the oscillation bench run for 200 periods with noise sources
 
 vdd VDD 0 {vdd}
-ven EN 0 pwl(0 0 10n 0 20n {vdd})
+ven EN 0 pwl(0 0 0.1n {vdd})
 xdut VDD 0 EN CLK relaxation_clock
 cload CLK 0 100f
 
@@ -15,8 +15,10 @@ ibias xdut.NG 0 dc 0 trrandom(2 {noise_step} 0 {noise_bias} 0)
 ib1 xdut.B1 0 dc 0 trrandom(2 {noise_step} 0 {noise_threshold} 0)
 ib2 xdut.B2 0 dc 0 trrandom(2 {noise_step} 0 {noise_threshold} 0)
 
-* Start from rest with EN low and C_T pre-charged, as in the oscillation bench
-.ic v(xdut.E1)={vdd-0.9} v(xdut.E2)={vdd-1.1}
+* Start as the oscillation bench does. The operating point is solved with EN low while .ic holds the
+* C_T plates 0.2 V apart and the bias nodes near their running levels, and EN rises in 0.1 ns.
+.ic v(xdut.E1)={vdd-0.9} v(xdut.E2)={vdd-1.1} v(xdut.NG)=0.78 v(xdut.P)={vdd-0.85} v(xdut.Y)=1.45
++ v(xdut.X)=0.56 v(xdut.VCAS)={vdd-0.4}
 
 .tran 0.1n {stop} 0 0.1n
 

@@ -66,7 +66,7 @@ These nine findings are those of the plan's first review (Design review of the r
 Second review of the plan
 -------------------------
 
-These cases were found by reading the plan and the specification. The arithmetic of each was repeated here, and both cases hold. Neither could be simulated, because the benches and the schematic they concern are not built yet.
+These two findings are those of the plan's second review (Design review of the relaxation clock plan, Second review). Both are now covered by the benches of the whole schematic and the measurement tests. Only the datasheet's statement of the load is still open.
 
 .. list-table::
    :header-rows: 1
@@ -81,9 +81,49 @@ These cases were found by reading the plan and the specification. The arithmetic
      - A crossing count over a 2 us window resolves 2.5 % per count. At 9.55 MHz (2.25 V) and 9.95 MHz (2.75 V) both runs can count 39, so the line row reads 0 %/V for a true 8.2 %/V, and 12.2 MHz can read 12.0 MHz.
      - high
      - Frequency is the number of whole periods over the time between the first and last interpolated rising crossings. The count is printed as a check only (doc/benches.md).
-     - The core bench already takes ten whole periods between interpolated crossings. The oscillation, line and drift benches are not built yet. Open row ``aeglay:review:crossing_count``.
+     - ``test_frequency_from_interpolated_crossings`` reads 9.55 and 9.95 MHz over 2 us within 0.01 %, and ``test_line_sensitivity_by_hand`` reads the same pair at 2.25 and 2.75 V as 8.205 %/V, as by hand. The oscillation, line and drift benches take every frequency this way (aeglay/measure.py). In the signoff run of 2026-12-23 on the schematic they gave 8.055 to 11.953 MHz, +0.02 to +0.18 %/V and a drift of 0.19 to 0.30 %. The extracted figures come with the tile, under the open rows ``relaxation_clock:spec:frequency`` and ``relaxation_clock:spec:line_sensitivity``.
    * - 11
      - Every bench runs CLK unloaded, though the block is budgeted to drive 100 fF. With 50 uA up and 150 uA down at the slow corner, 100 fF adds 1.5 ns of edge skew, 1.2 pp of duty error at 8 MHz, and the supply figure omits the load current.
      - medium
      - Every deck loads CLK with 100 fF to VSS outside the DUT, and the datasheet states the load (doc/benches.md).
-     - Not built yet, because the core has no CLK. Open row ``aeglay:review:clk_load`` in signoff/pending until the benches exist.
+     - ``test_deck_follows_the_bench_rules`` holds every signoff deck, the jitter deck among them, to ``cload CLK 0 100f`` as its only capacitor. Every bench of the signoff run of 2026-12-23 ran with that load. The duty at the corners stayed within +0.43 pp and the supply figure of 112.1 uA at tt includes the load current. The datasheet that must state the load is not built yet, so the open row ``aeglay:review:clk_load`` stands for it.
+
+Third review of the plan
+------------------------
+
+These five findings are those of the plan's third review (Design review of the relaxation clock plan, Third review), which read the plan as amended for the as-built schematic and the layout stage. Findings 12 to 14 and 16 concern parts that are not built yet. Each names the open row that stands for its part in signoff/pending and the test or run that will cover it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 24 7 28 24
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 12
+     - The tile gets no fill. The kit's fill macros fill only inside the holes of an EdgeSeal ring (39/0), and filler.py finds them through $PDK, which is sky130A here, so nothing is drawn. Unfilled, a 17,000 um2 tile has no TopMetal2, about 12 % TopMetal1 and 14 % Metal5 against minima of 25 %, 25 % and 35 %. Magic's technology leaves fill out of its metal planes, so signoff's extraction would not see the fill's coupling.
+     - high
+     - The layout build runs the kit's macros with PDK=ihp-sg13g2 on a scratch copy with a temporary EdgeSeal frame and keeps only the fill shapes, or uses the kit's Magic fill generator. Fill is kept out only next to the C_T plates and the npn13G2 devices, and at least 2 um from E1, E2, B1, B2, T1, T2, L1, L2, C1 and C2. VDD and VSS meshes on Metal4 and TopMetal2 make up the rest, and klayout-pex measures what the fill couples to the timing nets.
+     - Not built. The tile's drc with density = true in ``signoff run`` will cover it, with klayout-pex's per-net figures with and without fill. Open rows ``aeglay:build:tile`` and ``aeglay:build:extraction``. The tile will stand in the row ``aeglay:build:tile_fill`` for as long as it is drawn without fill.
+   * - 13
+     - Groups of single units can never pass the centroid check. Q3, Q4, D1 and D2 are one unit each, so Q3 and Q4 sit at least 6.70 um (1,340 grid steps) apart, and the NMOS mirror holds single units too (follower sources, VCAS source, replica, MNJ, MNG). A check that ran on every group would fail a correct layout.
+     - medium
+     - A record names as matched only Q1/Q2, Q5/Q6, MT1/MT2 about MR, MP0/MPO, the two C_T orientations and the two load strings. Single units sit as neighbours inside the row-end dummies. Q3/Q4 and D1/D2 are mirror images and are checked as such.
+     - Not built. Tests on the mirror and npn13G2 group cells will show that the generated cells pass, that a matched unit one grid step off fails and that Q3 one grid step off its mirror position fails. Open row ``aeglay:build:mos_mirror``. Today the matching check runs on ``npn_pair`` alone, whose only group is Q1/Q2.
+   * - 14
+     - The C_T array has no dummies in the area budget, but the dummy check needs them. Full-size cap_cmim dummies at the row ends add 2,220 um2 and take the tile to about 19,200 um2, 4 % from the row. A dummy ring adds 6,661 um2 and passes 20,000 um2 before routing. A plate without the MIM layer is no cap_cmim dummy.
+     - medium
+     - Narrow shorted cap_cmim dummies (3 x 22.355 um, about 400 um2 for four) at both ends of each row, in the area table. Whether signoff's LVS drops a shorted cap_cmim is tried on the array primitive first.
+     - Not built. The ``timing_cap`` cell's lvs in ``signoff run`` and a test that deletes a C_T dummy at either end will cover it. Open row ``aeglay:build:cap_array``.
+   * - 15
+     - The CI budget breaks the plan's own share for signoff. Pinned to 2 cores, the schematic stage used 63.2 CPU minutes in 36.7 minutes. The tile's 15 to 25 CPU minutes take signoff to 77 to 87 against its 70, and that estimate left out the rebuild and refill of the tile in every layout fault's copy and the primitive cells' own checks.
+     - low
+     - The budget is counted in wall minutes of a CI run pinned to 2 cores, with a ceiling of 50 minutes that counts the fault rebuilds. The jitter bench gets the pre-charged start of the oscillation bench before the tile lands.
+     - The jitter bench now starts as the oscillation bench does and counts from 1.5 us (doc/benches.md, Jitter), but that saved under 1 % of its cost. Run side by side at slow on 2026-12-23, the transient took 425.9 s from rest and 422.4 s pre-charged, because the 200 periods and not the start make it. The jitter bench still takes about 17 CPU minutes of every signoff run, so the tile's checks must find their room elsewhere. Each issue records one whole CI run pinned to 2 cores in doc/relaxation_clock.md, section Benches.
+   * - 16
+     - The ADC divider was sized for 10 MHz. 9.70 MHz / 6667 is 1,454.9 Hz, 3 % below the 1.5 kHz ECG rate at the typical corner.
+     - low
+     - The datasheet derives the ratio from the signed-off typical frequency (6467 at 9.70 MHz, 1,499.9 Hz).
+     - Not built. A test of the datasheet generator will cover it. Open row ``aeglay:build:datasheet``.

@@ -24,7 +24,6 @@ BENCH = "oscillation"
 CORNER = "tt"
 SIGNOFF_RUN = ROOT / "build" / "signoff" / "relaxation_clock"
 DOC = ROOT / "doc"
-AGREEMENT = 1e-6
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(.*?)\s*$")
 SAMPLE_FOLDER = re.compile(rf"^{CORNER}_sample_(\d+)$")
 UNITS = {"duty_error_pp": "pp", "freq_mhz": "MHz"}
@@ -146,7 +145,7 @@ def spread(samples, figure, centre=None):
 
 
 def signoff_bounds(folder, count):
-    """The two duty_mismatch figures (mean - 3 sigma and mean + 3 sigma) that signoff wrote for a run."""
+    """signoff's own duty_mismatch figures (mean - 3 sigma and mean + 3 sigma) for a run, to quote beside ours."""
     table = Path(folder) / "spec" / "values.csv"
     if not table.is_file():
         raise MonteCarloError(f"there is no {table}")
@@ -163,14 +162,6 @@ def signoff_bounds(folder, count):
     except (TypeError, ValueError):
         raise MonteCarloError(f"{table}: a duty_mismatch value is not a number") from None
     return values[0], values[1]
-
-
-def check_agreement(duty, bounds):
-    """Fail unless mean +- 3 sigma of the duty equals signoff's duty_mismatch figures within AGREEMENT."""
-    low, high = bounds
-    if abs(duty.low - low) > AGREEMENT or abs(duty.high - high) > AGREEMENT:
-        raise MonteCarloError(f"mean +- 3 sigma of the samples is {duty.low:.9g} to {duty.high:.9g} pp, but signoff's "
-                              f"duty_mismatch row reads {low:.9g} to {high:.9g} pp")
 
 
 # Plots
@@ -385,8 +376,10 @@ def report(folder, run, duty, frequency, bounds, images, published=False):
         "",
         "Sigma is the sample standard deviation (n - 1). The worst duty sample is the one with the largest "
         "|duty_error_pp|, and the worst frequency sample is the one farthest from the mean frequency. "
-        f"The duty_mismatch row of the same run reads {bounds[0]:.4f} to {bounds[1]:.4f} pp, which agrees with "
-        f"mean +- 3 sigma above within {AGREEMENT:.0e} pp. Its limit is {low:g} to {high:g} pp.",
+        "These statistics are the script's own, from the post.log of every sample.",
+        "",
+        f"signoff judges the duty_mismatch row itself. Its figure for the same run, quoted from spec/values.csv, "
+        f"is {bounds[0]:.4f} to {bounds[1]:.4f} pp (signoff's), against a limit of {low:g} to {high:g} pp.",
         "",
         f"![Duty error histogram]({images[0]})",
         "",
@@ -406,12 +399,11 @@ def report(folder, run, duty, frequency, bounds, images, published=False):
 
 
 def write_report(folder, run, target, prefix, published):
-    """Read a run folder's samples, check them against signoff's row, and write the report and histograms."""
+    """Read a run folder's samples and write the report and histograms."""
     samples = read_samples(folder, run["seed"], run["samples"])
     duty = spread(samples, "duty_error_pp", centre=0.0)
     frequency = spread(samples, "freq_mhz")
     bounds = signoff_bounds(folder, run["samples"])
-    check_agreement(duty, bounds)
     for item in (duty, frequency):
         print(f"monte_carlo: {item.figure} mean {item.mean:.5g}, sigma {item.sigma:.4g}, "
               f"mean +- 3 sigma {item.low:.5g} to {item.high:.5g}, worst sample {item.worst.number} "

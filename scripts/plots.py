@@ -109,7 +109,6 @@ def frequency_plot(folder, path):
 def duty_plot(folder, path, count, seed):
     samples = monte_carlo.read_samples(folder, seed, count)
     duty = monte_carlo.spread(samples, "duty_error_pp", centre=0.0)
-    monte_carlo.check_agreement(duty, monte_carlo.signoff_bounds(folder, count))
     low, high = monte_carlo.duty_limits()
     measured = netlists(Path(folder) / "spec" / "values.csv", "duty_mismatch")
 

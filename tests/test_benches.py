@@ -10,9 +10,9 @@ from aeglay.blocks.relaxation_clock import ClockSize, relaxation_clock
 from conftest import ROOT, progress
 
 CONFIGURATION = tomllib.loads((ROOT / "signoff" / "relaxation_clock.toml").read_text())
-# Command benches write their own decks, so only the jitter deck stands for them here
-DECKS = [ROOT / bench["deck"] for bench in CONFIGURATION["bench"] if "deck" in bench]
-PROBING = DECKS + [ROOT / "benches" / "jitter.sp", ROOT / "benches" / "jitter_noise.sp"]
+# The jitter bench is a command bench that writes its run deck from benches/jitter.sp
+DECKS = [ROOT / bench["deck"] for bench in CONFIGURATION["bench"] if "deck" in bench] + [ROOT / "benches" / "jitter.sp"]
+PROBING = DECKS + [ROOT / "benches" / "jitter_noise.sp"]
 
 
 @pytest.mark.parametrize("deck", DECKS, ids=[deck.stem for deck in DECKS])
@@ -33,6 +33,24 @@ def test_deck_follows_the_bench_rules(deck):
     # Every transient with a 0.1 ns maximum step
     transients = [line for line in body if line.lower().startswith(".tran")]
     assert transients and all(line.split()[-1] == "0.1n" for line in transients), transients
+
+
+def start(deck):
+    """The EN source and the .ic lines of a deck, continuation lines joined."""
+    lines, joined = deck.read_text().splitlines(), []
+    for line in lines:
+        if line.startswith("+") and joined:
+            joined[-1] += " " + line[1:].strip()
+        else:
+            joined.append(line.strip())
+    return [line for line in joined if line.startswith(("ven ", ".ic "))]
+
+
+def test_jitter_deck_starts_as_the_oscillation_bench():
+    progress("benches/jitter.sp: EN and .ic as in benches/oscillation.sp")
+    oscillation, jitter = start(ROOT / "benches" / "oscillation.sp"), start(ROOT / "benches" / "jitter.sp")
+    assert len(oscillation) == 2 and any("xdut.NG" in line for line in oscillation), oscillation
+    assert jitter == oscillation, (jitter, oscillation)
 
 
 def test_every_deck_writes_what_its_post_script_reads():

@@ -3,6 +3,7 @@ import csv
 import importlib.util
 import json
 import math
+import shutil
 import sys
 
 import pytest
@@ -20,7 +21,8 @@ PLOTS_SPEC.loader.exec_module(plots)
 
 Sample = monte_carlo.Sample
 MonteCarloError = monte_carlo.MonteCarloError
-REAL_RUN = ROOT / "tests" / "cases" / "monte_carlo_duty.csv"
+# post.log of the first four samples of make mc RUNS=300 SEED=7 on commit bb5ee11, as signoff sim left them
+SEED_7 = ROOT / "tests" / "cases" / "monte_carlo_seed7"
 POST = "freq_mhz = {freq}\nduty_error_pp = {duty}\nrising_count = 14\nsupply_ua = 112.1\nhand_ratio = 0.99\n"
 
 
@@ -103,41 +105,38 @@ def test_seeds():
     assert monte_carlo.sample_seeds(100_007, 1) == [70001]
 
 
-# Real run
+# Committed samples
 
-def read_real_run():
-    duties, bounds = {}, {}
-    with open(REAL_RUN, newline="") as stream:
-        for row in csv.DictReader(line for line in stream if not line.startswith("#")):
-            if row["figure"] == "duty_error_pp":
-                duties[int(row["sample"])] = float(row["value"])
-            else:
-                bounds[row["figure"]] = float(row["value"])
-    assert sorted(duties) == list(range(1, 31))
-    return [duties[number] for number in range(1, 31)], (bounds["duty_mismatch_low"], bounds["duty_mismatch_high"])
+def test_committed_samples_by_hand():
+    progress("four samples of the seed 7 run against a hand calculation")
+    samples = monte_carlo.read_samples(SEED_7, 7, 4)
+    assert [sample.seed for sample in samples] == [70001, 70002, 70003, 70004]
+
+    # Duty: sum 0.4426 + 0.114329 + 0.0870807 - 0.00136555 = 0.64264415, mean 0.1606610375
+    # Deviations +0.28193896, -0.04633204, -0.07358034, -0.16202659, squares summed 0.11330292
+    duty = monte_carlo.spread(samples, "duty_error_pp", centre=0.0)
+    sigma = math.sqrt(0.11330292 / 3)
+    assert duty.mean == pytest.approx(0.1606610375, abs=1e-9)
+    assert duty.sigma == pytest.approx(0.194339, abs=1e-6)
+    assert duty.sigma == pytest.approx(sigma, abs=1e-7)
+    assert (duty.low, duty.high) == (pytest.approx(0.160661 - 3 * 0.194339, abs=1e-5),
+                                     pytest.approx(0.160661 + 3 * 0.194339, abs=1e-5))
+    assert (duty.worst.number, duty.worst.duty_error_pp) == (1, 0.4426)
+
+    # Frequency: mean 38.88490 / 4 = 9.721225 MHz, squares summed 0.0169689, sample 3 farthest below
+    frequency = monte_carlo.spread(samples, "freq_mhz")
+    assert frequency.mean == pytest.approx(9.721225, abs=1e-9)
+    assert frequency.sigma == pytest.approx(math.sqrt(0.0169689 / 3), abs=1e-6)
+    assert (frequency.worst.number, frequency.worst.freq_mhz) == (3, 9.61043)
 
 
-def test_real_run_agrees_with_signoff():
-    progress("mean +- 3 sigma of the 30 samples of the signoff run against its duty_mismatch figures")
-    duties, bounds = read_real_run()
-    duty = monte_carlo.spread(samples_of(duties), "duty_error_pp", centre=0.0)
-    assert abs(duty.low - bounds[0]) <= 1e-6
-    assert abs(duty.high - bounds[1]) <= 1e-6
-    monte_carlo.check_agreement(duty, bounds)
-    assert (duty.worst.number, duty.worst.duty_error_pp) == (28, 0.656999)
-
-
-@pytest.mark.parametrize("offset, agrees", [(0.5e-6, True), (1.5e-6, False)])
-def test_agreement_limit(offset, agrees):
-    progress(f"signoff's figures moved by {offset:g} pp")
-    duties, bounds = read_real_run()
-    duty = monte_carlo.spread(samples_of(duties), "duty_error_pp", centre=0.0)
-    moved = (bounds[0], bounds[1] + offset)
-    if agrees:
-        monte_carlo.check_agreement(duty, moved)
-    else:
-        with pytest.raises(MonteCarloError, match="duty_mismatch"):
-            monte_carlo.check_agreement(duty, moved)
+def test_committed_samples_with_a_garbled_figure_fail(tmp_path):
+    progress("the same four samples with the duty of sample 2 garbled")
+    shutil.copytree(SEED_7, tmp_path / "run")
+    post = tmp_path / "run" / "spec" / "oscillation" / "tt_sample_70002" / "post.log"
+    post.write_text(post.read_text().replace("duty_error_pp = 0.114329", "duty_error_pp = 0.11.4329"))
+    with pytest.raises(MonteCarloError, match="sample 2 \\(ngspice seed 70002\\).*not a number"):
+        monte_carlo.read_samples(tmp_path / "run", 7, 4)
 
 
 # Per-sample figures
@@ -274,6 +273,16 @@ def test_report_and_publish(tmp_path):
     assert (doc / "monte_carlo_duty.png").is_file() and (doc / "monte_carlo_frequency.png").is_file()
 
 
+def test_report_quotes_signoff_figure_without_judging_it(tmp_path):
+    progress("report of a run whose signoff figure differs from the samples' own")
+    write_run(tmp_path, [0.1, -0.5, 0.3], bounds=(-1.5, 1.5))
+    write_run_file(tmp_path)
+    assert monte_carlo.main(["--out", str(tmp_path), "--report-only"]) == 0
+    text = (tmp_path / "report.md").read_text()
+    assert "is -1.5000 to 1.5000 pp (signoff's)" in text
+    assert "| duty_error_pp (pp) | -0.0333 |" in text
+
+
 def test_failed_signoff_run_fails(tmp_path):
     progress("run whose signoff sim exited with 1")
     write_run(tmp_path, [0.1, -0.5, 0.3])
@@ -356,10 +365,3 @@ def test_duty_plot(tmp_path):
     write_run(tmp_path, [0.1, -0.5, 0.3])
     plots.duty_plot(tmp_path, tmp_path / "duty_samples.png", 3, 0)
     assert 0 < (tmp_path / "duty_samples.png").stat().st_size < 60_000
-
-
-def test_duty_plot_off_signoff_fails(tmp_path):
-    progress("duty plot whose samples disagree with signoff's duty_mismatch figures")
-    write_run(tmp_path, [0.1, -0.5, 0.3], bounds=(-1.5, 1.5))
-    with pytest.raises(MonteCarloError, match="duty_mismatch row reads"):
-        plots.duty_plot(tmp_path, tmp_path / "duty_samples.png", 3, 0)

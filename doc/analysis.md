@@ -153,6 +153,8 @@ The analysis puts the whole corners at 8.024 to 11.877 MHz, a spread of 1.480 in
 
 In the whole block the typical frequency moves by only 0.19 % over temperature and the line sensitivity is 0.02 to 0.18 %/V, so the spread of the nine points is 1.484 and the row is met on the schematic. C_T was chosen from the block's simulated frequency at tt, 27 C (9.571 MHz at 22.515 um), scaled to 9.70 MHz. The row stays open in signoff/pending until it holds after extraction.
 
+The crossing study (doc/crossings.md) found the block's extremes at the mixed hv MOS corners, 8.049 MHz with fs and slow passives at 2.25 V, 27 C, and 11.960 MHz with sf and fast passives at 2.75 V, -40 C. That is a spread of 1.486, 0.007 MHz above and 0.006 MHz below the locked corners.
+
 ## The whole block
 
 `block()` evaluates the core inside the whole block. Its reference is the V_BE/R cell of the block, read as the law with c = 0 and the npn13G2 at 1/256 of the density of one unit at I_REF, and its mirror reference sits at the replica level VDD - V_F - V_BE instead of at its own gate voltage. `block_hand_ratio()` gives the simulated frequency over this figure, and the oscillation bench prints it as hand_ratio for the project row hand_formula (0.9 to 1.1). In the signoff run of 2026-12-22 it lay between 0.992 and 1.010 at the nine points.

@@ -71,11 +71,11 @@ with RUNS = 300, SEED = 0 and as many cores as the machine has, unless you set t
 
 Sample k of seed S uses the ngspice seed (|S| mod 100000) x 10000 + k. Seed 0 therefore gives the ngspice seeds 1 to RUNS, and the 30 samples of `signoff run` are the first 30 of them. Each sample has its own folder, spec/oscillation/tt_sample_N, named by its ngspice seed N.
 
-The script reads freq_mhz and duty_error_pp from the post.log of every sample. A sample without post.log (its ngspice run failed), without one of the figures, or with a value that is not a number fails the target, and every such sample is named. A run folder with more or fewer samples than were asked for fails too. The mean - 3 sigma and mean + 3 sigma of the duty must equal the duty_mismatch figures that signoff wrote for the same run within 1e-6 pp. build/mc then holds the files below.
+The script reads freq_mhz and duty_error_pp from the post.log of every sample. A sample without post.log (its ngspice run failed), without one of the figures, or with a value that is not a number fails the target, and every such sample is named. A run folder with more or fewer samples than were asked for fails too. The statistics in the report are the script's own, from the samples it read. signoff judges the duty_mismatch row itself, and the report quotes that row's figure for the same run from spec/values.csv beside them, labelled as signoff's, without comparing the two. build/mc then holds the files below.
 
 | file | contents |
 |---|---|
-| report.md | the run (time, seed, ngspice seeds, commit, command lines, CPU time) and, for duty_error_pp and freq_mhz, the mean, sigma, mean +- 3 sigma and the worst sample with its ngspice seed |
+| report.md | the run (time, seed, ngspice seeds, commit, command lines, CPU time) and, for duty_error_pp and freq_mhz, the mean, sigma, mean +- 3 sigma and the worst sample with its ngspice seed, with signoff's duty_mismatch figure quoted beside them |
 | duty.png, frequency.png | histograms with the mean, mean +- 3 sigma, the worst sample and, for the duty, the limits of the duty_mismatch row |
 | run.json | what names the run, for `--report-only` and `--publish` |
 | spec/ | signoff's tables and every run's deck, log and waveform |
@@ -109,7 +109,7 @@ The jitter bench runs the oscillation bench for 200 periods with white current s
 [[bench]]
 name = "jitter"
 cell = "relaxation_clock"
-command = "python3 -m aeglay.noise bench --periods 200 --start 2e-6"
+command = "python3 -m aeglay.noise bench --periods 200 --start 1.5e-6"
 ```
 
 ### Sizing from .noise
@@ -138,17 +138,17 @@ Flicker noise below 100 kHz is left out, and so is the base noise above about 50
 
 ### Measurement
 
-The transient is the oscillation bench with the four sources added, and it runs until 200 whole periods and 3 more, at the hand analysis' frequency and 3 % longer, follow the start at 2 us. `aeglay.measure.period_jitter` takes every whole period between rising crossings of VDD/2 after the start. It uses the same checks as the frequency measurement, so a missing or extra edge fails the run, and it fails when fewer than 200 periods follow the start or the clock has stopped. `python3 -m aeglay.measure jitter` makes the same measurement on any waveform.txt.
+The transient is the oscillation bench with the four sources added. It starts as the oscillation bench does, with C_T and the bias nodes pre-charged by `.ic` and EN rising within 0.1 ns, and it runs until 200 whole periods and 3 more, at the hand analysis' frequency and 3 % longer, follow the start of the count at 1.5 us. `aeglay.measure.period_jitter` takes every whole period between rising crossings of VDD/2 after the start. It uses the same checks as the frequency measurement, so a missing or extra edge fails the run, and it fails when fewer than 200 periods follow the start or the clock has stopped. `python3 -m aeglay.measure jitter` makes the same measurement on any waveform.txt.
 
-The figures below come from `signoff sim build/jitter_try/try.toml jitter --schematic` on 2026-12-23 (signoff 1.6c, ngspice-45), with the [[bench]] entry above. The CPU time is the user time of the ngspice run, as the bench prints it (transient_cpu_s). One run of about 208 periods estimates the rms to within about 5 % (one sigma, 1 / sqrt(2 (N - 1))), which covers the difference between this run and an earlier one that started at 2.5 us.
+The figures below come from `signoff run build/try/jitter_only.toml --only spec` on 2026-12-23 (signoff 1.6c, ngspice-45), a configuration that held only the jitter bench of `signoff/relaxation_clock.toml`, run on commit 68935fb with this bench's changes uncommitted. The CPU time is the user time of the ngspice run, as the bench prints it (transient_cpu_s). One run of about 208 periods estimates the rms to within about 5 % (one sigma, 1 / sqrt(2 (N - 1))). The last column gives the figure of the earlier bench, which started from rest with EN stepped at 10 ns and counted from 2 us (signoff run of 2026-12-23, commit da2cdab).
 
-| corner | jitter_pct | rms (ps) | period (ns) | periods | transient CPU (s) | start at 2.5 us |
+| corner | jitter_pct | rms (ps) | period (ns) | periods | transient CPU (s) | from rest, counted from 2 us |
 |---|---|---|---|---|---|---|
-| tt | 0.0784 | 80.8 | 103.09 | 208 | 326 | 0.0777 % |
-| slow | 0.0994 | 123.0 | 123.82 | 209 | 389 | 0.1003 % |
-| fast | 0.0684 | 57.2 | 83.67 | 209 | 287 | 0.0673 % |
+| tt | 0.0789 | 81.3 | 103.10 | 207 | 325 | 0.0784 % |
+| slow | 0.1031 | 127.6 | 123.80 | 208 | 390 | 0.0994 % |
+| fast | 0.0657 | 55.0 | 83.68 | 209 | 269 | 0.0684 % |
 
-The slow corner lies at the 0.1 % limit of the stretch row, within the uncertainty of one run, and read 0.1003 % in the earlier run. Its threshold source is the smallest of the three, but its period is the longest and its ramp current the lowest.
+Each figure lies within the 5 % resolution of the earlier one (+0.6 %, +3.7 % and -4.0 %). The noise draws fall on other periods than before, so the two benches are two draws of the same jitter. The slow corner now reads 0.1031 %, 3 % over the 0.1 % limit of the stretch row, where the earlier bench read 0.0994 %. Both lie within one run's uncertainty of the limit, so the slow corner sits on it. The stretch row gates nothing, and the miss stands in signoff/pending as the project's row `aeglay:stretch:jitter`. The slow corner has the smallest threshold source of the three, but its period is the longest and its ramp current the lowest.
 
 ### Checks of the bench
 
@@ -166,10 +166,22 @@ These runs used `python3 -m aeglay.noise bench` at tt with signoff's header, sta
 
 The hand figure integrates the white current across C_T over each period. Its charge adds to that of the tail, so each period ends late by that charge over the ramp current I_T, and sigma_T = sqrt(S T / 2) / I_T for a one-sided S. With S = 16 x 1.492^2 pA^2/Hz, T = 103.09 ns and I_T = 24.97 uA that is 54.3 ps, or 0.0526 %. A sizing that took a one-sided density as two-sided would have read a ratio of 0.62, and one that did the reverse 1.23. With the ramp source's share taken as a quarter of its run at 4 times, the three sources alone add in quadrature to 0.083 %, against 0.0775 % with all of them.
 
-The floor at fast comes from a pattern of three periods (83.657, 83.670 and 83.673 ns) that repeats because the period is close to 251/3 ns of the 1 ns draw grid. In the runs without noise, every period that starts after 2 us lies within 6, 8 and 14 ps of the mean of the last 100 at tt, slow and fast. At slow a period that starts after 1.5 us can still be 185 ps off, so the start cannot move earlier.
+The floor at fast comes from a pattern of three periods (83.657, 83.670 and 83.673 ns) that repeats because the period is close to 251/3 ns of the 1 ns draw grid. Those checks ran on the earlier bench, which started from rest. There, every period that started after 2 us lay within 6, 8 and 14 ps of the mean of the last 100 at tt, slow and fast, and at slow a period that started after 1.5 us could still be 185 ps off.
+
+The pre-charged start was held to the same test. Runs without noise (`--scale 0`, 150 periods counted from 0.2 us) on 2026-12-23 gave the worst departure from the mean of the last 100 periods below, by the time at which a period starts. The count starts at 1.5 us, where every corner lies within 9 ps, as the earlier bench did from 2 us.
+
+| corner | after 0.9 us | after 1.1 us | after 1.3 us | after 1.5 us | after 2 us |
+|---|---|---|---|---|---|
+| tt | 28.7 ps | 5.7 ps | 5.7 ps | 5.7 ps | 5.7 ps |
+| slow | 533.4 ps | 113.1 ps | 47.9 ps | 8.6 ps | 3.2 ps |
+| fast | 10.9 ps | 8.7 ps | 8.7 ps | 8.7 ps | 8.7 ps |
+
+The slow corner settles last, although its gate line NG sits at 0.774 V, close to the 0.78 V of `.ic`. The bias levels that `.ic` holds are those of tt, 27 C, so some other node starts farther from its level at slow, 85 C. Which one was not traced.
 
 `tests/test_jitter_sizing.py` holds the sizing to .noise on two static cases. In `tests/cases/noise_rc.sp`, a 10 kohm resistor with 1 pF, .noise integrates to kT/C within 0.1 %, and a trrandom current sized from it gives a transient variance of 0.984 times the .noise density integrated over the same band (weighed by the spectrum of a sample held for one draw). The same run with the density doubled or halved reads 2.0 or 0.5 and must fail the 20 % tolerance. In `tests/cases/noise_core.sp`, relaxation_core held the same way at tt, the summed variance of B1 and B2 is 0.91 of .noise (drawn every 1 ns over 1.5 us), and the C_T current averaged over 50 ns windows, about one ramp, is 1.03 of .noise (drawn every 5 ns over 12 us). The windowed check resolves about 10 %. Over six seeds it read 0.93 to 1.18, so it catches a factor of 2 and not a small error.
 
 ### Cost
 
-A whole run at a corner costs 287 to 389 CPU seconds, nearly all of it the transient, and the three corners 17 CPU minutes with the sizing (1.9 to 3.3 s each), against the 12 that the jitter bench has in the CI budget. The draws every 1 ns cost about 20 % (3 us at tt took 38.2 s with them and 31.8 s without), because ngspice restarts its step at each draw. Without them, 200 periods after the settling still cost about 240 s at tt at the 0.1 ns maximum step. About 150 periods at every corner would fit in 12 minutes, with a one-sigma uncertainty of about 6 %.
+A whole run at a corner costs 270 to 390 CPU seconds, nearly all of it the transient, and the three corners about 17 CPU minutes with the sizing (2.1 to 3.8 s each). The pre-charged start saves little, because the 200 periods and not the start make the transient. At slow the transient now runs 27.46 us in place of 27.96 us, 1.8 % shorter. The two benches were run side by side on 2026-12-23, each by `signoff sim signoff/relaxation_clock.toml jitter --schematic --samples 0 --corner slow` on a core of its own while other simulations shared the machine, the earlier one in a worktree of commit bb5ee11. The transient took 425.9 s from rest and 422.4 s from the pre-charged start, 0.8 % less, and read 0.0994 % and 0.1031 %.
+
+The draws every 1 ns cost about 20 % (3 us at tt took 38.2 s with them and 31.8 s without), because ngspice restarts its step at each draw. Without them, 200 periods after the settling still cost about 240 s at tt at the 0.1 ns maximum step. About 150 periods at every corner would fit in 12 CPU minutes, with a one-sigma uncertainty of about 6 %, but the slow corner sits on its limit, so the bench keeps 200.

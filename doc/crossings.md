@@ -15,8 +15,12 @@ Every crossing below is a corner of `signoff/crossings.toml` and runs at -40, 27
 | `mos_fast_passives_slow_2v25`, `_2v75` | MOS ff and HBT bcs, with rppd and cap_cmim wcs |
 | `mos_slow_hbt_fast`, `mos_fast_hbt_slow` | MOS ss with HBT bcs at 2.25 V, and MOS ff with HBT wcs at 2.75 V, both at typical passives |
 | `slow_hbt_fast`, `fast_hbt_slow` | the locked slow and fast corners with only the HBT corner reversed |
+| `sf_passives_slow_2v25`, `fs_passives_slow_2v25` | hv MOS sf or fs, with rppd, cap_cmim and HBT wcs, at 2.25 V |
+| `sf_passives_fast_2v75`, `fs_passives_fast_2v75` | hv MOS sf or fs, with rppd, cap_cmim and HBT bcs, at 2.75 V |
 
 The kit models the HBT corners apart from the MOS corners (cornerHBT.lib and cornerMOShv.lib), so nothing ties a slow MOS corner to a slow HBT. The HBT sets V_BE in both the reference current (V_BE - c V_T) / R_REF and the swing on C_T, and it sets the V_CE of every npn13G2, so the last four crossings test the HBT against the MOS. The first two of them do so at typical passives. The other two reverse the HBT where the frequency margin is least, at the locked slow and fast corners.
+
+The comparator, the buffer and the start-up set the hv NMOS against the hv PMOS, which the locked corners always move together. The last four crossings therefore take the kit's mixed corners mos_sf and mos_fs, in which the hv NMOS parameters lie between tt and ss and the hv PMOS between tt and ff (sf), or the other way round (fs). Each runs with the passives and the HBT at the end that the supply makes worse, slow at 2.25 V and fast at 2.75 V.
 
 ## Running the study
 
@@ -27,9 +31,18 @@ signoff sim signoff/crossings.toml oscillation startup stress --schematic --samp
     --corner slow,slow_2v75,fast_2v25,mos_slow_passives_fast_2v25,mos_slow_passives_fast_2v75,mos_fast_passives_slow_2v25,mos_fast_passives_slow_2v75,mos_slow_hbt_fast,mos_fast_hbt_slow,slow_hbt_fast,fast_hbt_slow
 ```
 
+The four hv MOS crossings were run on their own:
+
+```
+signoff sim signoff/crossings.toml oscillation startup stress --schematic --samples 0 -j 3 --out build/crossings_sf_fs \
+    --corner sf_passives_slow_2v25,fs_passives_slow_2v25,sf_passives_fast_2v75,fs_passives_fast_2v75
+```
+
 `--samples 0` leaves out the Monte Carlo row duty_mismatch, which is not part of the study. Each run's deck, log and waveform are placed in `build/crossings/spec`. The configuration repeats the benches of `signoff/relaxation_clock.toml` without the hand ratio, because `aeglay.analysis` knows only the locked corners. For the same reason the crossings are not compared with the hand analysis. signoff also runs the oscillation bench once more at each corner's own temperature for the supply_current row, which adds 11 runs that repeat the 27 C figures (85 C for `slow`).
 
 The full run under Results took 63.4 CPU minutes (21 min 47 s on three cores), of which 21.9 went to 44 runs of the older 2.8 us oscillation bench. The current oscillation bench took 13.6 CPU minutes for the same 44 runs, so the whole study now takes about 55 CPU minutes, or 19 minutes on three cores. One run takes about 19 s for oscillation, 41 s for startup and 40 s for stress.
+
+The four hv MOS crossings took 24.5 CPU minutes (1460 s user and 9 s system, by `/usr/bin/time`) and 8 min 27 s on three cores, while a Monte Carlo run shared the machine.
 
 ## Results
 
@@ -73,6 +86,37 @@ The two figures marked * come from the mended start-up and stress decks (see Mis
 
 The supply current is stated at tt only (200 uA), and the crossings draw 78.4 to 155.6 uA.
 
+### hv NMOS against hv PMOS
+
+The figures below come from one `signoff sim` run of `signoff/crossings.toml` on the schematic on 2026-12-23 (signoff 1.6c, ngspice-45, commit 68935fb), with the command under Running the study. The start-up and stress decks are those with the 20 mV hold on C_T.
+
+| crossing | MOS | HBT | res | cap | vdd (V) | temp (C) | freq_mhz | duty_error_pp | supply_ua | startup_us | vce_max_v |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| `sf_passives_slow_2v25` | sf | wcs | wcs | wcs | 2.25 | -40 | 8.057 | +0.01 | 123.2 | 1.12 | 1.239 |
+| `sf_passives_slow_2v25` | sf | wcs | wcs | wcs | 2.25 | 27 | 8.054 | +0.09 | 101.7 | 1.40 | 1.063 |
+| `sf_passives_slow_2v25` | sf | wcs | wcs | wcs | 2.25 | 85 | 8.075 | +0.27 | 81.9 | 1.51 | 0.953 |
+| `fs_passives_slow_2v25` | fs | wcs | wcs | wcs | 2.25 | -40 | 8.050 | -0.18 | 123.2 | 1.09 | 1.239 |
+| `fs_passives_slow_2v25` | fs | wcs | wcs | wcs | 2.25 | 27 | 8.049 | -0.13 | 101.7 | 1.21 | 1.059 |
+| `fs_passives_slow_2v25` | fs | wcs | wcs | wcs | 2.25 | 85 | 8.072 | -0.01 | 82.0 | 1.67 | 0.956 |
+| `sf_passives_fast_2v75` | sf | bcs | bcs | bcs | 2.75 | -40 | 11.960 | +0.17 | 152.3 | 0.78 | 1.213 |
+| `sf_passives_fast_2v75` | sf | bcs | bcs | bcs | 2.75 | 27 | 11.921 | +0.31 | 125.8 | 0.82 | 1.046 |
+| `sf_passives_fast_2v75` | sf | bcs | bcs | bcs | 2.75 | 85 | 11.911 | +0.60 | 101.5 | 1.14 | 0.942 |
+| `fs_passives_fast_2v75` | fs | bcs | bcs | bcs | 2.75 | -40 | 11.955 | -0.08 | 152.4 | 0.63 | 1.217 |
+| `fs_passives_fast_2v75` | fs | bcs | bcs | bcs | 2.75 | 27 | 11.918 | +0.01 | 125.8 | 0.75 | 1.048 |
+| `fs_passives_fast_2v75` | fs | bcs | bcs | bcs | 2.75 | 85 | 11.909 | +0.21 | 101.5 | 1.09 | 0.944 |
+
+No point misses a row. Three rows come out worse than at the locked corners, whose worst figures from the signoff run of 2026-12-23 stand in doc/relaxation_clock.md, section Results.
+
+| row | limit | locked corners, worst | hv MOS crossings, worst | worse by | where |
+|---|---|---|---|---|---|
+| frequency, high end | 12 MHz | 11.953 MHz | 11.960 MHz | 0.007 MHz, the margin falls from 0.39 % to 0.33 % | `sf_passives_fast_2v75`, -40 C |
+| frequency, low end | 8 MHz | 8.055 MHz | 8.049 MHz | 0.006 MHz, the margin falls from 0.69 % to 0.61 % | `fs_passives_slow_2v25`, 27 C |
+| duty_corners | +-2 pp | +0.43 pp | +0.60 pp | 0.17 pp | `sf_passives_fast_2v75`, 85 C |
+| startup | 2 us | 1.47 us | 1.67 us | 0.20 us | `fs_passives_slow_2v25`, 85 C |
+| vce_margin | 1.4 V | 1.241 V | 1.239 V | not worse | `sf_passives_slow_2v25` and `fs_passives_slow_2v25`, -40 C |
+
+The duty moves with the hv NMOS against the hv PMOS. With sf it rises to +0.27 pp and +0.60 pp at 85 C, and with fs it falls to -0.18 pp, against +0.43 pp at the locked fast corner. The comparator's NMOS pair and PMOS mirrors and the buffer's inverters set the skew between the edges of CLK, and a mixed corner unbalances them. The start-up is slowest with fs, slow passives and 85 C. fs has the slower hv PMOS, and both the kick that lifts Y and the sense that ends the kick are hv PMOS devices. It keeps 0.33 us of the 2 us row. The frequency moves by less than 0.1 % from the locked corners, and the two extremes of the block now sit at the mixed corners. Every figure stays inside its row, so no crossing becomes a corner of `signoff/relaxation_clock.toml`. The frequency row has the least margin, so the extracted tile must be run at these four crossings again.
+
 ### Comparison with the locked corners
 
 The locked corners' figures are those of doc/relaxation_clock.md, section Results.
@@ -88,7 +132,7 @@ The frequency follows the passives. With the transistors slow and the passives f
 
 ## Misses
 
-No crossing misses a row on its figures. In the first run, four runs gave no value: the start-up and stress benches at `mos_fast_hbt_slow` and at `fast_hbt_slow`, both at 27 C (MOS ff, HBT wcs, 2.75 V). In each, ngspice found no operating point with EN low. Gmin and source stepping failed, the VBIC temperature limiting function received NaN, and the transient operating point ended in "timestep too small". The oscillation bench, whose `.ic` holds the emitters and the bias nodes, solved both points.
+No crossing misses a row on its figures, the four hv MOS crossings included. In the first run, four runs gave no value: the start-up and stress benches at `mos_fast_hbt_slow` and at `fast_hbt_slow`, both at 27 C (MOS ff, HBT wcs, 2.75 V). In each, ngspice found no operating point with EN low. Gmin and source stepping failed, the VBIC temperature limiting function received NaN, and the transient operating point ended in "timestep too small". The oscillation bench, whose `.ic` holds the emitters and the bias nodes, solved both points.
 
 The clock itself runs there. The operating point was checked in separate ngspice decks with EN low, which use the kit's `.spiceinit` with one thread. At MOS ff, HBT wcs and typical passives it fails at 27 C and 2.75 V. It solves at every other point tried, which were 26 and 28 C, -20 to 60 C in coarser steps, 2.25 to 2.7 V at 27 C, and 27 C and 2.75 V with tt or ss MOS devices or with the HBT typical. A `.nodeset` on the emitters, or more gmin and source steps, did not help. A `.nodeset` on the thermal nodes of the 23 npn13G2 instances alone, at their 28 C values (below 10 nK), lets it solve at 27 C.
 

@@ -6,14 +6,14 @@ The oscillation bench ran on the schematic at tt (2.5 V, 27 C) with 300 mismatch
 
 | run | |
 |---|---|
-| started | 2026-12-23 02:12:40+00:00 |
-| finished | 2026-12-23 02:32:00+00:00 (1159 s) |
+| started | 2026-12-23 07:40:01+00:00 |
+| finished | 2026-12-23 08:07:40+00:00 (1660 s) |
 | samples | 300 |
 | seed | 7 (ngspice seeds 70001 to 70300) |
-| commit | c3d9046, with uncommitted changes |
-| command | `scripts/monte_carlo.py --runs 300 --seed 7 --cores 5 --out build/mc` |
-| signoff | `signoff sim signoff/relaxation_clock.toml oscillation --schematic --corner tt --samples 300 --seed 7 --out build/mc -j 5` (signoff 1.6c, ngspice-45), exit status 0 |
-| CPU time | 5737 s for 304 runs on 5 cores, 18.9 s a run |
+| commit | bb5ee11, clean |
+| command | `scripts/monte_carlo.py --runs 300 --seed 7 --cores 4 --out build/mc` |
+| signoff | `signoff sim signoff/relaxation_clock.toml oscillation --schematic --corner tt --samples 300 --seed 7 --out build/mc -j 4` (signoff 1.6c, ngspice-45), exit status 0 |
+| CPU time | 6584 s for 304 runs on 4 cores, 21.7 s a run |
 
 The CPU time is the user and system time of signoff sim and everything it started, so it includes the 4 tt runs without mismatch that the bench's other rows ask for.
 
@@ -24,7 +24,9 @@ The CPU time is the user and system time of signoff sim and everything it starte
 | duty_error_pp (pp) | 0.0590 | 0.2030 | -0.5501 | 0.6681 | 144 | 0.6825 | 70144 |
 | freq_mhz (MHz) | 9.6925 | 0.0965 | 9.4029 | 9.9821 | 240 | 10.0402 | 70240 |
 
-Sigma is the sample standard deviation (n - 1). The worst duty sample is the one with the largest |duty_error_pp|, and the worst frequency sample is the one farthest from the mean frequency. The duty_mismatch row of the same run reads -0.5501 to 0.6681 pp, which agrees with mean +- 3 sigma above within 1e-06 pp. Its limit is -2 to 2 pp.
+Sigma is the sample standard deviation (n - 1). The worst duty sample is the one with the largest |duty_error_pp|, and the worst frequency sample is the one farthest from the mean frequency. These statistics are the script's own, from the post.log of every sample.
+
+signoff judges the duty_mismatch row itself. Its figure for the same run, quoted from spec/values.csv, is -0.5501 to 0.6681 pp (signoff's), against a limit of -2 to 2 pp.
 
 ![Duty error histogram](monte_carlo_duty.png)
 

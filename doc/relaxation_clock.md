@@ -47,7 +47,7 @@ EN low holds the PMOS line P and VCAS at VDD and pulls Y, the gate line NG and t
 
 ## Results
 
-The figures below come from `signoff run signoff/relaxation_clock.toml` on 2026-12-23 (signoff 1.6c, ngspice-45, commit a1ddb78, and commit da2cdab for the jitter row, whose bench came later), on the schematic, because the tile does not exist yet. Each row holds at tt, slow and fast, each at -40, 27 and 85 C.
+The figures below come from `signoff run signoff/relaxation_clock.toml` on 2026-12-23 (signoff 1.6c, ngspice-45, commit a1ddb78), on the schematic, because the tile does not exist yet. The jitter row comes from a later run of its bench alone with the pre-charged start (doc/benches.md, Jitter). Each row holds at tt, slow and fast, each at -40, 27 and 85 C.
 
 | row | limit | schematic, worst | where |
 |---|---|---|---|
@@ -59,7 +59,7 @@ The figures below come from `signoff run signoff/relaxation_clock.toml` on 2026-
 | startup | 2 us | 1.47 us | slow, 27 C |
 | vce_margin | 1.4 V | 1.241 V | slow, -40 C |
 | temperature_drift (stretch) | 2 % | 0.30 % | fast |
-| jitter (stretch) | 0.1 % of the period | 0.0994 % | slow |
+| jitter (stretch) | 0.1 % of the period | 0.1031 %, missed | slow |
 | hand_formula (project) | 0.9 to 1.1 | 0.992 and 1.010 | slow, 27 C and fast, 85 C |
 | duty_anchor (project) | 2.1 to 2.7 pp | +2.46 pp | tt |
 
@@ -73,17 +73,17 @@ The frequency at each point follows, in MHz. doc/frequency_temperature.png draws
 
 The frequency row is the tightest. Its margins are 0.69 % at slow, 27 C and 0.39 % at fast, -40 C, and the extracted wiring capacitance will take part of them. The typical frequency moves by 0.19 % over temperature, where the analysis of the core had expected it flat. The drift bench reads the same 0.19 % at tt from one deck, and 0.22 % at slow and 0.30 % at fast, which match the nine frequencies above. The line sensitivity of 0.02 to 0.18 %/V is well inside the 0.4 %/V that the frequency window needs (doc/analysis.md).
 
-Every row is met on the schematic. Each stays open in signoff/pending until the tile exists, because the rows must hold after extraction.
+Every binding row is met on the schematic. Each stays open in signoff/pending until the tile exists, because the rows must hold after extraction. The stretch row jitter is missed at slow, and stands in signoff/pending as `aeglay:stretch:jitter`.
 
-The jitter row reads 0.078 % at tt, 0.099 % at slow and 0.068 % at fast, from 208 or 209 periods each. One run estimates the rms to within about 5 %, so the slow corner sits on its limit. doc/benches.md (Jitter) describes the sizing of the noise sources and the checks of the bench.
+The jitter row reads 0.079 % at tt, 0.103 % at slow and 0.066 % at fast, from 207 to 209 periods each. One run estimates the rms to within about 5 %, so the slow corner sits on its limit. The earlier bench, which started from rest, read 0.099 % there. doc/benches.md (Jitter) describes the sizing of the noise sources and the checks of the bench.
 
 ### Monte Carlo
 
-The 30 samples of duty_mismatch have a mean of +0.12 pp and a sigma of 0.25 pp (doc/duty_samples.png). A longer run, `make mc RUNS=300 SEED=7`, drew 300 other samples (ngspice seeds 70001 to 70300) and gave a mean of +0.06 pp, a sigma of 0.20 pp and mean +- 3 sigma of -0.55 to +0.67 pp. Its frequency has a sigma of 0.097 MHz (1.0 %) about 9.69 MHz. doc/monte_carlo.md holds that report with its histograms. It took 5737 CPU s for 304 runs, 18.9 s a run.
+The 30 samples of duty_mismatch have a mean of +0.12 pp and a sigma of 0.25 pp (doc/duty_samples.png). A longer run, `make mc RUNS=300 SEED=7`, drew 300 other samples (ngspice seeds 70001 to 70300) and gave a mean of +0.06 pp, a sigma of 0.20 pp and mean +- 3 sigma of -0.55 to +0.67 pp. Its frequency has a sigma of 0.097 MHz (1.0 %) about 9.69 MHz. doc/monte_carlo.md holds that report with its histograms. Its latest run, on commit bb5ee11, repeated these figures exactly and took 6584 CPU s for 304 runs on 4 cores, 21.7 s a run while other simulations shared the machine (5737 CPU s in the first run).
 
 ### Crossings
 
-doc/crossings.md runs the oscillation, start-up and stress benches at eleven crossings of process, passives, HBT and supply. No crossing misses a row. The frequency follows the passives and stays inside the locked corners' 8.055 to 11.953 MHz.
+doc/crossings.md runs the oscillation, start-up and stress benches at fifteen crossings of process, passives, HBT and supply, four of them with the hv MOS corners sf and fs. No crossing misses a row. The frequency follows the passives. The mixed hv MOS corners take it 0.007 MHz above and 0.006 MHz below the locked corners' 8.055 to 11.953 MHz, the duty to +0.60 pp and the start-up to 1.67 us.
 
 ### Planted faults
 
@@ -105,11 +105,11 @@ With tail_widened the E1 tail carries 1.18 times the current of the E2 tail. CLK
 | stress | benches/stress.sp | vce_max_v | 45 s |
 | drift | benches/drift.sp | drift_pct | 53 s |
 | anchor | tests/cases/anchor.sp | duty_error_pp with unequal tails | 18 s |
-| jitter | benches/jitter_noise.sp, benches/jitter.sp | jitter_pct | 374 s (see below) |
+| jitter | benches/jitter_noise.sp, benches/jitter.sp | jitter_pct | 327 s (see below) |
 
 The times are user CPU seconds of one ngspice thread, measured by rerunning a bench's tt, 27 C deck with `/usr/bin/time` (oscillation, line and drift on 2026-12-23, the others on 2026-12-22). The oscillation, line, drift and anchor benches start with the bias pre-charged (doc/benches.md), which brought one oscillation run from 31 s to 18 s.
 
-The jitter bench sizes its sources in 2 to 5 CPU s and then runs 21 to 30 us of transient, which took 372 s at tt, 450 s at slow and 321 s at fast in the run of 2026-12-23.
+The jitter bench sizes its sources in 2 to 4 CPU s and then runs 19.1 to 27.5 us of transient from the pre-charged start, which took 325 s at tt, 390 s at slow and 269 s at fast in its run of 2026-12-23. The earlier bench started from rest and took 372 s, 450 s and 321 s in the signoff run of the same day. Run side by side at slow, the two took 425.9 s and 422.4 s, so the pre-charged start saves under 1 % (doc/benches.md, Jitter).
 
 A whole `signoff run` makes 39 oscillation runs (nine points and 30 Monte Carlo samples), nine runs of line, startup and stress, three of drift and jitter, the anchor twice (once under duty_edges_swapped), 30 oscillation runs under tail_widened and the npn_pair checks. On 8 cores the run of 2026-12-23 (commit da2cdab) took 76.9 CPU minutes (4552 s user and 59 s system, by `/usr/bin/time`) and 23 min 28 s of wall time. That is over the plan's budget of 70 CPU minutes for signoff. The single-run times above add up to about 62 minutes. The three jitter transients took 1143 s in this run against 1002 s in their first runs on a quieter machine, which suggests that the rest is the slowing of each run while eight run at once. The fault tail_widened runs its 30 samples on one core, so it alone takes about 11 minutes of the wall time.
 
