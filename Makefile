@@ -10,11 +10,11 @@ export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
-CELLS := npn_pair
-NETLISTS := npn_pair relaxation_core relaxation_clock
+CELLS := npn_pair cascode_pair follower_clamps reference_npn bias_npn tail_mirror bias_mirror
+NETLISTS := $(CELLS) relaxation_core relaxation_clock
 SOURCES := $(wildcard aeglay/*.py aeglay/*/*.py scripts/*.py)
 
-.PHONY: all layout netlist check-matching signoff test venv clean core fixtures mc plots
+.PHONY: all layout netlist check-matching signoff test venv clean core fixtures mc plots pictures
 
 all: signoff
 
@@ -40,7 +40,7 @@ build/netlist/%.spice: $(SOURCES) $(VENV)/installed
 
 # Checks of our own
 check-matching: layout $(VENV)/installed
-	$(PYTHON) -m aeglay.checks.matching build/gds/npn_pair.gds
+	$(PYTHON) -m aeglay.checks.matching $(CELLS:%=build/gds/%.gds)
 
 # Sign-off of everything built
 signoff: layout netlist check-matching
@@ -89,6 +89,14 @@ mc: netlist $(VENV)/installed
 PLOT_RUN ?= build/signoff/relaxation_clock
 plots: $(VENV)/installed
 	$(PYTHON) scripts/plots.py $(PLOT_RUN)
+
+# Pictures of the primitive cells for doc/primitives.md
+pictures: layout
+	mkdir -p build/tmp/pictures
+	for cell in $(CELLS); do \
+		TMPDIR=$(abspath build/tmp/pictures) $(KLAYOUT) -zz -r scripts/layout_picture.py \
+			-rd gds=build/gds/$$cell.gds -rd png=doc/primitives_$$cell.png -rd width=900 || exit 1; \
+	done
 
 test: layout $(VENV)/installed
 	$(PYTHON) -m pytest -v -s

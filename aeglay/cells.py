@@ -2,6 +2,7 @@
 
 from dataclasses import dataclass
 
+from aeglay import record
 from aeglay.circuit import Circuit, CircuitError
 
 # The kit's rule npn13G2.a allows exactly one emitter length, so the emitter area is set by Nx.
@@ -49,4 +50,150 @@ def npn_pair(size=NpnPairSize()):
         for unit in range(1, size.units + 1):
             circuit.add(f"{device}_{unit}", "npn13G2", [nets["C"], nets["B"], nets["E"], "VSS"],
                         Nx=size.nx, le=NPN_EMITTER_LENGTH, we=NPN_EMITTER_WIDTH)
+    return circuit
+
+
+def npn_pair_group(size=NpnPairSize()):
+    """The pair as a row of the npn group generator."""
+    size.validate()
+    return NpnGroupSize("npn_pair", size.nx, tuple(npn_pair_pattern(size.units)), NPN_PAIR_DEVICES,
+                        ({"name": "pair", "kind": record.COMMON_CENTROID[0], "devices": ("Q1", "Q2")},),
+                        ports=tuple(NPN_PAIR_PORTS))
+
+
+# Rows of npn13G2 units
+
+DUMMY = "dummy"
+NPN_MIRROR = record.MIRROR
+
+
+@dataclass(frozen=True)
+class NpnGroupSize:
+    """One row of npn13G2 units of one Nx in a guard ring, dummies at both ends."""
+    cell: str
+    nx: int
+    pattern: tuple            # device names and dummies, left to right
+    devices: dict             # device name to {C, B, E: net}
+    groups: tuple             # {name, kind, devices, and pairs for a mirror group}
+    ports: tuple
+    ring_net: str = "VSS"
+
+    @property
+    def kind(self):
+        kinds = {group["kind"] for group in self.groups}
+        return NPN_MIRROR if NPN_MIRROR in kinds else ""
+
+    def matched_devices(self):
+        return [group["devices"] for group in self.groups if group["kind"] in record.COMMON_CENTROID]
+
+    def validate(self):
+        if not 1 <= self.nx <= 10:
+            raise CircuitError(f"{self.cell}: npn13G2 takes Nx from 1 to 10, not {self.nx}")
+        # A row without its end dummies is drawn as asked, because the matching check must catch it
+        if not self.pattern:
+            raise CircuitError(f"{self.cell}: the row holds no unit")
+        unknown = sorted({name for name in self.pattern if name != DUMMY} - set(self.devices))
+        if unknown:
+            raise CircuitError(f"{self.cell}: the row holds {', '.join(unknown)}, which are no devices of the cell")
+        missing = sorted(set(self.devices) - set(self.pattern))
+        if missing:
+            raise CircuitError(f"{self.cell}: {', '.join(missing)} have no unit in the row")
+        for name, nets in self.devices.items():
+            if sorted(nets) != ["B", "C", "E"]:
+                raise CircuitError(f"{self.cell}: {name} needs nets for C, B and E")
+        for group in self.groups:
+            if group["kind"] == NPN_MIRROR:
+                # Check that each pair sits at mirror positions about the row's centre
+                for first, second in group["pairs"]:
+                    at = [self.pattern.index(first), self.pattern.index(second)]
+                    if self.pattern.count(first) != 1 or self.pattern.count(second) != 1 \
+                            or at[0] + at[1] != len(self.pattern) - 1:
+                        raise CircuitError(f"{self.cell}: {first} and {second} are not one unit each at mirror "
+                                           f"positions of the row")
+        nets = {net for nets in self.devices.values() for net in nets.values()} | {self.ring_net}
+        if set(self.ports) != nets:
+            raise CircuitError(f"{self.cell}: the ports {', '.join(self.ports)} are not the nets "
+                               f"{', '.join(sorted(nets))}")
+
+
+def npn_group(size):
+    """Schematic of a row of npn13G2 units; the shorted dummies are left out, as LVS drops them."""
+    size.validate()
+    circuit = Circuit(size.cell, list(size.ports))
+    for name, nets in size.devices.items():
+        for unit in range(1, size.pattern.count(name) + 1):
+            circuit.add(f"{name}_{unit}", "npn13G2", [nets["C"], nets["B"], nets["E"], "VSS"],
+                        Nx=size.nx, le=NPN_EMITTER_LENGTH, we=NPN_EMITTER_WIDTH)
+    return circuit
+
+
+# Interdigitated hv MOS mirrors
+
+MOS_MODELS = {"nmos": "sg13_hv_nmos", "pmos": "sg13_hv_pmos"}
+
+
+class MirrorError(CircuitError):
+    """A mirror that cannot be drawn as asked."""
+
+
+@dataclass(frozen=True)
+class MirrorDevice:
+    name: str
+    units: int
+    drain: str
+
+
+@dataclass(frozen=True)
+class MirrorSize:
+    """One mirror cell: a unit size, the devices on one gate line and their placement."""
+    cell: str
+    kind: str                 # nmos or pmos
+    width: float              # unit w and l, um
+    length: float
+    gate: str
+    source: str
+    devices: tuple            # MirrorDevice
+    matched: tuple = ()       # devices that share a centroid
+    centre: str = ""          # a single unit at that centroid
+    rows: int = 1
+
+    def validate(self):
+        if self.kind not in MOS_MODELS:
+            raise MirrorError(f"{self.cell}: kind {self.kind} is neither nmos nor pmos")
+        if self.rows < 1:
+            raise MirrorError(f"{self.cell}: {self.rows} rows")
+        names = [device.name for device in self.devices]
+        if len(set(names)) != len(names) or DUMMY in names:
+            raise MirrorError(f"{self.cell}: a device is named twice or named {DUMMY}")
+        units = {device.name: device.units for device in self.devices}
+        if any(count < 1 for count in units.values()):
+            raise MirrorError(f"{self.cell}: every device needs one unit or more")
+        for name in self.matched + ((self.centre,) if self.centre else ()):
+            if name not in units:
+                raise MirrorError(f"{self.cell}: {name} is matched but is no device of the mirror")
+        counts = [units[name] for name in self.matched]
+        if self.matched and (len(self.matched) < 2 or len(set(counts)) != 1 or min(counts) < 2):
+            raise MirrorError(f"{self.cell}: the matched devices {', '.join(self.matched)} need equal counts of two "
+                              f"units or more, not {', '.join(map(str, counts))}")
+        if self.centre and units[self.centre] != 1:
+            raise MirrorError(f"{self.cell}: the centre {self.centre} must be one unit")
+        if self.centre and self.rows % 2 == 0:
+            raise MirrorError(f"{self.cell}: a centre unit needs an odd number of rows")
+        if self.gate == self.source:
+            raise MirrorError(f"{self.cell}: the gate and the source are both {self.gate}")
+
+    def ports(self):
+        nets = [self.gate] + [device.drain for device in self.devices] + [self.source]
+        return list(dict.fromkeys(nets))
+
+
+def mos_mirror(size):
+    """Schematic of a mirror cell; the shorted dummies are left out, as LVS drops them."""
+    size.validate()
+    circuit = Circuit(size.cell, size.ports())
+    for device in size.devices:
+        for unit in range(1, device.units + 1):
+            circuit.add(f"{device.name}_{unit}", MOS_MODELS[size.kind],
+                        [device.drain, size.gate, size.source, size.source],
+                        w=f"{size.width:g}u", l=f"{size.length:g}u", ng=1)
     return circuit

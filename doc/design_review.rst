@@ -91,7 +91,7 @@ These two findings are those of the plan's second review (Design review of the r
 Third review of the plan
 ------------------------
 
-These five findings are those of the plan's third review (Design review of the relaxation clock plan, Third review), which read the plan as amended for the as-built schematic and the layout stage. Findings 12 to 14 and 16 concern parts that are not built yet. Each names the open row that stands for its part in signoff/pending and the test or run that will cover it.
+These five findings are those of the plan's third review (Design review of the relaxation clock plan, Third review), which read the plan as amended for the as-built schematic and the layout stage. Findings 12, 14 and 16 concern parts that are not built yet. Each names the open row that stands for its part in signoff/pending and the test or run that will cover it.
 
 .. list-table::
    :header-rows: 1
@@ -111,7 +111,7 @@ These five findings are those of the plan's third review (Design review of the r
      - Groups of single units can never pass the centroid check. Q3, Q4, D1 and D2 are one unit each, so Q3 and Q4 sit at least 6.70 um (1,340 grid steps) apart, and the NMOS mirror holds single units too (follower sources, VCAS source, replica, MNJ, MNG). A check that ran on every group would fail a correct layout.
      - medium
      - A record names as matched only Q1/Q2, Q5/Q6, MT1/MT2 about MR, MP0/MPO, the two C_T orientations and the two load strings. Single units sit as neighbours inside the row-end dummies. Q3/Q4 and D1/D2 are mirror images and are checked as such.
-     - Not built. Tests on the mirror and npn13G2 group cells will show that the generated cells pass, that a matched unit one grid step off fails and that Q3 one grid step off its mirror position fails. Open row ``aeglay:build:mos_mirror``. Today the matching check runs on ``npn_pair`` alone, whose only group is Q1/Q2.
+     - The records of the mirror and npn13G2 cells name only those groups (doc/primitives.md), and a record that names a single unit in a common-centroid group is refused (``test_single_unit_in_a_common_centroid_group_is_refused``). In tests/test_primitives.py every generated cell passes (``test_generated_cell_passes``), a unit of MT1 or of MT2 one grid step off fails (``test_tail_unit_one_grid_step_off_fails``), MR off the centroid fails, and Q3 or D2 one grid step off its mirror position fails (``test_follower_clamp_off_its_mirror_position_fails``). ``make check-matching`` runs the check on all seven cells in CI.
    * - 14
      - The C_T array has no dummies in the area budget, but the dummy check needs them. Full-size cap_cmim dummies at the row ends add 2,220 um2 and take the tile to about 19,200 um2, 4 % from the row. A dummy ring adds 6,661 um2 and passes 20,000 um2 before routing. A plate without the MIM layer is no cap_cmim dummy.
      - medium

@@ -10,9 +10,15 @@ sys.path.insert(0, root)
 
 from aeglay.layout import pcell  # noqa: E402
 
-# Generators by cell name
+# Generators by cell name, as module and function
 GENERATORS = {
-    "npn_pair": "aeglay.layout.npn_pair",
+    "npn_pair": "aeglay.layout.npn_pair:build",
+    "tail_mirror": "aeglay.layout.tile_cells:tail_mirror",
+    "bias_mirror": "aeglay.layout.tile_cells:bias_mirror",
+    "cascode_pair": "aeglay.layout.tile_cells:cascode_pair",
+    "follower_clamps": "aeglay.layout.tile_cells:follower_clamps",
+    "reference_npn": "aeglay.layout.tile_cells:reference_npn",
+    "bias_npn": "aeglay.layout.tile_cells:bias_npn",
 }
 
 name = globals().get("cell", "")
@@ -23,7 +29,8 @@ if name not in GENERATORS:
 # Draw, then write the GDS and the record beside it
 print(f"build_layout: drawing {name}", flush=True)
 layout = pcell.new_layout()
-top, record = importlib.import_module(GENERATORS[name]).build(layout)
+module, function = GENERATORS[name].split(":")
+top, record = getattr(importlib.import_module(module), function)(layout)
 os.makedirs(folder, exist_ok=True)
 gds = os.path.join(folder, f"{name}.gds")
 layout.write(gds)

@@ -6,12 +6,19 @@ import sys
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
 from aeglay import cells  # noqa: E402
+from aeglay.blocks import relaxation_clock as block  # noqa: E402
 from aeglay.blocks.relaxation_clock import relaxation_clock  # noqa: E402
 from aeglay.blocks.relaxation_core import relaxation_core  # noqa: E402
 
 # Schematics by cell name
 SCHEMATICS = {
     "npn_pair": cells.npn_pair,
+    "tail_mirror": lambda: cells.mos_mirror(block.tail_mirror_size()),
+    "bias_mirror": lambda: cells.mos_mirror(block.bias_mirror_size()),
+    "cascode_pair": lambda: cells.npn_group(block.cascode_pair_size()),
+    "follower_clamps": lambda: cells.npn_group(block.follower_clamps_size()),
+    "reference_npn": lambda: cells.npn_group(block.reference_npn_size()),
+    "bias_npn": lambda: cells.npn_group(block.bias_npn_size()),
     "relaxation_clock": relaxation_clock,
     "relaxation_core": relaxation_core,
 }

@@ -32,6 +32,23 @@ def pair_layout(tmp_path_factory):
     return folder / "npn_pair.gds", folder / "npn_pair.json"
 
 
+CELLS = ["npn_pair", "cascode_pair", "follower_clamps", "reference_npn", "bias_npn", "tail_mirror", "bias_mirror"]
+
+
+@pytest.fixture(scope="session")
+def cell_layouts(tmp_path_factory):
+    """Draw every primitive cell of the tile once, each in a KLayout run with a TMPDIR of its own."""
+    folder = tmp_path_factory.mktemp("cells")
+    for name in CELLS:
+        scratch = tmp_path_factory.mktemp(f"klayout_tmp_{name}")
+        environment = dict(os.environ, KLAYOUT_PATH=str(kit.klayout_path()), TMPDIR=str(scratch))
+        progress(f"drawing {name} in KLayout")
+        subprocess.run([shutil.which("klayout") or "klayout", "-zz", "-r", str(ROOT / "scripts" / "build_layout.py"),
+                        "-rd", f"cell={name}", "-rd", f"output={folder}"],
+                       check=True, env=environment, cwd=ROOT, timeout=300)
+    return {name: folder / f"{name}.gds" for name in CELLS}
+
+
 def edit_layout(source, target, edit):
     """Copy a GDS through klayout.db, letting 'edit' change its top cell on the way."""
     layout = db.Layout()

@@ -3,6 +3,8 @@
 from dataclasses import dataclass, field
 
 from aeglay.blocks.relaxation_core import CoreSize, add_core, micrometres, mirror_unit, npn, units
+from aeglay.cells import DUMMY, MirrorDevice, MirrorSize, NpnGroupSize
+from aeglay.record import ARRAY, COMMON_CENTROID, MIRROR
 from aeglay.circuit import Circuit
 
 CLOCK_PORTS = ["VDD", "VSS", "EN", "CLK"]
@@ -168,3 +170,71 @@ def relaxation_clock(size=ClockSize()):
     add_bias(circuit, size.bias, size.core)
     add_output(circuit, size.output, size.core)
     return circuit
+
+
+# Matched groups of the tile
+
+def tail_mirror_size(size=ClockSize()):
+    """The 16 / 8 um hv NMOS units on the gate line NG, the tails about the mirror's reference unit.
+
+    MCAS, MNJ and MNG are units of the same size, but their gates are BR and J, so the tile places them.
+    """
+    core = size.core
+    devices = (MirrorDevice("MT1", core.tail_units, "E1"), MirrorDevice("MT2", core.tail_units, "E2"),
+               MirrorDevice("MR", core.reference_units, "D"),
+               MirrorDevice("MF1", core.follower_source_units, "B1"),
+               MirrorDevice("MF2", core.follower_source_units, "B2"),
+               MirrorDevice("MC", core.cascode_source_units, "VCAS"), MirrorDevice("MFR", 1, "BR"),
+               MirrorDevice("MCT", size.output.tail_units, "CS"))
+    return MirrorSize("tail_mirror", "nmos", core.mos_width, core.mos_length, "NG", "VSS", devices,
+                      matched=("MT1", "MT2"), centre="MR", rows=1)
+
+
+def bias_mirror_size(size=ClockSize()):
+    """The 4 / 4 um hv PMOS units on the line P, in one NWell, the reference diode matched to I_REF's copy."""
+    bias = size.bias
+    devices = (MirrorDevice("MP0", bias.pmos_reference_units, "P"), MirrorDevice("MPO", bias.pmos_output_units, "NG"),
+               MirrorDevice("MPY", 1, "Y"), MirrorDevice("MPW", 1, "W"), MirrorDevice("MPS", bias.pmos_start_units, "S"))
+    return MirrorSize("bias_mirror", "pmos", bias.pmos_width, bias.pmos_length, "P", "VDD", devices,
+                      matched=("MP0", "MPO"), rows=2)
+
+
+def cascode_pair_size(size=ClockSize()):
+    """Q5 and Q6, the collector cascodes, in the ABBA order of the pair."""
+    units = size.core.pair_units
+    row = []
+    for _ in range(units // 2):
+        row += ["Q5", "Q6", "Q6", "Q5"]
+    devices = {"Q5": {"C": "L1", "B": "VCAS", "E": "C1"}, "Q6": {"C": "L2", "B": "VCAS", "E": "C2"}}
+    return NpnGroupSize("cascode_pair", 1, tuple([DUMMY] + row + [DUMMY]), devices,
+                        ({"name": "cascode", "kind": COMMON_CENTROID[0], "devices": ("Q5", "Q6")},),
+                        ports=("L1", "C1", "L2", "C2", "VCAS", "VSS"))
+
+
+def follower_clamps_size(size=ClockSize()):
+    """Q3, Q4, D1 and D2, one unit each, side 2 drawn as the mirror image of side 1."""
+    devices = {"Q3": {"C": "VDD", "B": "T1", "E": "B2"}, "D1": {"C": "VDD", "B": "VDD", "E": "L1"},
+               "D2": {"C": "VDD", "B": "VDD", "E": "L2"}, "Q4": {"C": "VDD", "B": "T2", "E": "B1"}}
+    return NpnGroupSize("follower_clamps", 1, (DUMMY, "Q3", "D1", "D2", "Q4", DUMMY), devices,
+                        ({"name": "followers_and_clamps", "kind": MIRROR, "devices": ("Q3", "Q4", "D1", "D2"),
+                          "pairs": (("Q3", "Q4"), ("D1", "D2"))},),
+                        ports=("VDD", "T1", "T2", "B1", "B2", "L1", "L2", "VSS"))
+
+
+def reference_npn_size(size=ClockSize()):
+    """QREF, the V_BE/R device, as one row of npn13G2 of Nx = 4."""
+    bias = size.bias
+    devices = {"QREF": {"C": "QC", "B": "X", "E": "VSS"}}
+    return NpnGroupSize("reference_npn", bias.reference_npn_nx,
+                        tuple([DUMMY] + ["QREF"] * bias.reference_npn_count + [DUMMY]), devices,
+                        ({"name": "reference", "kind": ARRAY, "devices": ("QREF",)},),
+                        ports=("QC", "X", "VSS"))
+
+
+def bias_npn_size(size=ClockSize()):
+    """QRF, the replica follower, and DW1 and DW2, the cascode bias diodes, as unmatched neighbours."""
+    devices = {"QRF": {"C": "VDD", "B": "VDD", "E": "BR"}, "DW1": {"C": "W", "B": "W", "E": "WM"},
+               "DW2": {"C": "WM", "B": "WM", "E": "VSS"}}
+    return NpnGroupSize("bias_npn", 1, (DUMMY, "QRF", "DW1", "DW2", DUMMY), devices,
+                        ({"name": "bias", "kind": ARRAY, "devices": ("QRF", "DW1", "DW2")},),
+                        ports=("VDD", "BR", "W", "WM", "VSS"))

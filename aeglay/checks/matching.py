@@ -3,7 +3,8 @@
 import argparse
 import os
 import sys
-from dataclasses import dataclass
+from collections import Counter
+from dataclasses import dataclass, field
 
 import klayout.db as db
 
@@ -16,14 +17,16 @@ class MatchingError(RuntimeError):
 
 @dataclass
 class Unit:
-    """One npn13G2 of a matched group, as found in the layout."""
-    x: int             # emitter window centre, database units
+    """One device unit of a cell, as found in the layout."""
+    x: int             # centre of the emitter windows or of the channel, database units
     y: int
-    nets: dict         # terminal to net name
+    nets: dict         # terminal to net name; a MOS unit has G and its two diffusions as D1 and D2
+    kind: str = "npn"
     role: str = ""
+    activ: db.Region = field(default=None, repr=False)
 
 
-# Connectivity through the metal stack
+# Connectivity through the metal stack, with the gate poly reached through contacts
 
 STACK = ["Metal1", "Via1", "Metal2", "Via2", "Metal3", "Via3", "Metal4"]
 
@@ -43,10 +46,13 @@ def load(gds_path, cell_name):
 
 
 def connectivity(layout, top):
-    """Extract the nets of the metal stack, named by the text labels on each metal."""
+    """Extract the nets of the metal stack and the gate poly, named by the text labels on each metal.
+
+    Activ is left out, because a transistor's source and drain share one Activ shape.
+    """
     netlist = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
     regions = {}
-    for name in STACK:
+    for name in STACK + ["GatPoly", "Cont"]:
         regions[name] = netlist.make_layer(layout.layer(*kit.layer(name)), name)
     for lower, via, upper in zip(STACK[0::2], STACK[1::2], STACK[2::2]):
         netlist.connect(regions[lower])
@@ -54,6 +60,10 @@ def connectivity(layout, top):
         netlist.connect(regions[lower], regions[via])
         netlist.connect(regions[via], regions[upper])
     netlist.connect(regions[STACK[-1]])
+    netlist.connect(regions["GatPoly"])
+    netlist.connect(regions["Cont"])
+    netlist.connect(regions["GatPoly"], regions["Cont"])
+    netlist.connect(regions["Cont"], regions["Metal1"])
     for name in STACK[0::2]:
         labels = netlist.make_text_layer(layout.layer(*kit.layer(name + ".text")), name + "_text")
         netlist.connect(regions[name], labels)
@@ -61,53 +71,103 @@ def connectivity(layout, top):
     return netlist, regions
 
 
-def net_at(netlist, regions, metal, point):
-    net = netlist.probe_net(regions[metal], point)
+def net_at(netlist, regions, layer, point):
+    net = netlist.probe_net(regions[layer], point)
     if net is None:
         return None
     return net.name or f"unnamed net {net.expanded_name()}"
 
 
-# Units and their roles
+def region(layout, top, name):
+    return db.Region(top.begin_shapes_rec(layout.layer(*kit.layer(name)))).merged()
 
-def find_units(layout, top, netlist, regions):
-    """Find every npn13G2 by its emitter window and read the nets of its C, B and E labels."""
+
+def polygons(region_):
+    # Count the polygons themselves, since count() can report the shapes before merging
+    return list(region_.each())
+
+
+# Units
+
+def find_npn_units(layout, top, netlist, regions):
+    """Find every npn13G2 instance by its emitter windows and read the nets of its C, B and E labels."""
     window_layer = layout.layer(*kit.layer("EmWind"))
     text_layer = layout.layer(*kit.layer("TEXT.drawing"))
-    units = []
+    instances = {}
     shapes = top.begin_shapes_rec(window_layer)
     while not shapes.at_end():
-        transform = shapes.trans()
-        centre = shapes.shape().bbox().transformed(transform).center()
-        owner = layout.cell(shapes.cell_index())
+        key = (shapes.cell_index(), str(shapes.trans()))
+        entry = instances.setdefault(key, {"trans": shapes.trans(), "cell": shapes.cell_index(), "boxes": []})
+        entry["boxes"].append(shapes.shape().bbox().transformed(shapes.trans()))
+        shapes.next()
+
+    units = []
+    for entry in instances.values():
+        windows = polygons(db.Region(entry["boxes"]).merged())
+        centre_x = sum(polygon.bbox().center().x for polygon in windows)
+        centre_y = sum(polygon.bbox().center().y for polygon in windows)
+        if centre_x % len(windows) or centre_y % len(windows):
+            raise MatchingError(f"npn13G2 at {um(centre_x / len(windows))}, {um(centre_y / len(windows))} um has "
+                                f"its emitter centre off the database grid")
+        x, y = centre_x // len(windows), centre_y // len(windows)
+        owner = layout.cell(entry["cell"])
         nets = {}
         for text in owner.shapes(text_layer).each():
             if not text.is_text() or text.text_string not in ("C", "B", "E"):
                 continue
-            point = transform * db.Point(text.text.trans.disp.x, text.text.trans.disp.y)
+            point = entry["trans"] * db.Point(text.text.trans.disp.x, text.text.trans.disp.y)
             metal = "Metal2" if text.text_string == "E" else "Metal1"
             nets[text.text_string] = net_at(netlist, regions, metal, point)
         if sorted(nets) != ["B", "C", "E"]:
-            raise MatchingError(f"npn13G2 at {centre.x * kit.DBU_UM:.3f}, {centre.y * kit.DBU_UM:.3f} um "
-                                f"shows no C, B and E labels")
-        units.append(Unit(centre.x, centre.y, nets))
-        shapes.next()
-    return units
+            raise MatchingError(f"npn13G2 at {um(x)}, {um(y)} um shows no C, B and E labels")
+        units.append(Unit(x, y, nets))
+    return sorted(units, key=lambda unit: (unit.y, unit.x))
 
 
-def assign_roles(units, group):
+def find_mos_units(layout, top, netlist, regions):
+    """Find every MOS unit by its channel, gate poly over Activ, and read the nets of its gate and diffusions."""
+    activ = region(layout, top, "Activ")
+    poly = region(layout, top, "GatPoly")
+    metal = region(layout, top, "Metal1")
+    well = region(layout, top, "NWell")
+    units = []
+    for channel in polygons(activ & poly):
+        box = channel.bbox()
+        centre = box.center()
+        diffusion = activ.interacting(db.Region(channel))
+        pieces = sorted(polygons((metal & diffusion) - db.Region(box)), key=lambda polygon: polygon.bbox().left)
+        if len(pieces) != 2:
+            raise MatchingError(f"MOS unit at {um(centre.x)}, {um(centre.y)} um has {len(pieces)} Metal1 strips "
+                                f"on its Activ, not one on each side of its gate")
+        nets = {"G": net_at(netlist, regions, "GatPoly", centre)}
+        for name, piece in zip(("D1", "D2"), pieces):
+            nets[name] = net_at(netlist, regions, "Metal1", piece.bbox().center())
+        kind = "pmos" if not (db.Region(channel) & well).is_empty() else "nmos"
+        units.append(Unit(centre.x, centre.y, nets, kind, activ=diffusion))
+    return sorted(units, key=lambda unit: (unit.y, unit.x))
+
+
+def assign_roles(units, primitive, dummy_net):
     """Name each unit's device from its nets; a unit with every terminal on the dummy net is a dummy."""
     problems = []
     for unit in units:
-        if all(net == group.dummy_net for net in unit.nets.values()):
+        if dummy_net and all(net == dummy_net for net in unit.nets.values()):
             unit.role = "dummy"
             continue
-        for device, nets in group.devices.items():
-            if all(unit.nets.get(terminal) == net for terminal, net in nets.items()):
-                unit.role = device
+        for name, device in primitive.devices.items():
+            if device.kind != unit.kind:
+                continue
+            if unit.kind == "npn":
+                wired = all(unit.nets.get(terminal) == net for terminal, net in device.nets.items())
+            else:
+                wired = (unit.nets["G"] == device.nets["G"]
+                         and sorted([unit.nets["D1"], unit.nets["D2"]]) == sorted([device.nets["D"], device.nets["S"]]))
+            if wired:
+                unit.role = name
         if not unit.role:
-            problems.append(f"unit at {um(unit.x)}, {um(unit.y)} um is wired to "
-                            f"C={unit.nets['C']} B={unit.nets['B']} E={unit.nets['E']}, which is no device of {group.name}")
+            shown = " ".join(f"{terminal}={net}" for terminal, net in unit.nets.items())
+            problems.append(f"{unit.kind} unit at {um(unit.x)}, {um(unit.y)} um is wired to {shown}, which is no "
+                            f"device of {primitive.cell}")
     return problems
 
 
@@ -117,22 +177,47 @@ def um(value):
 
 # Checks
 
-def check_dummies(units):
-    """Every row, a run of units at one emitter height, must begin and end with a dummy."""
+def check_counts(units, primitive):
+    """Each device must have in the layout the number of units that its record gives it."""
+    found = Counter(unit.role for unit in units)
     problems = []
+    for name, device in primitive.devices.items():
+        if found[name] != device.units:
+            problems.append(f"{name} has {found[name]} units in the layout and {device.units} in its record")
+    return problems
+
+
+def rows_of(units):
     rows = {}
     for unit in units:
-        rows.setdefault(unit.y, []).append(unit)
-    for y, row in sorted(rows.items()):
-        row.sort(key=lambda unit: unit.x)
+        rows.setdefault((unit.kind == "npn", unit.y), []).append(unit)
+    return [sorted(row, key=lambda unit: unit.x) for _, row in sorted(rows.items())]
+
+
+def check_dummies(units):
+    """Every row, a run of units at one height, must hold its units at one pitch, and end in dummies."""
+    problems = []
+    for row in rows_of(units):
+        y = row[0].y
         for end, unit in (("left", row[0]), ("right", row[-1])):
             if unit.role != "dummy":
                 problems.append(f"row at y={um(y)} um: no dummy at the {end} end ({unit.role} at x={um(unit.x)} um)")
+        if len(row) < 3:
+            continue
+
+        # Learn the row's pitch from its spacings, the most common one and the smaller of equally common ones
+        spacings = [second.x - first.x for first, second in zip(row, row[1:])]
+        counted = Counter(spacings)
+        pitch = min(counted, key=lambda spacing: (-counted[spacing], spacing))
+        for (first, second), spacing in zip(zip(row, row[1:]), spacings):
+            if spacing != pitch:
+                problems.append(f"row at y={um(y)} um: {first.role} at x={um(first.x)} um and {second.role} at "
+                                f"x={um(second.x)} um sit {um(spacing)} um apart, off the row's pitch of {um(pitch)} um")
     return problems
 
 
 def check_centroids(units, group):
-    """The emitter centroids of all devices must coincide exactly, on the grid."""
+    """The centroids of all devices must coincide exactly, on the grid, with the centre unit there too."""
     problems = []
     sums = {}
     for unit in units:
@@ -151,6 +236,33 @@ def check_centroids(units, group):
         if x * count0 != x0 * count or y * count0 != y0 * count:
             problems.append(f"{group.name}: centroid of {device} at {um(x / count)}, {um(y / count)} um "
                             f"differs from {reference} at {um(x0 / count0)}, {um(y0 / count0)} um")
+    if group.centre:
+        centres = [unit for unit in units if unit.role == group.centre]
+        if len(centres) != 1:
+            problems.append(f"{group.name}: {len(centres)} units of its centre {group.centre}, not one")
+        elif centres[0].x * count0 != x0 or centres[0].y * count0 != y0:
+            problems.append(f"{group.name}: {group.centre} at {um(centres[0].x)}, {um(centres[0].y)} um is not at the "
+                            f"common centroid {um(x0 / count0)}, {um(y0 / count0)} um")
+    return problems
+
+
+def check_mirror(units, group):
+    """Each pair must sit at mirror positions about the centre of its row, the midpoint of the row's ends."""
+    problems = []
+    for first, second in group.pairs:
+        found = {name: [unit for unit in units if unit.role == name] for name in (first, second)}
+        if any(len(found[name]) != 1 for name in found):
+            problems.append(f"{group.name}: {first} and {second} need one unit each, not "
+                            f"{len(found[first])} and {len(found[second])}")
+            continue
+        a, b = found[first][0], found[second][0]
+        row = [unit for unit in units if unit.y == a.y and unit.kind == a.kind]
+        ends = min(unit.x for unit in row) + max(unit.x for unit in row)
+        if a.y != b.y:
+            problems.append(f"{group.name}: {first} at y={um(a.y)} um and {second} at y={um(b.y)} um are not in one row")
+        elif a.x + b.x != ends:
+            problems.append(f"{group.name}: {first} at x={um(a.x)} um and {second} at x={um(b.x)} um are not mirror "
+                            f"images about the row's centre at x={um(ends / 2)} um")
     return problems
 
 
@@ -164,12 +276,12 @@ def contact_gap_limit():
     return kit.rule_dbu("LU_d")
 
 
-def enclosing_frame(region, pair):
-    """Return the first polygon of a merged region that has a hole holding every point of the pair."""
-    for polygon in region.each():
+def enclosing_frame(region_, inside_points):
+    """Return the first polygon of a merged region that has a hole holding every given point."""
+    for polygon in region_.each():
         for hole in range(polygon.holes()):
             inside = db.Region(db.Polygon(list(polygon.each_point_hole(hole))))
-            if (pair - inside).is_empty():
+            if (inside_points - inside).is_empty():
                 return polygon, hole
     return None, None
 
@@ -210,33 +322,34 @@ def largest_gap(side, horizontal, contacts):
 
 
 def check_ring(layout, top, netlist, regions, units, group, notes=None):
-    """The pair must sit in a closed pSD Activ ring under a closed Metal1 ring, contacted on all four sides."""
+    """The group must sit in a closed pSD Activ ring under a closed Metal1 ring, contacted on all four sides."""
     activ = db.Region(top.begin_shapes_rec(layout.layer(*kit.layer("Activ"))))
     implant = db.Region(top.begin_shapes_rec(layout.layer(*kit.layer("pSD"))))
     contacts = db.Region(top.begin_shapes_rec(layout.layer(*kit.layer("Cont"))))
     metal = db.Region(top.begin_shapes_rec(layout.layer(*kit.layer("Metal1"))))
-    pair = db.Region()
+    points = db.Region()
     for unit in units:
-        pair.insert(db.Box(unit.x - 1, unit.y - 1, unit.x + 1, unit.y + 1))
+        points.insert(db.Box(unit.x - 1, unit.y - 1, unit.x + 1, unit.y + 1))
+    what = "pair" if group.name == "pair" else "group"
 
     # Diffusion ring
-    polygon, hole = enclosing_frame((activ & implant).merged(), pair)
+    polygon, hole = enclosing_frame((activ & implant).merged(), points)
     if polygon is None:
-        return [f"{group.name}: no guard ring, no closed pSD Activ shape has a hole that holds the pair"]
+        return [f"{group.name}: no guard ring, no closed pSD Activ shape has a hole that holds the {what}"]
     if not is_rectangular_frame(polygon, hole):
         return [f"{group.name}: the guard ring is not a rectangular frame, so its sides cannot be checked"]
     ring = db.Region(polygon)
 
     # Metal ring over the diffusion
-    metal_polygon, _ = enclosing_frame((metal & ring).merged(), pair)
+    metal_polygon, _ = enclosing_frame((metal & ring).merged(), points)
     if metal_polygon is None:
-        return [f"{group.name}: the guard ring's Metal1 is not one closed shape around the pair"]
+        return [f"{group.name}: the guard ring's Metal1 is not one closed shape around the {what}"]
     tied = contacts.inside(ring & db.Region(metal_polygon))
     if tied.is_empty():
-        return [f"{group.name}: the ring around the pair has no contact under Metal1"]
+        return [f"{group.name}: the ring around the {what} has no contact under Metal1"]
     net = net_at(netlist, regions, "Metal1", next(tied.each()).bbox().center())
     if net != group.ring_net:
-        return [f"{group.name}: the ring around the pair is on {net}, not {group.ring_net}"]
+        return [f"{group.name}: the ring around the {what} is on {net}, not {group.ring_net}"]
 
     # Contacts along each side
     problems = []
@@ -253,48 +366,115 @@ def check_ring(layout, top, netlist, regions, units, group, notes=None):
     return problems
 
 
+# Latch-up ties of MOS units
+
+TIES = {
+    # kind: (latch-up rule, what a tie is)
+    "nmos": ("LU_b", "substrate tie (pSD Activ outside NWell)"),
+    "pmos": ("LU_a", "NWell tie (Activ without pSD inside NWell)"),
+}
+
+
+def tie_region(layout, top, kind):
+    """Activ of the ties that hold a MOS kind's bulk: contacted, and not part of any transistor."""
+    activ = region(layout, top, "Activ")
+    implant = region(layout, top, "pSD")
+    well = region(layout, top, "NWell")
+    contacts = region(layout, top, "Cont")
+    poly = region(layout, top, "GatPoly")
+    taps = activ.interacting(contacts) - activ.interacting(poly)
+    if kind == "nmos":
+        return ((taps & implant) - well).merged()
+    return ((taps - implant) & well).merged()
+
+
+def tie_distance(kind):
+    return kit.rule_dbu(TIES[kind][0])
+
+
+def check_ties(layout, top, units, notes=None):
+    """Every MOS unit's Activ must lie within the kit's latch-up distance of a tie of its kind."""
+    problems = []
+    for kind in sorted({unit.kind for unit in units if unit.kind in TIES}):
+        rule, what = TIES[kind]
+        ties = tie_region(layout, top, kind)
+        if ties.is_empty():
+            problems.append(f"no {what} near the {kind} units")
+            continue
+        limit = tie_distance(kind)
+        reach = ties.sized(limit)
+        far = [unit for unit in units if unit.kind == kind and not (unit.activ - reach).is_empty()]
+        for unit in far:
+            problems.append(f"{kind} unit {unit.role or '?'} at {um(unit.x)}, {um(unit.y)} um has Activ more than "
+                            f"{um(limit)} um ({rule}) from every {what}")
+        if notes is not None:
+            notes.append(f"{kind} ties: every unit within {um(limit)} um ({rule}) of a tie, "
+                         f"{sum(unit.kind == kind for unit in units) - len(far)} units of "
+                         f"{sum(unit.kind == kind for unit in units)}")
+    return problems
+
+
+# Whole cell
+
 def check(gds_path, record_path, notes=None):
     """Run every matching check on one layout; return the list of problems."""
     if not os.path.isfile(gds_path):
         raise MatchingError(f"no layout at {gds_path}")
     primitive = records.read(record_path)
+    if not primitive.groups:
+        raise MatchingError(f"record {record_path} names no matched group, so there is nothing to check")
     layout, top = load(gds_path, primitive.cell)
     netlist, regions = connectivity(layout, top)
-    units = find_units(layout, top, netlist, regions)
+    units = find_npn_units(layout, top, netlist, regions) + find_mos_units(layout, top, netlist, regions)
     if not units:
-        raise MatchingError(f"{primitive.cell} holds no npn13G2")
-    problems = []
+        raise MatchingError(f"{primitive.cell} holds no npn13G2 and no MOS unit")
+    if not primitive.devices:
+        raise MatchingError(f"record {record_path} has no table of devices, so no unit can be named")
+    problems = assign_roles(units, primitive, primitive.groups[0].dummy_net)
+    problems += check_counts(units, primitive)
+    problems += check_dummies(units)
     for group in primitive.groups:
-        if group.kind != "npn_common_centroid":
-            raise MatchingError(f"group {group.name} is of unknown kind {group.kind}")
-        problems += assign_roles(units, group)
-        problems += check_dummies(units)
-        problems += check_centroids(units, group)
-        problems += check_ring(layout, top, netlist, regions, units, group, notes)
+        if group.kind in records.COMMON_CENTROID:
+            problems += check_centroids(units, group)
+        elif group.kind == records.MIRROR:
+            problems += check_mirror(units, group)
+        if group.kind.startswith("npn"):
+            problems += check_ring(layout, top, netlist, regions, [unit for unit in units if unit.kind == "npn"],
+                                   group, notes)
+    if any(unit.kind in TIES for unit in units):
+        problems += check_ties(layout, top, units, notes)
     return problems
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Matching checks on a generated layout and its record.")
-    parser.add_argument("gds")
-    parser.add_argument("--record", help="the primitive's record (default: beside the GDS, .json)")
+    parser = argparse.ArgumentParser(description="Matching checks on generated layouts and their records.")
+    parser.add_argument("gds", nargs="+")
+    parser.add_argument("--record", help="the primitive's record (default: beside the GDS, .json); one GDS only")
     arguments = parser.parse_args(argv)
-    record_path = arguments.record or os.path.splitext(arguments.gds)[0] + ".json"
-    print(f"matching: checking {arguments.gds}", flush=True)
-    notes = []
-    try:
-        problems = check(arguments.gds, record_path, notes)
-    except (MatchingError, records.RecordError, kit.KitError) as error:
-        print(f"matching: ERROR {error}", flush=True)
+    if arguments.record and len(arguments.gds) > 1:
+        print("matching: ERROR --record takes one GDS", flush=True)
         return 2
-    for note in notes:
-        print(f"matching: {note}", flush=True)
-    for problem in problems:
-        print(f"matching: FAIL {problem}", flush=True)
-    if problems:
-        return 1
-    print("matching: PASS centroids, dummies and guard ring", flush=True)
-    return 0
+    worst = 0
+    for gds in arguments.gds:
+        record_path = arguments.record or os.path.splitext(gds)[0] + ".json"
+        print(f"matching: checking {gds}", flush=True)
+        notes = []
+        try:
+            problems = check(gds, record_path, notes)
+        except (MatchingError, records.RecordError, kit.KitError) as error:
+            print(f"matching: ERROR {error}", flush=True)
+            worst = 2
+            continue
+        for note in notes:
+            print(f"matching: {note}", flush=True)
+        for problem in problems:
+            print(f"matching: FAIL {problem}", flush=True)
+        if problems:
+            worst = max(worst, 1)
+        else:
+            print(f"matching: PASS {os.path.basename(gds)}: centroids, mirror images, dummies, rings and ties",
+                  flush=True)
+    return worst
 
 
 if __name__ == "__main__":

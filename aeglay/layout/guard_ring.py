@@ -50,8 +50,14 @@ def contact_row(cell, start, stop, across, horizontal):
         pcell.rectangle(cell, "Cont", box)
 
 
-def surround(cell, net="VSS", content=None):
-    """Draw a closed pSD Activ ring with contacts and Metal1 around a cell's content, labelled with its net."""
+def surround(cell, net="VSS", content=None, tie="p"):
+    """Draw a closed Activ ring with contacts and Metal1 around a cell's content, labelled with its net.
+
+    A p tie is pSD Activ, a substrate tie. An n tie is Activ without pSD, an NWell tie, and the
+    caller draws the NWell around it.
+    """
+    if tie not in ("p", "n"):
+        raise kit.KitError(f"a guard ring ties p or n, not {tie}")
     if content is None:
         content = cell.bbox()
     if content.empty():
@@ -68,8 +74,9 @@ def surround(cell, net="VSS", content=None):
 
     # Diffusion, implant and metal
     frame(cell, "Activ", outer, width)
-    implant = kit.snap_up(0.1)
-    frame(cell, "pSD", outer.enlarged(implant, implant), width + 2 * implant)
+    if tie == "p":
+        implant = kit.snap_up(0.1)
+        frame(cell, "pSD", outer.enlarged(implant, implant), width + 2 * implant)
     frame(cell, "Metal1", outer, width)
 
     # Contacts along each side

@@ -110,3 +110,20 @@ def terminals(cell, names):
     if missing:
         raise kit.KitError(f"PCell {cell.name} shows no pin for {', '.join(missing)}")
     return found
+
+
+def tracks(intervals, space):
+    """Give each net a track, in the order given, the first whose last interval ends a space before its own.
+
+    intervals maps a net to its (start, stop) along the track. Returns the track of each net and the count.
+    """
+    ends, chosen = [], {}
+    for net, (start, stop) in intervals.items():
+        for index, end in enumerate(ends):
+            if end + space <= start:
+                ends[index], chosen[net] = stop, index
+                break
+        else:
+            chosen[net] = len(ends)
+            ends.append(stop)
+    return chosen, len(ends)

@@ -1,0 +1,28 @@
+"""Primitive cells at the relaxation clock tile's sizes."""
+
+from aeglay.blocks import relaxation_clock as block
+from aeglay.layout import mos_mirror, npn_group
+
+
+def tail_mirror(layout):
+    return mos_mirror.build(layout, block.tail_mirror_size())
+
+
+def bias_mirror(layout):
+    return mos_mirror.build(layout, block.bias_mirror_size())
+
+
+def cascode_pair(layout):
+    return npn_group.build(layout, block.cascode_pair_size())
+
+
+def follower_clamps(layout):
+    return npn_group.build(layout, block.follower_clamps_size())
+
+
+def reference_npn(layout):
+    return npn_group.build(layout, block.reference_npn_size())
+
+
+def bias_npn(layout):
+    return npn_group.build(layout, block.bias_npn_size())

@@ -1,0 +1,36 @@
+# Layout picture
+#
+# Run inside KLayout: klayout -zz -r scripts/layout_picture.py -rd gds=build/gds/npn_pair.gds -rd png=doc/npn_pair.png
+import os
+import sys
+
+import pya
+
+gds = globals().get("gds", "")
+png = globals().get("png", "")
+width = int(globals().get("width", "1200"))
+if not gds or not os.path.isfile(gds):
+    sys.exit(f"layout_picture: no layout at '{gds}'")
+if not png:
+    sys.exit("layout_picture: give -rd png=FILE")
+
+# Load with the kit's layer colours
+root = os.environ.get("PDK_ROOT", "/opt/pdk")
+properties = os.path.join(root, "ihp-sg13g2", "libs.tech", "klayout", "tech", "sg13g2.lyp")
+if not os.path.isfile(properties):
+    sys.exit(f"layout_picture: no layer properties at {properties}")
+view = pya.LayoutView()
+view.load_layout(gds, True)
+view.load_layer_props(properties)
+view.max_hier()
+view.zoom_fit()
+
+# Keep the aspect of the cell, with room for its outline
+box = view.active_cellview().cell.bbox()
+height = max(200, min(2400, round(width * box.height() / max(box.width(), 1))))
+view.set_config("background-color", "#ffffff")
+view.set_config("grid-visible", "false")
+view.set_config("text-visible", "true")
+view.save_image_with_options(png, width, height, 0, 0, 0, pya.DBox(), False)
+print(f"layout_picture: wrote {png}, {width} x {height} pixels, cell {box.width() / 1000:.2f} x "
+      f"{box.height() / 1000:.2f} um", flush=True)

@@ -91,7 +91,7 @@ doc/crossings.md runs the oscillation, start-up and stress benches at fifteen cr
 |---|---|---|---|
 | tail_widened | tests/faults/tail_widened.patch draws each unit of the E1 tail 18.88 um wide in place of 16 um | duty_mismatch | mean +- 3 sigma of +3.52 to +5.12 pp |
 | duty_edges_swapped | tests/faults/duty_edges_swapped.patch swaps the rising and falling crossings | duty_anchor | -2.46 pp |
-| ring_deleted, dummy_deleted, ring_spacing_cut | patches to the npn_pair generator (doc/npn_pair.md) | the matching check, DRC | |
+| ring_deleted, dummy_deleted, ring_spacing_cut | patches to the guard ring, the pair's row and the npn13G2 row generator (doc/primitives.md) | the matching check on every primitive cell, DRC | |
 
 With tail_widened the E1 tail carries 1.18 times the current of the E2 tail. CLK is high while Q1 conducts, and that half period ends when the E2 tail has ramped C_T, so the duty moves by 1.18 / 2.18 - 0.5 = +4.13 pp. A schematic run of the oscillation bench at tt, 27 C with the patch read +4.254 pp against +0.054 pp without it (signoff sim on 2026-12-23), a shift of +4.20 pp. Over the 30 samples of the fault run the mean moved from +0.12 to +4.32 pp, the same shift.
 
