@@ -10,7 +10,9 @@ export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
-CELLS := npn_pair cascode_pair follower_clamps reference_npn bias_npn tail_mirror bias_mirror
+MATCHED := npn_pair cascode_pair follower_clamps reference_npn bias_npn tail_mirror bias_mirror \
+	load_strings reference_resistor timing_cap
+CELLS := $(MATCHED) cascode_resistor
 NETLISTS := $(CELLS) relaxation_core relaxation_clock
 SOURCES := $(wildcard aeglay/*.py aeglay/*/*.py scripts/*.py)
 
@@ -40,7 +42,7 @@ build/netlist/%.spice: $(SOURCES) $(VENV)/installed
 
 # Checks of our own
 check-matching: layout $(VENV)/installed
-	$(PYTHON) -m aeglay.checks.matching $(CELLS:%=build/gds/%.gds)
+	$(PYTHON) -m aeglay.checks.matching $(MATCHED:%=build/gds/%.gds)
 
 # Sign-off of everything built
 signoff: layout netlist check-matching
@@ -95,7 +97,7 @@ pictures: layout
 	mkdir -p build/tmp/pictures
 	for cell in $(CELLS); do \
 		TMPDIR=$(abspath build/tmp/pictures) $(KLAYOUT) -zz -r scripts/layout_picture.py \
-			-rd gds=build/gds/$$cell.gds -rd png=doc/primitives_$$cell.png -rd width=900 || exit 1; \
+			-rd gds=build/gds/$$cell.gds -rd png=doc/primitives_$$cell.png -rd size=900 || exit 1; \
 	done
 
 test: layout $(VENV)/installed

@@ -197,3 +197,153 @@ def mos_mirror(size):
                         [device.drain, size.gate, size.source, size.source],
                         w=f"{size.width:g}u", l=f"{size.length:g}u", ng=1)
     return circuit
+
+
+# Arrays of rppd units
+
+@dataclass(frozen=True)
+class ResistorString:
+    """Equal rppd units in series from the net top to the net bottom."""
+    name: str
+    units: int
+    top: str
+    bottom: str
+
+    def nodes(self):
+        return [self.top] + [f"{self.name}_N{index}" for index in range(1, self.units)] + [self.bottom]
+
+
+@dataclass(frozen=True)
+class ResistorArraySize:
+    """One row of equal rppd units, named STRING_NUMBER or dummy, with the strings they make."""
+    cell: str
+    width: float              # unit w and l, um
+    length: float
+    strings: tuple            # ResistorString
+    order: tuple              # unit names and dummies, left to right
+    groups: tuple             # {name, kind, devices}
+    ports: tuple
+    ring_net: str = "VSS"
+
+    def string(self, name):
+        for string in self.strings:
+            if string.name == name:
+                return string
+        raise CircuitError(f"{self.cell}: no string {name}")
+
+    def entries(self):
+        """The end, top or bottom, at which each string enters its first unit.
+
+        A string that begins where another ends enters at the end where that one leaves, so that the
+        two meet on one track.
+        """
+        leaves, entries = {}, {}
+        for string in self.strings:
+            entry = leaves.get(string.top, "top")
+            entries[string.name] = entry
+            flipped = "bottom" if entry == "top" else "top"
+            leaves[string.bottom] = entry if string.units % 2 == 0 else flipped
+        return entries
+
+    def validate(self):
+        names = [string.name for string in self.strings]
+        if len(set(names)) != len(names) or DUMMY in names:
+            raise CircuitError(f"{self.cell}: a string is named twice or named {DUMMY}")
+        wanted = sorted(f"{string.name}_{number}" for string in self.strings for number in range(1, string.units + 1))
+        placed = sorted(name for name in self.order if name != DUMMY)
+        if placed != wanted:
+            raise CircuitError(f"{self.cell}: the row holds {', '.join(placed)}, not the units {', '.join(wanted)}")
+        for group in self.groups:
+            for name in group["devices"]:
+                self.string(name)
+        nets = {string.top for string in self.strings} | {string.bottom for string in self.strings}
+        nets |= {self.ring_net}
+        if set(self.ports) != nets:
+            raise CircuitError(f"{self.cell}: the ports {', '.join(self.ports)} are not the strings' ends and "
+                               f"{self.ring_net}, {', '.join(sorted(nets))}")
+
+
+def resistor_array(size):
+    """Schematic of an rppd array; the shorted dummies are left out, as LVS drops them."""
+    size.validate()
+    circuit = Circuit(size.cell, list(size.ports))
+    for string in size.strings:
+        nodes = string.nodes()
+        for number in range(1, string.units + 1):
+            circuit.add(f"{string.name}_{number}", "rppd", [nodes[number - 1], nodes[number], size.ring_net],
+                        w=f"{size.width:g}u", l=f"{size.length:g}u")
+    return circuit
+
+
+# Arrays of cap_cmim units
+
+@dataclass(frozen=True)
+class CapArraySize:
+    """cap_cmim units of one size in rows, the net of each top plate given, the bottom plate on the other net."""
+    cell: str
+    side: float               # unit w and l, um
+    dummy_width: float        # narrow dummy at each end of a row, um, as long as a unit
+    top_nets: tuple           # rows from the bottom, each the top-plate net of its units from the left
+    nets: tuple = ("E1", "E2")
+    dummy_net: str = "VSS"
+
+    def other(self, net):
+        first, second = self.nets
+        return second if net == first else first
+
+    def validate(self):
+        if len(self.nets) != 2 or self.dummy_net in self.nets:
+            raise CircuitError(f"{self.cell}: a cap array joins two nets, not {', '.join(self.nets)}")
+        widths = {len(row) for row in self.top_nets}
+        if not self.top_nets or len(widths) != 1 or min(widths) < 1:
+            raise CircuitError(f"{self.cell}: the rows of top-plate nets are not of one length")
+        for row in self.top_nets:
+            if any(net not in self.nets for net in row):
+                raise CircuitError(f"{self.cell}: a top plate is on none of {', '.join(self.nets)}")
+            # Neighbours in a row and in a column must alternate, so that the joins between them meet like nets
+            if any(first == second for first, second in zip(row, row[1:])):
+                raise CircuitError(f"{self.cell}: neighbours in a row have their top plates on one net")
+        for lower, upper in zip(self.top_nets, self.top_nets[1:]):
+            if any(first == second for first, second in zip(lower, upper)):
+                raise CircuitError(f"{self.cell}: neighbours in a column have their top plates on one net")
+        if not 0 < self.dummy_width < self.side:
+            raise CircuitError(f"{self.cell}: the dummy must be narrower than a unit")
+
+    def ports(self):
+        return list(self.nets) + [self.dummy_net]
+
+
+def cap_array(size):
+    """Schematic of a cap_cmim array, top plate first; the shorted dummies are left out, as LVS drops them."""
+    size.validate()
+    circuit = Circuit(size.cell, size.ports())
+    number = 0
+    for row in size.top_nets:
+        for net in row:
+            number += 1
+            circuit.add(f"CT_{number}", "cap_cmim", [net, size.other(net)], w=f"{size.side:g}u", l=f"{size.side:g}u")
+    return circuit
+
+
+@dataclass(frozen=True)
+class FoldedResistorSize:
+    """One rppd folded by the PCell's bends, whose length over the bends is that of the schematic."""
+    cell: str
+    name: str
+    width: float
+    length: float             # PolyRes area over width, what LVS and extraction give the device
+    bends: int
+    top_net: str
+    bottom_net: str
+    ring_net: str = "VSS"
+
+    def ports(self):
+        return [self.top_net, self.bottom_net, self.ring_net]
+
+
+def folded_resistor(size):
+    """Schematic of a folded rppd, written as the straight resistor of the same length."""
+    circuit = Circuit(size.cell, size.ports())
+    circuit.add(size.name, "rppd", [size.top_net, size.bottom_net, size.ring_net], w=f"{size.width:g}u",
+                l=f"{size.length:g}u")
+    return circuit

@@ -133,6 +133,25 @@ def rule_dbu(name):
     return snap_up(rule(name))
 
 
+@lru_cache(maxsize=None)
+def deck_rules(kit=KIT):
+    """Rule values that only the kit's DRC deck states, from its descriptions such as 'Min. MIM space = 0.60'."""
+    path = klayout_path(kit) / "tech" / "drc" / "rule_decks" / "sg13g2_maximal.drc"
+    try:
+        text = path.read_text(errors="replace")
+    except OSError as error:
+        raise KitError(f"cannot read the DRC deck {path}: {error.strerror}") from error
+    pattern = re.compile(r'output\("([A-Za-z0-9_.]+)",\s*"[^"]*=\s*([0-9.]+)"\)')
+    return {name: float(value) for name, value in pattern.findall(text)}
+
+
+def deck_rule_dbu(name, kit=KIT):
+    table = deck_rules(kit)
+    if name not in table:
+        raise KitError(f"rule '{name}' is not stated in the kit's DRC deck")
+    return snap_up(table[name])
+
+
 # Device models
 
 @lru_cache(maxsize=None)

@@ -4,10 +4,11 @@ import json
 from dataclasses import asdict, dataclass, field
 
 # Group kinds and what each holds the units of its devices to
-COMMON_CENTROID = ("npn_common_centroid", "mos_common_centroid")
+COMMON_CENTROID = ("npn_common_centroid", "mos_common_centroid", "rppd_common_centroid", "cmim_common_centroid")
 MIRROR = "npn_mirror"
 ARRAY = "npn_array"
-KINDS = COMMON_CENTROID + (MIRROR, ARRAY)
+RESISTOR_ARRAY = "rppd_array"
+KINDS = COMMON_CENTROID + (MIRROR, ARRAY, RESISTOR_ARRAY)
 
 
 class RecordError(ValueError):
@@ -23,9 +24,10 @@ class Pin:
 
 @dataclass
 class Device:
-    kind: str          # npn, nmos or pmos
+    kind: str          # npn, nmos, pmos, rppd or cmim
     units: int
-    nets: dict         # terminal to net: C, B, E or D, G, S
+    nets: dict         # terminal to net: C, B, E; D, G, S; A and B at a string's ends; or T and B, the plates
+    nodes: list = field(default_factory=list)   # a string's nets in series, A first
 
 
 @dataclass

@@ -91,7 +91,7 @@ These two findings are those of the plan's second review (Design review of the r
 Third review of the plan
 ------------------------
 
-These five findings are those of the plan's third review (Design review of the relaxation clock plan, Third review), which read the plan as amended for the as-built schematic and the layout stage. Findings 12, 14 and 16 concern parts that are not built yet. Each names the open row that stands for its part in signoff/pending and the test or run that will cover it.
+These five findings are those of the plan's third review (Design review of the relaxation clock plan, Third review), which read the plan as amended for the as-built schematic and the layout stage. Findings 12 and 16 concern parts that are not built yet. Each names the open row that stands for its part in signoff/pending and the test or run that will cover it.
 
 .. list-table::
    :header-rows: 1
@@ -116,7 +116,7 @@ These five findings are those of the plan's third review (Design review of the r
      - The C_T array has no dummies in the area budget, but the dummy check needs them. Full-size cap_cmim dummies at the row ends add 2,220 um2 and take the tile to about 19,200 um2, 4 % from the row. A dummy ring adds 6,661 um2 and passes 20,000 um2 before routing. A plate without the MIM layer is no cap_cmim dummy.
      - medium
      - Narrow shorted cap_cmim dummies (3 x 22.355 um, about 400 um2 for four) at both ends of each row, in the area table. Whether signoff's LVS drops a shorted cap_cmim is tried on the array primitive first.
-     - Not built. The ``timing_cap`` cell's lvs in ``signoff run`` and a test that deletes a C_T dummy at either end will cover it. Open row ``aeglay:build:cap_array``.
+     - The ``timing_cap`` cell (doc/primitives.md) has a narrow cap_cmim dummy of 3 x 22.355 um, both plates on VSS, at both ends of each row. signoff's LVS dropped the four shorted dummies and matched the four units of C_T. ``test_dummy_deleted_fails`` and ``test_both_dummies_deleted_in_either_order`` delete a C_T dummy at either end, and both, and must fail the matching check. The cell takes 3,255 um2, against the 2,220 um2 of four full-size units' boxes and the 400 um2 of narrow dummies in the plan's table, because the gaps between the units hold the joins of their plates.
    * - 15
      - The CI budget breaks the plan's own share for signoff. Pinned to 2 cores, the schematic stage used 63.2 CPU minutes in 36.7 minutes. The tile's 15 to 25 CPU minutes take signoff to 77 to 87 against its 70, and that estimate left out the rebuild and refill of the tile in every layout fault's copy and the primitive cells' own checks.
      - low

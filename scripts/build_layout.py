@@ -19,6 +19,10 @@ GENERATORS = {
     "follower_clamps": "aeglay.layout.tile_cells:follower_clamps",
     "reference_npn": "aeglay.layout.tile_cells:reference_npn",
     "bias_npn": "aeglay.layout.tile_cells:bias_npn",
+    "load_strings": "aeglay.layout.tile_cells:load_strings",
+    "reference_resistor": "aeglay.layout.tile_cells:reference_resistor",
+    "timing_cap": "aeglay.layout.tile_cells:timing_cap",
+    "cascode_resistor": "aeglay.layout.tile_cells:cascode_resistor",
 }
 
 name = globals().get("cell", "")

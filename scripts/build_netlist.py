@@ -19,6 +19,10 @@ SCHEMATICS = {
     "follower_clamps": lambda: cells.npn_group(block.follower_clamps_size()),
     "reference_npn": lambda: cells.npn_group(block.reference_npn_size()),
     "bias_npn": lambda: cells.npn_group(block.bias_npn_size()),
+    "load_strings": lambda: cells.resistor_array(block.load_strings_size()),
+    "reference_resistor": lambda: cells.resistor_array(block.reference_resistor_size()),
+    "timing_cap": lambda: cells.cap_array(block.timing_cap_size()),
+    "cascode_resistor": lambda: cells.folded_resistor(block.cascode_resistor_size()),
     "relaxation_clock": relaxation_clock,
     "relaxation_core": relaxation_core,
 }

@@ -1,6 +1,7 @@
 # Layout picture
 #
 # Run inside KLayout: klayout -zz -r scripts/layout_picture.py -rd gds=build/gds/npn_pair.gds -rd png=doc/npn_pair.png
+# (-rd size=PIXELS sets the longer side, 1200 by default)
 import os
 import sys
 
@@ -8,7 +9,7 @@ import pya
 
 gds = globals().get("gds", "")
 png = globals().get("png", "")
-width = int(globals().get("width", "1200"))
+longest = int(globals().get("size", "1200"))
 if not gds or not os.path.isfile(gds):
     sys.exit(f"layout_picture: no layout at '{gds}'")
 if not png:
@@ -25,9 +26,10 @@ view.load_layer_props(properties)
 view.max_hier()
 view.zoom_fit()
 
-# Keep the aspect of the cell, with room for its outline
+# Keep the aspect of the cell, its longer side the size asked for
 box = view.active_cellview().cell.bbox()
-height = max(200, min(2400, round(width * box.height() / max(box.width(), 1))))
+scale = longest / max(box.width(), box.height(), 1)
+width, height = max(100, round(box.width() * scale)), max(100, round(box.height() * scale))
 view.set_config("background-color", "#ffffff")
 view.set_config("grid-visible", "false")
 view.set_config("text-visible", "true")

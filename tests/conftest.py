@@ -32,21 +32,24 @@ def pair_layout(tmp_path_factory):
     return folder / "npn_pair.gds", folder / "npn_pair.json"
 
 
-CELLS = ["npn_pair", "cascode_pair", "follower_clamps", "reference_npn", "bias_npn", "tail_mirror", "bias_mirror"]
+CELLS = ["npn_pair", "cascode_pair", "follower_clamps", "reference_npn", "bias_npn", "tail_mirror", "bias_mirror",
+         "load_strings", "reference_resistor", "timing_cap"]
+# Cells drawn for the tile that hold no matched group, so the matching check has nothing of theirs to check
+UNMATCHED = ["cascode_resistor"]
 
 
 @pytest.fixture(scope="session")
 def cell_layouts(tmp_path_factory):
     """Draw every primitive cell of the tile once, each in a KLayout run with a TMPDIR of its own."""
     folder = tmp_path_factory.mktemp("cells")
-    for name in CELLS:
+    for name in CELLS + UNMATCHED:
         scratch = tmp_path_factory.mktemp(f"klayout_tmp_{name}")
         environment = dict(os.environ, KLAYOUT_PATH=str(kit.klayout_path()), TMPDIR=str(scratch))
         progress(f"drawing {name} in KLayout")
         subprocess.run([shutil.which("klayout") or "klayout", "-zz", "-r", str(ROOT / "scripts" / "build_layout.py"),
                         "-rd", f"cell={name}", "-rd", f"output={folder}"],
                        check=True, env=environment, cwd=ROOT, timeout=300)
-    return {name: folder / f"{name}.gds" for name in CELLS}
+    return {name: folder / f"{name}.gds" for name in CELLS + UNMATCHED}
 
 
 def edit_layout(source, target, edit):

@@ -12,7 +12,7 @@ from aeglay.layout import mos_mirror
 from aeglay.record import RecordError
 from conftest import CELLS, edit_layout, progress
 
-UNIT_CELLS = ("npn13G2", "nmosHV", "pmosHV")
+UNIT_CELLS = ("npn13G2", "nmosHV", "pmosHV", "rppd", "cmim")
 MIRRORS = ("tail_mirror", "bias_mirror")
 
 
@@ -92,7 +92,7 @@ def test_dummy_deleted_fails(cell_layouts, tmp_path, name, end):
     assert any(f"no dummy at the {end} end" in problem for problem in problems), problems
 
 
-@pytest.mark.parametrize("name", ["tail_mirror", "bias_mirror", "follower_clamps"])
+@pytest.mark.parametrize("name", ["tail_mirror", "bias_mirror", "follower_clamps", "load_strings", "timing_cap"])
 @pytest.mark.parametrize("first", ["left", "right"])
 def test_both_dummies_deleted_in_either_order(cell_layouts, tmp_path, name, first):
     gds = cell_layouts[name]
@@ -116,7 +116,7 @@ def test_dummy_off_the_pitch_fails(cell_layouts, tmp_path, name):
 
     progress(f"{name}: left dummy and its straps moved 0.5 um out")
     problems = run(edit_layout(gds, tmp_path / gds.name, move))
-    assert any("dummy at x=" in problem and "off the row's pitch" in problem for problem in problems), problems
+    assert any("dummy at x=" in problem and "off the row's spacing" in problem for problem in problems), problems
     assert not any("no dummy" in problem for problem in problems), problems
 
 

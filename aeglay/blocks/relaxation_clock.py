@@ -3,8 +3,9 @@
 from dataclasses import dataclass, field
 
 from aeglay.blocks.relaxation_core import CoreSize, add_core, micrometres, mirror_unit, npn, units
-from aeglay.cells import DUMMY, MirrorDevice, MirrorSize, NpnGroupSize
-from aeglay.record import ARRAY, COMMON_CENTROID, MIRROR
+from aeglay.cells import (DUMMY, CapArraySize, FoldedResistorSize, MirrorDevice, MirrorSize, NpnGroupSize,
+                          ResistorArraySize, ResistorString)
+from aeglay.record import ARRAY, COMMON_CENTROID, MIRROR, RESISTOR_ARRAY
 from aeglay.circuit import Circuit
 
 CLOCK_PORTS = ["VDD", "VSS", "EN", "CLK"]
@@ -238,3 +239,47 @@ def bias_npn_size(size=ClockSize()):
     return NpnGroupSize("bias_npn", 1, (DUMMY, "QRF", "DW1", "DW2", DUMMY), devices,
                         ({"name": "bias", "kind": ARRAY, "devices": ("QRF", "DW1", "DW2")},),
                         ports=("VDD", "BR", "W", "WM", "VSS"))
+
+
+def load_strings_size(size=ClockSize()):
+    """R_A and R_B of both sides in one row, each string's units about the row's centre.
+
+    Five units a side cannot share a centroid in a row of ten, so a dummy holds the centre slot. Each
+    string's units sum to zero offset from it. The joins T1 and T2 each span one pitch, and L1 and L2
+    leave at mirror positions.
+    """
+    core = size.core
+    if (core.upper_units, core.lower_units) != (2, 3):
+        raise ValueError("load_strings places two R_A and three R_B units a side; give it a new order")
+    strings = (ResistorString("RA1", core.upper_units, "VDD", "T1"), ResistorString("RB1", core.lower_units, "T1", "L1"),
+               ResistorString("RA2", core.upper_units, "VDD", "T2"), ResistorString("RB2", core.lower_units, "T2", "L2"))
+    order = (DUMMY, "RB1_3", "RA1_1", "RB2_2", "RB2_1", "RA2_2", DUMMY, "RA2_1", "RB1_2", "RB1_1", "RA1_2", "RB2_3", DUMMY)
+    groups = ({"name": "upper", "kind": COMMON_CENTROID[2], "devices": ("RA1", "RA2")},
+              {"name": "lower", "kind": COMMON_CENTROID[2], "devices": ("RB1", "RB2")})
+    return ResistorArraySize("load_strings", core.resistor_width, core.resistor_length, strings, order, groups,
+                             ports=("VDD", "T1", "T2", "L1", "L2", "VSS"))
+
+
+def reference_resistor_size(size=ClockSize()):
+    """R_REF, its units in series from X to VSS, with a dummy at each end."""
+    bias = size.bias
+    strings = (ResistorString("RREF", bias.resistor_units, "X", "VSS"),)
+    order = (DUMMY,) + tuple(f"RREF_{number}" for number in range(1, bias.resistor_units + 1)) + (DUMMY,)
+    return ResistorArraySize("reference_resistor", bias.resistor_width, bias.resistor_length, strings, order,
+                             ({"name": "reference", "kind": RESISTOR_ARRAY, "devices": ("RREF",)},),
+                             ports=("X", "VSS"))
+
+
+def timing_cap_size(size=ClockSize()):
+    """C_T in a 2 x 2 array, the top plates of E1 on one diagonal and those of E2 on the other."""
+    core = size.core
+    if core.capacitor_units != 4:
+        raise ValueError("timing_cap draws C_T as four units in two rows; give it a new arrangement")
+    return CapArraySize("timing_cap", core.capacitor_side, 3.0, (("E1", "E2"), ("E2", "E1")))
+
+
+def cascode_resistor_size(size=ClockSize()):
+    """R_CAS folded by three of the PCell's bends into four stripes, about a quarter of its length tall."""
+    core = size.core
+    return FoldedResistorSize("cascode_resistor", "RCAS", core.cascode_resistor_width, core.cascode_resistor_length,
+                              3, "VDD", "VCAS")

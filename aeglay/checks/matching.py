@@ -18,17 +18,19 @@ class MatchingError(RuntimeError):
 @dataclass
 class Unit:
     """One device unit of a cell, as found in the layout."""
-    x: int             # centre of the emitter windows or of the channel, database units
+    x: int             # centre of the emitter windows, channel, resistor body or MIM, database units
     y: int
-    nets: dict         # terminal to net name; a MOS unit has G and its two diffusions as D1 and D2
+    nets: dict         # terminal to net; a MOS unit has G and its diffusions D1 and D2, an rppd A and B
     kind: str = "npn"
     role: str = ""
     activ: db.Region = field(default=None, repr=False)
+    extent: tuple = (0, 0)   # left and right of the unit's body, for the spacing in its row
 
 
 # Connectivity through the metal stack, with the gate poly reached through contacts
 
-STACK = ["Metal1", "Via1", "Metal2", "Via2", "Metal3", "Via3", "Metal4"]
+STACK = ["Metal1", "Via1", "Metal2", "Via2", "Metal3", "Via3", "Metal4", "Via4", "Metal5", "TopVia1", "TopMetal1",
+         "TopVia2", "TopMetal2"]
 
 
 def load(gds_path, cell_name):
@@ -120,7 +122,50 @@ def find_npn_units(layout, top, netlist, regions):
             nets[text.text_string] = net_at(netlist, regions, metal, point)
         if sorted(nets) != ["B", "C", "E"]:
             raise MatchingError(f"npn13G2 at {um(x)}, {um(y)} um shows no C, B and E labels")
-        units.append(Unit(x, y, nets))
+        frame = owner.bbox().transformed(entry["trans"])
+        units.append(Unit(x, y, nets, extent=(frame.left, frame.right)))
+    return sorted(units, key=lambda unit: (unit.y, unit.x))
+
+
+def instances_of(layout, top, marker):
+    """Each instance that draws the marker layer: its transformation, cell and marker boxes in the top cell."""
+    found = {}
+    shapes = top.begin_shapes_rec(layout.layer(*kit.layer(marker)))
+    while not shapes.at_end():
+        key = (shapes.cell_index(), str(shapes.trans()))
+        entry = found.setdefault(key, {"trans": shapes.trans(), "cell": layout.cell(shapes.cell_index()), "boxes": []})
+        entry["boxes"].append(shapes.shape().bbox().transformed(shapes.trans()))
+        shapes.next()
+    return list(found.values())
+
+
+def find_rppd_units(layout, top, netlist, regions):
+    """Find every rppd by its PolyRes body and read the nets of its two Metal1 pins."""
+    pin_layer = layout.layer(*kit.layer("Metal1.pin"))
+    units = []
+    for entry in instances_of(layout, top, "PolyRes"):
+        body = db.Region(entry["boxes"]).merged().bbox()
+        pins = sorted((polygon.bbox().transformed(entry["trans"]) for polygon in
+                       db.Region(entry["cell"].shapes(pin_layer)).merged().each()),
+                      key=lambda box: (box.bottom, box.left))
+        if len(pins) != 2:
+            raise MatchingError(f"rppd at {um(body.center().x)}, {um(body.center().y)} um has {len(pins)} Metal1 "
+                                f"pins, not two")
+        nets = {name: net_at(netlist, regions, "Metal1", pin.center()) for name, pin in zip(("A", "B"), pins)}
+        frame = entry["cell"].bbox().transformed(entry["trans"])
+        units.append(Unit(body.center().x, body.center().y, nets, "rppd", extent=(frame.left, frame.right)))
+    return sorted(units, key=lambda unit: (unit.y, unit.x))
+
+
+def find_cmim_units(layout, top, netlist, regions):
+    """Find every cap_cmim by its MIM layer and read the nets of its plates, TopMetal1 and Metal5."""
+    units = []
+    for entry in instances_of(layout, top, "MIM"):
+        body = db.Region(entry["boxes"]).merged().bbox()
+        centre = body.center()
+        nets = {"T": net_at(netlist, regions, "TopMetal1", centre), "B": net_at(netlist, regions, "Metal5", centre)}
+        frame = entry["cell"].bbox().transformed(entry["trans"])
+        units.append(Unit(centre.x, centre.y, nets, "cmim", extent=(frame.left, frame.right)))
     return sorted(units, key=lambda unit: (unit.y, unit.x))
 
 
@@ -143,7 +188,8 @@ def find_mos_units(layout, top, netlist, regions):
         for name, piece in zip(("D1", "D2"), pieces):
             nets[name] = net_at(netlist, regions, "Metal1", piece.bbox().center())
         kind = "pmos" if not (db.Region(channel) & well).is_empty() else "nmos"
-        units.append(Unit(centre.x, centre.y, nets, kind, activ=diffusion))
+        outline = diffusion.bbox()
+        units.append(Unit(centre.x, centre.y, nets, kind, activ=diffusion, extent=(outline.left, outline.right)))
     return sorted(units, key=lambda unit: (unit.y, unit.x))
 
 
@@ -157,8 +203,11 @@ def assign_roles(units, primitive, dummy_net):
         for name, device in primitive.devices.items():
             if device.kind != unit.kind:
                 continue
-            if unit.kind == "npn":
+            if unit.kind in ("npn", "cmim"):
                 wired = all(unit.nets.get(terminal) == net for terminal, net in device.nets.items())
+            elif unit.kind == "rppd":
+                ends = sorted([unit.nets["A"], unit.nets["B"]])
+                wired = any(ends == sorted(device.nodes[index:index + 2]) for index in range(len(device.nodes) - 1))
             else:
                 wired = (unit.nets["G"] == device.nets["G"]
                          and sorted([unit.nets["D1"], unit.nets["D2"]]) == sorted([device.nets["D"], device.nets["S"]]))
@@ -190,12 +239,17 @@ def check_counts(units, primitive):
 def rows_of(units):
     rows = {}
     for unit in units:
-        rows.setdefault((unit.kind == "npn", unit.y), []).append(unit)
+        family = "mos" if unit.kind in ("nmos", "pmos") else unit.kind
+        rows.setdefault((family, unit.y), []).append(unit)
     return [sorted(row, key=lambda unit: unit.x) for _, row in sorted(rows.items())]
 
 
 def check_dummies(units):
-    """Every row, a run of units at one height, must hold its units at one pitch, and end in dummies."""
+    """Every row, a run of units at one height, must space its units alike, and end in dummies.
+
+    The spacing is the gap between neighbouring units' bodies, so a row whose dummies are narrower
+    than its units is held to it as well as a row of equal units.
+    """
     problems = []
     for row in rows_of(units):
         y = row[0].y
@@ -205,14 +259,14 @@ def check_dummies(units):
         if len(row) < 3:
             continue
 
-        # Learn the row's pitch from its spacings, the most common one and the smaller of equally common ones
-        spacings = [second.x - first.x for first, second in zip(row, row[1:])]
-        counted = Counter(spacings)
-        pitch = min(counted, key=lambda spacing: (-counted[spacing], spacing))
-        for (first, second), spacing in zip(zip(row, row[1:]), spacings):
-            if spacing != pitch:
+        # Learn the row's gap from its spacings, the most common one and the smaller of equally common ones
+        gaps = [second.extent[0] - first.extent[1] for first, second in zip(row, row[1:])]
+        counted = Counter(gaps)
+        usual = min(counted, key=lambda gap: (-counted[gap], gap))
+        for (first, second), gap in zip(zip(row, row[1:]), gaps):
+            if gap != usual:
                 problems.append(f"row at y={um(y)} um: {first.role} at x={um(first.x)} um and {second.role} at "
-                                f"x={um(second.x)} um sit {um(spacing)} um apart, off the row's pitch of {um(pitch)} um")
+                                f"x={um(second.x)} um are {um(gap)} um apart, off the row's spacing of {um(usual)} um")
     return problems
 
 
@@ -425,9 +479,10 @@ def check(gds_path, record_path, notes=None):
         raise MatchingError(f"record {record_path} names no matched group, so there is nothing to check")
     layout, top = load(gds_path, primitive.cell)
     netlist, regions = connectivity(layout, top)
-    units = find_npn_units(layout, top, netlist, regions) + find_mos_units(layout, top, netlist, regions)
+    units = (find_npn_units(layout, top, netlist, regions) + find_mos_units(layout, top, netlist, regions)
+             + find_rppd_units(layout, top, netlist, regions) + find_cmim_units(layout, top, netlist, regions))
     if not units:
-        raise MatchingError(f"{primitive.cell} holds no npn13G2 and no MOS unit")
+        raise MatchingError(f"{primitive.cell} holds no npn13G2, MOS, rppd or cap_cmim unit")
     if not primitive.devices:
         raise MatchingError(f"record {record_path} has no table of devices, so no unit can be named")
     problems = assign_roles(units, primitive, primitive.groups[0].dummy_net)
@@ -438,8 +493,9 @@ def check(gds_path, record_path, notes=None):
             problems += check_centroids(units, group)
         elif group.kind == records.MIRROR:
             problems += check_mirror(units, group)
-        if group.kind.startswith("npn"):
-            problems += check_ring(layout, top, netlist, regions, [unit for unit in units if unit.kind == "npn"],
+        kind = group.kind.split("_")[0]
+        if kind in ("npn", "rppd"):
+            problems += check_ring(layout, top, netlist, regions, [unit for unit in units if unit.kind == kind],
                                    group, notes)
     if any(unit.kind in TIES for unit in units):
         problems += check_ties(layout, top, units, notes)

@@ -66,6 +66,14 @@ def pin(cell, metal, name, box):
     cell.shapes(layer_index(cell.layout(), metal + ".text")).insert(db.Text(name, db.Trans(centre.x, centre.y)))
 
 
+def label(cell, metal, name, box):
+    """Name the net of a metal shape with a text label at its centre, without a pin."""
+    centre = box.center()
+    step = kit.grid_dbu()
+    cell.shapes(layer_index(cell.layout(), metal + ".text")).insert(
+        db.Text(name, db.Trans(centre.x // step * step, centre.y // step * step)))
+
+
 def via_array(cell, via, box, margin=None):
     """Fill a box with the most vias of a kit via layer that fit inside a margin."""
     size, space = {

@@ -1,7 +1,7 @@
 """Primitive cells at the relaxation clock tile's sizes."""
 
 from aeglay.blocks import relaxation_clock as block
-from aeglay.layout import mos_mirror, npn_group
+from aeglay.layout import cap_array, mos_mirror, npn_group, resistor_array
 
 
 def tail_mirror(layout):
@@ -26,3 +26,19 @@ def reference_npn(layout):
 
 def bias_npn(layout):
     return npn_group.build(layout, block.bias_npn_size())
+
+
+def load_strings(layout):
+    return resistor_array.build(layout, block.load_strings_size())
+
+
+def reference_resistor(layout):
+    return resistor_array.build(layout, block.reference_resistor_size())
+
+
+def timing_cap(layout):
+    return cap_array.build(layout, block.timing_cap_size())
+
+
+def cascode_resistor(layout):
+    return resistor_array.build_folded(layout, block.cascode_resistor_size())

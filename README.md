@@ -8,6 +8,8 @@ The first block is the 10 MHz emitter-coupled relaxation clock (2.5 V) of a UHF/
 |---|---|---|
 | `npn_pair`, `cascode_pair`, `follower_clamps`, `reference_npn`, `bias_npn` | rows of npn13G2 units with dummies in a substrate guard ring: the core's pair and cascodes in common centroid, the followers and clamps as mirror images, the reference device and its bias diodes (doc/primitives.md) | drawn, DRC, LVS and extraction clean in `signoff run` |
 | `tail_mirror`, `bias_mirror` | interdigitated hv NMOS and hv PMOS mirrors with dummies and latch-up ties (doc/primitives.md) | drawn, DRC, LVS and extraction clean in `signoff run` |
+| `load_strings`, `reference_resistor`, `cascode_resistor` | rppd arrays of the load strings and R_REF, with dummies in a guard ring, and R_CAS folded by the PCell's bends (doc/primitives.md) | drawn, DRC, LVS and extraction clean in `signoff run` |
+| `timing_cap` | C_T as four cap_cmim units in common centroid, with narrow dummies (doc/primitives.md) | drawn, DRC, LVS and extraction clean in `signoff run`; E1 and E2 wiring equal to ground |
 | `relaxation_core` | the clock's oscillator core, with an ideal reference current in its bench (doc/analysis.md) | schematic and nine-point bench, within 2.3 % of the hand analysis |
 | `relaxation_clock` | the tag's reference clock (doc/relaxation_clock.md) | schematic meets every row in `signoff run`; tile not drawn yet |
 
@@ -51,7 +53,7 @@ The project needs the `signoff` command, which is its sign-off. It runs the kit'
 | `aeglay/kit.py` | SG13G2 layers, grid and rules, read from the kit's own files |
 | `aeglay/circuit.py` | circuit records and the SPICE netlist writer |
 | `aeglay/cells.py` | sizes and schematics of the primitive cells |
-| `aeglay/layout/` | PCell placement, the npn13G2 rows, the MOS mirrors and the guard ring |
+| `aeglay/layout/` | PCell placement, the npn13G2 rows, the MOS mirrors, the rppd and cap_cmim arrays and the guard ring |
 | `aeglay/analysis/relaxation.py` | hand analysis of the relaxation clock, read from the kit's model files |
 | `aeglay/blocks/relaxation_core.py` | sizes and schematic of the relaxation clock core |
 | `aeglay/blocks/relaxation_clock.py` | sizes and schematic of the whole relaxation clock |

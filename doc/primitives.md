@@ -1,6 +1,6 @@
 # Primitives of the relaxation clock tile
 
-The relaxation clock's tile is built from matched groups that aeglay draws as cells of their own, each with its schematic, its record and its own DRC, LVS and extraction in `signoff run`. This guide covers the transistor groups: the npn13G2 rows and the interdigitated hv MOS mirrors. The tile places these cells and joins them.
+The relaxation clock's tile is built from matched groups that aeglay draws as cells of their own, each with its schematic, its record and its own DRC, LVS and extraction in `signoff run`. This guide covers the transistor groups (the npn13G2 rows and the interdigitated hv MOS mirrors) and the passives (the rppd arrays and the cap_cmim timing capacitor). The tile places these cells and joins them.
 
 | cell | devices | matched as | size (um) | area (um2) |
 |---|---|---|---|---|
@@ -11,8 +11,12 @@ The relaxation clock's tile is built from matched groups that aeglay draws as ce
 | `bias_npn` | QRF, DW1, DW2, one unit each | unmatched neighbours | 36.70 x 15.91 | 583.9 |
 | `tail_mirror` | MT1 x 5, MT2 x 5, MR, MF1, MF2, MC, MFR, MCT x 2, 16 / 8 um hv NMOS | MT1 and MT2 on one centroid, MR at it | 178.38 x 27.02 | 4819.8 |
 | `bias_mirror` | MP0 x 8, MPO x 8, MPY, MPW, MPS x 4, 4 / 4 um hv PMOS | MP0 and MPO on one centroid | 81.20 x 28.68 | 2328.8 |
+| `load_strings` | R_A1, R_B1, R_A2, R_B2, 2 + 3 units of 1 x 15.2 um rppd a side | R_A1 and R_A2, and R_B1 and R_B2, on the row's centre | 20.92 x 30.62 | 640.57 |
+| `reference_resistor` | R_REF, eight units of 1 x 54.67 um rppd in series | one array | 16.84 x 65.89 | 1109.6 |
+| `cascode_resistor` | R_CAS, 0.5 x 155 um rppd folded by three bends | none | 6.90 x 45.54 | 314.23 |
+| `timing_cap` | C_T, four cap_cmim units of 22.355 um | the two units whose top plate is E1 with the two whose top plate is E2, on one centroid | 62.97 x 51.70 | 3255.0 |
 
-The areas are signoff's `CELL.area_um2` figures from `signoff run signoff/relaxation_clock.toml --only drc,lvs,pex` on 2026-12-23 (signoff 1.6c).
+The areas are signoff's `CELL.area_um2` figures from `signoff run signoff/relaxation_clock.toml --only drc,lvs,pex` on 2026-12-23 (signoff 1.6c), the resistor and capacitor cells from a later run of the same command.
 
 The pictures below are written from each cell's GDS by `make pictures` (scripts/layout_picture.py, in KLayout with the kit's layer colours).
 
@@ -78,20 +82,77 @@ The ring around a mirror is its row of ties: pSD Activ (a substrate tie) around 
 
 signoff's LVS drops a MOS device whose gate, drain and source are on one net, and it dropped the npn13G2 dummies, whose terminals are all on VSS, in the same way. The schematics that aeglay writes for these cells (`aeglay.cells.mos_mirror`, `aeglay.cells.npn_group`) therefore leave the dummies out. In the signoff run above, LVS matched 17 devices of the 19 units drawn in `tail_mirror` and 22 of the 26 drawn in `bias_mirror`, the two and four dummies dropped, and likewise every npn13G2 cell without its two dummies.
 
+## rppd arrays
+
+![load_strings](primitives_load_strings.png)
+
+![reference_resistor](primitives_reference_resistor.png)
+
+`aeglay/layout/resistor_array.py` draws equal rppd units side by side in one row, from an `aeglay.cells.ResistorArraySize`: the unit (w, l), the strings with their unit counts and end nets, and the order of the units in the row, each named STRING_NUMBER or `dummy`. The units sit at the width of their pSD, so that the implants abut, and a dummy closes each end of the row. A substrate guard ring tied to VSS surrounds them.
+
+Each string runs through its units in the order of their numbers. Its first unit enters at the top, and each unit leaves at the other end, so the joins between its units alternate between Metal2 tracks above the row and tracks below it. A string that continues another one (R_B1 after R_A1 at T1) enters at the end where the other one left, so the two meet on one track. Each unit's end reaches its track on a Metal1 strap with a Via1. The ports are pins on their tracks, and each inner node of a string carries a label of its own name, so that the matching check can name every unit. An end on the ring's net, and both ends of a dummy, run straight to the ring's Metal1.
+
+`load_strings` holds both sides' load strings, R_A of two units and R_B of three. Five units a side cannot share a centroid in a row of ten, so a dummy holds the row's centre slot and the units of each string sum to zero offset from it.
+
+| offset from the centre | -5 | -4 | -3 | -2 | -1 | 0 | 1 | 2 | 3 | 4 | 5 |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| unit | RB1_3 | RA1_1 | RB2_2 | RB2_1 | RA2_2 | dummy | RA2_1 | RB1_2 | RB1_1 | RA1_2 | RB2_3 |
+
+So R_A1 and R_A2 share a centroid, R_B1 and R_B2 share it too, and with them the units of side 1 and side 2. The taps T1 and T2 each join neighbouring units, one pitch apart, on the tracks above the row, and the clamp nodes L1 and L2 leave below it at mirror positions (-5 and +5).
+
+`reference_resistor` holds R_REF, its eight units in series from X to VSS, each join between neighbours.
+
+### R_CAS
+
+![cascode_resistor](primitives_cascode_resistor.png)
+
+`cascode_resistor` holds R_CAS alone, drawn by `resistor_array.build_folded` from an `aeglay.cells.FoldedResistorSize`. The kit's rppd PCell folds it with three bends into four stripes. LVS and extraction give an rppd the length of its PolyRes area over its width, and the bends add PolyRes of their own, so each stripe is drawn shorter than a quarter of 155 um. The generator draws one trial variant, reads the PolyRes that the bends add, and sets the stripe so that the area over the width is exactly the schematic's 155 um (37.865 um stripes, `tests/test_passives.py`). The schematic keeps R_CAS as the straight resistor `rppd w=0.5u l=155u`, and LVS matches the two.
+
+signoff's extracted netlist writes the device back as the PCell's own stripe and bends (`rppd l=37.865u w=0.5u b=3`), which the kit's model simulates with its bends. The PCell's own estimate is 79,086 ohm for this drawing against 79,784 ohm for the straight 155 um, so the extracted R_CAS is 0.87 % lower than the schematic's. R_CAS sets VCAS, whose margin (doc/relaxation_clock.md) is far wider than that.
+
+## cap_cmim array
+
+![timing_cap](primitives_timing_cap.png)
+
+`aeglay/layout/cap_array.py` draws `timing_cap`, the four cap_cmim units of C_T (22.355 um), from an `aeglay.cells.CapArraySize`. They sit in two rows of two, the top plates of E1 on one diagonal and those of E2 on the other, each bottom plate on the other net, as the schematic draws the units each way round. A narrow cap_cmim dummy of 3 x 22.355 um, both plates on VSS, closes each end of each row (design review, finding 14).
+
+| row | left dummy | column 0 | column 1 | right dummy |
+|---|---|---|---|---|
+| top | VSS | top E2, bottom E1 | top E1, bottom E2 | VSS |
+| bottom | VSS | top E1, bottom E2 | top E2, bottom E1 | VSS |
+
+Each plate is reached without a wire over another unit. In the gap between the two columns of a row, a TopMetal1 leg from each unit's top plate ends over a Metal5 tab from the other unit's bottom plate, and a TopVia1 joins them (one join low in the gap and one high). In the gap between the rows, a Metal5 tab from each lower bottom plate meets a TopMetal1 leg from the top plate above it in the same way. Every join is between like nets, so each net reaches its two top plates and two bottom plates. The gap between the units is the least that holds these joins under the kit's rules, read from its files: the Metal5 space (Mn_b), the TopVia1 and its enclosures (TV1_a, TV1_c, TV1_d), the TopMetal1 width and space (TM1_a, TM1_b), and the TopMetal1 space to MIM (MIM.e, from the kit's DRC deck). It comes to 2.925 um. The dummies' plates join a Metal5 strap outside each end of the rows, and a Metal5 bar below the array joins both straps and carries the VSS pin. The pins E1 and E2 are TopMetal1 legs out of the top plates of the top row.
+
+The joins of E1 are those of E2 turned round. Each net has one join low and one high in a column gap and one in a row gap, so their wiring agrees. An exact mirror image of E1 onto E2 cannot be drawn: each net reaches both columns, so a wire of E1 and its mirror image, a wire of E2, would cross the mirror axis at the same point on the same layer.
+
+`scripts/net_capacitance.py` sums the capacitance of each net in an extracted netlist, to ground (VSS, node 0 and Magic's untied substrate) and to the other named nets, and fails when two nets differ to ground by more than 10 %. On the netlist that `signoff extract signoff/relaxation_clock.toml timing_cap` wrote on 2026-12-23 it reads the following.
+
+```
+net_capacitance: E1: 17.775 fF to VSS,0,untied_substrate, 13.616 fF to E2
+net_capacitance: E2: 17.775 fF to VSS,0,untied_substrate, 13.616 fF to E1
+net_capacitance: PASS E1 and E2 differ by 0.00 % to ground (limit 10 %)
+```
+
+The 13.6 fF between E1 and E2 adds 0.45 % to C_T (about 2.98 pF). The reference's loop capacitor CY (8 um) is placed by the tile.
+
+### Passive dummies in LVS
+
+signoff's LVS drops a device whose terminals all sit on one net. In the signoff runs above, Magic extracted 13 rppd devices in `load_strings`, 10 in `reference_resistor` and 8 cap_cmim devices in `timing_cap`. The 3, 2 and 4 dummies, each with both ends or both plates on VSS, were dropped, and netgen matched the rest against schematics that leave the dummies out. No drawn alternative to a shorted dummy was needed.
+
 ## Matching check
 
-`aeglay/checks/matching.py` reads each cell's GDS and its record (`build/gds/CELL.json`). It finds every npn13G2 instance by its emitter windows and every MOS unit by its channel (gate poly over Activ). It traces the nets of each terminal through the gate poly, Metal1 and up to Metal4, and names each unit by the device of the record whose nets it carries. A unit with every terminal on the dummy net is a dummy. `make check-matching` runs it on every cell, and CI runs that target.
+`aeglay/checks/matching.py` reads each cell's GDS and its record (`build/gds/CELL.json`). It finds every npn13G2 instance by its emitter windows, every MOS unit by its channel (gate poly over Activ), every rppd by its PolyRes body and every cap_cmim by its MIM. It traces the nets of each terminal through the gate poly and the metal stack up to TopMetal2, and names each unit by the device of the record whose nets it carries. An rppd unit is a unit of the string between two of whose consecutive nodes it sits. A unit with every terminal on the dummy net is a dummy. `make check-matching` runs it on every cell, and CI runs that target.
 
 | check | passes when |
 |---|---|
 | devices | every unit carries the nets of one device of the record, or is a dummy, and each device has the number of units its record gives |
-| dummies | every row of units ends in a dummy at both ends and holds its units at one pitch |
+| dummies | every row of units ends in a dummy at both ends and leaves one gap between every two neighbours |
 | centroid | the centroids of a common-centroid group's devices coincide exactly on the 5 nm grid, with the centre unit, if any, at that point |
 | mirror images | each pair of a mirror group sits at mirror positions about the centre of its row, between the row's two ends |
-| guard ring | one merged pSD Activ shape is a rectangular frame whose hole holds every npn13G2 unit, under one closed Metal1 ring on the ring's net, contacted along every side with no stretch longer than 6 um (LU_d) |
+| guard ring | one merged pSD Activ shape is a rectangular frame whose hole holds every npn13G2 or rppd unit, under one closed Metal1 ring on the ring's net, contacted along every side with no stretch longer than 6 um (LU_d) |
 | ties | every MOS unit's Activ lies within LU_b (NMOS) or LU_a (PMOS) of a contacted tie of its kind |
 
-The pitch of a row is the most common spacing between its neighbouring units. A dummy moved off that pitch fails, even where it is still a dummy. A record that names a single unit as part of a common-centroid group is refused, because a single unit has no centroid to share. Such devices are drawn as mirror images or as neighbours outside the group. A missing or unreadable GDS or record stops the check with an error, which counts as a failure.
+The gap of a row is the most common space between the bodies of neighbouring units, so a row whose dummies are narrower than its units, as in `timing_cap`, is held to it as well. A dummy moved off that gap fails, even where it is still a dummy. A record that names a single unit as part of a common-centroid group is refused, because a single unit has no centroid to share. Such devices are drawn as mirror images or as neighbours outside the group. A missing or unreadable GDS or record stops the check with an error, which counts as a failure.
 
 The ring's contact gaps are measured along each side, from either end of the side and between neighbouring contacts, and a side owns the corner squares at both of its ends. The kit's DRC and the extraction see neither a ring with one side uncontacted nor a cut in its Metal1, which is why the check looks for both. `npn_pair`'s ring has 124 contacts on its bottom and top sides and 53 on each of its left and right sides. Its largest gap is 0.305 um, which follows by hand from the 0.16 um contact, the 0.345 um pitch and the 43.20 um side (tests/test_matching.py).
 
@@ -108,6 +169,10 @@ The figures below come from `signoff run signoff/relaxation_clock.toml --only dr
 | `bias_npn` | no violation | 3 devices and 5 ports match | 8.05 fF |
 | `tail_mirror` | no violation | 17 devices and 10 ports match | 298.2 fF |
 | `bias_mirror` | no violation | 22 devices and 6 ports match | 117.2 fF |
+| `load_strings` | no violation | 10 devices and 6 ports match | 47.28 fF |
+| `reference_resistor` | no violation | 8 devices and 2 ports match | 94.29 fF |
+| `cascode_resistor` | no violation | 1 device and 3 ports match | 14.51 fF |
+| `timing_cap` | no violation | 4 devices and 3 ports match | 62.51 fF |
 
 The extracted wiring of each net of `npn_pair`, summed over every capacitor on it in signoff's pex netlist of 2026-12-22, is given below. Its buses lie at different distances from the row, so the nets differ by up to 1.7 fF. On E1 and E2 that is under 0.1 % of the 2 pF timing capacitor.
 
@@ -117,4 +182,4 @@ The extracted wiring of each net of `npn_pair`, summed over every capacitor on i
 | base | 7.37 fF | 7.60 fF |
 | emitter | 10.66 fF | 8.92 fF |
 
-The plan's area table (architecture, The tile) counts the PCells' own bounding boxes: 3,140 um2 for the 20 hv NMOS units, 950 um2 for the hv PMOS devices and 1,411 um2 for the npn13G2 devices. The cells above hold 19 hv NMOS units in 4,819.8 um2, 26 hv PMOS units in 2,328.8 um2 and 33 npn13G2 units, dummies included, in 4,600.8 um2. Their rings, buses and dummies take the rest. Together they come to 11,749 um2 of the 13,900 um2 that the plan gives all the groups before the channels between them, and the passive cells and the devices that belong to no group are still to come.
+The plan's area table (architecture, The tile) counts the PCells' own bounding boxes: 3,140 um2 for the 20 hv NMOS units, 950 um2 for the hv PMOS devices and 1,411 um2 for the npn13G2 devices. The cells above hold 19 hv NMOS units in 4,819.8 um2, 26 hv PMOS units in 2,328.8 um2 and 33 npn13G2 units, dummies included, in 4,600.8 um2. Their rings, buses and dummies take the rest. Together they come to 11,749 um2 of the 13,900 um2 that the plan gives all the groups before the channels between them, and the passive cells and the devices that belong to no group are still to come. The plan gives the passives 2,700 um2 of cap_cmim boxes, the four units of C_T, the loop capacitor CY and four narrow dummies, and 1,000 um2 of rppd boxes. `timing_cap` takes 3,255.0 um2 without CY, because the gaps between its units hold the joins of their plates. The three resistor cells take 2,064.4 um2 with their rings, tracks and dummies. With them the primitive cells come to 17,069 um2, against the 20,000 um2 of the area row for the whole tile, so the tile's floorplan must share rings and channels between cells where it can.
