@@ -12,11 +12,11 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python
 MATCHED := npn_pair cascode_pair follower_clamps reference_npn bias_npn tail_mirror bias_mirror \
 	load_strings reference_resistor timing_cap
-CELLS := $(MATCHED) cascode_resistor
+CELLS := $(MATCHED) cascode_resistor router_demo
 NETLISTS := $(CELLS) relaxation_core relaxation_clock
 SOURCES := $(wildcard aeglay/*.py aeglay/*/*.py scripts/*.py)
 
-.PHONY: all layout netlist check-matching signoff test venv clean core fixtures mc plots pictures
+.PHONY: all layout netlist check-matching signoff test venv clean core fixtures mc plots pictures route-cases
 
 all: signoff
 
@@ -95,10 +95,18 @@ plots: $(VENV)/installed
 # Pictures of the primitive cells for doc/primitives.md
 pictures: layout
 	mkdir -p build/tmp/pictures
-	for cell in $(CELLS); do \
+	for cell in $(filter-out router_demo,$(CELLS)); do \
 		TMPDIR=$(abspath build/tmp/pictures) $(KLAYOUT) -zz -r scripts/layout_picture.py \
 			-rd gds=build/gds/$$cell.gds -rd png=doc/primitives_$$cell.png -rd size=900 || exit 1; \
 	done
+
+# Generated routing cases, routed, checked for opens and shorts and judged by the kit's DRC deck
+route-cases: $(VENV)/installed
+	$(PYTHON) scripts/route_cases.py --out build/route_cases
+	$(SIGNOFF) run build/route_cases/cases.toml --only drc
+	mkdir -p build/tmp/pictures
+	TMPDIR=$(abspath build/tmp/pictures) $(KLAYOUT) -zz -r scripts/layout_picture.py \
+		-rd gds=build/route_cases/route_case_118.gds -rd png=doc/router_case_118.png -rd size=900
 
 test: layout $(VENV)/installed
 	$(PYTHON) -m pytest -v -s

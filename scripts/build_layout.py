@@ -23,6 +23,7 @@ GENERATORS = {
     "reference_resistor": "aeglay.layout.tile_cells:reference_resistor",
     "timing_cap": "aeglay.layout.tile_cells:timing_cap",
     "cascode_resistor": "aeglay.layout.tile_cells:cascode_resistor",
+    "router_demo": "aeglay.layout.router_demo:build",
 }
 
 name = globals().get("cell", "")

@@ -8,6 +8,7 @@ sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 from aeglay import cells  # noqa: E402
 from aeglay.blocks import relaxation_clock as block  # noqa: E402
 from aeglay.blocks.relaxation_clock import relaxation_clock  # noqa: E402
+from aeglay.layout import router_demo  # noqa: E402
 from aeglay.blocks.relaxation_core import relaxation_core  # noqa: E402
 
 # Schematics by cell name
@@ -23,6 +24,7 @@ SCHEMATICS = {
     "reference_resistor": lambda: cells.resistor_array(block.reference_resistor_size()),
     "timing_cap": lambda: cells.cap_array(block.timing_cap_size()),
     "cascode_resistor": lambda: cells.folded_resistor(block.cascode_resistor_size()),
+    "router_demo": router_demo.schematic,
     "relaxation_clock": relaxation_clock,
     "relaxation_core": relaxation_core,
 }
