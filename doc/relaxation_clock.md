@@ -113,6 +113,6 @@ The jitter bench sizes its sources in 2 to 4 CPU s and then runs 19.1 to 27.5 us
 
 A whole `signoff run` makes 39 oscillation runs (nine points and 30 Monte Carlo samples), nine runs of line, startup and stress, three of drift and jitter, the anchor twice (once under duty_edges_swapped), 30 oscillation runs under tail_widened and the npn_pair checks. On 8 cores the run of 2026-12-23 (commit da2cdab) took 76.9 CPU minutes (4552 s user and 59 s system, by `/usr/bin/time`) and 23 min 28 s of wall time. That is over the plan's budget of 70 CPU minutes for signoff. The single-run times above add up to about 62 minutes. The three jitter transients took 1143 s in this run against 1002 s in their first runs on a quieter machine, which suggests that the rest is the slowing of each run while eight run at once. The fault tail_widened runs its 30 samples on one core, so it alone takes about 11 minutes of the wall time.
 
-The whole of `.ci/run` on a fresh clone pinned to two cores (`taskset -c 0,1`, HOME empty, beside ../shared) took 36 min 32 s of wall time and 62.2 CPU minutes (3705 s user, 25 s system, by `/usr/bin/time`) on commit 67b92b2 on 2026-12-23, while other simulations ran on the machine's other six cores. Its signoff step took 35 min 58 s, of which the benches took 1517 s and the planted faults 641 s, and its 256 tests passed. With the seven primitive cells of the npn13G2 rows and the hv MOS mirrors (commit ef7ea3d, doc/primitives.md), the same pinned run took 36 min 36 s and 62.8 CPU minutes (3737 s user, 30 s system) on 2026-12-23, with 320 tests. The cells' DRC, LVS and extraction took 29 s, 24 s and 24 s of the signoff step, and the planted faults 612 s, of which the rebuild of all seven cells in the layout faults' copies is a part. With the resistor and capacitor cells added (commit 2c96d00, eleven primitive cells), it took 37 min 47 s and 65.0 CPU minutes (3869 s user, 33 s system), with 360 tests. DRC took 30 s, LVS and extraction 41 s each, the benches 1570 s and the planted faults 614 s. The same run on commit b847fc1, before the jitter bench started pre-charged, took 36 min 42 s and 63.2 CPU minutes, so the pre-charged start did not shorten CI measurably. A second clone on the other six cores at the same time as that earlier run took 22 min 27 s and 65.5 CPU minutes.
+The whole of `.ci/run` on a fresh clone pinned to two cores (`taskset -c 0,1`, HOME empty, beside ../shared) took 36 min 32 s of wall time and 62.2 CPU minutes (3705 s user, 25 s system, by `/usr/bin/time`) on commit 67b92b2 on 2026-12-23, while other simulations ran on the machine's other six cores. Its signoff step took 35 min 58 s, of which the benches took 1517 s and the planted faults 641 s, and its 256 tests passed. With the seven primitive cells of the npn13G2 rows and the hv MOS mirrors (commit ef7ea3d, doc/primitives.md), the same pinned run took 36 min 36 s and 62.8 CPU minutes (3737 s user, 30 s system) on 2026-12-23, with 320 tests. The cells' DRC, LVS and extraction took 29 s, 24 s and 24 s of the signoff step, and the planted faults 612 s, of which the rebuild of all seven cells in the layout faults' copies is a part. With the resistor and capacitor cells added (commit 2c96d00, eleven primitive cells), it took 37 min 47 s and 65.0 CPU minutes (3869 s user, 33 s system), with 360 tests. DRC took 30 s, LVS and extraction 41 s each, the benches 1570 s and the planted faults 614 s. With the router and `router_demo` added (commit b734fbe), it took 38 min 41 s and 65.7 CPU minutes (3909 s user, 35 s system), with 395 tests. The same run on commit b847fc1, before the jitter bench started pre-charged, took 36 min 42 s and 63.2 CPU minutes, so the pre-charged start did not shorten CI measurably. A second clone on the other six cores at the same time as that earlier run took 22 min 27 s and 65.5 CPU minutes.
 
 doc/benches.md describes the decks and aeglay/measure.py.
