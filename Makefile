@@ -12,8 +12,8 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python
 MATCHED := npn_pair cascode_pair follower_clamps reference_npn bias_npn tail_mirror bias_mirror \
 	load_strings reference_resistor timing_cap
-CELLS := $(MATCHED) cascode_resistor router_demo
-NETLISTS := $(CELLS) relaxation_core relaxation_clock
+CELLS := $(MATCHED) cascode_resistor router_demo relaxation_clock
+NETLISTS := $(CELLS) relaxation_core
 SOURCES := $(wildcard aeglay/*.py aeglay/*/*.py scripts/*.py)
 
 .PHONY: all layout netlist check-matching signoff test venv clean core fixtures mc plots pictures route-cases
@@ -42,7 +42,7 @@ build/netlist/%.spice: $(SOURCES) $(VENV)/installed
 
 # Checks of our own
 check-matching: layout $(VENV)/installed
-	$(PYTHON) -m aeglay.checks.matching $(MATCHED:%=build/gds/%.gds)
+	$(PYTHON) -m aeglay.checks.matching $(MATCHED:%=build/gds/%.gds) build/gds/relaxation_clock.gds
 
 # Sign-off of everything built
 signoff: layout netlist check-matching
@@ -92,13 +92,15 @@ PLOT_RUN ?= build/signoff/relaxation_clock
 plots: $(VENV)/installed
 	$(PYTHON) scripts/plots.py $(PLOT_RUN)
 
-# Pictures of the primitive cells for doc/primitives.md
+# Pictures of the primitive cells for doc/primitives.md and of the tile for doc/relaxation_clock.md
 pictures: layout
 	mkdir -p build/tmp/pictures
-	for cell in $(filter-out router_demo,$(CELLS)); do \
+	for cell in $(filter-out router_demo relaxation_clock,$(CELLS)); do \
 		TMPDIR=$(abspath build/tmp/pictures) $(KLAYOUT) -zz -r scripts/layout_picture.py \
 			-rd gds=build/gds/$$cell.gds -rd png=doc/primitives_$$cell.png -rd size=900 || exit 1; \
 	done
+	TMPDIR=$(abspath build/tmp/pictures) $(KLAYOUT) -zz -r scripts/layout_picture.py \
+		-rd gds=build/gds/relaxation_clock.gds -rd png=doc/relaxation_clock_tile.png -rd size=1200
 
 # Generated routing cases, routed, checked for opens and shorts and judged by the kit's DRC deck
 route-cases: $(VENV)/installed

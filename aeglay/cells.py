@@ -347,3 +347,32 @@ def folded_resistor(size):
     circuit.add(size.name, "rppd", [size.top_net, size.bottom_net, size.ring_net], w=f"{size.width:g}u",
                 l=f"{size.length:g}u")
     return circuit
+
+
+# Rows of single hv MOS devices
+
+@dataclass(frozen=True)
+class RowDevice:
+    """One device of a row: its nets, drain, gate and source, and its size in um."""
+    name: str
+    drain: str
+    gate: str
+    source: str
+    width: float
+    length: float
+
+
+@dataclass(frozen=True)
+class DeviceRowSize:
+    cell: str
+    kind: str                  # nmos or pmos
+    devices: tuple             # RowDevice, left to right
+    tie_net: str               # the ring's net, the body of every device
+    gap: float = 1.5           # between the devices' frames, um, room for the router's bridges to their strips
+
+    def validate(self):
+        if self.kind not in MOS_MODELS:
+            raise CircuitError(f"{self.cell}: kind {self.kind} is neither nmos nor pmos")
+        names = [device.name for device in self.devices]
+        if not names or len(set(names)) != len(names):
+            raise CircuitError(f"{self.cell}: the devices must be named once each")

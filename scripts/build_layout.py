@@ -24,6 +24,7 @@ GENERATORS = {
     "timing_cap": "aeglay.layout.tile_cells:timing_cap",
     "cascode_resistor": "aeglay.layout.tile_cells:cascode_resistor",
     "router_demo": "aeglay.layout.router_demo:build",
+    "relaxation_clock": "aeglay.layout.relaxation_clock:build",
 }
 
 name = globals().get("cell", "")

@@ -17,7 +17,11 @@ def test_every_fault_has_its_patch_or_a_pending_row():
     for fault in faults:
         present = (ROOT / fault["patch"]).is_file()
         listed = f"relaxation_clock:faults:{fault['name']}" in pending
-        assert present != listed, f"{fault['name']}: patch present is {present}, pending row is {listed}"
+        # A fault whose spec row fails without it cannot be judged, so it stands until that row is met
+        gated = fault.get("fails", "").startswith("spec:") and \
+            f"relaxation_clock:spec:{fault['fails'][len('spec:'):]}" in pending
+        assert present != listed or (present and gated), \
+            f"{fault['name']}: patch present is {present}, pending row is {listed}"
 
 
 @pytest.mark.parametrize("patch", PATCHES, ids=[path.stem for path in PATCHES])

@@ -73,7 +73,7 @@ def test_npn_pair_keeps_its_layout(cell_layouts):
     layout.read(str(gds))
     box = layout.top_cell().bbox()
     progress(f"npn_pair: {box.width() / 1000:.2f} x {box.height() / 1000:.2f} um")
-    assert (box.width(), box.height()) == (43400, 18710)
+    assert (box.width(), box.height()) == (42600, 13350)
 
 
 # Dummies
@@ -98,7 +98,11 @@ def test_both_dummies_deleted_in_either_order(cell_layouts, tmp_path, name, firs
     gds = cell_layouts[name]
 
     def delete(layout, top):
-        row = rows_of_units(top)[-1]
+        # Take the last row that ends in one dummy at each end; a short row padded with a second dummy
+        # keeps a dummy at that end after the first goes
+        names = order_of(gds)
+        index = max(number for number, row in enumerate(names) if row[1] != cells.DUMMY and row[-2] != cells.DUMMY)
+        row = rows_of_units(top)[index]
         for instance in ([row[0], row[-1]] if first == "left" else [row[-1], row[0]]):
             instance.delete()
 
@@ -241,13 +245,19 @@ def test_tie_row_at_the_latch_up_distance(cell_layouts, tmp_path, excess, fails)
         top.shapes(layout.layer(*kit.layer("pSD"))).insert(tie.enlarged(200, 200))
         top.shapes(layout.layer(*kit.layer("Cont"))).insert(db.Box(low + 500, bottom + 420, low + 660, bottom + 580))
 
-    progress(f"tail_mirror with one tie row {excess:+d} nm from the {limit / 1000:g} um limit")
-    problems = run(edit_layout(gds, tmp_path / gds.name, replace))
-    far = [problem for problem in problems if "(LU_b)" in problem]
+    progress(f"tail_mirror with one tie row {excess:+d} nm from the {limit / 1000:g} um limit of its top row")
+    copy = edit_layout(gds, tmp_path / gds.name, replace)
+    problems = run(copy)
+    # The lower rows lie beyond the limit of a tie above the top row whatever the excess, so only the top
+    # row's units are judged
+    layout, top = matching.load(str(copy), "tail_mirror")
+    netlist, regions = matching.connectivity(layout, top)
+    height = max(unit.y for unit in matching.find_mos_units(layout, top, netlist, regions))
+    far = [problem for problem in problems if "(LU_b)" in problem and f", {matching.um(height)} um has" in problem]
     if fails:
-        assert far and len(far) == len(order_of(gds)[0]), problems
+        assert len(far) == len(order_of(gds)[0]), problems
     else:
-        assert problems == [], problems
+        assert far == [], problems
 
 
 # Placement order

@@ -172,3 +172,50 @@ def test_router_demo_is_routed_clean(cell_layouts):
             for name, pins in json.loads(gds.with_suffix(".json").read_text())["parameters"]["nets"].items()}
     progress(f"router_demo: {len(nets)} nets, {sum(len(pins) for pins in nets.values())} pins")
     assert routing.check(layout, layout.top_cell(), nets) == []
+
+
+def side_by_side(keepout_um):
+    """Nets A and B with pins one above the other, B's a little to the right of A's, so that their
+    straight routes run side by side; B keeps the keep-out from A."""
+    layout = pcell.new_layout()
+    cell = layout.create_cell("side_by_side")
+    area = db.Box(0, 0, 20000, 12000)
+    a_pins = [router.Pin("Metal2", db.Box(4000, 1000, 5200, 1600)), router.Pin("Metal2", db.Box(4000, 10000, 5200, 10600))]
+    b_pins = [router.Pin("Metal2", db.Box(5800, 2000, 7000, 2600)), router.Pin("Metal2", db.Box(5800, 9000, 7000, 9600))]
+    for pin in a_pins + b_pins:
+        pcell.rectangle(cell, pin.layer, pin.box)
+    nets = [router.Net("A", a_pins), router.Net("B", b_pins, avoid=frozenset({"A"}), keepout=kit.dbu(keepout_um))]
+    route = router.Router(cell, area)
+    return route, route.route(nets)
+
+
+def closest(routed, first, second):
+    """The least distance between the Metal2 and Metal3 wires of two routed nets, layer by layer."""
+    least = None
+    for layer in (router.HORIZONTAL, router.VERTICAL):
+        one = db.Region([box for shape_layer, box in routed[first].shapes if shape_layer == layer])
+        other = db.Region([box for shape_layer, box in routed[second].shapes if shape_layer == layer])
+        if one.is_empty() or other.is_empty():
+            continue
+        for pair in one.separation_check(other, 100000).each():
+            distance = pair.distance()
+            least = distance if least is None else min(least, distance)
+    return least
+
+
+def test_keepout_holds_wires_apart():
+    space = router.Rules().space
+    progress("B beside A without a keep-out, then with 2 um")
+    _, routed = side_by_side(0.0)
+    near = closest(routed, "A", "B")
+    assert near is not None and near < space + kit.dbu(2.0), near
+    _, routed = side_by_side(2.0)
+    far = closest(routed, "A", "B")
+    progress(f"least distance {near} nm without, {far} nm with the keep-out")
+    assert far is None or far >= space + kit.dbu(2.0), far
+
+
+def test_negative_keepout_fails():
+    progress("a keep-out of -0.5 um")
+    with pytest.raises(router.RouteError, match="negative"):
+        side_by_side(-0.5)

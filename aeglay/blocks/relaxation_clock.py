@@ -3,8 +3,8 @@
 from dataclasses import dataclass, field
 
 from aeglay.blocks.relaxation_core import CoreSize, add_core, micrometres, mirror_unit, npn, units
-from aeglay.cells import (DUMMY, CapArraySize, FoldedResistorSize, MirrorDevice, MirrorSize, NpnGroupSize,
-                          ResistorArraySize, ResistorString)
+from aeglay.cells import (DUMMY, CapArraySize, DeviceRowSize, FoldedResistorSize, MirrorDevice, MirrorSize,
+                          NpnGroupSize, ResistorArraySize, ResistorString, RowDevice)
 from aeglay.record import ARRAY, COMMON_CENTROID, MIRROR, RESISTOR_ARRAY
 from aeglay.circuit import Circuit
 
@@ -178,7 +178,8 @@ def relaxation_clock(size=ClockSize()):
 def tail_mirror_size(size=ClockSize()):
     """The 16 / 8 um hv NMOS units on the gate line NG, the tails about the mirror's reference unit.
 
-    MCAS, MNJ and MNG are units of the same size, but their gates are BR and J, so the tile places them.
+    The rows are folded in three, so that the cell is about as wide as the tile's other groups. MCAS,
+    MNJ and MNG are units of the same size, but their gates are BR and J, so the tile places them.
     """
     core = size.core
     devices = (MirrorDevice("MT1", core.tail_units, "E1"), MirrorDevice("MT2", core.tail_units, "E2"),
@@ -188,7 +189,7 @@ def tail_mirror_size(size=ClockSize()):
                MirrorDevice("MC", core.cascode_source_units, "VCAS"), MirrorDevice("MFR", 1, "BR"),
                MirrorDevice("MCT", size.output.tail_units, "CS"))
     return MirrorSize("tail_mirror", "nmos", core.mos_width, core.mos_length, "NG", "VSS", devices,
-                      matched=("MT1", "MT2"), centre="MR", rows=1)
+                      matched=("MT1", "MT2"), centre="MR", rows=3)
 
 
 def bias_mirror_size(size=ClockSize()):
@@ -283,3 +284,93 @@ def cascode_resistor_size(size=ClockSize()):
     core = size.core
     return FoldedResistorSize("cascode_resistor", "RCAS", core.cascode_resistor_width, core.cascode_resistor_length,
                               3, "VDD", "VCAS")
+
+
+# Devices of no matched group, in rows of their own kind
+
+# Rows by function, so that the comparator sits beside the core, the logic beside the comparator, and the
+# bias devices away from both
+DEVICE_ROWS = {
+    "comparator_nmos": ("nmos", ("MCN3", "MCP1", "MCP2", "MCN4", "MENC")),
+    "comparator_pmos": ("pmos", ("MCL1", "MCM1", "MCM2", "MCL2")),
+    "nmos_logic": ("nmos", ("IB1_N", "MNA1", "MNA2", "IEN_N", "IDRV_N")),
+    "pmos_logic": ("pmos", ("IB1_P", "MPA1", "MPA2", "IEN_P", "IDRV_P")),
+    "nmos_bias": ("nmos", ("MENY", "MNF", "MNC", "MCAS", "MNJ", "MNG", "MENG")),
+    "pmos_bias": ("pmos", ("MENP", "MPH", "MPJ", "MKICK", "MENS", "MENV")),
+    "sense_device": ("nmos", ("MSD",)),
+}
+TIE_NETS = {"nmos": "VSS", "pmos": "VDD"}
+
+
+def device_row_size(cell, size=ClockSize()):
+    """A row of single devices, each with the nets and size that the block's schematic gives it."""
+    kind, names = DEVICE_ROWS[cell]
+    tie_net = TIE_NETS[kind]
+    devices = {device.name: device for device in relaxation_clock(size).devices}
+    row = []
+    for name in names:
+        device = devices[name]
+        drain, gate, source, body = device.nets
+        if body != tie_net:
+            raise ValueError(f"{cell}: {name} has its body on {body}, not on the row's ties {tie_net}")
+        row.append(RowDevice(name, drain, gate, source, float(device.parameters["w"].rstrip("u")),
+                             float(device.parameters["l"].rstrip("u"))))
+    return DeviceRowSize(cell, kind, tuple(row), tie_net)
+
+
+# Floorplan of the tile, lower left corner of each cell's frame in um
+#
+# The core (npn rows, load strings and comparator) stands beside the tail mirror, which C_T covers, so
+# that E1, E2, B1 and B2 stay short. The logic sits beside the comparator and drives CLK at the right
+# edge. The bias rows fill the band above the tail mirror, and QREF, the widest row, closes the top.
+
+FLOORPLAN = {
+    "tail_mirror": (0.0, 0.0),
+    "timing_cap": (6.6, 6.1),
+    "npn_pair": (77.65, 0.0),
+    "cascode_pair": (77.65, 14.85),
+    "follower_clamps": (77.65, 29.05),
+    "load_strings": (77.65, 42.0),
+    "comparator_nmos": (99.3, 42.0),
+    "comparator_pmos": (99.3, 55.2),
+    "reference_resistor": (121.75, 0.0),
+    "sense_device": (0.0, 68.65),
+    "bias_mirror": (0.0, 74.15),
+    "nmos_logic": (85.1, 68.65),
+    "pmos_logic": (103.4, 68.65),
+    "nmos_bias": (85.1, 82.95),
+    "cascode_resistor": (135.4, 68.65),
+    "pmos_bias": (0.0, 98.4),
+    "bias_npn": (35.3, 98.4),
+    "reference_npn": (0.0, 114.5),
+}
+# C_T lies over the tail mirror, with a VSS plane on Metal4 between them (architecture, The tile)
+STACKED = {"timing_cap": "tail_mirror"}
+LOOP_CAPACITOR = (87.0, 104.15)        # CY, lower left corner of its MIM, um
+# Ports on the tile's edge, each at a height in um from the floorplan's origin
+PORT_PLACES = {"VDD": ("left", 50.0), "VSS": ("left", 30.0), "EN": ("right", 78.0), "CLK": ("right", 72.0)}
+
+
+def tile_cells():
+    """Every cell of the floorplan with the schematic devices it draws, dummies left out."""
+    size = ClockSize()
+    from aeglay import cells as primitive
+    circuits = {
+        "tail_mirror": primitive.mos_mirror(tail_mirror_size(size)),
+        "bias_mirror": primitive.mos_mirror(bias_mirror_size(size)),
+        "npn_pair": primitive.npn_pair(),
+        "cascode_pair": primitive.npn_group(cascode_pair_size(size)),
+        "follower_clamps": primitive.npn_group(follower_clamps_size(size)),
+        "reference_npn": primitive.npn_group(reference_npn_size(size)),
+        "bias_npn": primitive.npn_group(bias_npn_size(size)),
+        "load_strings": primitive.resistor_array(load_strings_size(size)),
+        "reference_resistor": primitive.resistor_array(reference_resistor_size(size)),
+        "cascode_resistor": primitive.folded_resistor(cascode_resistor_size(size)),
+        "timing_cap": primitive.cap_array(timing_cap_size(size)),
+    }
+    placed = {name: [device.name.split("_")[0] if name not in ("load_strings", "reference_resistor") else
+                     device.name for device in circuit.devices] for name, circuit in circuits.items()}
+    for cell, (_, names) in DEVICE_ROWS.items():
+        placed[cell] = list(names)
+    placed["loop_capacitor"] = ["CY"]
+    return placed

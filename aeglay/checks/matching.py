@@ -470,21 +470,12 @@ def check_ties(layout, top, units, notes=None):
 
 # Whole cell
 
-def check(gds_path, record_path, notes=None):
-    """Run every matching check on one layout; return the list of problems."""
-    if not os.path.isfile(gds_path):
-        raise MatchingError(f"no layout at {gds_path}")
-    primitive = records.read(record_path)
-    if not primitive.groups:
-        raise MatchingError(f"record {record_path} names no matched group, so there is nothing to check")
-    layout, top = load(gds_path, primitive.cell)
-    netlist, regions = connectivity(layout, top)
-    units = (find_npn_units(layout, top, netlist, regions) + find_mos_units(layout, top, netlist, regions)
-             + find_rppd_units(layout, top, netlist, regions) + find_cmim_units(layout, top, netlist, regions))
+def check_units(layout, top, netlist, regions, units, primitive, notes=None):
+    """Run every check of a primitive's record on its units, found in a layout whose nets are extracted."""
     if not units:
         raise MatchingError(f"{primitive.cell} holds no npn13G2, MOS, rppd or cap_cmim unit")
     if not primitive.devices:
-        raise MatchingError(f"record {record_path} has no table of devices, so no unit can be named")
+        raise MatchingError(f"the record of {primitive.cell} has no table of devices, so no unit can be named")
     problems = assign_roles(units, primitive, primitive.groups[0].dummy_net)
     problems += check_counts(units, primitive)
     problems += check_dummies(units)
@@ -499,6 +490,68 @@ def check(gds_path, record_path, notes=None):
                                    group, notes)
     if any(unit.kind in TIES for unit in units):
         problems += check_ties(layout, top, units, notes)
+    return problems
+
+
+def find_units(layout, top, netlist, regions):
+    return (find_npn_units(layout, top, netlist, regions) + find_mos_units(layout, top, netlist, regions)
+            + find_rppd_units(layout, top, netlist, regions) + find_cmim_units(layout, top, netlist, regions))
+
+
+def check(gds_path, record_path, notes=None):
+    """Run every matching check on one layout; return the list of problems.
+
+    A tile's record names the primitives placed in it, and each of them is checked where it lies.
+    """
+    if not os.path.isfile(gds_path):
+        raise MatchingError(f"no layout at {gds_path}")
+    primitive = records.read(record_path)
+    if "primitives" in primitive.parameters:
+        return check_tile(gds_path, primitive, notes)
+    if not primitive.groups:
+        raise MatchingError(f"record {record_path} names no matched group, so there is nothing to check")
+    layout, top = load(gds_path, primitive.cell)
+    netlist, regions = connectivity(layout, top)
+    return check_units(layout, top, netlist, regions, find_units(layout, top, netlist, regions), primitive, notes)
+
+
+def check_tile(gds_path, tile, notes=None):
+    """Check each matched primitive of a tile on the tile's own layout and wiring.
+
+    The placed cells are flattened one level into the top cell, so that their devices stand as they
+    do in each cell's own layout, and the nets are those of the whole tile. A unit belongs to a
+    primitive when it lies in that cell's frame and is of a kind the cell draws, because C_T lies
+    over the tail mirror.
+    """
+    placed = tile.parameters.get("primitives")
+    frames = tile.parameters.get("frames")
+    if not isinstance(placed, dict) or not placed:
+        raise MatchingError(f"the record of {tile.cell} names no placed primitive, so there is nothing to check")
+    if not isinstance(frames, dict):
+        raise MatchingError(f"the record of {tile.cell} gives no frames of its placed cells")
+    layout, top = load(gds_path, tile.cell)
+    top.flatten(1, True)
+    netlist, regions = connectivity(layout, top)
+    units = find_units(layout, top, netlist, regions)
+    problems = []
+    for name in sorted(placed):
+        try:
+            primitive = records.Primitive(
+                cell=placed[name]["cell"],
+                pins=[records.Pin(**pin) for pin in placed[name]["pins"]],
+                groups=[records.Group(**group) for group in placed[name]["groups"]],
+                parameters=placed[name].get("parameters", {}),
+                devices={device: records.Device(**fields) for device, fields in placed[name]["devices"].items()})
+            frame = db.Box(*frames[name])
+        except (KeyError, TypeError, AttributeError) as error:
+            raise MatchingError(f"the record of {tile.cell} lacks a field of {name}: {error}") from error
+        records.validate(primitive, f"{gds_path} ({name})")
+        kinds = {device.kind for device in primitive.devices.values()}
+        mine = [unit for unit in units if unit.kind in kinds and frame.contains(db.Point(unit.x, unit.y))]
+        if notes is not None:
+            notes.append(f"{name}: {len(mine)} units in its frame")
+        problems += [f"{name}: {problem}" for problem in check_units(layout, top, netlist, regions, mine, primitive,
+                                                                      notes)]
     return problems
 
 

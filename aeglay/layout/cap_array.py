@@ -183,7 +183,7 @@ def build(layout, size):
         plate = placed(column, rows - 1, "TopMetal1")
         x = (plate.center().x - top_width // 2) // step * step
         leg = db.Box(x, plate.top - top_width, x + top_width,
-                     (rows - 1) * pitch_y + unit_plates["Metal5"].top + kit.rule_dbu("TM1_b"))
+                     (rows - 1) * pitch_y + unit_plates["Metal5"].top + kit.rule_dbu("TM1_b") + 2 * top_width)
         if net in pins:
             continue
         pcell.rectangle(top, "TopMetal1", leg)

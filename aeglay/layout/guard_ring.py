@@ -22,7 +22,7 @@ def ring_width():
 
 
 def clearance():
-    return kit.snap_up(1.0)
+    return kit.snap_up(0.6)
 
 
 def frame(cell, name, outer, width):

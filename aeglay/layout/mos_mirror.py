@@ -18,18 +18,18 @@ PCELLS = {"nmos": "nmosHV", "pmos": "pmosHV"}
 def matched_order(size):
     """Rows of the matched block, with the device of each slot; every centroid on the block's centre.
 
-    Every split of the slots between the matched devices is tried, and the one with the fewest
-    neighbours of the same device (across and up) is taken, the first of equals in a fixed order.
+    The block has as many rows as the mirror and the fewest columns that hold the matched units (an
+    odd number with a centre unit). Slots left over are fillers, which take single units. Every split
+    of the slots between the matched devices is tried, and the one with the fewest neighbours of the
+    same device (across and up) is taken, the first of equals in a fixed order.
     """
     names = list(size.matched)
     units = {device.name: device.units for device in size.devices}
     count = units[names[0]]
     total = count * len(names) + (1 if size.centre else 0)
-    if total % size.rows:
-        raise MirrorError(f"{size.cell}: {total} matched units do not fill {size.rows} equal rows")
-    columns = total // size.rows
+    columns = -(-total // size.rows)
     if size.centre and columns % 2 == 0:
-        raise MirrorError(f"{size.cell}: a centre unit needs an odd number of columns, not {columns}")
+        columns += 1
 
     # Twice the offset from the block's centre keeps every coordinate whole
     def slot(column, row):
@@ -45,19 +45,21 @@ def matched_order(size):
         if centre:
             grid[centre] = size.centre
         score = sum((grid.get((x + 2, y)) == name) + (grid.get((x, y + 2)) == name) for (x, y), name in grid.items())
-        key = (score, [grid[each] for each in slots])
+        key = (score, [grid.get(each, "") for each in slots])
         if best is None or key < best[0]:
             best = (key, grid)
     if best is None:
         raise MirrorError(f"{size.cell}: no order puts the centroids of {', '.join(names)} on one centre")
-    return [[best[1][slot(column, row)] for column in range(columns)] for row in range(size.rows)]
+    return [[best[1].get(slot(column, row), FILLER) for column in range(columns)] for row in range(size.rows)]
+
+
+FILLER = None
 
 
 def splits(free, names, count):
-    """Every assignment of count slots to each name whose slot offsets sum to zero."""
-    if len(names) == 1:
-        if sum(x for x, _ in free) == 0 and sum(y for _, y in free) == 0:
-            yield [(each, names[0]) for each in free]
+    """Every assignment of count slots to each name whose slot offsets sum to zero; the rest stay free."""
+    if not names:
+        yield []
         return
     for chosen in combinations(range(len(free)), count):
         picked = [free[index] for index in chosen]
@@ -69,17 +71,23 @@ def splits(free, names, count):
 
 
 def order(size):
-    """Rows of device names, a dummy at both ends, the single units split evenly on both sides of the block."""
+    """Rows of device names, a dummy at both ends.
+
+    Single units first take the block's filler slots, left to right from the top row, and then stand
+    on both sides of the block, as evenly over the rows as they go. A row left shorter than the others
+    ends in a second dummy.
+    """
     size.validate()
     block = matched_order(size) if size.matched else [[] for _ in range(size.rows)]
     placed = set(size.matched) | ({size.centre} if size.centre else set())
     singles = [device.name for device in size.devices if device.name not in placed for _ in range(device.units)]
-    if len(singles) % size.rows:
-        raise MirrorError(f"{size.cell}: {len(singles)} single units do not split evenly over {size.rows} rows")
-    share = len(singles) // size.rows
+    block = [[name if name is not FILLER else (singles.pop(0) if singles else DUMMY) for name in row]
+             for row in block]
+    share = -(-len(singles) // size.rows)
     rows = []
     for index, row in enumerate(block):
         mine = singles[index * share:(index + 1) * share]
+        mine += [DUMMY] * (share - len(mine))
         half = (len(mine) + 1) // 2
         rows.append([DUMMY] + mine[:half] + list(row) + mine[half:] + [DUMMY])
     return rows
@@ -88,11 +96,12 @@ def order(size):
 # Drawing
 
 def bus_width():
-    return kit.snap_up(0.8)
+    return kit.snap_up(0.4)
 
 
 def bus_space():
-    return kit.snap_up(0.6)
+    # Buses wider than the wide-line threshold keep the wide-line space (Mn.e)
+    return max(kit.rule_dbu("Mn_b"), kit.rule_dbu("Mn_e"))
 
 
 def strap_width():
@@ -150,14 +159,19 @@ def build(layout, size):
     pitch_y = width + space
     channel = (count + 1) * pitch_y
 
+    # With more than one row, a tie strip under each row's rail keeps the middle rows within the latch-up
+    # distance of a tie; the last row has the ring below it
+    tie_height = guard_ring.ring_width()
+    tie_band = tie_height + space if len(rows) > 1 else 0
+
     # Vertical plan of a row: gate bus over a contact row above the units, channel below, source rail last
     gap = kit.snap_up(0.6)
     pad_height = kit.snap_up(0.6)
     pad_half = min(kit.snap_up(1.0), poly.width() // 2 // step * step)
     pad_bottom = activ.top + kit.snap_up(0.4)
     gate_bottom = pad_bottom - (width - pad_height) // 2 // step * step
-    row_top = gate_bottom + width
-    row_bottom = frame.bottom - gap - channel
+    row_top = max(gate_bottom + width, pad_bottom + pad_height)
+    row_bottom = frame.bottom - gap - channel - tie_band
     row_height = row_top - row_bottom + space
     origins = [-index * row_height for index in range(len(rows))]
 
@@ -177,7 +191,7 @@ def build(layout, size):
         pcell.rectangle(top, "NWell", well)
 
     # Buses
-    gates, drain_buses, rails = {}, {}, {}
+    gates, drain_buses, rails, ties = {}, {}, {}, {}
     for row_index, intervals in enumerate(spans):
         y = origins[row_index]
         gates[row_index] = db.Box(left, y + gate_bottom, right, y + gate_bottom + width)
@@ -194,6 +208,16 @@ def build(layout, size):
                     db.Box(ring.inner.right, rail.bottom, ring.outer.right, rail.top)):
             pcell.via_array(top, "Via1", end, margin=margin)
         rails[row_index] = rail
+        if len(rows) > 1 and row_index < len(rows) - 1:
+            tie = db.Box(left, rail.bottom - space - tie_height, right, rail.bottom - space)
+            pcell.rectangle(top, "Activ", tie)
+            if size.kind == "nmos":
+                implant = kit.snap_up(0.1)
+                pcell.rectangle(top, "pSD", tie.enlarged(implant, implant))
+            pcell.rectangle(top, "Metal1", tie)
+            guard_ring.contact_row(top, tie.left + kit.snap_up(0.1), tie.right - kit.snap_up(0.1),
+                                   tie.center().y // step * step, True)
+            ties[row_index] = tie
 
     # Straps of every unit, drawn alike
     for row_index, row in enumerate(rows):
@@ -222,7 +246,8 @@ def build(layout, size):
             for strip, net in ((source_strip, size.source), (drain_strip, size.source if dummy else drains[name])):
                 start, stop = strap_span(column, strip)
                 bus = rails[row_index] if net == size.source else drain_buses[net][row_index]
-                box = db.Box(start, bus.bottom, stop, y + strip.bottom)
+                bottom = ties[row_index].bottom if net == size.source and row_index in ties else bus.bottom
+                box = db.Box(start, bottom, stop, y + strip.bottom)
                 pcell.rectangle(top, "Metal1", box)
                 pcell.via_array(top, "Via1", box & bus, margin=margin)
 

@@ -11,8 +11,13 @@ def wire_width():
     return kit.snap_up(0.8)
 
 
+def bus_width():
+    return kit.snap_up(0.4)
+
+
 def bus_space():
-    return kit.snap_up(0.6)
+    # Buses wider than the wide-line threshold keep the wide-line space (Mn.e)
+    return max(kit.rule_dbu("Mn_b"), kit.rule_dbu("Mn_e"))
 
 
 def via_margin():
@@ -33,7 +38,7 @@ def build(layout, size):
     collector, base, emitter = pins["C"][1], pins["B"][1], pins["E"][1]
     frame = unit.bbox()
     middle = frame.center().x
-    width, space, margin = wire_width(), bus_space(), via_margin()
+    width, track, space, margin = wire_width(), bus_width(), bus_space(), via_margin()
     step = kit.grid_dbu()
 
     # Row of units, pSD frames abutted, the right half mirrored in a mirror group
@@ -89,17 +94,17 @@ def build(layout, size):
             sides[side][net] = (min(low, start), max(high, stop))
     above, above_count = pcell.tracks(sides["above"], space)
     below, below_count = pcell.tracks(sides["below"], space)
-    above_y = [frame.top + space + index * (width + space) for index in range(above_count)]
-    below_y = [frame.bottom - space - width - index * (width + space) for index in range(below_count)]
+    above_y = [frame.top + space + index * (track + space) for index in range(above_count)]
+    below_y = [frame.bottom - space - track - index * (track + space) for index in range(below_count)]
 
     def bus(side, net):
         start, stop = sides[side][net]
         bottom = above_y[above[net]] if side == "above" else below_y[below[net]]
-        return db.Box(start, bottom, stop, bottom + width)
+        return db.Box(start, bottom, stop, bottom + track)
 
     # Straps reach the farthest track of their terminal, so that every unit is wired alike
     tops = {terminal: max((above_y[above[size.devices[device][terminal]]] for device in pattern
-                           if device != cells.DUMMY), default=frame.top) + width for terminal in ("C", "E")}
+                           if device != cells.DUMMY), default=frame.top) + track for terminal in ("C", "E")}
     bottom_track = min((below_y[below[size.devices[device]["B"]]] for device in pattern
                         if device != cells.DUMMY and device not in diodes), default=frame.bottom)
     collector_strap = db.Box(collector_column[0], collector.bottom, collector_column[1], tops["C"])

@@ -80,6 +80,7 @@ def via_array(cell, via, box, margin=None):
         "Via1": (kit.rule_dbu("V1_a"), kit.rule_dbu("V1_b")),
         "Via2": (kit.rule_dbu("Vn_a"), kit.rule_dbu("Vn_b")),
         "Via3": (kit.rule_dbu("Vn_a"), kit.rule_dbu("Vn_b")),
+        "Via4": (kit.rule_dbu("Vn_a"), kit.rule_dbu("Vn_b")),
         "Cont": (kit.rule_dbu("Cnt_a"), kit.rule_dbu("Cnt_b")),
     }[via]
     if margin is None:

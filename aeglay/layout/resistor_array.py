@@ -8,11 +8,12 @@ from aeglay.record import Device, Group, Pin, Primitive
 
 
 def bus_width():
-    return kit.snap_up(0.8)
+    return kit.snap_up(0.4)
 
 
 def bus_space():
-    return kit.snap_up(0.6)
+    # Buses wider than the wide-line threshold keep the wide-line space (Mn.e)
+    return max(kit.rule_dbu("Mn_b"), kit.rule_dbu("Mn_e"))
 
 
 def strap_width():

@@ -47,6 +47,8 @@ class Net:
     name: str
     pins: list
     width: int = 0       # database units; 0 takes the router's own
+    avoid: frozenset = frozenset()   # nets whose wires this one keeps farther from
+    keepout: int = 0     # database units beyond the space, from the wires of the nets it avoids
 
 
 @dataclass
@@ -200,12 +202,15 @@ class Router:
     def blocked(self, net, width):
         """The nodes of each routing layer that a wire of this net and width may not take."""
         halo = self.rules.space + max(width, self.rules.pad()) // 2
+        if net.keepout < 0:
+            raise RouteError(f"net {net.name}: a keep-out of {net.keepout * kit.DBU_UM:.3f} um is negative")
         result = {}
         for layer in (HORIZONTAL, VERTICAL):
             nodes = set()
             for owner, box in self.obstacles[layer]:
                 if not self.owns(net, layer, owner, box):
-                    nodes.update(self.grid.nodes_near(box, halo - 1))
+                    reach = halo + net.keepout if owner in net.avoid else halo
+                    nodes.update(self.grid.nodes_near(box, reach - 1))
             result[layer] = nodes
         return result
 
@@ -268,12 +273,7 @@ class Router:
                 shapes, landing, margin = [], square(point, max(net.width or self.rules.width, self.rules.pad())), 0
             else:
                 shapes = self.stack(point, pin.layer, target, net.name)
-                below_pin = pin.layer == "Metal1"
-                via = VIAS[pin.layer] if below_pin else VIAS[STACK[STACK.index(pin.layer) - 1]]
-                via_box = next(box for layer, box in shapes if layer == via)
-                _, lower, upper = via_rules(via)
-                margin = lower if below_pin else upper
-                landing = via_box.enlarged(margin, margin)
+                landing = self.landing(pin, target, shapes)
             middle = [(layer, box) for layer, box in shapes if layer in STACK and layer not in (pin.layer, target)]
             if not all(self.clear(layer, box, net) for layer, box in middle):
                 continue
@@ -284,7 +284,54 @@ class Router:
             bridge = self.bridge(pin, landing)
             if bridge is not None and self.clear(pin.layer, bridge, net):
                 bridged.append(((node, target), drawn + [(pin.layer, bridge)]))
-        return inside or bridged
+        return inside or bridged or self.column_access(net, pin, blocked)
+
+    def column_access(self, net, pin, blocked):
+        """Reach a pin that no node fits: a stack at the pin's middle height under a Metal3 column, and a
+        short run of that column to the nearest free node above or below it.
+
+        A bus between other buses has no node over it where the tracks do not line up with the buses.
+        """
+        found = []
+        step = kit.grid_dbu()
+        middle = pin.box.center().y // step * step
+        width = net.width or self.rules.width
+        for node in self.grid.nodes_near(db.Box(pin.box.left, middle, pin.box.right, middle), self.grid.pitch):
+            x, y = self.grid.point(node)
+            if node in blocked[VERTICAL] or abs(y - middle) > self.grid.pitch:
+                continue
+            point = (x, middle)
+            shapes = self.stack(point, pin.layer, VERTICAL, net.name) if pin.layer != VERTICAL else \
+                [(VERTICAL, square(point, self.rules.pad()))]
+            if pin.layer == VERTICAL:
+                landing = square(point, self.rules.pad())
+            else:
+                landing = self.landing(pin, VERTICAL, shapes)
+            half = width // 2
+            run = (VERTICAL, db.Box(x - half, min(y, middle) - half, x - half + width, max(y, middle) - half + width))
+            checked = [(layer, box) for layer, box in shapes if layer in STACK and layer != pin.layer] + [run]
+            if not all(self.clear(layer, box, net) for layer, box in checked):
+                continue
+            drawn = [(layer, box) for layer, box in shapes if layer != pin.layer] + [run]
+            if not landing.inside(pin.box):
+                bridge = self.bridge(pin, landing)
+                if bridge is None or not self.clear(pin.layer, bridge, net):
+                    continue
+                drawn.append((pin.layer, bridge))
+            found.append(((node, VERTICAL), drawn))
+        return found
+
+    @staticmethod
+    def landing(pin, target, shapes):
+        """The via of a stack that enters the pin, with the pin layer's enclosure around it."""
+        if STACK.index(pin.layer) < STACK.index(target):
+            via = VIAS[pin.layer]
+            _, enclosure, _ = via_rules(via)
+        else:
+            via = VIAS[STACK[STACK.index(pin.layer) - 1]]
+            _, _, enclosure = via_rules(via)
+        via_box = next(box for layer, box in shapes if layer == via)
+        return via_box.enlarged(enclosure, enclosure)
 
     def bridge(self, pin, landing):
         """The box that covers the landing and a square of the pin's least width inside the pin nearest it."""
@@ -377,15 +424,17 @@ class Router:
         space rule, which the kit's deck counts as a space, so each net's metal is closed by half the
         space on every layer.
         """
-        half = -(-self.rules.space // 2)
         by_name = {net.name: net for net in nets}
         for routed in self.routed.values():
             for layer, box in routed.shapes:
                 pcell.rectangle(self.cell, layer, box)
-            for layer in (HORIZONTAL, VERTICAL):
+            # Two bridges into one pin can stand closer than the space too, so Metal1 and the stack's
+            # upper metals are closed as well
+            for layer in STACK:
                 drawn = db.Region([box for shape_layer, box in routed.shapes if shape_layer == layer])
                 if drawn.is_empty():
                     continue
+                half = -(-self.space(layer) // 2)
                 pins = db.Region([pin.box for pin in by_name[routed.name].pins if pin.layer == layer])
                 metal = (drawn + pins).merged()
                 filled = metal.sized(half).sized(-half) - metal
@@ -419,7 +468,7 @@ class Router:
         # Grow a tree from the first pin; a path may leave from any node of a pin already reached, and
         # the stack into the pin at each end of a path is drawn once
         shapes = []
-        stacks = dict(accesses[0])
+        stacks = {state: (0, stack) for state, stack in accesses[0]}
         tree = set(stacks)
         drawn = set()
         left = list(range(1, len(net.pins)))
@@ -437,12 +486,14 @@ class Router:
                 raise RouteError(f"net {net.name}: no route reaches the pins {pins}")
             index, stack = targets[path[-1]]
             shapes += self.path_shapes(path, width)
-            for end, end_stack in ((path[0], stacks.get(path[0], [])), (path[-1], stack)):
-                if end not in drawn:
+            # Two pins can share an access node with stacks of their own, so a stack is drawn once per pin
+            for end, (owner, end_stack) in ((path[0], stacks.get(path[0], (None, []))), (path[-1], (index, stack))):
+                if (end, owner) not in drawn:
                     shapes += end_stack
-                    drawn.add(end)
+                    drawn.add((end, owner))
             tree.update(path)
-            stacks.update(accesses[index])
+            for state, state_stack in accesses[index]:
+                stacks.setdefault(state, (index, state_stack))
             tree.update(state for state, _ in accesses[index])
             left.remove(index)
         self.add(net.name, shapes)

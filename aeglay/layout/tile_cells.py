@@ -1,5 +1,6 @@
 """Primitive cells at the relaxation clock tile's sizes."""
 
+from aeglay import cells
 from aeglay.blocks import relaxation_clock as block
 from aeglay.layout import cap_array, mos_mirror, npn_group, resistor_array
 
@@ -42,3 +43,7 @@ def timing_cap(layout):
 
 def cascode_resistor(layout):
     return resistor_array.build_folded(layout, block.cascode_resistor_size())
+
+
+def npn_pair(layout):
+    return npn_group.build(layout, cells.npn_pair_group())

@@ -1,0 +1,269 @@
+"""Relaxation clock tile."""
+
+from dataclasses import asdict
+
+import klayout.db as db
+
+from aeglay import kit
+from aeglay.blocks import relaxation_clock as block
+from aeglay.layout import device_row, pcell, router, tile_cells
+from aeglay.record import Pin, Primitive
+
+BUILDERS = {
+    "tail_mirror": tile_cells.tail_mirror,
+    "bias_mirror": tile_cells.bias_mirror,
+    "npn_pair": tile_cells.npn_pair,
+    "cascode_pair": tile_cells.cascode_pair,
+    "follower_clamps": tile_cells.follower_clamps,
+    "reference_npn": tile_cells.reference_npn,
+    "bias_npn": tile_cells.bias_npn,
+    "load_strings": tile_cells.load_strings,
+    "reference_resistor": tile_cells.reference_resistor,
+    "cascode_resistor": tile_cells.cascode_resistor,
+    "timing_cap": tile_cells.timing_cap,
+}
+for row_name in block.DEVICE_ROWS:
+    BUILDERS[row_name] = (lambda name: lambda layout: device_row.build(layout, block.device_row_size(name)))(row_name)
+
+PORTS = ("VDD", "VSS", "EN", "CLK")
+MARGIN = 2.0                 # um of routing room around the cells
+SUPPLY_WIDTH = 0.6           # um, VDD and VSS wires
+# Timing and switching nets first, so that they take the shortest routes; the supplies last
+FIRST = ("E1", "E2", "B1", "B2", "C1", "C2", "T1", "T2", "L1", "L2", "NG", "VCAS")
+LAST = ("VDD", "VSS")
+
+# Bias nets are kept a keep-out farther from the wires of switching nets, and each side of the core
+# from the other, because a few fF from CLK onto W moved X by 160 mV in the extracted tile
+QUIET = ("W", "WM", "Y", "X", "QC", "P", "NG", "BR", "H", "J", "D", "S", "VCAS")
+SWITCHING = ("E1", "E2", "B1", "B2", "C1", "C2", "L1", "L2", "T1", "T2", "CS", "N1", "N2", "N3", "CO", "Q1ON",
+             "CLKB", "CLK", "NA")
+SIDES = (("E1", "E2"), ("B1", "B2"), ("C1", "C2"), ("L1", "L2"), ("T1", "T2"))
+KEEPOUT = 1.0                # um
+
+
+def avoided(net):
+    """The nets whose wires a net keeps the keep-out from."""
+    if net in QUIET:
+        return frozenset(SWITCHING)
+    if net in SWITCHING:
+        other = {second if first == net else first for first, second in SIDES if net in (first, second)}
+        return frozenset(QUIET) | other
+    return frozenset()
+
+
+class TileError(ValueError):
+    """A floorplan that cannot be drawn."""
+
+
+def place(floorplan, sizes, stacked=None):
+    """Frames in database units, refusing a corner off the grid or two cells that overlap.
+
+    A cell that stacked names lies over another cell on layers that cell does not use, so the two may
+    overlap, but the upper one must lie wholly inside the lower one.
+    """
+    stacked = stacked or {}
+    step = kit.grid_dbu()
+    boxes = {}
+    for name, (x, y) in floorplan.items():
+        left, bottom = round(x / kit.DBU_UM), round(y / kit.DBU_UM)
+        if left % step or bottom % step or abs(left * kit.DBU_UM - x) > 1e-9 or abs(bottom * kit.DBU_UM - y) > 1e-9:
+            raise TileError(f"{name} is placed at {x}, {y} um, off the {kit.grid_um()} um grid")
+        width, height = sizes[name]
+        boxes[name] = db.Box(left, bottom, left + width, bottom + height)
+    for upper, lower in stacked.items():
+        if upper not in boxes or lower not in boxes:
+            raise TileError(f"{upper} is stacked over {lower}, which the floorplan does not hold both of")
+        if not boxes[upper].inside(boxes[lower]):
+            raise TileError(f"{upper} is stacked over {lower} but reaches beyond it")
+    names = sorted(boxes)
+    for index, first in enumerate(names):
+        for second in names[index + 1:]:
+            if stacked.get(first) == second or stacked.get(second) == first:
+                continue
+            if boxes[first].overlaps(boxes[second]):
+                raise TileError(f"{first} and {second} overlap in the floorplan")
+    return boxes
+
+
+def loop_capacitor(layout, top, corner):
+    """CY, its top plate Y led out on a TopMetal1 leg past its bottom plate, where a via stack reaches it."""
+    side = block.ClockSize().bias.loop_capacitor_side
+    unit = pcell.pcell(layout, "cmim", w=f"{side}u", l=f"{side}u")
+    x, y = (round(value / kit.DBU_UM) for value in corner)
+    pcell.place(top, unit, x, y)
+    plates = {name: db.Region(unit.begin_shapes_rec(pcell.layer_index(layout, name))).merged().bbox().moved(x, y)
+              for name in ("Metal5", "TopMetal1")}
+    step = kit.grid_dbu()
+    width = kit.rule_dbu("TM1_a")
+    middle = plates["TopMetal1"].center().y // step * step
+    end = plates["Metal5"].right + kit.rule_dbu("TM1_b") + 2 * width
+    leg = db.Box(plates["TopMetal1"].right - width, middle - width // 2, end, middle - width // 2 + width)
+    pcell.rectangle(top, "TopMetal1", leg)
+    bottom = plates["Metal5"]
+    return [("Y", router.Pin("TopMetal1", db.Box(end - width, leg.bottom, end, leg.top))),
+            ("VSS", router.Pin("Metal5", db.Box(bottom.left, bottom.bottom, bottom.left + kit.snap_up(1.0),
+                                                bottom.top)))], bottom + leg
+
+
+def vss_plane(top, cap_cell, offset, routed):
+    """Draw the VSS plane on Metal4 under C_T's bottom plates, joined by Via4 to the dummies' bar.
+
+    Metal4 wider than 30 um needs slits (Slt.c.M4), and no slit may lie under MIM (Slt.e1), so the
+    plane is drawn as one strip under each column of plates, cut in the gaps between the columns.
+    Each strip is cut back by the wide-metal space (Mn.f) from Metal4 of any other net.
+    """
+    layout = top.layout()
+    step = kit.grid_dbu()
+    metal5 = db.Region(cap_cell.begin_shapes_rec(pcell.layer_index(layout, "Metal5"))).merged()
+    outline = metal5.bbox().moved(*offset)
+    bar = db.Region(cap_cell.begin_shapes_rec(pcell.layer_index(layout, "Metal5.pin"))).bbox().moved(*offset)
+    if bar.empty():
+        raise TileError("timing_cap has no Metal5 pin for the dummies' bar, so the VSS plane cannot be joined")
+
+    # Keep the wide-metal space from other nets, and take in VSS's own Metal4 at the plane's edge
+    space = kit.rule_dbu("Mn_f")
+    others, own = db.Region(), db.Region()
+    for net, shapes in routed.items():
+        for layer, box in shapes.shapes:
+            if layer == "Metal4":
+                (own if net == "VSS" else others).insert(box)
+    for polygon in own.merged().each():
+        if polygon.bbox().overlaps(outline.enlarged(space, space)):
+            outline += polygon.bbox()
+
+    # Cut between the columns of MIM
+    mim = db.Region(cap_cell.begin_shapes_rec(pcell.layer_index(layout, "MIM"))).merged().moved(*offset)
+    columns = sorted({(polygon.bbox().left, polygon.bbox().right) for polygon in mim.each()})
+    cuts = db.Region()
+    for (_, right), (left, _) in zip(columns, columns[1:]):
+        if left - right < space:
+            raise TileError("the MIM columns of C_T stand too close to cut the VSS plane between them")
+        middle = (right + left) // 2 // step * step
+        cuts.insert(db.Box(middle - space // 2 // step * step, outline.bottom,
+                           middle - space // 2 // step * step + space, outline.top))
+
+    plane = (db.Region(outline) - cuts - others.sized(space)).merged()
+    widest = max((min(polygon.bbox().width(), polygon.bbox().height()) for polygon in plane.each()), default=0)
+    if widest > kit.dbu(30.0):
+        raise TileError(f"a strip of the VSS plane is {widest * kit.DBU_UM:.2f} um wide, over the 30 um that "
+                        f"needs no slit")
+    for polygon in plane.each():
+        top.shapes(pcell.layer_index(layout, "Metal4")).insert(polygon)
+
+    # Via4 from each strip to the bar
+    count = 0
+    for polygon in plane.each():
+        joint = bar & polygon.bbox()
+        if joint.width() > 0 and joint.height() > 0:
+            count += pcell.via_array(top, "Via4", joint, margin=kit.rule_dbu("Vn_c1"))
+    print(f"relaxation_clock: VSS plane of {plane.area() * kit.DBU_UM ** 2:.0f} um2 on Metal4 under C_T in "
+          f"{plane.count()} strips, {count} Via4 to the dummies' bar", flush=True)
+    return plane
+
+
+def build(layout, floorplan=None, stacked=None):
+    """Draw every cell of the floorplan, CY and the ports, and join them with the router."""
+    floorplan = floorplan or block.FLOORPLAN
+    stacked = block.STACKED if stacked is None else stacked
+    missing = sorted(set(BUILDERS) - set(floorplan))
+    unknown = sorted(set(floorplan) - set(BUILDERS))
+    if missing or unknown:
+        raise TileError(f"the floorplan lacks {', '.join(missing) or 'nothing'} and has no generator for "
+                        f"{', '.join(unknown) or 'nothing'}")
+    top = layout.create_cell("relaxation_clock")
+
+    # Cells
+    built = {}
+    for name in floorplan:
+        print(f"relaxation_clock: drawing {name}", flush=True)
+        built[name] = BUILDERS[name](layout)
+    sizes = {name: (cell.bbox().width(), cell.bbox().height()) for name, (cell, _) in built.items()}
+    boxes = place(floorplan, sizes, stacked)
+    pins, offsets = {}, {}
+    for name, (cell, record) in built.items():
+        frame = cell.bbox()
+        offset = (boxes[name].left - frame.left, boxes[name].bottom - frame.bottom)
+        offsets[name] = offset
+        top.insert(db.CellInstArray(cell.cell_index(), db.Trans(*offset)))
+        nets = record.parameters.get("nets", {})
+        for pin in record.pins:
+            net = nets.get(pin.name, pin.name)
+            if not isinstance(net, str):
+                raise TileError(f"{name}: pin {pin.name} names no net")
+            pins.setdefault(net, []).append(router.pin_from_record(pin, offset))
+
+    # CY beside the cells
+    cap_pins, cap_box = loop_capacitor(layout, top, block.LOOP_CAPACITOR)
+    for box in boxes.values():
+        if box.overlaps(cap_box):
+            raise TileError("CY overlaps a cell of the floorplan")
+    for net, pin in cap_pins:
+        pins.setdefault(net, []).append(pin)
+
+    # Ports on Metal2 at the tile's edge
+    content = top.bbox()
+    margin = kit.dbu(MARGIN)
+    step = kit.grid_dbu()
+    area = content.enlarged(margin, margin)
+    area = db.Box(area.left // step * step, area.bottom // step * step, -(-area.right // step) * step,
+                  -(-area.top // step) * step)
+    port_size = (kit.snap_up(1.2), kit.snap_up(0.6))
+    ports = {}
+    for name in PORTS:
+        edge, height = block.PORT_PLACES[name]
+        bottom = kit.dbu(height)
+        if not area.bottom <= bottom <= area.top - port_size[1]:
+            raise TileError(f"port {name} at {height} um lies beyond the tile's edge")
+        left = area.left if edge == "left" else area.right - port_size[0]
+        if edge not in ("left", "right"):
+            raise TileError(f"port {name} is placed on the {edge} edge; ports stand on the left or right edge")
+        box = db.Box(left, bottom, left + port_size[0], bottom + port_size[1])
+        pcell.pin(top, "Metal2", name, box)
+        ports[name] = box
+        pins.setdefault(name, []).append(router.Pin("Metal2", box))
+
+    # Route every net with two pins or more
+    # A net with one pin is whole inside its cell (WM between DW1 and DW2) and has nothing to route
+    single = sorted(net for net, net_pins in pins.items() if len(net_pins) < 2)
+    if single:
+        print(f"relaxation_clock: whole inside one cell, not routed: {', '.join(single)}", flush=True)
+    routed_pins = {net: net_pins for net, net_pins in pins.items() if len(net_pins) > 1}
+    order = [net for net in FIRST if net in routed_pins]
+    order += sorted(net for net in routed_pins if net not in FIRST and net not in LAST)
+    order += [net for net in LAST if net in routed_pins]
+    nets = [router.Net(net, routed_pins[net], width=kit.dbu(SUPPLY_WIDTH) if net in LAST else 0,
+                       avoid=avoided(net), keepout=kit.dbu(KEEPOUT)) for net in order]
+    print(f"relaxation_clock: routing {len(nets)} nets of {sum(len(net.pins) for net in nets)} pins", flush=True)
+    routed = router.Router(top, area).route(nets)
+
+    # VSS plane under C_T
+    for upper in stacked:
+        if upper == "timing_cap":
+            vss_plane(top, built[upper][0], offsets[upper], routed)
+
+    # A label of every net in the top cell, on its largest wire or, for a net inside one cell, on its pin
+    labels = {}
+    for net in order:
+        wires = [(layer, box) for layer, box in routed[net].shapes if layer in ("Metal2", "Metal3")]
+        if not wires:
+            raise TileError(f"net {net} has no wire to label")
+        labels[net] = max(wires, key=lambda item: item[1].width() * item[1].height())
+    for net in single:
+        labels[net] = (pins[net][0].layer, pins[net][0].box)
+    for net, (layer, box) in labels.items():
+        if net not in PORTS:
+            pcell.label(top, layer, net, box)
+
+    record = Primitive(cell=top.name, parameters={
+        "placements": {name: [boxes[name].left, boxes[name].bottom] for name in boxes},
+        "offsets": {name: list(offset) for name, offset in offsets.items()},
+        "frames": {name: [box.left, box.bottom, box.right, box.top] for name, box in boxes.items()},
+        "stacked": dict(stacked),
+        "primitives": {name: asdict(record) for name, (_, record) in built.items() if record.groups},
+        "labels": {net: [layer, box.center().x, box.center().y] for net, (layer, box) in labels.items()},
+        "nets": {net.name: [[pin.layer, pin.box.left, pin.box.bottom, pin.box.right, pin.box.top] for pin in net.pins]
+                 for net in nets}})
+    for name, box in ports.items():
+        record.pins.append(Pin(name, "Metal2", [round(value * kit.DBU_UM, 3) for value in
+                                                (box.left, box.bottom, box.right, box.top)]))
+    return top, record
