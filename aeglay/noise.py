@@ -26,9 +26,9 @@ FIT_LIMIT = 0.3               # largest departure of a fitted density from .nois
 TOLERANCE = 0.2               # transient variance against the integrated .noise density
 HOLD_V = -0.1                 # E1 - E2 held in the noise deck, a quarter of the way along a ramp
 SETTLE_S = 1.5e-6             # s from the pre-charged start to the first period that counts
-# Simulated time over that of the periods at the hand frequency. The extracted tile runs about 10 %
-# below the hand frequency until the design is centred again on it, so the margin covers 15 %.
-PERIOD_MARGIN = 1.15
+# Simulated time over that of the periods at the hand frequency. The extracted tile runs up to 11 %
+# below the hand frequency until the design is centred again on it, so the margin covers 12 %.
+PERIOD_MARGIN = 1.12
 SPECTRA = ("ramp_ramp", "ramp_bias", "b1_b1", "b1_bias", "b2_b2", "b2_bias")   # output_injection point
 SOURCES = ("ramp", "bias", "threshold")
 FAILURE = re.compile(r"^\s*error\b|timestep too small|failed!|aborted|no such vector|undefined parameter",

@@ -11,7 +11,9 @@ cload CLK 0 100f
 * the plates sit exactly level. The 20 mV stands for the pair's own offset and is gone within the start.
 .ic v(xdut.E1)={vdd-0.32} v(xdut.E2)={vdd-0.34}
 
-.tran 0.1n 4u 0 0.1n
+* Run 1 us past the 2 us limit, so that a start-up near the limit still has seven periods or more after
+* it to be judged on
+.tran 0.1n 3u 0 0.1n
 
 .control
 set wr_singlescale

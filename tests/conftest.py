@@ -18,17 +18,35 @@ def progress(message):
     print(f"  .. {message}", flush=True)
 
 
+SOURCES = sorted((ROOT / "aeglay").rglob("*.py")) + [ROOT / "scripts" / "build_layout.py"]
+
+
+def draw(name, folder, tmp_path_factory, timeout=300):
+    """Put a cell's GDS and record in a folder: copied from build/gds where make drew them after the
+    last change of any layout source, else drawn here in a KLayout run with a TMPDIR of its own."""
+    built = ROOT / "build" / "gds"
+    gds, record = built / f"{name}.gds", built / f"{name}.json"
+    newest = max(path.stat().st_mtime for path in SOURCES)
+    if gds.is_file() and record.is_file() and min(gds.stat().st_mtime, record.stat().st_mtime) > newest:
+        progress(f"taking {name} from build/gds")
+        shutil.copy(gds, folder / gds.name)
+        shutil.copy(record, folder / record.name)
+        return folder / gds.name
+    # Keep the kit's preprocessed PCell modules apart from other KLayout runs
+    scratch = tmp_path_factory.mktemp(f"klayout_tmp_{name}")
+    environment = dict(os.environ, KLAYOUT_PATH=str(kit.klayout_path()), TMPDIR=str(scratch))
+    progress(f"drawing {name} in KLayout")
+    subprocess.run([shutil.which("klayout") or "klayout", "-zz", "-r", str(ROOT / "scripts" / "build_layout.py"),
+                    "-rd", f"cell={name}", "-rd", f"output={folder}"],
+                   check=True, env=environment, cwd=ROOT, timeout=timeout)
+    return folder / f"{name}.gds"
+
+
 @pytest.fixture(scope="session")
 def pair_layout(tmp_path_factory):
-    """Draw the npn pair once, with the kit's PCells, into a folder of its own."""
+    """The npn pair, with the kit's PCells, in a folder of its own."""
     folder = tmp_path_factory.mktemp("gds")
-    # Keep the kit's preprocessed PCell modules apart from other KLayout runs
-    scratch = tmp_path_factory.mktemp("klayout_tmp")
-    environment = dict(os.environ, KLAYOUT_PATH=str(kit.klayout_path()), TMPDIR=str(scratch))
-    progress("drawing npn_pair in KLayout")
-    subprocess.run([shutil.which("klayout") or "klayout", "-zz", "-r", str(ROOT / "scripts" / "build_layout.py"),
-                    "-rd", "cell=npn_pair", "-rd", f"output={folder}"],
-                   check=True, env=environment, cwd=ROOT, timeout=300)
+    draw("npn_pair", folder, tmp_path_factory)
     return folder / "npn_pair.gds", folder / "npn_pair.json"
 
 
@@ -40,15 +58,10 @@ UNMATCHED = ["cascode_resistor", "router_demo"]
 
 @pytest.fixture(scope="session")
 def cell_layouts(tmp_path_factory):
-    """Draw every primitive cell of the tile once, each in a KLayout run with a TMPDIR of its own."""
+    """Every primitive cell of the tile, each taken once as draw() finds it."""
     folder = tmp_path_factory.mktemp("cells")
     for name in CELLS + UNMATCHED:
-        scratch = tmp_path_factory.mktemp(f"klayout_tmp_{name}")
-        environment = dict(os.environ, KLAYOUT_PATH=str(kit.klayout_path()), TMPDIR=str(scratch))
-        progress(f"drawing {name} in KLayout")
-        subprocess.run([shutil.which("klayout") or "klayout", "-zz", "-r", str(ROOT / "scripts" / "build_layout.py"),
-                        "-rd", f"cell={name}", "-rd", f"output={folder}"],
-                       check=True, env=environment, cwd=ROOT, timeout=300)
+        draw(name, folder, tmp_path_factory)
     return {name: folder / f"{name}.gds" for name in CELLS + UNMATCHED}
 
 

@@ -1,7 +1,4 @@
 # Relaxation clock tile tests
-import os
-import shutil
-import subprocess
 from collections import Counter
 
 import klayout.db as db
@@ -11,7 +8,7 @@ from aeglay import kit
 from aeglay.blocks import relaxation_clock as block
 from aeglay.checks import labels, matching
 from aeglay.layout import relaxation_clock as tile
-from conftest import ROOT, edit_layout, progress
+from conftest import ROOT, draw, edit_layout, progress
 
 DECKS = sorted((ROOT / "benches").glob("*.sp")) + [ROOT / "tests" / "cases" / "anchor.sp"]
 UNKNOWN_NET = ROOT / "tests" / "cases" / "labels_unknown_net.sp"
@@ -21,15 +18,8 @@ NAMED = ("E1", "E2", "B1", "B2", "C1", "C2", "L1", "L2", "T1", "T2", "VCAS", "NG
 
 @pytest.fixture(scope="session")
 def tile_layout(tmp_path_factory):
-    """Draw the tile once, in a KLayout run with a TMPDIR of its own."""
-    folder = tmp_path_factory.mktemp("tile")
-    scratch = tmp_path_factory.mktemp("klayout_tmp_tile")
-    environment = dict(os.environ, KLAYOUT_PATH=str(kit.klayout_path()), TMPDIR=str(scratch))
-    progress("drawing relaxation_clock in KLayout")
-    subprocess.run([shutil.which("klayout") or "klayout", "-zz", "-r", str(ROOT / "scripts" / "build_layout.py"),
-                    "-rd", "cell=relaxation_clock", "-rd", f"output={folder}"],
-                   check=True, env=environment, cwd=ROOT, timeout=600)
-    return folder / "relaxation_clock.gds"
+    """The tile, taken once as conftest.draw finds it."""
+    return draw("relaxation_clock", tmp_path_factory.mktemp("tile"), tmp_path_factory, timeout=600)
 
 
 # Labels of probed nets

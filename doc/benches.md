@@ -23,7 +23,7 @@ Each bench of the block is a plain ngspice deck that signoff runs at every corne
 |---|---|---|
 | oscillation | EN rises at once with C_T and the bias pre-charged, 1.8 us | freq_mhz, duty_error_pp and supply_ua over the last 4 whole periods, hand_ratio against the analysis |
 | line | the oscillation run at 2.25 V and at 2.75 V | line_pct_per_v, the change over the mean frequency per volt |
-| startup | EN steps high at 0.1 us from rest, 4 us | startup_us |
+| startup | EN steps high at 0.1 us from rest, 3 us | startup_us |
 | stress | EN low, high at 0.2 us, low at 2.2 us, high again at 2.7 us, 4.2 us | vce_max_v over every npn13G2 of the block |
 | drift | the oscillation run at -40, 27 and 85 C in one deck | drift_pct, the largest change of the frequency from 27 C |
 | anchor (tests/cases) | the oscillation run with 2.5 uA more in the E1 tail | duty_error_pp, which must read +2.4 pp |

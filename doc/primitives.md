@@ -4,19 +4,19 @@ The relaxation clock's tile is built from matched groups that aeglay draws as ce
 
 | cell | devices | matched as | size (um) | area (um2) |
 |---|---|---|---|---|
-| `npn_pair` | Q1, Q2, two units each | common centroid, ABBA | 43.40 x 18.71 | 812.01 |
-| `cascode_pair` | Q5, Q6, two units each | common centroid, ABBA | 43.40 x 17.31 | 751.25 |
-| `follower_clamps` | Q3, Q4, D1, D2, one unit each | mirror images about the row's centre | 43.40 x 14.51 | 629.73 |
-| `reference_npn` | QREF, eight units of Nx = 4 | one array | 125.70 x 14.51 | 1823.9 |
-| `bias_npn` | QRF, DW1, DW2, one unit each | unmatched neighbours | 36.70 x 15.91 | 583.9 |
-| `tail_mirror` | MT1 x 5, MT2 x 5, MR, MF1, MF2, MC, MFR, MCT x 2, 16 / 8 um hv NMOS | MT1 and MT2 on one centroid, MR at it | 178.38 x 27.02 | 4819.8 |
-| `bias_mirror` | MP0 x 8, MPO x 8, MPY, MPW, MPS x 4, 4 / 4 um hv PMOS | MP0 and MPO on one centroid | 81.20 x 28.68 | 2328.8 |
-| `load_strings` | R_A1, R_B1, R_A2, R_B2, 2 + 3 units of 1 x 15.2 um rppd a side | R_A1 and R_A2, and R_B1 and R_B2, on the row's centre | 20.92 x 30.62 | 640.57 |
-| `reference_resistor` | R_REF, eight units of 1 x 54.67 um rppd in series | one array | 16.84 x 65.89 | 1109.6 |
-| `cascode_resistor` | R_CAS, 0.5 x 155 um rppd folded by three bends | none | 6.90 x 45.54 | 314.23 |
-| `timing_cap` | C_T, four cap_cmim units of 22.355 um | the two units whose top plate is E1 with the two whose top plate is E2, on one centroid | 62.97 x 51.70 | 3255.0 |
+| `npn_pair` | Q1, Q2, two units each | common centroid, ABBA | 42.60 x 13.35 | 568.71 |
+| `cascode_pair` | Q5, Q6, two units each | common centroid, ABBA | 42.60 x 12.71 | 541.45 |
+| `follower_clamps` | Q3, Q4, D1, D2, one unit each | mirror images about the row's centre | 42.60 x 11.43 | 486.92 |
+| `reference_npn` | QREF, eight units of Nx = 4 | one array | 124.90 x 11.43 | 1427.6 |
+| `bias_npn` | QRF, DW1, DW2, one unit each | unmatched neighbours | 35.90 x 12.07 | 433.31 |
+| `tail_mirror` | MT1 x 5, MT2 x 5, MR, MF1, MF2, MC, MFR, MCT x 2, 16 / 8 um hv NMOS | MT1 and MT2 on one centroid, MR at it | 76.16 x 67.14 | 5113.4 |
+| `bias_mirror` | MP0 x 8, MPO x 8, MPY, MPW, MPS x 4, 4 / 4 um hv PMOS | MP0 and MPO on one centroid | 80.40 x 22.72 | 1826.7 |
+| `load_strings` | R_A1, R_B1, R_A2, R_B2, 2 + 3 units of 1 x 15.2 um rppd a side | R_A1 and R_A2, and R_B1 and R_B2, on the row's centre | 20.12 x 23.78 | 478.45 |
+| `reference_resistor` | R_REF, eight units of 1 x 54.67 um rppd in series | one array | 16.04 x 61.33 | 983.73 |
+| `cascode_resistor` | R_CAS, 0.5 x 155 um rppd folded by three bends | none | 5.38 x 43.22 | 232.52 |
+| `timing_cap` | C_T, four cap_cmim units of 22.355 um | the two units whose top plate is E1 with the two whose top plate is E2, on one centroid | 62.97 x 54.98 | 3461.5 |
 
-The areas are signoff's `CELL.area_um2` figures from `signoff run signoff/relaxation_clock.toml --only drc,lvs,pex` on 2026-12-23 (signoff 1.6c), the resistor and capacitor cells from a later run of the same command.
+The areas are signoff's `CELL.area_um2` figures from `signoff run signoff/relaxation_clock.toml` on 2026-12-23 (signoff 1.6c), on the cells of commit a88cdba. For the tile the cells were compacted: every bus is 0.4 um wide at the wide-line space (Mn.e), each ring stands 0.6 um outside what its cell holds, the tail mirror is folded into three rows, and the legs of C_T's top plates reach 3.3 um further out, to leave room for their via stacks.
 
 The pictures below are written from each cell's GDS by `make pictures` (scripts/layout_picture.py, in KLayout with the kit's layer colours).
 
@@ -42,9 +42,9 @@ Each npn13G2 cell is one row of units of one Nx, drawn by `aeglay/layout/npn_gro
 
 Every strap of a terminal runs to the farthest track of that terminal, whichever bus it lands on, so that all units are wired alike. The buses of a common-centroid group's nets run the whole row, so that both devices see the same wiring. Other nets run only over the units that use them, and nets whose spans do not meet share a track. In a mirror group the units right of the row's centre are placed as mirror images of those on the left, straps included, so that Q3 and Q4, and D1 and D2, see mirrored wiring. A diode (base on its collector, as D1, D2, QRF, DW1 and DW2) is tied by a Metal1 bar beside its emitter and needs no base bus. A bus of the ring's own net (the emitters of QREF and DW2) runs into the ring's sides and meets its Metal1 there. A net that has buses both above and below the row is joined by a Metal3 strap clear of the emitter straps.
 
-The dummies have collector, base and emitter shorted together and to the ring's Metal1. The guard ring (`aeglay.layout.guard_ring.surround`) is a closed frame of pSD Activ 0.5 um wide with one row of contacts and Metal1 over it, drawn 1 um outside everything that the cell holds.
+The dummies have collector, base and emitter shorted together and to the ring's Metal1. The guard ring (`aeglay.layout.guard_ring.surround`) is a closed frame of pSD Activ 0.5 um wide with one row of contacts and Metal1 over it, drawn 0.6 um outside everything that the cell holds.
 
-`npn_pair` is drawn by the same generator, through `aeglay.cells.npn_pair_group`. Its layout is the one it had before the generator was generalised: the GDS of the old `aeglay/layout/npn_pair.py` and of the new one agree on every layer and every label (an XOR of the two merged layers, run on 2026-12-23, left nothing).
+`npn_pair` is drawn by the same generator, through `aeglay.cells.npn_pair_group`.
 
 To draw a row of another size, you give `NpnGroupSize` the cell name, the Nx, the row as device names and `dummy`, the C, B and E nets of each device, the matched groups and the ports. The row must put each pair of a mirror group at mirror positions, or the size is refused.
 
@@ -58,15 +58,17 @@ To draw a row of another size, you give `NpnGroupSize` the cell name, the Nx, th
 
 ### Order of the units
 
-The matched devices fill a block of slots, the same columns in every row. `mos_mirror.order` tries every split of the slots between the matched devices whose offsets from the block's centre sum to zero for each device, so that every centroid sits on that centre, and takes the split with the fewest neighbours of the same device across and up. A centre unit (MR) takes the centre slot, which needs an odd number of rows and columns. The single units are split evenly between the rows and between the two sides of the block, and a dummy closes each end of every row.
+The matched devices fill a block of slots, the same columns in every row. The block has as many rows as the mirror and the fewest columns that hold the matched units, an odd number where a centre unit takes the centre slot. `mos_mirror.order` tries every split of the slots between the matched devices whose offsets from the block's centre sum to zero for each device, so that every centroid sits on that centre, and takes the split with the fewest neighbours of the same device across and up. Slots that the matched units leave take single units, left to right from the top row. The other single units stand on both sides of the block, as evenly over the rows as they go, a row left shorter than the others ends in a second dummy, and a dummy closes each end of every row.
 
 | cell | rows, left to right |
 |---|---|
-| `tail_mirror` | dummy MF1 MF2 MC MT1 MT2 MT1 MT2 MT2 MR MT1 MT2 MT1 MT1 MT2 MFR MCT MCT dummy |
+| `tail_mirror` | dummy MCT MF1 MT1 MT2 MT1 MT2 dummy |
+| | dummy MCT MT1 MT2 MR MF2 MC dummy |
+| | dummy dummy MT2 MFR MT1 MT2 MT1 dummy |
 | `bias_mirror` | dummy MPY MPW MP0 MPO MP0 MPO MP0 MPO MP0 MPO MPS dummy |
 | | dummy MPS MPS MPO MP0 MPO MP0 MPO MP0 MPO MP0 MPS dummy |
 
-The record of each cell holds these rows (`parameters.order`). `tail_mirror` stays in one row, because its centre unit MR needs an odd number of rows and its eleven matched units fill no block of three rows. It is 178.38 um long. If the tile needs it shorter, MR must leave the centre or the tails must change their unit count. MCAS, MNJ and MNG are units of the same size, but their gates are BR and J, not NG, so the tile places them.
+The record of each cell holds these rows (`parameters.order`). `tail_mirror` is folded into three rows of a block five columns wide, so that it is about as wide as the tile's other cells and C_T can lie over it (doc/relaxation_clock.md, Layout). MF1, MF2, MC and MFR take the four slots of the block that MT1 and MT2 leave. They are the same 16 / 8 um unit on NG, so every tail unit sees the same neighbours. With more than one row, a strip of ties under each row's source rail keeps the middle rows within the latch-up distance. MCAS, MNJ and MNG are units of the same size, but their gates are BR and J, not NG, so the tile places them.
 
 ### Wiring
 
@@ -125,15 +127,15 @@ Each plate is reached without a wire over another unit. In the gap between the t
 
 The joins of E1 are those of E2 turned round. Each net has one join low and one high in a column gap and one in a row gap, so their wiring agrees. An exact mirror image of E1 onto E2 cannot be drawn: each net reaches both columns, so a wire of E1 and its mirror image, a wire of E2, would cross the mirror axis at the same point on the same layer.
 
-`scripts/net_capacitance.py` sums the capacitance of each net in an extracted netlist, to ground (VSS, node 0 and Magic's untied substrate) and to the other named nets, and fails when two nets differ to ground by more than 10 %. On the netlist that `signoff extract signoff/relaxation_clock.toml timing_cap` wrote on 2026-12-23 it reads the following.
+`scripts/net_capacitance.py` sums the capacitance of each net in an extracted netlist, to ground (VSS, node 0 and Magic's untied substrate) and to the other named nets, and fails when two nets differ to ground by more than 10 %. On `timing_cap`'s netlist from the signoff run of 2026-12-23 (commit a88cdba) it reads the following.
 
 ```
-net_capacitance: E1: 17.775 fF to VSS,0,untied_substrate, 13.616 fF to E2
-net_capacitance: E2: 17.775 fF to VSS,0,untied_substrate, 13.616 fF to E1
+net_capacitance: E1: 18.051 fF to VSS,0,untied_substrate, 13.645 fF to E2
+net_capacitance: E2: 18.051 fF to VSS,0,untied_substrate, 13.645 fF to E1
 net_capacitance: PASS E1 and E2 differ by 0.00 % to ground (limit 10 %)
 ```
 
-The 13.6 fF between E1 and E2 adds 0.45 % to C_T (about 2.98 pF). The reference's loop capacitor CY (8 um) is placed by the tile.
+The 13.6 fF between E1 and E2 adds 0.46 % to C_T (about 2.98 pF). The reference's loop capacitor CY (8 um) is placed by the tile.
 
 ### Passive dummies in LVS
 
@@ -154,7 +156,7 @@ signoff's LVS drops a device whose terminals all sit on one net. In the signoff 
 
 The gap of a row is the most common space between the bodies of neighbouring units, so a row whose dummies are narrower than its units, as in `timing_cap`, is held to it as well. A dummy moved off that gap fails, even where it is still a dummy. A record that names a single unit as part of a common-centroid group is refused, because a single unit has no centroid to share. Such devices are drawn as mirror images or as neighbours outside the group. A missing or unreadable GDS or record stops the check with an error, which counts as a failure.
 
-The ring's contact gaps are measured along each side, from either end of the side and between neighbouring contacts, and a side owns the corner squares at both of its ends. The kit's DRC and the extraction see neither a ring with one side uncontacted nor a cut in its Metal1, which is why the check looks for both. `npn_pair`'s ring has 124 contacts on its bottom and top sides and 53 on each of its left and right sides. Its largest gap is 0.305 um, which follows by hand from the 0.16 um contact, the 0.345 um pitch and the 43.20 um side (tests/test_matching.py).
+The ring's contact gaps are measured along each side, from either end of the side and between neighbouring contacts, and a side owns the corner squares at both of its ends. The kit's DRC and the extraction see neither a ring with one side uncontacted nor a cut in its Metal1, which is why the check looks for both. `npn_pair`'s ring has 122 contacts on its bottom and top sides and 37 on each of its left and right sides. Its largest gap is 0.300 um, on the left and right sides, and 0.250 um on the bottom and top, which follow by hand from the 0.16 um contact, the 0.345 um pitch and the 42.40 um and 13.15 um sides (tests/test_matching.py).
 
 ## Results
 
@@ -162,24 +164,24 @@ The figures below come from `signoff run signoff/relaxation_clock.toml --only dr
 
 | cell | DRC | LVS | wiring (`CELL.wiring_fF`) |
 |---|---|---|---|
-| `npn_pair` | no violation | 4 devices and 7 ports match | 36.16 fF |
-| `cascode_pair` | no violation | 4 devices and 6 ports match | 30.96 fF |
-| `follower_clamps` | no violation | 4 devices and 8 ports match | 11.83 fF |
-| `reference_npn` | no violation | 8 devices and 3 ports match | 43.14 fF |
-| `bias_npn` | no violation | 3 devices and 5 ports match | 8.05 fF |
-| `tail_mirror` | no violation | 17 devices and 10 ports match | 298.2 fF |
-| `bias_mirror` | no violation | 22 devices and 6 ports match | 117.2 fF |
-| `load_strings` | no violation | 10 devices and 6 ports match | 47.28 fF |
-| `reference_resistor` | no violation | 8 devices and 2 ports match | 94.29 fF |
-| `cascode_resistor` | no violation | 1 device and 3 ports match | 14.51 fF |
-| `timing_cap` | no violation | 4 devices and 3 ports match | 62.51 fF |
+| `npn_pair` | no violation | 4 devices and 7 ports match | 49.95 fF |
+| `cascode_pair` | no violation | 4 devices and 6 ports match | 40.91 fF |
+| `follower_clamps` | no violation | 4 devices and 8 ports match | 10.72 fF |
+| `reference_npn` | no violation | 8 devices and 3 ports match | 50.61 fF |
+| `bias_npn` | no violation | 3 devices and 5 ports match | 6.85 fF |
+| `tail_mirror` | no violation | 17 devices and 10 ports match | 328.2 fF |
+| `bias_mirror` | no violation | 22 devices and 6 ports match | 132.8 fF |
+| `load_strings` | no violation | 10 devices and 6 ports match | 47.88 fF |
+| `reference_resistor` | no violation | 8 devices and 2 ports match | 93.75 fF |
+| `cascode_resistor` | no violation | 1 device and 3 ports match | 15.11 fF |
+| `timing_cap` | no violation | 4 devices and 3 ports match | 63.09 fF |
 
-The extracted wiring of each net of `npn_pair`, summed over every capacitor on it in signoff's pex netlist of 2026-12-22, is given below. Its buses lie at different distances from the row, so the nets differ by up to 1.7 fF. On E1 and E2 that is under 0.1 % of the 2 pF timing capacitor.
+The extracted wiring of each net of `npn_pair`, summed over every capacitor on it in signoff's pex netlist of the same run, is given below. The compacted buses stand at the least space, so each bus couples most to its neighbours, and C2's bus runs beside E1's. The collectors differ by 6.6 fF and the emitters by 6.3 fF, 0.2 % of the 2.98 pF timing capacitor on the emitters. In the tile the duty stays within +-0.44 pp at every corner (doc/relaxation_clock.md, Results).
 
 | net | Q1 | Q2 |
 |---|---|---|
-| collector | 8.21 fF | 9.88 fF |
-| base | 7.37 fF | 7.60 fF |
-| emitter | 10.66 fF | 8.92 fF |
+| collector | 11.8 fF | 18.4 fF |
+| base | 11.3 fF | 11.7 fF |
+| emitter | 19.1 fF | 12.8 fF |
 
-The plan's area table (architecture, The tile) counts the PCells' own bounding boxes: 3,140 um2 for the 20 hv NMOS units, 950 um2 for the hv PMOS devices and 1,411 um2 for the npn13G2 devices. The cells above hold 19 hv NMOS units in 4,819.8 um2, 26 hv PMOS units in 2,328.8 um2 and 33 npn13G2 units, dummies included, in 4,600.8 um2. Their rings, buses and dummies take the rest. Together they come to 11,749 um2 of the 13,900 um2 that the plan gives all the groups before the channels between them, and the passive cells and the devices that belong to no group are still to come. The plan gives the passives 2,700 um2 of cap_cmim boxes, the four units of C_T, the loop capacitor CY and four narrow dummies, and 1,000 um2 of rppd boxes. `timing_cap` takes 3,255.0 um2 without CY, because the gaps between its units hold the joins of their plates. The three resistor cells take 2,064.4 um2 with their rings, tracks and dummies. With them the primitive cells come to 17,069 um2, against the 20,000 um2 of the area row for the whole tile, so the tile's floorplan must share rings and channels between cells where it can.
+The plan's area table (architecture, The tile) counts the PCells' own bounding boxes: 3,140 um2 for the 20 hv NMOS units, 950 um2 for the hv PMOS devices and 1,411 um2 for the npn13G2 devices. After compaction the cells above come to 15,554 um2. The tile lays C_T over the tail mirror and places the cells and the devices of no group in 18,296 um2 (doc/relaxation_clock.md, Layout).

@@ -1,6 +1,6 @@
 # Relaxation clock
 
-`relaxation_clock` is the 10 MHz reference clock of the tag. An emitter-coupled npn13G2 multivibrator sets the period, a V_BE/R reference sets its tail currents through a replica-biased mirror, and a comparator and CMOS buffer turn the core's swing into CLK. Every MOS device is a thick-oxide (hv) device, because the supply reaches 2.75 V. `aeglay.blocks.relaxation_clock.relaxation_clock()` writes the whole block as one flat subcircuit, and `make netlist` places it in `build/netlist/relaxation_clock.spice`. The tile is not drawn yet.
+`relaxation_clock` is the 10 MHz reference clock of the tag. An emitter-coupled npn13G2 multivibrator sets the period, a V_BE/R reference sets its tail currents through a replica-biased mirror, and a comparator and CMOS buffer turn the core's swing into CLK. Every MOS device is a thick-oxide (hv) device, because the supply reaches 2.75 V. `aeglay.blocks.relaxation_clock.relaxation_clock()` writes the whole block as one flat subcircuit, and `make netlist` places it in `build/netlist/relaxation_clock.spice`. `make layout` draws the tile in `build/gds/relaxation_clock.gds` (Layout below), and signoff simulates every bench on its extracted netlist.
 
 ## Ports
 
@@ -45,37 +45,118 @@ An hv NMOS differential pair (MCP1, MCP2) compares B1 and B2 with a tail of two 
 
 EN low holds the PMOS line P and VCAS at VDD and pulls Y, the gate line NG and the comparator output CO to VSS. Every bias current stops, VCAS stays high while the tails come up, and the NAND holds CLK low.
 
+## Layout
+
+![relaxation_clock tile](relaxation_clock_tile.png)
+
+`aeglay/layout/relaxation_clock.py` draws the tile as one top cell `relaxation_clock` with the primitive cells as subcells. It draws each cell at the tile's sizes, places it at the corner that `FLOORPLAN` in `aeglay/blocks/relaxation_clock.py` gives, draws the loop capacitor CY and the four ports, joins every net with the router (doc/router.md) and labels every net in the top cell. It refuses a floorplan in which two cells overlap or a corner lies off the 5 nm grid. C_T is the one cell that may lie over another (`STACKED`), and it must lie wholly inside the tail mirror. `make pictures` writes the picture above from the GDS.
+
+The tile measures 144.78 x 126.37 um, 18,296 um2 (signoff's `relaxation_clock.area_um2`), 8.5 % inside the 20,000 um2 of the area row.
+
+### Floorplan
+
+| cell | holds | corner (um) | size (um) |
+|---|---|---|---|
+| `tail_mirror` | MT1, MT2, MR, MF1, MF2, MC, MFR, MCT (doc/primitives.md) | 0, 0 | 76.16 x 67.14 |
+| `timing_cap` | C_T, over the tail mirror | 6.60, 6.10 | 62.97 x 54.98 |
+| `npn_pair`, `cascode_pair`, `follower_clamps` | Q1 and Q2, Q5 and Q6, Q3, Q4, D1 and D2 | 77.65, 0 / 14.85 / 29.05 | 42.60 wide |
+| `load_strings` | R_A and R_B of both sides | 77.65, 42.00 | 20.12 x 23.78 |
+| `comparator_nmos` | MCN3, MCP1, MCP2, MCN4, MENC | 99.30, 42.00 | 18.95 x 11.67 |
+| `comparator_pmos` | MCL1, MCM1, MCM2, MCL2 | 99.30, 55.20 | 19.62 x 8.81 |
+| `reference_resistor` | R_REF | 121.75, 0 | 16.04 x 61.33 |
+| `sense_device` | MSD | 0, 68.65 | 83.62 x 3.97 |
+| `bias_mirror` | MP0, MPO, MPY, MPW, MPS | 0, 74.15 | 80.40 x 22.72 |
+| `nmos_logic` | IB1_N, MNA1, MNA2, IEN_N, IDRV_N | 85.10, 68.65 | 16.75 x 6.67 |
+| `pmos_logic` | IB1_P, MPA1, MPA2, IEN_P, IDRV_P | 103.40, 68.65 | 21.29 x 12.81 |
+| `nmos_bias` | MENY, MNF, MNC, MCAS, MNJ, MNG, MENG | 85.10, 82.95 | 48.84 x 19.67 |
+| `cascode_resistor` | R_CAS | 135.40, 68.65 | 5.38 x 43.22 |
+| `pmos_bias` | MENP, MPH, MPJ, MKICK, MENS, MENV | 0, 98.40 | 33.81 x 12.81 |
+| `bias_npn` | QRF, DW1, DW2 | 35.30, 98.40 | 35.90 x 12.07 |
+| `reference_npn` | QREF | 0, 114.50 | 124.90 x 11.43 |
+| CY | the loop capacitor, 8 um cap_cmim | 87.00, 104.15 | 9.20 x 9.20 |
+
+The core (the npn rows, the load strings and the comparator) stands beside the tail mirror, so that E1, E2, B1 and B2 stay short, and the logic stands beside the comparator. The bias rows fill the band above the tail mirror, and QREF, the widest row, closes the top. The devices that belong to no matched group are drawn by `aeglay/layout/device_row.py` in rows of one MOS kind, each in a ring of ties, grouped by function so that no bias device shares a row with a switching one. VDD and VSS are Metal2 pins on the left edge, at 50 and 30 um, and EN and CLK on the right edge beside the logic, at 78 and 72 um.
+
+The floorplan departs from the plan (architecture, The tile) in these points.
+
+- The tail mirror is three rows of eight units, not one row of eleven matched units, and C_T keeps its 2 x 2 array. The block of matched units is five columns by three rows with MR at its centre, and the single units (MF1, MF2, MC, MFR) take the four slots that MT1 and MT2 leave. Every unit is the same 16 / 8 um device on NG, so the tails see the same neighbours as in one row. The 62.97 x 54.98 um array then lies wholly over the 76.16 x 67.14 um mirror.
+- The VSS plane on Metal4 under C_T is four strips, one under each column of MIM, cut 0.6 um wide in the gaps between the columns. Metal4 wider than 30 um needs slits (Slt.c.M4), and the kit refuses slits under MIM (Slt.e1), so a solid plane over the 57 um width of the array cannot pass. The strips cover 3,077 um2 and reach the Metal5 bar of the dummies through 146 Via4.
+- The wires of B1 and B2, C1 and C2, L1 and L2, and T1 and T2 are not drawn as mirror images. The router mirrors a pair only about an axis of a placement that is itself mirrored, and the core's cells stand beside the tail mirror, not about it. Their wiring to ground differs by 11 to 47 % (Extraction, below), against the plan's 10 %. This stands in signoff/pending as `aeglay:tile:wiring_balance`.
+
+### Routing
+
+The router routes the timing nets first, then the rest in order of name, and VDD and VSS last on 0.6 um wires. The bias nets (W, WM, Y, X, QC, P, NG, BR, H, J, D, S, VCAS) keep 1 um beyond the least space from the wires of the switching nets (E1, E2, B1, B2, C1, C2, L1, L2, T1, T2, CS, N1 to N3, CO, Q1ON, CLKB, CLK, NA), and each side of the core keeps it from the other (`KEEPOUT`, `Net.avoid`). In the first extraction of this floorplan, without the keep-out, CLK and the comparator node N1 each put 5.1 fF onto W, the gate of the reference's cascode MNC. X then swung between 0.451 and 0.611 V at the clock frequency, the supply current fell from 112.1 to 105.5 uA and the clock ran at 8.10 MHz at tt, 27 C (ngspice on the extracted netlist, 6 us from the oscillation bench's start). With the keep-out, X stays within 0.559 and 0.563 V and the supply current is 112.5 uA.
+
+### Labels
+
+Every net that the router joins carries a text label on its largest Metal2 or Metal3 wire in the top cell, and WM, which lies whole inside `bias_npn`, on its pin. `aeglay.checks.labels` reads every deck that places `relaxation_clock`, takes each net it reaches as `xdut.NET`, and fails where the top cell has no label of that name on its metal. The 15 decks of benches/ and tests/cases/ probe 19 nets: B1, B2, BR, C1, C2, E1, E2, L1, L2, NG, P, QC, T1, T2, VCAS, W, WM, X and Y (tests/test_tile.py).
+
+### Matching on the tile
+
+`make check-matching` runs the matching check on the tile as well as on each primitive cell (doc/primitives.md, Matching checks). The tile's record names each primitive placed in it with its record and frame. The check flattens the placed cells one level, extracts the nets of the whole tile, takes the units inside each cell's frame that are of a kind the cell draws, and holds them to that cell's groups. So a dummy rewired, a ring cut or a centroid moved by the placement or the routing fails. On the tile as built every group of the ten matched cells passes. A copy of the tile with one dummy of the tail mirror deleted fails (tests/test_tile.py).
+
+### Extraction
+
+signoff extracts the tile with Magic (parasitics "c") and gives `relaxation_clock.wiring_fF` = 1,370 fF. The wiring of the core's nets follows, from `scripts/net_capacitance.py` on signoff's extracted netlist of 2026-12-23. The total sums every capacitor on the net.
+
+| net | to VSS | to its other side | total |
+|---|---|---|---|
+| E1 | 110.0 fF | 46.3 fF | 177.8 fF |
+| E2 | 115.7 fF | 46.3 fF | 177.4 fF |
+| B1 | 11.8 fF | 8.6 fF | 31.2 fF |
+| B2 | 13.1 fF | 8.6 fF | 32.3 fF |
+| C1 | 5.0 fF | 16.5 fF | 34.5 fF |
+| C2 | 5.7 fF | 16.5 fF | 33.8 fF |
+| L1 | 4.4 fF | 8.7 fF | 18.4 fF |
+| L2 | 3.3 fF | 8.7 fF | 23.8 fF |
+| T1 | 1.9 fF | 0.9 fF | 5.0 fF |
+| T2 | 3.1 fF | 0.9 fF | 7.8 fF |
+
+Most of E1's capacitance to VSS is its two bottom plates over the VSS plane. By hand from Magic's extraction rules (ihp-sg13g2-extract.tech, Metal5 over Metal4: 67.225 aF/um2 and 49.517 aF/um of edge), the 1,112.5 um2 and 197.5 um of edge of E1's bottom plates give 74.8 + 9.8 = 84.6 fF, so wiring and the tails' drain buses give the other 25 fF. Without the plane, in the `timing_cap` cell alone, the same plates give 12.5 fF to the substrate in signoff's extraction against 13.4 fF by hand (7.136 aF/um2 and 27.527 aF/um).
+
+The extracted tile runs 10 % slower than the schematic, 8.729 against 9.699 MHz at tt, 27 C. To find which wiring does it, the extracted netlist was simulated at tt, 27 C with the capacitors of some nets taken out (ngspice, 3 us from the oscillation bench's start, frequency over the rising edges after 1.1 us).
+
+| capacitors taken out | frequency | change |
+|---|---|---|
+| none | 8.729 MHz | |
+| every capacitor of the extraction | 9.733 MHz | +11.5 % |
+| those of E1 and E2 | 8.976 MHz | +2.8 % |
+| those of B1 and B2 | 8.874 MHz | +1.7 % |
+| those of C1, C2, L1, L2, T1 and T2 | 9.288 MHz | +6.4 % |
+| those of CS, N1 to N3, CO, Q1ON, CLKB, CLK and NA | 8.740 MHz | +0.1 % |
+
+The emitters' share is what the formula T = 2 (C_T + C_E / 2) Sigma / I_T gives for 46 fF across C_T and 110 fF to VSS. The largest share comes from the collector, clamp and tap nodes, whose coupling across the two sides (C1 to C2, L1 to L2, C1 to L2) lies mostly inside `npn_pair` and `cascode_pair`, where the buses of both sides run side by side. It slows each switching edge, a term that the hand analysis holds only through its fitted m. The extracted netlist without any capacitor runs 0.35 % above the schematic, which is the device parameters that extraction adds (junction areas and perimeters).
+
 ## Results
 
-The figures below come from `signoff run signoff/relaxation_clock.toml` on 2026-12-23 (signoff 1.6c, ngspice-45, commit a1ddb78), on the schematic, because the tile does not exist yet. The jitter row comes from a later run of its bench alone with the pre-charged start (doc/benches.md, Jitter). Each row holds at tt, slow and fast, each at -40, 27 and 85 C.
+The figures below come from `signoff run signoff/relaxation_clock.toml` on 2026-12-23 (signoff 1.6c, ngspice-45) on the extracted tile of commit a88cdba, beside those of the same command on the schematic (commit a1ddb78, before the tile existed). Each row holds at tt, slow and fast, each at -40, 27 and 85 C.
 
-| row | limit | schematic, worst | where |
-|---|---|---|---|
-| frequency | 8 to 12 MHz | 8.055 and 11.953 MHz | slow, 27 C and fast, -40 C |
-| duty_mismatch, mean +- 3 sigma of 30 samples | +-2 pp | -0.64 to +0.88 pp | tt |
-| duty_corners | +-2 pp | +0.43 pp | fast, 85 C |
-| supply_current | 200 uA | 112.1 uA | tt |
-| line_sensitivity | +-5 %/V | +0.18 %/V | fast, 85 C |
-| startup | 2 us | 1.47 us | slow, 27 C |
-| vce_margin | 1.4 V | 1.241 V | slow, -40 C |
-| temperature_drift (stretch) | 2 % | 0.30 % | fast |
-| jitter (stretch) | 0.1 % of the period | 0.1031 %, missed | slow |
-| hand_formula (project) | 0.9 to 1.1 | 0.992 and 1.010 | slow, 27 C and fast, 85 C |
-| duty_anchor (project) | 2.1 to 2.7 pp | +2.46 pp | tt |
+| row | limit | extracted, worst | schematic, worst | state |
+|---|---|---|---|---|
+| frequency | 8 to 12 MHz | 7.239 and 10.807 MHz (slow, 85 C and fast, -40 C) | 8.055 and 11.953 MHz | missed at slow |
+| duty_mismatch, mean +- 3 sigma of 30 samples | +-2 pp | -0.87 to +0.86 pp | -0.64 to +0.88 pp | met |
+| duty_corners | +-2 pp | +0.44 pp (fast, 85 C) | +0.43 pp | met |
+| supply_current | 200 uA | 112.5 uA | 112.1 uA | met |
+| line_sensitivity | +-5 %/V | +0.13 %/V (fast, -40 C) | +0.18 %/V | met |
+| startup | 2 us | 1.52 us (slow, 85 C) | 1.47 us | met |
+| area | 20,000 um2 | 18,296 um2 | | met |
+| vce_margin | 1.4 V | 1.235 V (slow, -40 C) | 1.241 V | met |
+| temperature_drift (stretch) | 2 % | 1.66 % (fast) | 0.30 % | met |
+| jitter (stretch) | 0.1 % of the period | 0.0557 % at tt, 0.0562 % at fast, slow not measured | 0.1031 % (slow) | open |
+| hand_formula (project) | 0.9 to 1.1 | 0.889 to 0.910 | 0.992 to 1.010 | missed at six points |
+| duty_anchor (project) | 2.1 to 2.7 pp | +2.38 pp | +2.46 pp | met |
 
-The frequency at each point follows, in MHz. doc/frequency_temperature.png draws it.
+The frequency at each point follows, in MHz, extracted with the schematic's figure after it. doc/frequency_temperature.png draws the schematic's.
 
 | corner | -40 C | 27 C | 85 C |
 |---|---|---|---|
-| tt | 9.717 | 9.699 | 9.707 |
-| slow (ss, wcs, 2.25 V) | 8.061 | 8.055 | 8.073 |
-| fast (ff, bcs, 2.75 V) | 11.953 | 11.917 | 11.910 |
+| tt | 8.854 / 9.717 | 8.729 / 9.699 | 8.629 / 9.707 |
+| slow (ss, wcs, 2.25 V) | 7.393 / 8.061 | 7.305 / 8.055 | 7.239 / 8.073 |
+| fast (ff, bcs, 2.75 V) | 10.807 / 11.953 | 10.630 / 11.917 | 10.482 / 11.910 |
 
-The frequency row is the tightest. Its margins are 0.69 % at slow, 27 C and 0.39 % at fast, -40 C, and the extracted wiring capacitance will take part of them. The typical frequency moves by 0.19 % over temperature, where the analysis of the core had expected it flat. The drift bench reads the same 0.19 % at tt from one deck, and 0.22 % at slow and 0.30 % at fast, which match the nine frequencies above. The line sensitivity of 0.02 to 0.18 %/V is well inside the 0.4 %/V that the frequency window needs (doc/analysis.md).
+The extraction lowers every point by 8.3 to 12.0 %, most at 85 C (Layout, Extraction), so slow misses the row at all three temperatures while fast keeps 10 % of margin. The spread between slow, 85 C and fast, -40 C is 1.493, as on the schematic (1.484), so the two ends fit the window of 1.5 only once C_T is chosen again from the extracted frequency, which the frequency row's next attempt does. The wiring also makes the frequency fall with temperature, by 2.1 to 3.0 % from -40 to 85 C where the schematic held it within 0.3 %, and the drift bench reads 1.21 to 1.66 %. The hand formula, which holds no wiring capacitance, reads 9 to 11 % high, so hand_formula misses at six points. Both rows stand in signoff/pending with these figures. Every other binding row is met on the extraction and left signoff/pending.
 
-Every binding row is met on the schematic. Each stays open in signoff/pending until the tile exists, because the rows must hold after extraction. The stretch row jitter is missed at slow, and stands in signoff/pending as `aeglay:stretch:jitter`.
-
-The jitter row reads 0.079 % at tt, 0.103 % at slow and 0.066 % at fast, from 207 to 209 periods each. One run estimates the rms to within about 5 %, so the slow corner sits on its limit. The earlier bench, which started from rest, read 0.099 % there. doc/benches.md (Jitter) describes the sizing of the noise sources and the checks of the bench.
+On the extracted tile the jitter bench reads 0.0557 % at tt and 0.0562 % at fast, from 209 and 211 periods. At slow its sources, fitted to the .noise densities, miss them by 33 % inside their bands, over the 30 % that the sizing accepts, so the bench stops and slow is not measured. The row stands in signoff/pending as `aeglay:stretch:jitter`. The extracted tile runs up to 11 % below the hand frequency, so the bench now runs 12 % more time than the periods at the hand frequency need (`PERIOD_MARGIN`), where it ran 3 % more on the schematic.
 
 ### Monte Carlo
 
