@@ -26,7 +26,7 @@ These nine findings are those of the plan's first review (Design review of the r
      - With C_T cut, the timing_cap_open frequency fault voids the run (a floating plate or no CLK edge), and inner probes are unreachable under a layout fault.
      - high
      - freq_mhz reads 0 MHz for a complete waveform with fewer than two rising crossings, rshunt goes in [spice] options, probed nets are labelled in the top cell, and V_CE has its own bench (doc/benches.md).
-     - ``test_stopped_clock_reads_zero`` (aeglay/measure.py reads 0 MHz for a complete waveform of a stopped clock, and fails a missing, cut or garbled one). The cut of C_T, rshunt and the labels come with the tile. Open rows ``relaxation_clock:faults:timing_cap_open``, ``relaxation_clock:faults:timing_cap_open_frequency`` and ``aeglay:build:tile``.
+     - ``test_stopped_clock_reads_zero`` (aeglay/measure.py reads 0 MHz for a complete waveform of a stopped clock, and fails a missing, cut or garbled one). With the tile, tests/faults/timing_cap_open.patch cuts C_T's E2 plates off the E2 route. LVS caught it (37 nets against 36) in the pinned CI run of 2026-12-23, and under it the oscillation bench read 0 MHz at all nine points, with ``rshunt=1e12`` in [spice] options giving the floating plate an operating point (+0.001 % on the typical frequency). ``test_every_probed_net_is_labelled`` holds the tile to a label of each of the 19 nets that the decks probe. The frequency entry stands as ``relaxation_clock:faults:timing_cap_open_frequency`` while the frequency row misses without it (doc/relaxation_clock.md, Planted faults).
    * - 3
      - Duty from both edge orders cannot see a swapped edge, because high and low time add up to the period.
      - high
@@ -36,17 +36,17 @@ These nine findings are those of the plan's first review (Design review of the r
      - Line sensitivity widens the frequency window at both ends, because the slow corner runs at 2.25 V and the fast at 2.75 V. The window needs 0.4 %/V or less in the plan's arithmetic.
      - high
      - Replica-biased tail mirror with a target of 0.3 %/V, no cascoded tail, and the frequency row's analysis recorded from the first schematic runs.
-     - ``test_line_sensitivity_matches_simulation``: the core's plain mirror gives 1.11 %/V in the analysis and 1.05 %/V in simulation at tt, 27 C (tests/cases/core_line.csv). The frequency window record in doc/analysis.md. The whole block has the replica-biased mirror, and its line bench gave +0.02 to +0.18 %/V at the nine points in the signoff run of 2026-12-22. Open row ``relaxation_clock:spec:line_sensitivity`` until the tile is extracted.
+     - ``test_line_sensitivity_matches_simulation``: the core's plain mirror gives 1.11 %/V in the analysis and 1.05 %/V in simulation at tt, 27 C (tests/cases/core_line.csv). The frequency window record in doc/analysis.md. The whole block has the replica-biased mirror, and its line bench gave +0.02 to +0.18 %/V at the nine points in the signoff run of 2026-12-22. On the extracted tile it gave -0.04 to +0.13 %/V in the signoff run of 2026-12-23, and the row is met.
    * - 5
      - Wiring capacitors in the decks are counted twice after extraction, and would fail LVS in the schematic.
      - medium
      - No capacitors in decks or schematic, a maximum step of 0.1 ns, and a cshunt only as a measured fallback.
-     - ``test_deck_follows_the_bench_rules`` holds every signoff deck to no capacitor but the 100 fF on CLK and a 0.1 ns maximum step, and benches/core_oscillation.sp follows the same rules. No transient stopped on "timestep too small" and no cshunt was needed. The operating point with EN high failed at some corners, so every block bench now starts with EN low (doc/benches.md). The comparison on the extracted netlist comes with the tile, open row ``aeglay:build:extraction``.
+     - ``test_deck_follows_the_bench_rules`` holds every signoff deck to no capacitor but the 100 fF on CLK and a 0.1 ns maximum step, and benches/core_oscillation.sp follows the same rules. No transient stopped on "timestep too small" and no cshunt was needed. The operating point with EN high failed at some corners, so every block bench now starts with EN low (doc/benches.md). On the extracted tile too no transient stopped and no cshunt was needed. The comparison with a second extraction comes with klayout-pex, open row ``aeglay:build:extraction``.
    * - 6
      - The reference npn13G2 and the start-up transients can exceed the 1.4 V V_CE limit, and a window of the last periods sees neither.
      - medium
      - The reference npn13G2 is cascoded, VCAS comes up before the tails, and V_CE is measured from EN low through enable, disable and re-enable on every npn13G2.
-     - The stress bench runs from EN low through enable, a disable and a re-enable at every corner and temperature, and ``test_stress_bench_covers_every_npn`` holds it to every npn13G2 of the block, the V_BE/R device and its bias diodes included. It peaked at 1.243 V (slow, -40 C) in the signoff run of 2026-12-22. A first version with an npn13G2 cascode on the reference saw 2.53 V during start-up, so the cascode became an hv NMOS. VCAS is held at VDD while EN is low. Open row ``relaxation_clock:spec:vce_margin`` until the tile is extracted.
+     - The stress bench runs from EN low through enable, a disable and a re-enable at every corner and temperature, and ``test_stress_bench_covers_every_npn`` holds it to every npn13G2 of the block, the V_BE/R device and its bias diodes included. It peaked at 1.243 V (slow, -40 C) in the signoff run of 2026-12-22. A first version with an npn13G2 cascode on the reference saw 2.53 V during start-up, so the cascode became an hv NMOS. VCAS is held at VDD while EN is low. On the extracted tile it peaked at 1.235 V (slow, -40 C) in the signoff run of 2026-12-23, and the row is met.
    * - 7
      - A hand_ratio bound of 0.8 to 1.25 cannot catch swapped slow and fast passives, which move the hand value by 1.494.
      - medium
@@ -81,7 +81,7 @@ These two findings are those of the plan's second review (Design review of the r
      - A crossing count over a 2 us window resolves 2.5 % per count. At 9.55 MHz (2.25 V) and 9.95 MHz (2.75 V) both runs can count 39, so the line row reads 0 %/V for a true 8.2 %/V, and 12.2 MHz can read 12.0 MHz.
      - high
      - Frequency is the number of whole periods over the time between the first and last interpolated rising crossings. The count is printed as a check only (doc/benches.md).
-     - ``test_frequency_from_interpolated_crossings`` reads 9.55 and 9.95 MHz over 2 us within 0.01 %, and ``test_line_sensitivity_by_hand`` reads the same pair at 2.25 and 2.75 V as 8.205 %/V, as by hand. The oscillation, line and drift benches take every frequency this way (aeglay/measure.py). In the signoff run of 2026-12-23 on the schematic they gave 8.055 to 11.953 MHz, +0.02 to +0.18 %/V and a drift of 0.19 to 0.30 %. The extracted figures come with the tile, under the open rows ``relaxation_clock:spec:frequency`` and ``relaxation_clock:spec:line_sensitivity``.
+     - ``test_frequency_from_interpolated_crossings`` reads 9.55 and 9.95 MHz over 2 us within 0.01 %, and ``test_line_sensitivity_by_hand`` reads the same pair at 2.25 and 2.75 V as 8.205 %/V, as by hand. The oscillation, line and drift benches take every frequency this way (aeglay/measure.py). In the signoff run of 2026-12-23 on the schematic they gave 8.055 to 11.953 MHz, +0.02 to +0.18 %/V and a drift of 0.19 to 0.30 %. On the extracted tile they gave 7.239 to 10.807 MHz, -0.04 to +0.13 %/V and a drift of 1.21 to 1.66 % (signoff run of 2026-12-23). The frequency row misses at slow and stands in ``relaxation_clock:spec:frequency``.
    * - 11
      - Every bench runs CLK unloaded, though the block is budgeted to drive 100 fF. With 50 uA up and 150 uA down at the slow corner, 100 fF adds 1.5 ns of edge skew, 1.2 pp of duty error at 8 MHz, and the supply figure omits the load current.
      - medium
@@ -106,7 +106,7 @@ These five findings are those of the plan's third review (Design review of the r
      - The tile gets no fill. The kit's fill macros fill only inside the holes of an EdgeSeal ring (39/0), and filler.py finds them through $PDK, which is sky130A here, so nothing is drawn. Unfilled, a 17,000 um2 tile has no TopMetal2, about 12 % TopMetal1 and 14 % Metal5 against minima of 25 %, 25 % and 35 %. Magic's technology leaves fill out of its metal planes, so signoff's extraction would not see the fill's coupling.
      - high
      - The layout build runs the kit's macros with PDK=ihp-sg13g2 on a scratch copy with a temporary EdgeSeal frame and keeps only the fill shapes, or uses the kit's Magic fill generator. Fill is kept out only next to the C_T plates and the npn13G2 devices, and at least 2 um from E1, E2, B1, B2, T1, T2, L1, L2, C1 and C2. VDD and VSS meshes on Metal4 and TopMetal2 make up the rest, and klayout-pex measures what the fill couples to the timing nets.
-     - Not built. The tile's drc with density = true in ``signoff run`` will cover it, with klayout-pex's per-net figures with and without fill. Open rows ``aeglay:build:tile`` and ``aeglay:build:extraction``. The tile will stand in the row ``aeglay:build:tile_fill`` for as long as it is drawn without fill.
+     - Not built. The tile is drawn without fill, its [[cell]] keeps density off, and it stands in the row ``aeglay:build:tile_fill``. The tile's drc with density = true in ``signoff run`` will cover it, with klayout-pex's per-net figures with and without fill (open row ``aeglay:build:extraction``).
    * - 13
      - Groups of single units can never pass the centroid check. Q3, Q4, D1 and D2 are one unit each, so Q3 and Q4 sit at least 6.70 um (1,340 grid steps) apart, and the NMOS mirror holds single units too (follower sources, VCAS source, replica, MNJ, MNG). A check that ran on every group would fail a correct layout.
      - medium
@@ -121,9 +121,39 @@ These five findings are those of the plan's third review (Design review of the r
      - The CI budget breaks the plan's own share for signoff. Pinned to 2 cores, the schematic stage used 63.2 CPU minutes in 36.7 minutes. The tile's 15 to 25 CPU minutes take signoff to 77 to 87 against its 70, and that estimate left out the rebuild and refill of the tile in every layout fault's copy and the primitive cells' own checks.
      - low
      - The budget is counted in wall minutes of a CI run pinned to 2 cores, with a ceiling of 50 minutes that counts the fault rebuilds. The jitter bench gets the pre-charged start of the oscillation bench before the tile lands.
-     - The jitter bench now starts as the oscillation bench does and counts from 1.5 us (doc/benches.md, Jitter), but that saved under 1 % of its cost. Run side by side at slow on 2026-12-23, the transient took 425.9 s from rest and 422.4 s pre-charged, because the 200 periods and not the start make it. The jitter bench still takes about 17 CPU minutes of every signoff run, so the tile's checks must find their room elsewhere. The whole CI pinned to 2 cores took 36 min 32 s and 62.2 CPU minutes on 2026-12-23 with the pre-charged bench, against 36 min 42 s and 63.2 CPU minutes before (doc/relaxation_clock.md, Benches). Each issue records one such run there.
+     - The jitter bench now starts as the oscillation bench does and counts from 1.5 us (doc/benches.md, Jitter), but that saved under 1 % of its cost. Run side by side at slow on 2026-12-23, the transient took 425.9 s from rest and 422.4 s pre-charged, because the 200 periods and not the start make it. The jitter bench still takes about 17 CPU minutes of every signoff run, so the tile's checks must find their room elsewhere. The whole CI pinned to 2 cores took 36 min 32 s and 62.2 CPU minutes on 2026-12-23 with the pre-charged bench, against 36 min 42 s and 63.2 CPU minutes before (doc/relaxation_clock.md, Benches). Each issue records one such run there. With the tile, its checks, the rebuild of the tile in six fault copies and every bench on the extracted netlist, the pinned run took 52 min 15 s on commit a88cdba, and 43 min 53 s and 78.8 CPU minutes on commit 61faa13 after the start-up bench was cut to 3 us and the layout build and tests were shortened.
    * - 16
      - The ADC divider was sized for 10 MHz. 9.70 MHz / 6667 is 1,454.9 Hz, 3 % below the 1.5 kHz ECG rate at the typical corner.
      - low
      - The datasheet derives the ratio from the signed-off typical frequency (6467 at 9.70 MHz, 1,499.9 Hz).
      - Not built. A test of the datasheet generator will cover it. Open row ``aeglay:build:datasheet``.
+
+Fourth review of the plan
+-------------------------
+
+These three findings are those of the plan's fourth review (Design review of the relaxation clock plan, Fourth review), which read the plan as amended to stack C_T over the hv NMOS mirror.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 24 7 28 24
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 17
+     - The 2 x 2 C_T cannot lie over the tail mirror, whose tails cannot fold. Five units in two rows or two columns leave an odd offset sum, so the mirror stays one row 178.38 um long, the array covers only part of it, and a flat placement reaches 19,800 to 20,300 um2.
+     - high
+     - C_T is drawn as one ABBA row over the one-row mirror, and the cells' ring and bus overheads are compacted.
+     - The tile takes another way (doc/relaxation_clock.md, Layout). The mirror folds into three rows, where five columns hold MT1, MT2 and MR on one centroid and single units fill the slots left, and the 2 x 2 C_T lies wholly over the 76.16 x 67.14 um mirror. With the compacted cells the tile measures 18,296 um2, and the area row is met in the signoff run of 2026-12-23. The matching check passes on the folded mirror and on C_T over it, in the cells and in the tile.
+   * - 18
+     - Shared guard-ring sides break the ring check both ways: two frames with a common side merge into one polygon with two holes, and one frame around both groups passes.
+     - medium
+     - Rings stay separate, 0.21 um apart or more.
+     - Every cell of the tile keeps its own ring, at least 1.5 um from its neighbour's. The matching check on the tile finds each group's own ring (``test_tile_matching_passes``), and ring_deleted is caught on the tile as on the cells.
+   * - 19
+     - The VSS plane's effect on the frequency is overstated: 84 fF per emitter net lowers the frequency by 1.4 %, not 2.5 %.
+     - low
+     - The plan states 84 fF and 1.4 %, and the hand analysis takes the plane into C_E.
+     - By hand from Magic's extraction rules, E1's bottom plates over the plane give 84.6 fF, and the extraction gives E1 110.0 fF to VSS, the rest being its wiring. Taking out every capacitor of E1 and E2 raised the extracted frequency at tt, 27 C by 2.8 %, which holds the plane, the 46 fF between E1 and E2 and the wiring (doc/relaxation_clock.md, Layout). The hand analysis does not take C_E from the extraction yet, so hand_formula misses (open row ``relaxation_clock:spec:hand_formula``).

@@ -17,7 +17,7 @@ The oscillator core has its own deck, `benches/core_oscillation.sp`, which `make
 
 ## Benches of the whole block
 
-Each bench of the block is a plain ngspice deck that signoff runs at every corner and temperature, on the schematic until the tile exists. The deck instantiates `xdut VDD 0 EN CLK relaxation_clock`, feeds it from `{vdd}`, loads CLK with 100 fF and sets a maximum step of 0.1 ns. It writes its waveform with `wrdata` (`wr_singlescale` and `wr_vecnames` set), and its `post` script, `python3 -m aeglay.measure BENCH`, prints the figures.
+Each bench of the block is a plain ngspice deck that signoff runs at every corner and temperature, on the extracted tile. The deck instantiates `xdut VDD 0 EN CLK relaxation_clock`, feeds it from `{vdd}`, loads CLK with 100 fF and sets a maximum step of 0.1 ns. It writes its waveform with `wrdata` (`wr_singlescale` and `wr_vecnames` set), and its `post` script, `python3 -m aeglay.measure BENCH`, prints the figures.
 
 | bench | stimulus | figures |
 |---|---|---|
@@ -30,11 +30,11 @@ Each bench of the block is a plain ngspice deck that signoff runs at every corne
 
 Every bench solves its operating point with EN low. An operating point with EN high had no solution at some corners and in most Monte Carlo samples (ngspice ended in "timestep too small" after gmin and source stepping). The start-up and stress benches then raise EN at a fixed time and watch the whole start from rest.
 
-The oscillation, line, drift and anchor benches have no use for the start, which takes up to 1.5 us. Their `.ic` holds the C_T plates 0.2 V apart near the EN-low emitter level, and the bias nodes NG, P, Y, X and VCAS near their running levels at tt, 27 C (0.78 V, VDD - 0.85 V, 1.45 V, 0.56 V and VDD - 0.4 V). EN rises within 0.1 ns of the start, so the bias begins close to its running point and the clock runs from its first period. After 1.1 us the last four whole periods are measured. Against the earlier 2.8 us runs from rest, the nine frequencies agreed within 0.06 % (slow, 85 C, where the gate line NG settles slowest) and the duties within 0.01 pp, in the signoff runs of 2026-12-22 and 2026-12-23. A run costs 18 CPU s in place of 31. Because `.ic` reaches these nets by name, each must carry a label in the tile.
+The oscillation, line, drift and anchor benches have no use for the start, which takes up to 1.5 us. Their `.ic` holds the C_T plates 0.2 V apart near the EN-low emitter level, and the bias nodes NG, P, Y, X and VCAS near their running levels at tt, 27 C (0.78 V, VDD - 0.85 V, 1.45 V, 0.56 V and VDD - 0.4 V). EN rises within 0.1 ns of the start, so the bias begins close to its running point and the clock runs from its first period. After 1.1 us the last four whole periods are measured. Against the earlier 2.8 us runs from rest, the nine frequencies agreed within 0.06 % (slow, 85 C, where the gate line NG settles slowest) and the duties within 0.01 pp, in the signoff runs of 2026-12-22 and 2026-12-23. A run costs 18 CPU s in place of 31. Because `.ic` reaches these nets by name, each must carry a label in the tile. On the extracted tile NG settles more slowly. At slow, 85 C a run to 4 us settled at 7.2426 MHz, and the bench's window to 1.8 us reads 7.2388 MHz (0.05 % low), while a window ending at 1.5 us would read 7.1956 MHz (0.65 % low), so the window stays where it is.
 
 The drift bench sets each temperature with `option temp` in its control block and never calls `reset`, because `reset` restores the corner's own `.temp`. A clock that stops at one temperature reads a drift of 100 %.
 
-aeglay/measure.py refuses a waveform that is missing, empty, without its header, cut short of the run's end, or holds a value that is not a number. It also refuses a window in which one period departs from the median by more than 25 %, or in which the periods and falling edges do not match, because either means a missing or extra edge. A complete waveform with fewer than two rising crossings reads 0 MHz, so a stopped clock fails the frequency row on a number. The start-up time is taken from the EN step to the first period after which every period lies within 1 % of the last. A clock that shows fewer than five periods after that reads the whole window.
+aeglay/measure.py refuses a waveform that is missing, empty, without its header, cut short of the run's end, or holds a value that is not a number. It also refuses a window in which one period departs from the median by more than 25 %, or in which the periods and falling edges do not match, because either means a missing or extra edge. A complete waveform with fewer than two rising crossings reads 0 MHz, so a stopped clock fails the frequency row on a number. The start-up time is taken from the EN step to the first period after which every period lies within 1 % of the last. A clock that shows fewer than five periods after that reads the whole window. The start-up bench runs to 3 us, 1 us past the 2 us limit, so that a start near the limit still has seven periods or more after it. Cut from 4 us to 3 us, it read the same figure to six digits at all nine points of the signoff run of 2026-12-23.
 
 The duty is the share of the measured periods that CLK spends above VDD/2, summed over rising-to-falling and falling-to-rising edge pairs, so it reads the same whether the window opens high or low. Because the two orders agree by construction, the sign is anchored on the anchor bench, where the project row duty_anchor asks for 2.1 to 2.7 pp. The planted fault duty_edges_swapped (tests/faults) swaps the edges in a copy and must fail that row.
 
@@ -138,7 +138,7 @@ Flicker noise below 100 kHz is left out, and so is the base noise above about 50
 
 ### Measurement
 
-The transient is the oscillation bench with the four sources added. It starts as the oscillation bench does, with C_T and the bias nodes pre-charged by `.ic` and EN rising within 0.1 ns, and it runs until 200 whole periods and 3 more, at the hand analysis' frequency and 3 % longer, follow the start of the count at 1.5 us. `aeglay.measure.period_jitter` takes every whole period between rising crossings of VDD/2 after the start. It uses the same checks as the frequency measurement, so a missing or extra edge fails the run, and it fails when fewer than 200 periods follow the start or the clock has stopped. `python3 -m aeglay.measure jitter` makes the same measurement on any waveform.txt.
+The transient is the oscillation bench with the four sources added. It starts as the oscillation bench does, with C_T and the bias nodes pre-charged by `.ic` and EN rising within 0.1 ns, and it runs until 200 whole periods and 3 more, at the hand analysis' frequency and 12 % longer, follow the start of the count at 1.5 us. The margin was 3 % on the schematic. The extracted tile runs up to 11 % below the hand frequency, and at 3 % the bench found only 185 periods. `aeglay.measure.period_jitter` takes every whole period between rising crossings of VDD/2 after the start. It uses the same checks as the frequency measurement, so a missing or extra edge fails the run, and it fails when fewer than 200 periods follow the start or the clock has stopped. `python3 -m aeglay.measure jitter` makes the same measurement on any waveform.txt.
 
 The figures below come from `signoff run build/try/jitter_only.toml --only spec` on 2026-12-23 (signoff 1.6c, ngspice-45), a configuration that held only the jitter bench of `signoff/relaxation_clock.toml`, run on commit 68935fb with this bench's changes uncommitted. The CPU time is the user time of the ngspice run, as the bench prints it (transient_cpu_s). One run of about 208 periods estimates the rms to within about 5 % (one sigma, 1 / sqrt(2 (N - 1))). The last column gives the figure of the earlier bench, which started from rest with EN stepped at 10 ns and counted from 2 us (signoff run of 2026-12-23, commit da2cdab).
 

@@ -125,11 +125,11 @@ The extracted tile runs 10 % slower than the schematic, 8.729 against 9.699 MHz 
 | those of C1, C2, L1, L2, T1 and T2 | 9.288 MHz | +6.4 % |
 | those of CS, N1 to N3, CO, Q1ON, CLKB, CLK and NA | 8.740 MHz | +0.1 % |
 
-The emitters' share is what the formula T = 2 (C_T + C_E / 2) Sigma / I_T gives for 46 fF across C_T and 110 fF to VSS. The largest share comes from the collector, clamp and tap nodes, whose coupling across the two sides (C1 to C2, L1 to L2, C1 to L2) lies mostly inside `npn_pair` and `cascode_pair`, where the buses of both sides run side by side. It slows each switching edge, a term that the hand analysis holds only through its fitted m. The extracted netlist without any capacitor runs 0.35 % above the schematic, which is the device parameters that extraction adds (junction areas and perimeters).
+The emitters' share is what the formula T = 2 (C_T + C_E / 2) Sigma / I_T gives for 46 fF across C_T and 110 fF to VSS. The largest share comes from the collector, clamp and tap nodes, whose coupling across the two sides (C1 to C2, L1 to L2, C1 to L2) lies mostly inside `npn_pair` and `cascode_pair`, where the buses of both sides run side by side. It slows each switching edge, a term that the hand analysis holds only through its fitted m. The extracted netlist without any capacitor runs 0.35 % above the schematic. The junction areas and perimeters that extraction gives the MOS devices moved nothing when they were taken out too, so the 0.35 % lies in the devices as extracted, such as R_CAS with its bends (doc/primitives.md, R_CAS), which was not taken apart further.
 
 ## Results
 
-The figures below come from `signoff run signoff/relaxation_clock.toml` on 2026-12-23 (signoff 1.6c, ngspice-45) on the extracted tile of commit a88cdba, beside those of the same command on the schematic (commit a1ddb78, before the tile existed). Each row holds at tt, slow and fast, each at -40, 27 and 85 C.
+The figures below come from `signoff run signoff/relaxation_clock.toml` on 2026-12-23 (signoff 1.6c, ngspice-45) on the extracted tile of commit 61faa13, in the CI run pinned to two cores (Benches, below), beside those of the same command on the schematic (commit a1ddb78, before the tile existed). The CI run on commit a88cdba gave the same figures but for jitter, whose runs were then longer. Each row holds at tt, slow and fast, each at -40, 27 and 85 C.
 
 | row | limit | extracted, worst | schematic, worst | state |
 |---|---|---|---|---|
@@ -142,7 +142,7 @@ The figures below come from `signoff run signoff/relaxation_clock.toml` on 2026-
 | area | 20,000 um2 | 18,296 um2 | | met |
 | vce_margin | 1.4 V | 1.235 V (slow, -40 C) | 1.241 V | met |
 | temperature_drift (stretch) | 2 % | 1.66 % (fast) | 0.30 % | met |
-| jitter (stretch) | 0.1 % of the period | 0.0557 % at tt, 0.0562 % at fast, slow not measured | 0.1031 % (slow) | open |
+| jitter (stretch) | 0.1 % of the period | 0.0563 % at tt, 0.0557 % at fast, slow not measured | 0.1031 % (slow) | open |
 | hand_formula (project) | 0.9 to 1.1 | 0.889 to 0.910 | 0.992 to 1.010 | missed at six points |
 | duty_anchor (project) | 2.1 to 2.7 pp | +2.38 pp | +2.46 pp | met |
 
@@ -156,7 +156,7 @@ The frequency at each point follows, in MHz, extracted with the schematic's figu
 
 The extraction lowers every point by 8.3 to 12.0 %, most at 85 C (Layout, Extraction), so slow misses the row at all three temperatures while fast keeps 10 % of margin. The spread between slow, 85 C and fast, -40 C is 1.493, as on the schematic (1.484), so the two ends fit the window of 1.5 only once C_T is chosen again from the extracted frequency, which the frequency row's next attempt does. The wiring also makes the frequency fall with temperature, by 2.1 to 3.0 % from -40 to 85 C where the schematic held it within 0.3 %, and the drift bench reads 1.21 to 1.66 %. The hand formula, which holds no wiring capacitance, reads 9 to 11 % high, so hand_formula misses at six points. Both rows stand in signoff/pending with these figures. Every other binding row is met on the extraction and left signoff/pending.
 
-On the extracted tile the jitter bench reads 0.0557 % at tt and 0.0562 % at fast, from 209 and 211 periods. At slow its sources, fitted to the .noise densities, miss them by 33 % inside their bands, over the 30 % that the sizing accepts, so the bench stops and slow is not measured. The row stands in signoff/pending as `aeglay:stretch:jitter`. The extracted tile runs up to 11 % below the hand frequency, so the bench now runs 12 % more time than the periods at the hand frequency need (`PERIOD_MARGIN`), where it ran 3 % more on the schematic.
+On the extracted tile the jitter bench reads 0.0563 % at tt and 0.0557 % at fast, from 203 and 206 periods (0.0557 % and 0.0562 % from 209 and 211 periods in the run on a88cdba, within one run's 5 %). At slow its sources, fitted to the .noise densities, miss them by 33 % inside their bands, over the 30 % that the sizing accepts, so the bench stops and slow is not measured. The row stands in signoff/pending as `aeglay:stretch:jitter`. The extracted tile runs up to 11 % below the hand frequency, so the bench now runs 12 % more time than the periods at the hand frequency need (`PERIOD_MARGIN`), where it ran 3 % more on the schematic.
 
 ### Monte Carlo
 
@@ -170,30 +170,38 @@ doc/crossings.md runs the oscillation, start-up and stress benches at fifteen cr
 
 | fault | planted by | caught by | figure in report.json |
 |---|---|---|---|
-| tail_widened | tests/faults/tail_widened.patch draws each unit of the E1 tail 18.88 um wide in place of 16 um | duty_mismatch | mean +- 3 sigma of +3.52 to +5.12 pp |
-| duty_edges_swapped | tests/faults/duty_edges_swapped.patch swaps the rising and falling crossings | duty_anchor | -2.46 pp |
-| ring_deleted, dummy_deleted, ring_spacing_cut | patches to the guard ring, the pair's row and the npn13G2 row generator (doc/primitives.md) | the matching check on every primitive cell, DRC | |
+| tail_widened | tests/faults/tail_widened.patch draws each unit of the E1 tail 18.88 um wide in place of 16 um, in the schematic and in the tail mirror of the layout | duty_mismatch | mean +- 3 sigma of +3.25 to +5.10 pp |
+| duty_edges_swapped | tests/faults/duty_edges_swapped.patch swaps the rising and falling crossings | duty_anchor | -2.38 pp |
+| timing_cap_open | tests/faults/timing_cap_open.patch leaves C_T's E2 pin off the router in the tile generator | LVS | 37 nets in the layout against 36 in the schematic, E2 split from the E2 plates of C_T |
+| timing_cap_open_frequency | the same patch | frequency, not judged yet | the oscillation bench reads 0 MHz at all nine points |
+| ring_deleted, dummy_deleted, ring_spacing_cut | patches to the guard ring, the pair's row and the npn13G2 row generator (doc/primitives.md) | the matching check on every primitive cell and the tile, DRC | bias_npn/M1.b for ring_spacing_cut |
 
-With tail_widened the E1 tail carries 1.18 times the current of the E2 tail. CLK is high while Q1 conducts, and that half period ends when the E2 tail has ramped C_T, so the duty moves by 1.18 / 2.18 - 0.5 = +4.13 pp. A schematic run of the oscillation bench at tt, 27 C with the patch read +4.254 pp against +0.054 pp without it (signoff sim on 2026-12-23), a shift of +4.20 pp. Over the 30 samples of the fault run the mean moved from +0.12 to +4.32 pp, the same shift.
+The figures are those of the pinned CI run on commit 61faa13 (Benches, below), the same as on a88cdba. Each layout fault rebuilds every cell and the tile in its copy (`make -B layout`), and tail_widened and both timing_cap_open entries rebuild the tile, because signoff simulates the extracted tile.
+
+With tail_widened the E1 tail carries 1.18 times the current of the E2 tail. CLK is high while Q1 conducts, and that half period ends when the E2 tail has ramped C_T, so the duty moves by 1.18 / 2.18 - 0.5 = +4.13 pp. On the extracted tile at tt, 27 C the patch read +4.17 pp (signoff sim on the patched copy, 2026-12-23) against -0.02 pp without it, a shift of +4.19 pp. Before the tile existed the patch widened the schematic alone, which signoff no longer simulates once the layout exists, so the patch now widens the units in the tail mirror too. They are drawn from a PCell 18 % wider with their Activ lowered so that its top stays put, and the patched tile is still clean in DRC and LVS.
+
+With C_T's E2 plates cut off, the clock stops and the oscillation bench reads 0 MHz at every point, so the frequency row fails on a number. A floating plate has no operating point (ngspice stopped on "timestep too small" at tt, 85 C in a first try), so `rshunt=1e12` stands in [spice] options. On the extracted tile it moved the frequency at tt, 27 C from 8.72929 to 8.72936 MHz (+0.001 %, the oscillation bench's deck from the CI run rerun without the option) and the duty by 0.00002 pp. signoff judges a fault only by an item that goes from pass to fail, and the frequency row already misses at slow without the fault, so `timing_cap_open_frequency` stands in signoff/pending until the row is met.
 
 ## Benches
 
-| bench | deck | figures | CPU time of one run at tt, 27 C |
-|---|---|---|---|
-| oscillation | benches/oscillation.sp | freq_mhz, duty_error_pp, supply_ua, hand_ratio | 18 s |
-| line | benches/line.sp | line_pct_per_v | 36 s |
-| startup | benches/startup.sp | startup_us | 43 s |
-| stress | benches/stress.sp | vce_max_v | 45 s |
-| drift | benches/drift.sp | drift_pct | 53 s |
-| anchor | tests/cases/anchor.sp | duty_error_pp with unequal tails | 18 s |
-| jitter | benches/jitter_noise.sp, benches/jitter.sp | jitter_pct | 327 s (see below) |
+| bench | deck | figures | CPU time of one run at tt, 27 C, extracted tile | on the schematic |
+|---|---|---|---|---|
+| oscillation | benches/oscillation.sp | freq_mhz, duty_error_pp, supply_ua, hand_ratio | 29.5 s | 18 s |
+| line | benches/line.sp | line_pct_per_v | 56.6 s | 36 s |
+| startup | benches/startup.sp | startup_us | 42.2 s (3 us) | 43 s (4 us) |
+| stress | benches/stress.sp | vce_max_v | 62.1 s | 45 s |
+| drift | benches/drift.sp | drift_pct | 84.4 s | 53 s |
+| anchor | tests/cases/anchor.sp | duty_error_pp with unequal tails | 27.9 s | 18 s |
+| jitter | benches/jitter_noise.sp, benches/jitter.sp | jitter_pct | 411.5 s of transient (see below) | 327 s |
 
-The times are user CPU seconds of one ngspice thread, measured by rerunning a bench's tt, 27 C deck with `/usr/bin/time` (oscillation, line and drift on 2026-12-23, the others on 2026-12-22). The oscillation, line, drift and anchor benches start with the bias pre-charged (doc/benches.md), which brought one oscillation run from 31 s to 18 s.
+The times are user CPU seconds of one ngspice thread, measured on 2026-12-23 by rerunning each bench's tt, 27 C deck from the signoff run with `/usr/bin/time`, one run to a core. On the extracted tile a run costs about 1.6 times what it cost on the schematic, because the netlist adds about 570 capacitors and the shorted dummies, which the schematic leaves out. The oscillation, line, drift and anchor benches start with the bias pre-charged (doc/benches.md), which brought one oscillation run on the schematic from 31 s to 18 s.
 
-The jitter bench sizes its sources in 2 to 4 CPU s and then runs 19.1 to 27.5 us of transient from the pre-charged start, which took 325 s at tt, 390 s at slow and 269 s at fast in its run of 2026-12-23. The earlier bench started from rest and took 372 s, 450 s and 321 s in the signoff run of the same day. Run side by side at slow, the two took 425.9 s and 422.4 s, so the pre-charged start saves under 1 % (doc/benches.md, Jitter).
+On the extracted tile the jitter bench sizes its sources in a few CPU s and then runs the transient, which took 420.8 s at tt and 345.7 s at fast in the pinned CI run of commit 61faa13 (slow stopped in the sizing). On the schematic, in its run of 2026-12-23, it took 325 s at tt, 390 s at slow and 269 s at fast.
 
-A whole `signoff run` makes 39 oscillation runs (nine points and 30 Monte Carlo samples), nine runs of line, startup and stress, three of drift and jitter, the anchor twice (once under duty_edges_swapped), 30 oscillation runs under tail_widened and the npn_pair checks. On 8 cores the run of 2026-12-23 (commit da2cdab) took 76.9 CPU minutes (4552 s user and 59 s system, by `/usr/bin/time`) and 23 min 28 s of wall time. That is over the plan's budget of 70 CPU minutes for signoff. The single-run times above add up to about 62 minutes. The three jitter transients took 1143 s in this run against 1002 s in their first runs on a quieter machine, which suggests that the rest is the slowing of each run while eight run at once. The fault tail_widened runs its 30 samples on one core, so it alone takes about 11 minutes of the wall time.
+A whole `signoff run` makes 39 oscillation runs (nine points and 30 Monte Carlo samples), nine runs of line, startup and stress, three of drift and jitter and one of the anchor, and then the planted faults: the anchor under duty_edges_swapped, 30 oscillation runs under tail_widened, nine under timing_cap_open_frequency, and a rebuild of the tile in six copies (with every cell in the three layout faults' copies). Each fault's copy runs on one core, so tail_widened, whose 30 samples follow one another, sets the length of the faults step. The tile's own checks cost 20.5 CPU s of DRC, 2.4 s of LVS and 2.6 s of extraction (one core, `signoff run --only` on a configuration of the tile alone, 2026-12-23), and drawing it costs about 18 CPU s.
 
-The whole of `.ci/run` on a fresh clone pinned to two cores (`taskset -c 0,1`, HOME empty, beside ../shared) took 36 min 32 s of wall time and 62.2 CPU minutes (3705 s user, 25 s system, by `/usr/bin/time`) on commit 67b92b2 on 2026-12-23, while other simulations ran on the machine's other six cores. Its signoff step took 35 min 58 s, of which the benches took 1517 s and the planted faults 641 s, and its 256 tests passed. With the seven primitive cells of the npn13G2 rows and the hv MOS mirrors (commit ef7ea3d, doc/primitives.md), the same pinned run took 36 min 36 s and 62.8 CPU minutes (3737 s user, 30 s system) on 2026-12-23, with 320 tests. The cells' DRC, LVS and extraction took 29 s, 24 s and 24 s of the signoff step, and the planted faults 612 s, of which the rebuild of all seven cells in the layout faults' copies is a part. With the resistor and capacitor cells added (commit 2c96d00, eleven primitive cells), it took 37 min 47 s and 65.0 CPU minutes (3869 s user, 33 s system), with 360 tests. DRC took 30 s, LVS and extraction 41 s each, the benches 1570 s and the planted faults 614 s. With the router and `router_demo` added (commit b734fbe), it took 38 min 41 s and 65.7 CPU minutes (3909 s user, 35 s system), with 395 tests. The same run on commit b847fc1, before the jitter bench started pre-charged, took 36 min 42 s and 63.2 CPU minutes, so the pre-charged start did not shorten CI measurably. A second clone on the other six cores at the same time as that earlier run took 22 min 27 s and 65.5 CPU minutes.
+The whole of `.ci/run` on a fresh clone pinned to two cores (`taskset -c 0,1`, HOME empty, beside ../shared) took 43 min 53 s of wall time and 78.8 CPU minutes (4659 s user, 69 s system, by `/usr/bin/time`) on commit 61faa13 on 2026-12-23, while other work ran on the machine's other six cores. It ended in SIGNOFF OPEN with exit 0. The layout build took 27 s, the 412 tests 21 s, and the signoff step 42 min 50 s, of which DRC, LVS and extraction took 34 s each, the benches 1693 s and the planted faults 876 s. The same run on commit a88cdba took 52 min 15 s and 93.2 CPU minutes (5510 s user, 85 s system), over the plan's ceiling of 50 minutes. Its benches took 2016 s, the faults 918 s, the serial layout build 74 s and the tests, which drew every cell again, 102 s. Commit 61faa13 then ran the start-up bench to 3 us in place of 4 us (the same figures at all nine points), cut the jitter margin from 15 % to 12 %, built the layouts with `make -j` and let the tests take the cells that `make layout` had just drawn. An oscillation window ending at 1.5 us, which would have saved more, reads 0.65 % low at slow, 85 C (doc/benches.md), so the oscillation benches were left as they are.
+
+Before the tile, the same pinned run took 36 min 32 s and 62.2 CPU minutes on commit 67b92b2, 36 min 36 s with the npn13G2 rows and mirrors (ef7ea3d), 37 min 47 s with the passive cells (2c96d00) and 38 min 41 s and 65.7 CPU minutes with the router (b734fbe), all on the schematic.
 
 doc/benches.md describes the decks and aeglay/measure.py.

@@ -49,6 +49,10 @@ After routing, the gaps under the space rule between shapes of one net (a track 
 
 A pair such as E1 and E2 is routed as mirror images about the axis. The first net of the pair is routed on its own side of the axis, only over tracks whose mirror image the second net may take too. The second net is then drawn as its mirror image, and every mirrored shape is checked against the cell's shapes and the routed nets. The pins of the second net must be the mirror images of the first's. Where the first net finds a route only where the mirror is blocked, or the mirror image meets another shape, the router fails with both nets' names and draws neither alike.
 
+## Keep-out between nets
+
+A net may name other nets whose wires it keeps farther from (`Net.avoid`) and by how much beyond the least space (`Net.keepout`). Its tracks are then blocked for that much more around each Metal2 and Metal3 wire of those nets, whichever of the two is routed first, so you give the keep-out both ways. The relaxation clock's tile keeps its bias nets 1 um farther from its switching nets this way (doc/relaxation_clock.md, Layout). `test_keepout_holds_wires_apart` routes two nets side by side, 1.50 um apart without a keep-out and 2.33 um apart with 2 um, against the 2.24 um of space and keep-out. A negative keep-out is refused.
+
 ## Refusals
 
 The router draws a net whole or fails. It raises `RouteError` and names the net and what is wrong when a pin lies on a layer outside Metal1 to TopMetal1, a net has one pin, no track reaches a pin, no route reaches the remaining pins (it names them), or a mirrored pair cannot be drawn alike.
