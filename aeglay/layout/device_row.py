@@ -4,9 +4,8 @@ import klayout.db as db
 
 from aeglay import kit
 from aeglay.layout import guard_ring, pcell
+from aeglay.layout.mos_mirror import PCELLS, box_um, unit_box, unit_metal
 from aeglay.record import Device, Pin, Primitive
-
-PCELLS = {"nmos": "nmosHV", "pmos": "pmosHV"}
 
 
 def build(layout, size):
@@ -75,19 +74,3 @@ def build(layout, size):
         record.devices[device.name] = Device(size.kind, 1, {"D": device.drain, "G": device.gate, "S": device.source})
     return top, record
 
-
-def unit_box(unit, name):
-    shapes = [polygon.bbox() for polygon in
-              db.Region(unit.begin_shapes_rec(pcell.layer_index(unit.layout(), name))).merged().each()]
-    if len(shapes) != 1:
-        raise ValueError(f"{unit.name}: expected one {name} shape, found {len(shapes)}")
-    return shapes[0]
-
-
-def unit_metal(unit):
-    region = db.Region(unit.begin_shapes_rec(pcell.layer_index(unit.layout(), "Metal1"))).merged()
-    return [polygon.bbox() for polygon in region.each()]
-
-
-def box_um(box):
-    return [round(value * kit.DBU_UM, 3) for value in (box.left, box.bottom, box.right, box.top)]

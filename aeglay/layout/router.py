@@ -270,7 +270,7 @@ class Router:
             if node in blocked[target]:
                 continue
             if pin.layer == target:
-                shapes, landing, margin = [], square(point, max(net.width or self.rules.width, self.rules.pad())), 0
+                shapes, landing = [], square(point, max(net.width or self.rules.width, self.rules.pad()))
             else:
                 shapes = self.stack(point, pin.layer, target, net.name)
                 landing = self.landing(pin, target, shapes)
@@ -301,11 +301,11 @@ class Router:
             if node in blocked[VERTICAL] or abs(y - middle) > self.grid.pitch:
                 continue
             point = (x, middle)
-            shapes = self.stack(point, pin.layer, VERTICAL, net.name) if pin.layer != VERTICAL else \
-                [(VERTICAL, square(point, self.rules.pad()))]
             if pin.layer == VERTICAL:
                 landing = square(point, self.rules.pad())
+                shapes = [(VERTICAL, landing)]
             else:
+                shapes = self.stack(point, pin.layer, VERTICAL, net.name)
                 landing = self.landing(pin, VERTICAL, shapes)
             half = width // 2
             run = (VERTICAL, db.Box(x - half, min(y, middle) - half, x - half + width, max(y, middle) - half + width))
