@@ -16,7 +16,7 @@ CELLS := $(MATCHED) cascode_resistor router_demo relaxation_clock
 NETLISTS := $(CELLS) relaxation_core
 SOURCES := $(wildcard aeglay/*.py aeglay/*/*.py scripts/*.py)
 
-.PHONY: all layout netlist check-matching signoff test venv clean core fixtures mc plots pictures route-cases
+.PHONY: all layout netlist check-matching check-fill signoff test venv clean core fixtures mc plots pictures route-cases
 
 all: signoff
 
@@ -36,6 +36,16 @@ build/gds/%.gds: $(SOURCES)
 	mkdir -p build/tmp/$*
 	TMPDIR=$(abspath build/tmp/$*) $(KLAYOUT) -zz -r scripts/build_layout.py -rd cell=$* -rd output=build/gds
 
+# The tile is drawn into build/drawn, and the fill step writes the filled tile that signoff judges
+build/drawn/relaxation_clock.gds: $(SOURCES)
+	mkdir -p build/tmp/relaxation_clock
+	TMPDIR=$(abspath build/tmp/relaxation_clock) $(KLAYOUT) -zz -r scripts/build_layout.py \
+		-rd cell=relaxation_clock -rd output=build/drawn
+build/gds/relaxation_clock.gds: build/drawn/relaxation_clock.gds
+	mkdir -p build/tmp/relaxation_clock_fill build/gds
+	TMPDIR=$(abspath build/tmp/relaxation_clock_fill) $(KLAYOUT) -zz $< -r aeglay/layout/fill.py -rd output=$@
+	cp build/drawn/relaxation_clock.json build/gds/relaxation_clock.json
+
 netlist: $(NETLISTS:%=build/netlist/%.spice)
 build/netlist/%.spice: $(SOURCES) $(VENV)/installed
 	$(PYTHON) scripts/build_netlist.py $* --output build/netlist
@@ -44,8 +54,12 @@ build/netlist/%.spice: $(SOURCES) $(VENV)/installed
 check-matching: layout $(VENV)/installed
 	$(PYTHON) -m aeglay.checks.matching $(MATCHED:%=build/gds/%.gds) build/gds/relaxation_clock.gds
 
+# Fill kept its distance from the timing nets
+check-fill: build/gds/relaxation_clock.gds $(VENV)/installed
+	$(PYTHON) -m aeglay.checks.fill build/gds/relaxation_clock.gds
+
 # Sign-off of everything built
-signoff: layout netlist check-matching
+signoff: layout netlist check-matching check-fill
 	$(SIGNOFF) run signoff/relaxation_clock.toml
 
 # Core oscillation at the nine points of the specification
@@ -93,6 +107,8 @@ plots: $(VENV)/installed
 	$(PYTHON) scripts/plots.py $(PLOT_RUN)
 
 # Pictures of the primitive cells for doc/primitives.md and of the tile for doc/relaxation_clock.md
+# The filled tile's picture shows the fill of every layer, with the MIM and TRANS of C_T and the npn devices
+FILL_PICTURE := 1/22,5/22,8/22,10/22,30/22,50/22,67/22,126/22,134/22,36/0,26/0
 pictures: layout
 	mkdir -p build/tmp/pictures
 	for cell in $(filter-out router_demo relaxation_clock,$(CELLS)); do \
@@ -100,7 +116,10 @@ pictures: layout
 			-rd gds=build/gds/$$cell.gds -rd png=doc/primitives_$$cell.png -rd size=900 || exit 1; \
 	done
 	TMPDIR=$(abspath build/tmp/pictures) $(KLAYOUT) -zz -r scripts/layout_picture.py \
-		-rd gds=build/gds/relaxation_clock.gds -rd png=doc/relaxation_clock_tile.png -rd size=1200
+		-rd gds=build/drawn/relaxation_clock.gds -rd png=doc/relaxation_clock_tile.png -rd size=1200
+	TMPDIR=$(abspath build/tmp/pictures) $(KLAYOUT) -zz -r scripts/layout_picture.py \
+		-rd gds=build/gds/relaxation_clock.gds -rd png=doc/relaxation_clock_filled.png -rd size=1200 \
+		-rd only=$(FILL_PICTURE)
 
 # Generated routing cases, routed, checked for opens and shorts and judged by the kit's DRC deck
 route-cases: $(VENV)/installed

@@ -152,6 +152,41 @@ def deck_rule_dbu(name, kit=KIT):
     return snap_up(table[name])
 
 
+def parse_stack(text, where="the layer stack"):
+    """Each conductor's bottom and top above the substrate in um, from the text of an ITF stack.
+
+    The ITF lists its layers from the top down. A conductor stands at the bottom of the dielectric
+    listed just above it.
+    """
+    pattern = re.compile(r"^\s*(DIELECTRIC|CONDUCTOR)\s+(\S+)\s*\{[^}]*THICKNESS\s*=\s*([0-9.]+)")
+    entries = [match.groups() for match in map(pattern.match, text.splitlines()) if match]
+    height, waiting, found = 0.0, [], {}
+    for kind, name, thickness in reversed(entries):
+        if kind == "CONDUCTOR":
+            waiting.append((name, float(thickness)))
+            continue
+        for conductor, conductor_thickness in waiting:
+            found[conductor] = (height, height + conductor_thickness)
+        waiting = []
+        height += float(thickness)
+    missing = [name for name in ("Activ", "GatPoly", "Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1",
+                                 "TopMetal2") if name not in found]
+    if waiting or missing:
+        raise KitError(f"{where} gives no height of {', '.join(missing) or waiting[0][0]}")
+    return found
+
+
+@lru_cache(maxsize=None)
+def stack(kit=KIT):
+    """Each conductor's bottom and top above the substrate in um, from the kit's typical ITF stack."""
+    path = kit_root(kit) / "libs.tech" / "parasitics" / "itf" / "sg13g2_typ.itf"
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise KitError(f"cannot read the layer stack {path}: {error.strerror}") from error
+    return parse_stack(text, str(path))
+
+
 # Device models
 
 @lru_cache(maxsize=None)

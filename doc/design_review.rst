@@ -106,7 +106,7 @@ These five findings are those of the plan's third review (Design review of the r
      - The tile gets no fill. The kit's fill macros fill only inside the holes of an EdgeSeal ring (39/0), and filler.py finds them through $PDK, which is sky130A here, so nothing is drawn. Unfilled, a 17,000 um2 tile has no TopMetal2, about 12 % TopMetal1 and 14 % Metal5 against minima of 25 %, 25 % and 35 %. Magic's technology leaves fill out of its metal planes, so signoff's extraction would not see the fill's coupling.
      - high
      - The layout build runs the kit's macros with PDK=ihp-sg13g2 on a scratch copy with a temporary EdgeSeal frame and keeps only the fill shapes, or uses the kit's Magic fill generator. Fill is kept out only next to the C_T plates and the npn13G2 devices, and at least 2 um from E1, E2, B1, B2, T1, T2, L1, L2, C1 and C2. VDD and VSS meshes on Metal4 and TopMetal2 make up the rest, and klayout-pex measures what the fill couples to the timing nets.
-     - Not built. The tile is drawn without fill, its [[cell]] keeps density off, and it stands in the row ``aeglay:build:tile_fill``. The tile's drc with density = true in ``signoff run`` will cover it, with klayout-pex's per-net figures with and without fill (open row ``aeglay:build:extraction``).
+     - Built (doc/relaxation_clock.md, Fill). The layout build runs the kit's three macros on a scratch copy with a temporary EdgeSeal frame and the keep-outs as nofill, and a second pass of rectangles by the kit's filler rules brings Metal1, Metal2, Metal3 and TopMetal2 to their minima, so no mesh is drawn beyond the VSS plane under C_T. The tile's drc with density = true passes in ``signoff run``. Two points of the finding did not hold when checked: Magic's technology reads the nofill purposes as obstructions that hide the npn devices from extraction, so nofill stands only in the scratch copy, and it takes fill as a conductor, which takes 12 fF off E1 and E2 (open row ``aeglay:tile:fill_coupling``). klayout-pex's per-net figures with and without fill stay open (row ``aeglay:build:extraction``).
    * - 13
      - Groups of single units can never pass the centroid check. Q3, Q4, D1 and D2 are one unit each, so Q3 and Q4 sit at least 6.70 um (1,340 grid steps) apart, and the NMOS mirror holds single units too (follower sources, VCAS source, replica, MNJ, MNG). A check that ran on every group would fail a correct layout.
      - medium

@@ -1,7 +1,7 @@
 # Layout picture
 #
 # Run inside KLayout: klayout -zz -r scripts/layout_picture.py -rd gds=build/gds/npn_pair.gds -rd png=doc/npn_pair.png
-# (-rd size=PIXELS sets the longer side, 1200 by default)
+# (-rd size=PIXELS sets the longer side, 1200 by default, and -rd only=8/22,10/22 shows those layers alone)
 import os
 import sys
 
@@ -25,6 +25,17 @@ view.load_layout(gds, True)
 view.load_layer_props(properties)
 view.max_hier()
 view.zoom_fit()
+
+# Show only the layers asked for
+only = {item.strip() for item in globals().get("only", "").split(",") if item.strip()}
+if only:
+    shown = 0
+    for entry in view.each_layer():
+        visible = f"{entry.source_layer}/{entry.source_datatype}" in only
+        entry.visible = visible
+        shown += visible
+    if not shown:
+        sys.exit(f"layout_picture: none of the layers {', '.join(sorted(only))} is in the layer properties")
 
 # Keep the aspect of the cell, its longer side the size asked for
 box = view.active_cellview().cell.bbox()

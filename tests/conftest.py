@@ -19,11 +19,14 @@ def progress(message):
 
 
 SOURCES = sorted((ROOT / "aeglay").rglob("*.py")) + [ROOT / "scripts" / "build_layout.py"]
+# Cells that make fills after drawing them
+FILLED = ("relaxation_clock",)
 
 
 def draw(name, folder, tmp_path_factory, timeout=300):
     """Put a cell's GDS and record in a folder: copied from build/gds where make drew them after the
-    last change of any layout source, else drawn here in a KLayout run with a TMPDIR of its own."""
+    last change of any layout source, else drawn here in a KLayout run with a TMPDIR of its own, and
+    filled as make fills it."""
     built = ROOT / "build" / "gds"
     gds, record = built / f"{name}.gds", built / f"{name}.json"
     newest = max(path.stat().st_mtime for path in SOURCES)
@@ -34,11 +37,20 @@ def draw(name, folder, tmp_path_factory, timeout=300):
         return folder / gds.name
     # Keep the kit's preprocessed PCell modules apart from other KLayout runs
     scratch = tmp_path_factory.mktemp(f"klayout_tmp_{name}")
-    environment = dict(os.environ, KLAYOUT_PATH=str(kit.klayout_path()), TMPDIR=str(scratch))
+    environment = dict(os.environ, KLAYOUT_PATH=str(kit.klayout_path()), TMPDIR=str(scratch), PDK=kit.KIT)
+    klayout = shutil.which("klayout") or "klayout"
+    drawn = folder / "drawn" if name in FILLED else folder
+    drawn.mkdir(exist_ok=True)
     progress(f"drawing {name} in KLayout")
-    subprocess.run([shutil.which("klayout") or "klayout", "-zz", "-r", str(ROOT / "scripts" / "build_layout.py"),
-                    "-rd", f"cell={name}", "-rd", f"output={folder}"],
+    subprocess.run([klayout, "-zz", "-r", str(ROOT / "scripts" / "build_layout.py"),
+                    "-rd", f"cell={name}", "-rd", f"output={drawn}"],
                    check=True, env=environment, cwd=ROOT, timeout=timeout)
+    if name in FILLED:
+        # Fill the tile as make does
+        progress(f"filling {name} in KLayout")
+        subprocess.run([klayout, "-zz", str(drawn / f"{name}.gds"), "-r", str(ROOT / "aeglay" / "layout" / "fill.py"),
+                        "-rd", f"output={folder / gds.name}"], check=True, env=environment, cwd=ROOT, timeout=timeout)
+        shutil.copy(drawn / record.name, folder / record.name)
     return folder / f"{name}.gds"
 
 

@@ -12,7 +12,7 @@ The first block is the 10 MHz emitter-coupled relaxation clock (2.5 V) of a UHF/
 | `timing_cap` | C_T as four cap_cmim units in common centroid, with narrow dummies (doc/primitives.md) | drawn, DRC, LVS and extraction clean in `signoff run`; E1 and E2 wiring equal to ground |
 | `router_demo` | kit devices joined only by the Manhattan router (doc/router.md) | drawn, DRC, LVS and extraction clean in `signoff run` |
 | `relaxation_core` | the clock's oscillator core, with an ideal reference current in its bench (doc/analysis.md) | schematic and nine-point bench, within 2.3 % of the hand analysis |
-| `relaxation_clock` | the tag's reference clock (doc/relaxation_clock.md) | tile of 18,296 um2 drawn, DRC, LVS and extraction clean in `signoff run`; every row simulated on the extraction, frequency and hand_formula missed there (signoff/pending); no fill yet |
+| `relaxation_clock` | the tag's reference clock (doc/relaxation_clock.md) | tile of 18,296 um2 drawn and filled, DRC with density, LVS and extraction clean in `signoff run`; every row simulated on the extraction, frequency and hand_formula missed there (signoff/pending) |
 
 ## Set-up
 
@@ -44,6 +44,7 @@ The project needs the `signoff` command, which is its sign-off. It runs the kit'
 | `make core` | runs the core oscillation bench at the nine points of the specification and prints the tables of doc/analysis.md |
 | `make fixtures` | runs again every deck whose table lies in `tests/cases` |
 | `make mc` | runs the oscillation bench at tt with 300 Monte Carlo samples (`RUNS=`, `SEED=`, `CORES=`) and writes a report with duty and frequency histograms to `build/mc` (doc/benches.md, Monte Carlo) |
+| `make check-fill` | fails where a fill shape of the filled tile lies within 2 um of a timing net (doc/relaxation_clock.md, Fill) |
 | `make route-cases` | routes the 20 generated routing cases, checks them for opens and shorts and runs the kit's DRC on them (doc/router.md) |
 | `make pictures` | draws the pictures of the primitive cells in doc/primitives.md and of the tile in doc/relaxation_clock.md from their GDS |
 | `make plots` | draws the datasheet plots doc/frequency_temperature.png and doc/duty_samples.png from the last `signoff run` |
@@ -55,12 +56,13 @@ The project needs the `signoff` command, which is its sign-off. It runs the kit'
 | `aeglay/kit.py` | SG13G2 layers, grid and rules, read from the kit's own files |
 | `aeglay/circuit.py` | circuit records and the SPICE netlist writer |
 | `aeglay/cells.py` | sizes and schematics of the primitive cells |
-| `aeglay/layout/` | PCell placement, the npn13G2 rows, the MOS mirrors, the rppd and cap_cmim arrays, the rows of single MOS devices, the guard ring, the router and the tile |
+| `aeglay/layout/` | PCell placement, the npn13G2 rows, the MOS mirrors, the rppd and cap_cmim arrays, the rows of single MOS devices, the guard ring, the router, the tile and its fill |
 | `aeglay/analysis/relaxation.py` | hand analysis of the relaxation clock, read from the kit's model files |
 | `aeglay/blocks/relaxation_core.py` | sizes and schematic of the relaxation clock core |
 | `aeglay/blocks/relaxation_clock.py` | sizes, schematic and floorplan of the whole relaxation clock |
 | `aeglay/checks/matching.py` | centroid, mirror, dummy, guard-ring and tie checks on a generated GDS, the tile included |
 | `aeglay/checks/labels.py` | every net that a deck probes inside the tile is labelled in its top cell |
+| `aeglay/checks/fill.py` | no fill shape of the tile lies within 2 um of a timing net |
 | `aeglay/checks/routing.py` | opens and shorts of a routed cell against its nets |
 | `aeglay/checks/parts.py` | holds `signoff/pending` to the parts table `tests/cases/parts.csv` |
 | `benches/` | ngspice decks: the block's benches, the core bench and the device decks behind the analysis |

@@ -49,7 +49,7 @@ EN low holds the PMOS line P and VCAS at VDD and pulls Y, the gate line NG and t
 
 ![relaxation_clock tile](relaxation_clock_tile.png)
 
-`aeglay/layout/relaxation_clock.py` draws the tile as one top cell `relaxation_clock` with the primitive cells as subcells. It draws each cell at the tile's sizes, places it at the corner that `FLOORPLAN` in `aeglay/blocks/relaxation_clock.py` gives, draws the loop capacitor CY and the four ports, joins every net with the router (doc/router.md) and labels every net in the top cell. It refuses a floorplan in which two cells overlap or a corner lies off the 5 nm grid. C_T is the one cell that may lie over another (`STACKED`), and it must lie wholly inside the tail mirror. `make pictures` writes the picture above from the GDS.
+`aeglay/layout/relaxation_clock.py` draws the tile as one top cell `relaxation_clock` with the primitive cells as subcells, into build/drawn/relaxation_clock.gds. The fill step then writes the filled tile, build/gds/relaxation_clock.gds, which signoff judges (Fill, below). It draws each cell at the tile's sizes, places it at the corner that `FLOORPLAN` in `aeglay/blocks/relaxation_clock.py` gives, draws the loop capacitor CY and the four ports, joins every net with the router (doc/router.md) and labels every net in the top cell. It refuses a floorplan in which two cells overlap or a corner lies off the 5 nm grid. C_T is the one cell that may lie over another (`STACKED`), and it must lie wholly inside the tail mirror. `make pictures` writes the picture above from the GDS.
 
 The tile measures 144.78 x 126.37 um, 18,296 um2 (signoff's `relaxation_clock.area_um2`), 8.5 % inside the 20,000 um2 of the area row.
 
@@ -97,20 +97,22 @@ Every net that the router joins carries a text label on its largest Metal2 or Me
 
 ### Extraction
 
-signoff extracts the tile with Magic (parasitics "c") and gives `relaxation_clock.wiring_fF` = 1,370 fF. The wiring of the core's nets follows, from `scripts/net_capacitance.py` on signoff's extracted netlist of 2026-12-23. The total sums every capacitor on the net.
+signoff extracts the filled tile with Magic (parasitics "c") and gives `relaxation_clock.wiring_fF` = 1,322 fF, 1,370 fF before fill. The wiring of the core's nets follows, from `scripts/net_capacitance.py` on signoff's extracted netlists of 2026-12-23. The total sums every capacitor on the net.
 
-| net | to VSS | to its other side | total |
-|---|---|---|---|
-| E1 | 110.0 fF | 46.3 fF | 177.8 fF |
-| E2 | 115.7 fF | 46.3 fF | 177.4 fF |
-| B1 | 11.8 fF | 8.6 fF | 31.2 fF |
-| B2 | 13.1 fF | 8.6 fF | 32.3 fF |
-| C1 | 5.0 fF | 16.5 fF | 34.5 fF |
-| C2 | 5.7 fF | 16.5 fF | 33.8 fF |
-| L1 | 4.4 fF | 8.7 fF | 18.4 fF |
-| L2 | 3.3 fF | 8.7 fF | 23.8 fF |
-| T1 | 1.9 fF | 0.9 fF | 5.0 fF |
-| T2 | 3.1 fF | 0.9 fF | 7.8 fF |
+| net | to VSS | to its other side | total | total before fill |
+|---|---|---|---|---|
+| E1 | 98.6 fF | 46.3 fF | 165.6 fF | 177.8 fF |
+| E2 | 103.6 fF | 46.3 fF | 164.7 fF | 177.4 fF |
+| B1 | 11.8 fF | 8.6 fF | 31.2 fF | 31.2 fF |
+| B2 | 13.1 fF | 8.6 fF | 32.2 fF | 32.3 fF |
+| C1 | 5.0 fF | 16.5 fF | 34.5 fF | 34.5 fF |
+| C2 | 5.7 fF | 16.5 fF | 33.8 fF | 33.8 fF |
+| L1 | 4.4 fF | 8.7 fF | 18.5 fF | 18.4 fF |
+| L2 | 3.3 fF | 8.7 fF | 23.8 fF | 23.8 fF |
+| T1 | 2.0 fF | 0.9 fF | 5.0 fF | 5.0 fF |
+| T2 | 3.1 fF | 0.9 fF | 7.8 fF | 7.8 fF |
+
+The fill takes 12 fF off E1 and E2 in the extraction and moves the other nets by less than 0.1 fF (Fill, below). The rest of this section was worked out on the tile before fill.
 
 Most of E1's capacitance to VSS is its two bottom plates over the VSS plane. By hand from Magic's extraction rules (ihp-sg13g2-extract.tech, Metal5 over Metal4: 67.225 aF/um2 and 49.517 aF/um of edge), the 1,112.5 um2 and 197.5 um of edge of E1's bottom plates give 74.8 + 9.8 = 84.6 fF, so wiring and the tails' drain buses give the other 25 fF. Without the plane, in the `timing_cap` cell alone, the same plates give 12.5 fF to the substrate in signoff's extraction against 13.4 fF by hand (7.136 aF/um2 and 27.527 aF/um).
 
@@ -127,36 +129,75 @@ The extracted tile runs 10 % slower than the schematic, 8.729 against 9.699 MHz 
 
 The emitters' share is what the formula T = 2 (C_T + C_E / 2) Sigma / I_T gives for 46 fF across C_T and 110 fF to VSS. The largest share comes from the collector, clamp and tap nodes, whose coupling across the two sides (C1 to C2, L1 to L2, C1 to L2) lies mostly inside `npn_pair` and `cascode_pair`, where the buses of both sides run side by side. It slows each switching edge, a term that the hand analysis holds only through its fitted m. The extracted netlist without any capacitor runs 0.35 % above the schematic. The junction areas and perimeters that extraction gives the MOS devices moved nothing when they were taken out too, so the 0.35 % lies in the devices as extracted, such as R_CAS with its bends (doc/primitives.md, R_CAS), which was not taken apart further.
 
+### Fill
+
+![filled relaxation_clock tile](relaxation_clock_filled.png)
+
+The tile is a finished block, so signoff runs the kit's density rules on it (`density = true`). `make` runs `aeglay/layout/fill.py` in KLayout on the drawn tile, with PDK=ihp-sg13g2, and the step stops with a message when $PDK names another kit or one of the kit's three fill macros is missing. The picture above shows the fill of every layer with C_T's MIM and the npn devices (`make pictures`).
+
+The kit's fill macros (sg13g2_filler_ActGatP, _Metal and _TopMetal) fill only inside the holes of an EdgeSeal ring. The fill step therefore works on a scratch copy of the tile, flattened, with a temporary EdgeSeal frame 5 um wide around the tile's boundary and the keep-outs below drawn as the kit's nofill layers. It runs the three macros on that copy and keeps only their fill shapes (datatype 22). The kit's squares stand 1.5 to 2 um apart on Metal1 to Metal5 and 3.05 um apart on the top metals, and between the tile's wires they leave Metal1, Metal2, Metal3 and TopMetal2 under their minima. A second pass therefore cuts the space that is left into rectangles, 1.0 to 4.4 um wide and 0.6 um apart on the metals and 5 to 10 um wide and 3.05 um apart on the top metals, 0.42 um (3 um on the top metals) from drawn metal and 1 um (4.9 um) from TRANS, by the kit's filler rules. It fills each layer that the kit's squares leave under its minimum plus 2 %, which on this tile is every metal. Its first cut covers the whole tile, so a layer that needs little still gets a whole cut. Both passes go into the cell `relaxation_clock_fill`, placed once in the top cell, which also carries NoMetFiller over the whole tile, so that the fill of a chip around the tile leaves the keep-outs alone.
+
+| keep-out | layers | distance |
+|---|---|---|
+| C_T's MIM, its dummies included | Metal4, Metal5, TopMetal1, TopMetal2 | 2 um |
+| each npn device's TRANS | Activ, GatPoly, Metal1, Metal2 | 2 um |
+| E1, E2, B1, B2, T1, T2, L1, L2, C1 and C2 on the fill's layer or on any layer above it | every filled layer | 2 um, unless drawn metal on a layer between covers the net |
+| the same nets on a layer below the fill, with less than 2 um of oxide between | every filled layer | 2 um |
+
+Fill under a net is kept away from it however deep it lies, because signoff's extraction (Magic) takes a fill shape as a conductor. Under a net it takes the place of the substrate, and the extraction keeps no capacitance to the floating fill. Over a net, fill binds only where the oxide between is under 2 um in the kit's stack (sg13g2_typ.itf), so TopMetal2 fill, 2.80 um over TopMetal1, may stand over the core's wires. The drawn VSS plane under C_T covers the plates, so the fill below it fills the tail mirror. `make check-fill` (`aeglay.checks.fill`) reads the filled GDS and fails where a fill shape lies within the distance of one of the ten nets by these rules.
+
+The nofill shapes stand only in the scratch copy. The kit's Magic technology (ihp-sg13g2-cifin.tech) reads the nofill purposes as obstruction types in the planes of Activ, GatPoly and the metals, and a drawn tile that carried them over the npn devices gave 0 of the 12 npn13g2 in `signoff extract` (2026-12-23).
+
+The fill step prints the density that each layer reaches, counted as the kit's density deck counts it (drawing, fill and Activ's mask purpose, less slits). On the tile of this commit it gives the figures below, the same as the kit's density deck gives on the filled tile to 0.01 % (tests/test_fill.py).
+
+| layer | drawn | with the kit's macros | filled | limits |
+|---|---|---|---|---|
+| Activ | 34.6 % | 36.4 % | 36.4 % | 35 to 55 % |
+| GatPoly | 24.8 % | 25.9 % | 25.9 % | 15 % least |
+| Metal1 | 10.8 % | 15.8 % | 35.6 % | 35 to 60 % |
+| Metal2 | 8.0 % | 20.3 % | 36.7 % | 35 to 60 % |
+| Metal3 | 3.8 % | 14.8 % | 36.4 % | 35 to 60 % |
+| Metal4 | 16.8 % | 37.0 % | 46.5 % | 35 to 60 % |
+| Metal5 | 15.5 % | 36.5 % | 47.0 % | 35 to 60 % |
+| TopMetal1 | 11.9 % | 26.9 % | 35.8 % | 25 to 70 % |
+| TopMetal2 | 0.0 % | 15.9 % | 27.9 % | 25 to 70 % |
+
+Fill reaches every minimum, so no VDD or VSS mesh is drawn on Metal4 or TopMetal2 beyond the VSS plane under C_T. Metal1 keeps the least margin, 0.6 %. The fill step takes about 6 CPU s.
+
+Signoff's extraction still sees the fill as shields. On the filled tile it gives E1 and E2 12.2 and 12.7 fF less than on the drawn tile (165.6 and 164.7 fF against 177.8 and 177.4 fF in all, 98.6 and 103.6 fF against 110.0 and 115.7 fF to VSS). Taking the fill of one layer out of the filled GDS showed where it comes from. Without the Metal1, Metal2 or Metal3 fill each net regains about 4 fF, and without the fill of Activ to Metal3 inside the tail mirror's frame all of it. That is the fill within Magic's side halo of 8 um (ihp-sg13g2-extract.tech) of the tails' drain buses of E1 and E2. The other timing nets move by less than 0.1 fF. What the floating fill really couples to E1 and E2 is not known until klayout-pex, which sees fill, measures it, so this stands in signoff/pending as `aeglay:tile:fill_coupling`.
+
 ## Results
 
-The figures below come from `signoff run signoff/relaxation_clock.toml` on 2026-12-23 (signoff 1.6c, ngspice-45) on the extracted tile of commit 61faa13, in the CI run pinned to two cores (Benches, below), beside those of the same command on the schematic (commit a1ddb78, before the tile existed). The CI run on commit a88cdba gave the same figures but for jitter, whose runs were then longer. Each row holds at tt, slow and fast, each at -40, 27 and 85 C.
+The figures below come from `signoff run signoff/relaxation_clock.toml` on 2026-12-23 (signoff 1.6c, ngspice-45) on the extracted filled tile of commit COMMIT_FILL, in the CI run pinned to two cores (Benches, below). Beside them stand the same command's figures on the tile before fill (commit 61faa13, its pinned CI run) and on the schematic (commit a1ddb78, before the tile existed). Each row holds at tt, slow and fast, each at -40, 27 and 85 C.
 
-| row | limit | extracted, worst | schematic, worst | state |
-|---|---|---|---|---|
-| frequency | 8 to 12 MHz | 7.239 and 10.807 MHz (slow, 85 C and fast, -40 C) | 8.055 and 11.953 MHz | missed at slow |
-| duty_mismatch, mean +- 3 sigma of 30 samples | +-2 pp | -0.87 to +0.86 pp | -0.64 to +0.88 pp | met |
-| duty_corners | +-2 pp | +0.44 pp (fast, 85 C) | +0.43 pp | met |
-| supply_current | 200 uA | 112.5 uA | 112.1 uA | met |
-| line_sensitivity | +-5 %/V | +0.13 %/V (fast, -40 C) | +0.18 %/V | met |
-| startup | 2 us | 1.52 us (slow, 85 C) | 1.47 us | met |
-| area | 20,000 um2 | 18,296 um2 | | met |
-| vce_margin | 1.4 V | 1.235 V (slow, -40 C) | 1.241 V | met |
-| temperature_drift (stretch) | 2 % | 1.66 % (fast) | 0.30 % | met |
-| jitter (stretch) | 0.1 % of the period | 0.0563 % at tt, 0.0557 % at fast, slow not measured | 0.1031 % (slow) | open |
-| hand_formula (project) | 0.9 to 1.1 | 0.889 to 0.910 | 0.992 to 1.010 | missed at six points |
-| duty_anchor (project) | 2.1 to 2.7 pp | +2.38 pp | +2.46 pp | met |
+| row | limit | filled tile, worst | tile before fill | schematic | state |
+|---|---|---|---|---|---|
+| frequency | 8 to 12 MHz | 7.241 and 10.824 MHz (slow, 85 C and fast, -40 C) | 7.239 and 10.807 MHz | 8.055 and 11.953 MHz | missed at slow |
+| duty_mismatch, mean +- 3 sigma of 30 samples | +-2 pp | -0.87 to +0.86 pp | -0.87 to +0.86 pp | -0.64 to +0.88 pp | met |
+| duty_corners | +-2 pp | +0.43 pp (fast, 85 C) | +0.44 pp | +0.43 pp | met |
+| supply_current | 200 uA | 112.5 uA | 112.5 uA | 112.1 uA | met |
+| line_sensitivity | +-5 %/V | +0.13 %/V (fast, -40 C) | +0.13 %/V | +0.18 %/V | met |
+| startup | 2 us | 1.52 us (slow, 85 C) | 1.52 us | 1.47 us | met |
+| area | 20,000 um2 | 18,296 um2 | 18,296 um2 | | met |
+| vce_margin | 1.4 V | 1.235 V (slow, -40 C) | 1.235 V | 1.241 V | met |
+| temperature_drift (stretch) | 2 % | 1.70 % (fast) | 1.66 % | 0.30 % | met |
+| jitter (stretch) | 0.1 % of the period | 0.0645 % at tt, 0.0565 % at fast, slow not measured | 0.0563 % and 0.0557 % | 0.1031 % (slow) | open |
+| hand_formula (project) | 0.9 to 1.1 | 0.889 to 0.911 | 0.889 to 0.910 | 0.992 to 1.010 | missed at five points |
+| duty_anchor (project) | 2.1 to 2.7 pp | +2.38 pp | +2.38 pp | +2.46 pp | met |
 
-The frequency at each point follows, in MHz, extracted with the schematic's figure after it. doc/frequency_temperature.png draws the schematic's.
+The frequency at each point follows, in MHz, on the filled tile, before fill and on the schematic. doc/frequency_temperature.png draws the schematic's.
 
 | corner | -40 C | 27 C | 85 C |
 |---|---|---|---|
-| tt | 8.854 / 9.717 | 8.729 / 9.699 | 8.629 / 9.707 |
-| slow (ss, wcs, 2.25 V) | 7.393 / 8.061 | 7.305 / 8.055 | 7.239 / 8.073 |
-| fast (ff, bcs, 2.75 V) | 10.807 / 11.953 | 10.630 / 11.917 | 10.482 / 11.910 |
+| tt | 8.866 / 8.854 / 9.717 | 8.738 / 8.729 / 9.699 | 8.632 / 8.629 / 9.707 |
+| slow (ss, wcs, 2.25 V) | 7.403 / 7.393 / 8.061 | 7.312 / 7.305 / 8.055 | 7.241 / 7.239 / 8.073 |
+| fast (ff, bcs, 2.75 V) | 10.824 / 10.807 / 11.953 | 10.642 / 10.630 / 11.917 | 10.487 / 10.482 / 11.910 |
 
-The extraction lowers every point by 8.3 to 12.0 %, most at 85 C (Layout, Extraction), so slow misses the row at all three temperatures while fast keeps 10 % of margin. The spread between slow, 85 C and fast, -40 C is 1.493, as on the schematic (1.484), so the two ends fit the window of 1.5 only once C_T is chosen again from the extracted frequency, which the frequency row's next attempt does. The wiring also makes the frequency fall with temperature, by 2.1 to 3.0 % from -40 to 85 C where the schematic held it within 0.3 %, and the drift bench reads 1.21 to 1.66 %. The hand formula, which holds no wiring capacitance, reads 9 to 11 % high, so hand_formula misses at six points. Both rows stand in signoff/pending with these figures. Every other binding row is met on the extraction and left signoff/pending.
+The fill raises every point by 0.03 to 0.16 % and moves no row from pass to fail. Its one crossing goes the other way: hand_formula at slow, 27 C reads 0.9001 against 0.8993 before fill, inside its bound by 0.0001, so the row misses at five points in place of six. Both shifts come from the 12 fF that the extraction takes off E1 and E2 with the fill (Layout, Fill), which is the extraction's view and not a measured effect of the fill, so the rows stand in signoff/pending as they did. The duty rows, the supply current, the line sensitivity, the start-up and the stress move by less than their last printed digit. The drift reads 1.24 to 1.70 % in place of 1.21 to 1.66 %.
 
-On the extracted tile the jitter bench reads 0.0563 % at tt and 0.0557 % at fast, from 203 and 206 periods (0.0557 % and 0.0562 % from 209 and 211 periods in the run on a88cdba, within one run's 5 %). At slow its sources, fitted to the .noise densities, miss them by 33 % inside their bands, over the 30 % that the sizing accepts, so the bench stops and slow is not measured. The row stands in signoff/pending as `aeglay:stretch:jitter`. The extracted tile runs up to 11 % below the hand frequency, so the bench now runs 12 % more time than the periods at the hand frequency need (`PERIOD_MARGIN`), where it ran 3 % more on the schematic.
+Before fill, the extraction lowered every point by 8.3 to 12.0 % from the schematic, most at 85 C (Layout, Extraction), so slow misses the row at all three temperatures while fast keeps 10 % of margin. The spread between slow, 85 C and fast, -40 C is 1.493, as on the schematic (1.484), so the two ends fit the window of 1.5 only once C_T is chosen again from the extracted frequency, which the frequency row's next attempt does. The wiring also makes the frequency fall with temperature, by 2.1 to 3.0 % from -40 to 85 C where the schematic held it within 0.3 %, and the drift bench reads 1.21 to 1.66 %. The hand formula, which holds no wiring capacitance, reads 9 to 11 % high, so hand_formula missed at six points before fill and misses at five on the filled tile. Both rows stand in signoff/pending with the filled tile's figures. Every other binding row is met on the extraction and left signoff/pending.
+
+On the filled tile the jitter bench reads 0.0645 % at tt and 0.0565 % at fast, from 203 and 206 periods. Before fill it read 0.0563 % and 0.0557 % (and 0.0557 % and 0.0562 % in the run on a88cdba, whose netlist was the same). The sizing fitted the same sources at tt within 0.2 % on both netlists, and the seeded draws are the same, but the period differs by 0.1 %, so after some tens of periods the draws meet each edge at another moment of its ramp and the record is a new sample. The 15 % at tt is then the spread between two records of 200 periods, three times the 5 % that 200 independent periods would give, and the record is too short to show what the fill does to the jitter. At slow the fitted sources miss the .noise densities by 32 % inside their bands (33 % before fill), over the 30 % that the sizing accepts, so the bench stops and slow is not measured. The row stands in signoff/pending as `aeglay:stretch:jitter`. The extracted tile runs up to 11 % below the hand frequency, so the bench now runs 12 % more time than the periods at the hand frequency need (`PERIOD_MARGIN`), where it ran 3 % more on the schematic.
 
 ### Monte Carlo
 
@@ -198,7 +239,7 @@ The times are user CPU seconds of one ngspice thread, measured on 2026-12-23 by 
 
 On the extracted tile the jitter bench sizes its sources in a few CPU s and then runs the transient, which took 420.8 s at tt and 345.7 s at fast in the pinned CI run of commit 61faa13 (slow stopped in the sizing). On the schematic, in its run of 2026-12-23, it took 325 s at tt, 390 s at slow and 269 s at fast.
 
-A whole `signoff run` makes 39 oscillation runs (nine points and 30 Monte Carlo samples), nine runs of line, startup and stress, three of drift and jitter and one of the anchor, and then the planted faults: the anchor under duty_edges_swapped, 30 oscillation runs under tail_widened, nine under timing_cap_open_frequency, and a rebuild of the tile in six copies (with every cell in the three layout faults' copies). Each fault's copy runs on one core, so tail_widened, whose 30 samples follow one another, sets the length of the faults step. The tile's own checks cost 20.5 CPU s of DRC, 2.4 s of LVS and 2.6 s of extraction (one core, `signoff run --only` on a configuration of the tile alone, 2026-12-23), and drawing it costs about 18 CPU s.
+A whole `signoff run` makes 39 oscillation runs (nine points and 30 Monte Carlo samples), nine runs of line, startup and stress, three of drift and jitter and one of the anchor, and then the planted faults: the anchor under duty_edges_swapped, 30 oscillation runs under tail_widened, nine under timing_cap_open_frequency, and a rebuild of the tile in six copies (with every cell in the three layout faults' copies). Each fault's copy runs on one core, so tail_widened, whose 30 samples follow one another, sets the length of the faults step. The tile's own checks cost 20.5 CPU s of DRC, 2.4 s of LVS and 2.6 s of extraction (one core, `signoff run --only` on a configuration of the tile alone, 2026-12-23), and drawing it costs about 17 CPU s and filling it 6.3 CPU s. Each layout fault's copy draws every cell and draws and fills the tile again (`make -B layout`, 45.6 CPU s user in one serial run on 2026-12-23), and each copy of timing_cap_open and tail_widened draws and fills the tile (`make -B build/gds/relaxation_clock.gds`, 23.1 CPU s).
 
 The whole of `.ci/run` on a fresh clone pinned to two cores (`taskset -c 0,1`, HOME empty, beside ../shared) took 43 min 53 s of wall time and 78.8 CPU minutes (4659 s user, 69 s system, by `/usr/bin/time`) on commit 61faa13 on 2026-12-23, while other work ran on the machine's other six cores. It ended in SIGNOFF OPEN with exit 0. The layout build took 27 s, the 412 tests 21 s, and the signoff step 42 min 50 s, of which DRC, LVS and extraction took 34 s each, the benches 1693 s and the planted faults 876 s. The same run on commit a88cdba took 52 min 15 s and 93.2 CPU minutes (5510 s user, 85 s system), over the plan's ceiling of 50 minutes. Its benches took 2016 s, the faults 918 s, the serial layout build 74 s and the tests, which drew every cell again, 102 s. Commit 61faa13 then ran the start-up bench to 3 us in place of 4 us (the same figures at all nine points), cut the jitter margin from 15 % to 12 %, built the layouts with `make -j` and let the tests take the cells that `make layout` had just drawn. An oscillation window ending at 1.5 us, which would have saved more, reads 0.65 % low at slow, 85 C (doc/benches.md), so the oscillation benches were left as they are.
 
