@@ -168,7 +168,7 @@ Signoff's extraction still sees the fill as shields. On the filled tile it gives
 
 ## Results
 
-The figures below come from `signoff run signoff/relaxation_clock.toml` on 2026-12-23 (signoff 1.6c, ngspice-45) on the extracted filled tile of commit COMMIT_FILL, in the CI run pinned to two cores (Benches, below). Beside them stand the same command's figures on the tile before fill (commit 61faa13, its pinned CI run) and on the schematic (commit a1ddb78, before the tile existed). Each row holds at tt, slow and fast, each at -40, 27 and 85 C.
+The figures below come from `signoff run signoff/relaxation_clock.toml` on 2026-12-23 (signoff 1.6c, ngspice-45) on the extracted filled tile of commit 066abbe, in the CI run pinned to two cores (Benches, below). Beside them stand the same command's figures on the tile before fill (commit 61faa13, its pinned CI run) and on the schematic (commit a1ddb78, before the tile existed). Each row holds at tt, slow and fast, each at -40, 27 and 85 C.
 
 | row | limit | filled tile, worst | tile before fill | schematic | state |
 |---|---|---|---|---|---|
@@ -197,7 +197,7 @@ The fill raises every point by 0.03 to 0.16 % and moves no row from pass to fail
 
 Before fill, the extraction lowered every point by 8.3 to 12.0 % from the schematic, most at 85 C (Layout, Extraction), so slow misses the row at all three temperatures while fast keeps 10 % of margin. The spread between slow, 85 C and fast, -40 C is 1.493, as on the schematic (1.484), so the two ends fit the window of 1.5 only once C_T is chosen again from the extracted frequency, which the frequency row's next attempt does. The wiring also makes the frequency fall with temperature, by 2.1 to 3.0 % from -40 to 85 C where the schematic held it within 0.3 %, and the drift bench reads 1.21 to 1.66 %. The hand formula, which holds no wiring capacitance, reads 9 to 11 % high, so hand_formula missed at six points before fill and misses at five on the filled tile. Both rows stand in signoff/pending with the filled tile's figures. Every other binding row is met on the extraction and left signoff/pending.
 
-On the filled tile the jitter bench reads 0.0645 % at tt and 0.0565 % at fast, from 203 and 206 periods. Before fill it read 0.0563 % and 0.0557 % (and 0.0557 % and 0.0562 % in the run on a88cdba, whose netlist was the same). The sizing fitted the same sources at tt within 0.2 % on both netlists, and the seeded draws are the same, but the period differs by 0.1 %, so after some tens of periods the draws meet each edge at another moment of its ramp and the record is a new sample. The 15 % at tt is then the spread between two records of 200 periods, three times the 5 % that 200 independent periods would give, and the record is too short to show what the fill does to the jitter. At slow the fitted sources miss the .noise densities by 32 % inside their bands (33 % before fill), over the 30 % that the sizing accepts, so the bench stops and slow is not measured. The row stands in signoff/pending as `aeglay:stretch:jitter`. The extracted tile runs up to 11 % below the hand frequency, so the bench now runs 12 % more time than the periods at the hand frequency need (`PERIOD_MARGIN`), where it ran 3 % more on the schematic.
+On the filled tile the jitter bench reads 0.0645 % at tt and 0.0565 % at fast, from 203 and 206 periods. Before fill it read 0.0563 % and 0.0557 % (and 0.0557 % and 0.0562 % in the run on a88cdba, whose netlist was the same). The sizing fitted the same sources at tt within 0.2 % on both netlists, and the seeded draws are the same, but the period differs by 0.1 %, which over 200 periods moves the edges by about a fifth of a period against the draws. The two records are therefore taken as two samples. Their 15 % at tt is three times the 5 % that 200 independent periods would give, and the record is too short to show what the fill does to the jitter. At slow the fitted sources miss the .noise densities by 32 % inside their bands (33 % before fill), over the 30 % that the sizing accepts, so the bench stops and slow is not measured. The row stands in signoff/pending as `aeglay:stretch:jitter`. The extracted tile runs up to 11 % below the hand frequency, so the bench now runs 12 % more time than the periods at the hand frequency need (`PERIOD_MARGIN`), where it ran 3 % more on the schematic.
 
 ### Monte Carlo
 
@@ -225,7 +225,7 @@ With C_T's E2 plates cut off, the clock stops and the oscillation bench reads 0 
 
 ## Benches
 
-| bench | deck | figures | CPU time of one run at tt, 27 C, extracted tile | on the schematic |
+| bench | deck | figures | CPU time of one run at tt, 27 C, extracted tile before fill | on the schematic |
 |---|---|---|---|---|
 | oscillation | benches/oscillation.sp | freq_mhz, duty_error_pp, supply_ua, hand_ratio | 29.5 s | 18 s |
 | line | benches/line.sp | line_pct_per_v | 56.6 s | 36 s |
@@ -237,11 +237,13 @@ With C_T's E2 plates cut off, the clock stops and the oscillation bench reads 0 
 
 The times are user CPU seconds of one ngspice thread, measured on 2026-12-23 by rerunning each bench's tt, 27 C deck from the signoff run with `/usr/bin/time`, one run to a core. On the extracted tile a run costs about 1.6 times what it cost on the schematic, because the netlist adds about 570 capacitors and the shorted dummies, which the schematic leaves out. The oscillation, line, drift and anchor benches start with the bias pre-charged (doc/benches.md), which brought one oscillation run on the schematic from 31 s to 18 s.
 
-On the extracted tile the jitter bench sizes its sources in a few CPU s and then runs the transient, which took 420.8 s at tt and 345.7 s at fast in the pinned CI run of commit 61faa13 (slow stopped in the sizing). On the schematic, in its run of 2026-12-23, it took 325 s at tt, 390 s at slow and 269 s at fast.
+On the extracted filled tile the jitter bench sizes its sources in a few CPU s and then runs the transient, which took 478.4 s at tt and 377.5 s at fast in the pinned CI run of commit 066abbe (slow stopped in the sizing), and 420.8 s and 345.7 s before fill (commit 61faa13). On the schematic, in its run of 2026-12-23, it took 325 s at tt, 390 s at slow and 269 s at fast.
 
 A whole `signoff run` makes 39 oscillation runs (nine points and 30 Monte Carlo samples), nine runs of line, startup and stress, three of drift and jitter and one of the anchor, and then the planted faults: the anchor under duty_edges_swapped, 30 oscillation runs under tail_widened, nine under timing_cap_open_frequency, and a rebuild of the tile in six copies (with every cell in the three layout faults' copies). Each fault's copy runs on one core, so tail_widened, whose 30 samples follow one another, sets the length of the faults step. The tile's own checks cost 20.5 CPU s of DRC, 2.4 s of LVS and 2.6 s of extraction (one core, `signoff run --only` on a configuration of the tile alone, 2026-12-23), and drawing it costs about 17 CPU s and filling it 6.3 CPU s. Each layout fault's copy draws every cell and draws and fills the tile again (`make -B layout`, 45.6 CPU s user in one serial run on 2026-12-23), and each copy of timing_cap_open and tail_widened draws and fills the tile (`make -B build/gds/relaxation_clock.gds`, 23.1 CPU s).
 
-The whole of `.ci/run` on a fresh clone pinned to two cores (`taskset -c 0,1`, HOME empty, beside ../shared) took 43 min 53 s of wall time and 78.8 CPU minutes (4659 s user, 69 s system, by `/usr/bin/time`) on commit 61faa13 on 2026-12-23, while other work ran on the machine's other six cores. It ended in SIGNOFF OPEN with exit 0. The layout build took 27 s, the 412 tests 21 s, and the signoff step 42 min 50 s, of which DRC, LVS and extraction took 34 s each, the benches 1693 s and the planted faults 876 s. The same run on commit a88cdba took 52 min 15 s and 93.2 CPU minutes (5510 s user, 85 s system), over the plan's ceiling of 50 minutes. Its benches took 2016 s, the faults 918 s, the serial layout build 74 s and the tests, which drew every cell again, 102 s. Commit 61faa13 then ran the start-up bench to 3 us in place of 4 us (the same figures at all nine points), cut the jitter margin from 15 % to 12 %, built the layouts with `make -j` and let the tests take the cells that `make layout` had just drawn. An oscillation window ending at 1.5 us, which would have saved more, reads 0.65 % low at slow, 85 C (doc/benches.md), so the oscillation benches were left as they are.
+The whole of `.ci/run` on a fresh clone pinned to two cores (`taskset -c 0,1`, HOME empty, beside ../shared) took 46 min 38 s of wall time and 84.4 CPU minutes (4990 s user, 76 s system, by `/usr/bin/time`) on commit 066abbe on 2026-12-23, with the filled tile, while a clean clone's `.ci/run` ran on the machine's other six cores for its first 30 minutes. It ended in SIGNOFF OPEN with exit 0. The layout build took 38 s, the 445 tests 30 s, and the signoff step 45 min 12 s, of which DRC with density, LVS and extraction took 52 s each, the benches 1855 s and the planted faults 855 s. The jitter transient took 478.4 s at tt and 377.5 s at fast.
+
+Before fill the same pinned run took 43 min 53 s of wall time and 78.8 CPU minutes (4659 s user, 69 s system) on commit 61faa13, while other work ran on the machine's other six cores. The layout build took 27 s, the 412 tests 21 s, and the signoff step 42 min 50 s, of which DRC, LVS and extraction took 34 s each, the benches 1693 s and the planted faults 876 s. The fill itself costs the fill step and the density deck, about 10 CPU s, and the refill in six fault copies, about 40 CPU s. Most of the 2 min 45 s more lies in the benches, whose jitter transient at tt alone took 478.4 s against 420.8 s. The same run on commit a88cdba took 52 min 15 s and 93.2 CPU minutes (5510 s user, 85 s system), over the plan's ceiling of 50 minutes. Its benches took 2016 s, the faults 918 s, the serial layout build 74 s and the tests, which drew every cell again, 102 s. Commit 61faa13 then ran the start-up bench to 3 us in place of 4 us (the same figures at all nine points), cut the jitter margin from 15 % to 12 %, built the layouts with `make -j` and let the tests take the cells that `make layout` had just drawn. An oscillation window ending at 1.5 us, which would have saved more, reads 0.65 % low at slow, 85 C (doc/benches.md), so the oscillation benches were left as they are.
 
 Before the tile, the same pinned run took 36 min 32 s and 62.2 CPU minutes on commit 67b92b2, 36 min 36 s with the npn13G2 rows and mirrors (ef7ea3d), 37 min 47 s with the passive cells (2c96d00) and 38 min 41 s and 65.7 CPU minutes with the router (b734fbe), all on the schematic.
 
