@@ -3,8 +3,6 @@
 import argparse
 import sys
 
-import klayout.db as db
-
 from aeglay import kit
 from aeglay.checks import matching
 from aeglay.layout import fill
@@ -22,20 +20,14 @@ def check(gds_path, cell="relaxation_clock", nets=fill.TIMING_NETS, distance=fil
     fillers = {name: fill.region(layout, top, name + ".filler") for name in fill.FILLED}
     if all(shapes.is_empty() for shapes in fillers.values()):
         raise fill.FillError(f"{gds_path} holds no fill shapes, so nothing was checked")
-    reach = kit.dbu(distance)
-    drawn = fill.drawn_metals(layout, top)
     problems = []
-    for net, by_layer in fill.net_shapes(layout, top, nets).items():
-        for name in fill.FILLED:
-            for other, shapes in by_layer.items():
-                if shapes.is_empty() or fillers[name].is_empty() or not fill.binding(name, other, distance):
-                    continue
-                zone = (shapes - fill.shielded(name, other, drawn)).sized(reach)
-                # Count overlap only, so that a shape exactly at the distance passes
-                for shape in fillers[name].overlapping(zone).each():
-                    centre = shape.bbox().center()
-                    problems.append(f"{name} fill at ({centre.x * kit.DBU_UM:.3f}, {centre.y * kit.DBU_UM:.3f}) "
-                                    f"lies within {distance} um of {net} on {other}")
+    shapes = fill.net_shapes(layout, top, nets)
+    for name, net, other, zone in fill.zones(shapes, fill.drawn_metals(layout, top), distance):
+        # Count overlap only, so that a shape exactly at the distance passes
+        for shape in fillers[name].overlapping(zone).each():
+            centre = shape.bbox().center()
+            problems.append(f"{name} fill at ({centre.x * kit.DBU_UM:.3f}, {centre.y * kit.DBU_UM:.3f}) "
+                            f"lies within {distance} um of {net} on {other}")
     return problems, {name: shapes.count() for name, shapes in fillers.items()}
 
 

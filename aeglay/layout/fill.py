@@ -163,18 +163,30 @@ def binding(name, other, distance=DISTANCE):
     return gap < distance
 
 
+def zones(shapes, drawn, distance=DISTANCE):
+    """Each fill layer's zone around each timing net's shapes on a layer that binds it.
+
+    Yields the fill layer, the net, the net's layer and the region within the distance of that
+    net's shapes there, less what drawn metal between the two layers hides.
+    """
+    reach = kit.dbu(distance)
+    for name in FILLED:
+        for other in LEVELS:
+            if not binding(name, other, distance):
+                continue
+            shield = shielded(name, other, drawn)
+            for net, by_layer in shapes.items():
+                here = by_layer.get(other)
+                if here is not None and not here.is_empty():
+                    yield name, net, other, (here - shield).sized(reach)
+
+
 def keepouts(shapes, drawn, distance=DISTANCE):
     """Per filled layer, the region within the distance of a timing net that binds it and no drawn metal hides."""
-    reach = kit.dbu(distance)
-    found = {}
-    for name in FILLED:
-        union = db.Region()
-        for net in shapes.values():
-            for other, net_shapes_here in net.items():
-                if not net_shapes_here.is_empty() and binding(name, other, distance):
-                    union += net_shapes_here - shielded(name, other, drawn)
-        found[name] = union.merged().sized(reach)
-    return found
+    found = {name: db.Region() for name in FILLED}
+    for name, _, _, zone in zones(shapes, drawn, distance):
+        found[name] += zone
+    return {name: region_.merged() for name, region_ in found.items()}
 
 
 def drawn_metals(layout, cell):
