@@ -12,11 +12,11 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python
 MATCHED := npn_pair cascode_pair follower_clamps reference_npn bias_npn tail_mirror bias_mirror \
 	load_strings reference_resistor timing_cap
-CELLS := $(MATCHED) cascode_resistor router_demo relaxation_clock
+CELLS := $(MATCHED) tail_sources cascode_resistor router_demo relaxation_clock
 NETLISTS := $(CELLS) relaxation_core
 SOURCES := $(wildcard aeglay/*.py aeglay/*/*.py scripts/*.py)
 
-.PHONY: all layout netlist check-matching check-fill signoff test venv clean core fixtures mc plots pictures route-cases
+.PHONY: all layout netlist check-matching check-fill check-plane signoff test venv clean core fixtures mc plots pictures route-cases
 
 all: signoff
 
@@ -58,8 +58,12 @@ check-matching: layout $(VENV)/installed
 check-fill: build/gds/relaxation_clock.gds $(VENV)/installed
 	$(PYTHON) -m aeglay.checks.fill build/gds/relaxation_clock.gds
 
+# Only VSS on Metal4 under C_T, as one plane
+check-plane: build/gds/relaxation_clock.gds $(VENV)/installed
+	$(PYTHON) -m aeglay.checks.plane build/gds/relaxation_clock.gds
+
 # Sign-off of everything built
-signoff: layout netlist check-matching check-fill
+signoff: layout netlist check-matching check-fill check-plane
 	$(SIGNOFF) run signoff/relaxation_clock.toml
 
 # Core oscillation at the nine points of the specification

@@ -300,9 +300,10 @@ class CapArraySize:
         for row in self.top_nets:
             if any(net not in self.nets for net in row):
                 raise CircuitError(f"{self.cell}: a top plate is on none of {', '.join(self.nets)}")
-            # Neighbours in a row and in a column must alternate, so that the joins between them meet like nets
-            if any(first == second for first, second in zip(row, row[1:])):
-                raise CircuitError(f"{self.cell}: neighbours in a row have their top plates on one net")
+            # Neighbours of like top plates are bridged plate to plate, which only a single row leaves room for
+            if len(self.top_nets) > 1 and any(first == second for first, second in zip(row, row[1:])):
+                raise CircuitError(f"{self.cell}: neighbours in a row of a two-row array have their top plates on "
+                                   f"one net")
         for lower, upper in zip(self.top_nets, self.top_nets[1:]):
             if any(first == second for first, second in zip(lower, upper)):
                 raise CircuitError(f"{self.cell}: neighbours in a column have their top plates on one net")

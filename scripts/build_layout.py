@@ -14,6 +14,7 @@ from aeglay.layout import pcell  # noqa: E402
 GENERATORS = {
     "npn_pair": "aeglay.layout.npn_pair:build",
     "tail_mirror": "aeglay.layout.tile_cells:tail_mirror",
+    "tail_sources": "aeglay.layout.tile_cells:tail_sources",
     "bias_mirror": "aeglay.layout.tile_cells:bias_mirror",
     "cascode_pair": "aeglay.layout.tile_cells:cascode_pair",
     "follower_clamps": "aeglay.layout.tile_cells:follower_clamps",

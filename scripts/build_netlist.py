@@ -15,6 +15,7 @@ from aeglay.blocks.relaxation_core import relaxation_core  # noqa: E402
 SCHEMATICS = {
     "npn_pair": cells.npn_pair,
     "tail_mirror": lambda: cells.mos_mirror(block.tail_mirror_size()),
+    "tail_sources": lambda: cells.mos_mirror(block.tail_sources_size()),
     "bias_mirror": lambda: cells.mos_mirror(block.bias_mirror_size()),
     "cascode_pair": lambda: cells.npn_group(block.cascode_pair_size()),
     "follower_clamps": lambda: cells.npn_group(block.follower_clamps_size()),

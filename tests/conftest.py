@@ -65,7 +65,7 @@ def pair_layout(tmp_path_factory):
 CELLS = ["npn_pair", "cascode_pair", "follower_clamps", "reference_npn", "bias_npn", "tail_mirror", "bias_mirror",
          "load_strings", "reference_resistor", "timing_cap"]
 # Cells drawn for the tile that hold no matched group, so the matching check has nothing of theirs to check
-UNMATCHED = ["cascode_resistor", "router_demo"]
+UNMATCHED = ["tail_sources", "cascode_resistor", "router_demo"]
 
 
 @pytest.fixture(scope="session")

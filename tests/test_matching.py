@@ -313,3 +313,49 @@ def test_ring_that_is_no_rectangle_fails(pair_layout, tmp_path):
     progress("ring with a tab on its bottom side")
     problems = run(edit_layout(gds, tmp_path / "npn_pair.gds", bump))
     assert problems == ["pair: the guard ring is not a rectangular frame, so its sides cannot be checked"], problems
+
+
+# Flattened layouts: the units are found from their drawn shapes, so a flat copy is judged as the cell
+
+def flatten(layout, top):
+    top.flatten(-1, True)
+
+
+@pytest.mark.parametrize("name", ["follower_clamps", "npn_pair"])
+def test_flattened_cell_passes(cell_layouts, tmp_path, name):
+    gds = cell_layouts[name]
+    progress(f"{name} flattened into its top cell")
+    flat = edit_layout(gds, tmp_path / gds.name, flatten)
+    layout = db.Layout()
+    layout.read(str(flat))
+    assert not any(True for _ in layout.top_cell().each_inst())
+    assert run(flat) == run(gds) == []
+
+
+def edit_flat_unit(position, change):
+    """Flatten the top cell, then let 'change' act on every shape that lay in one npn13G2 instance's outline."""
+    def edit(layout, top):
+        outline = units_by_x(top)[position].bbox()
+        flatten(layout, top)
+        for index in layout.layer_indexes():
+            for shape in list(top.shapes(index).each()):
+                if shape.bbox().inside(outline):
+                    change(shape)
+    return edit
+
+
+@pytest.mark.parametrize("end,position", [("left", 0), ("right", -1)])
+def test_flattened_dummy_deleted_fails(cell_layouts, tmp_path, end, position):
+    gds = cell_layouts["follower_clamps"]
+    progress(f"flattened follower_clamps with the shapes of its {end} dummy deleted")
+    problems = run(edit_layout(gds, tmp_path / gds.name, edit_flat_unit(position, lambda shape: shape.delete())))
+    assert any(f"no dummy at the {end} end" in problem for problem in problems), problems
+
+
+def test_flattened_unit_moved_fails(cell_layouts, tmp_path):
+    gds = cell_layouts["follower_clamps"]
+    step = kit.grid_dbu()
+    progress(f"flattened follower_clamps with the shapes of Q3 moved by {step} nm")
+    problems = run(edit_layout(gds, tmp_path / gds.name,
+                               edit_flat_unit(1, lambda shape: shape.transform(db.Trans(step, 0)))))
+    assert any("Q3 at x=" in problem and "are not mirror images" in problem for problem in problems), problems

@@ -166,11 +166,32 @@ def test_labelled_caps_pass(cell_layouts, tmp_path):
     assert run(labelled_caps(gds, tmp_path / "timing_cap.gds", block.timing_cap_size().top_nets)) == []
 
 
-def test_both_e1_units_in_one_column_fail(cell_layouts, tmp_path):
+def test_each_orientation_side_by_side_fails(cell_layouts, tmp_path):
     gds = cell_layouts["timing_cap"]
-    progress("timing_cap with both units whose top plate is E1 in the left column")
-    problems = run(labelled_caps(gds, tmp_path / "timing_cap.gds", (("E1", "E2"), ("E1", "E2"))))
+    progress("timing_cap in the order E1, E1, E2, E2")
+    problems = run(labelled_caps(gds, tmp_path / "timing_cap.gds", (("E1", "E1", "E2", "E2"),)))
     assert any("centroid" in problem for problem in problems), problems
+
+
+def test_timing_cap_is_one_abba_row(cell_layouts):
+    order = json.loads(cell_layouts["timing_cap"].with_suffix(".json").read_text())["parameters"]["order"]
+    progress(f"timing_cap order {order}")
+    assert order == [["dummy", "CT_E1", "CT_E2", "CT_E2", "CT_E1", "dummy"]]
+
+
+@pytest.mark.parametrize("end", ["left", "right"])
+def test_cap_dummy_deleted_at_either_end_fails(cell_layouts, tmp_path, end):
+    gds = cell_layouts["timing_cap"]
+
+    def delete(layout, top):
+        dummy, _ = unit_cells(layout, "cmim")
+        ends = sorted((instance for instance in instances(top, "cmim") if instance.cell_index == dummy.cell_index()),
+                      key=lambda instance: instance.trans.disp.x)
+        (ends[0] if end == "left" else ends[-1]).delete()
+
+    progress(f"timing_cap with its {end} dummy deleted")
+    problems = run(edit_layout(gds, tmp_path / gds.name, delete))
+    assert any(f"no dummy at the {end} end" in problem for problem in problems), problems
 
 
 @pytest.mark.parametrize("device", ["CT_E1", "CT_E2"])
@@ -195,9 +216,12 @@ def test_cap_unit_one_grid_step_off_fails(cell_layouts, tmp_path, device):
 
 def test_cap_arrangement_with_like_neighbours_is_refused():
     size = block.timing_cap_size()
-    progress("timing_cap size with E1 over E1")
+    progress("two-row cap array with E1 over E1")
     with pytest.raises(cells.CircuitError, match="column"):
         cells.CapArraySize(size.cell, size.side, size.dummy_width, (("E1", "E2"), ("E1", "E2"))).validate()
+    progress("two-row cap array with E1 beside E1")
+    with pytest.raises(cells.CircuitError, match="two-row"):
+        cells.CapArraySize(size.cell, size.side, size.dummy_width, (("E1", "E1"), ("E2", "E2"))).validate()
 
 
 def test_garbled_cap_record_fails(cell_layouts, tmp_path):

@@ -1,4 +1,5 @@
 # Relaxation clock tile tests
+import json
 from collections import Counter
 
 import klayout.db as db
@@ -7,6 +8,7 @@ import pytest
 from aeglay import kit
 from aeglay.blocks import relaxation_clock as block
 from aeglay.checks import labels, matching
+from aeglay.layout import pcell
 from aeglay.layout import relaxation_clock as tile
 from conftest import ROOT, draw, edit_layout, progress
 
@@ -122,10 +124,16 @@ def test_cell_off_the_grid_is_refused():
         tile.place({"first": (0.0, 0.0), "second": (10.002, 0.0)}, SIZES)
 
 
-def test_stacked_cell_beyond_its_base_is_refused():
-    progress("cover reaching 5 nm beyond the cell it lies over")
-    with pytest.raises(tile.TileError, match="reaches beyond"):
-        tile.place({"first": (0.0, 0.0), "cover": (6.005, 1.0)}, SIZES, {"cover": "first"})
+def test_stacked_cell_may_reach_beyond_its_base_but_not_over_another():
+    progress("cover reaching 5 nm beyond the cell it lies over, into free space")
+    boxes = tile.place({"first": (0.0, 0.0), "cover": (6.005, 1.0)}, SIZES, {"cover": "first"})
+    assert boxes["cover"].right == 10005
+    progress("cover reaching 5 nm over second")
+    with pytest.raises(tile.TileError, match="cover and second overlap"):
+        tile.place({"first": (0.0, 0.0), "second": (10.0, 0.0), "cover": (6.005, 1.0)}, SIZES, {"cover": "first"})
+    progress("cover stacked over a cell it does not touch")
+    with pytest.raises(tile.TileError, match="does not lie over it"):
+        tile.place({"first": (0.0, 0.0), "cover": (10.0, 1.0)}, SIZES, {"cover": "first"})
     progress("cover stacked over nothing it may cover")
     with pytest.raises(tile.TileError, match="cover and first overlap"):
         tile.place({"first": (0.0, 0.0), "cover": (1.0, 1.0)}, SIZES)
@@ -165,3 +173,48 @@ def test_tail_mirror_dummy_deleted_in_the_tile_fails(tile_layout, tmp_path, end)
     problems = matching.check(str(copy), str(copy.with_suffix(".json")))
     assert any(problem.startswith("tail_mirror:") and f"no dummy at the {end} end" in problem
                for problem in problems), problems
+
+
+@pytest.mark.parametrize("which", [0, -1])
+def test_tail_unit_moved_under_timing_cap_fails(tile_layout, tmp_path, which):
+    order = json.loads(tile_layout.with_suffix(".json").read_text())["parameters"]["primitives"]["tail_mirror"]
+    roles = order["parameters"]["order"][0]
+
+    def shift(layout, top):
+        mirror = layout.cell("tail_mirror")
+        units = sorted((instance for instance in mirror.each_inst() if instance.cell.name.startswith("nmosHV")),
+                       key=lambda instance: instance.trans.disp.x)
+        mine = [instance for instance, role in zip(units, roles) if role == "MT1"]
+        mine[which].transform(db.Trans(kit.grid_dbu(), 0))
+
+    progress(f"tile with unit {which} of MT1 under C_T moved by one grid step")
+    copy = edit_layout(tile_layout, tmp_path / "relaxation_clock.gds", shift)
+    problems = matching.check(str(copy), str(copy.with_suffix(".json")))
+    assert any(problem.startswith("tail_mirror:") and ("centroid of MT1" in problem or "differs from" in problem)
+               for problem in problems), problems
+
+
+def test_tail_mirror_row_lies_under_timing_cap(tile_layout):
+    record = json.loads(tile_layout.with_suffix(".json").read_text())["parameters"]
+    progress(f"stacked cells {record['stacked']}")
+    assert record["stacked"] == {"timing_cap": "tail_mirror"}
+    assert record["primitives"]["tail_mirror"]["parameters"]["rows"] == 1
+
+
+def test_units_beyond_the_cover_are_refused():
+    layout = pcell.new_layout()
+    unit = layout.create_cell("unit")
+    unit.shapes(pcell.layer_index(layout, "Activ")).insert(db.Box(0, 0, 9000, 16000))
+    lower = layout.create_cell("lower")
+    for column in range(3):
+        lower.insert(db.CellInstArray(unit.cell_index(), db.Trans(column * 9220, 0)))
+    upper = layout.create_cell("upper")
+    upper.shapes(pcell.layer_index(layout, "MIM")).insert(db.Box(0, -1000, 27440, 17000))
+    progress("three units under a MIM that spans them")
+    assert tile.covered(upper, (0, 0), lower, (0, 0)).right == 27440
+    progress("the cover 5 nm short of the last unit")
+    with pytest.raises(tile.TileError, match="beyond the MIM"):
+        tile.covered(upper, (5, 0), lower, (0, 0))
+    progress("a lower cell with no units")
+    with pytest.raises(tile.TileError, match="beyond the MIM"):
+        tile.covered(upper, (0, 0), layout.create_cell("empty"), (0, 0))

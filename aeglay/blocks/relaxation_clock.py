@@ -2,7 +2,8 @@
 
 from dataclasses import dataclass, field
 
-from aeglay.blocks.relaxation_core import CoreSize, add_core, micrometres, mirror_unit, npn, units
+from aeglay.blocks.devices import micrometres, mirror_unit, npn, units
+from aeglay.blocks.relaxation_core import CoreSize, add_core
 from aeglay.cells import (DUMMY, CapArraySize, DeviceRowSize, FoldedResistorSize, MirrorDevice, MirrorSize,
                           NpnGroupSize, ResistorArraySize, ResistorString, RowDevice)
 from aeglay.record import ARRAY, COMMON_CENTROID, MIRROR, RESISTOR_ARRAY
@@ -176,20 +177,30 @@ def relaxation_clock(size=ClockSize()):
 # Matched groups of the tile
 
 def tail_mirror_size(size=ClockSize()):
-    """The 16 / 8 um hv NMOS units on the gate line NG, the tails about the mirror's reference unit.
+    """The tails on the gate line NG in one row of 16 / 8 um hv NMOS units about the mirror's reference unit.
 
-    The rows are folded in three, so that the cell is about as wide as the tile's other groups. MCAS,
-    MNJ and MNG are units of the same size, but their gates are BR and J, so the tile places them.
+    MT1 and MT2 have five units each, which no fold into two rows can hold on one centroid, so the
+    matched row stays one row that C_T covers. The single units of the same mirror stand in tail_sources.
     """
     core = size.core
     devices = (MirrorDevice("MT1", core.tail_units, "E1"), MirrorDevice("MT2", core.tail_units, "E2"),
-               MirrorDevice("MR", core.reference_units, "D"),
-               MirrorDevice("MF1", core.follower_source_units, "B1"),
+               MirrorDevice("MR", core.reference_units, "D"))
+    return MirrorSize("tail_mirror", "nmos", core.mos_width, core.mos_length, "NG", "VSS", devices,
+                      matched=("MT1", "MT2"), centre="MR", rows=1)
+
+
+def tail_sources_size(size=ClockSize()):
+    """The single units of the tail mirror (follower, VCAS, replica and comparator sources) in a row of their own.
+
+    MCAS, MNJ and MNG are units of the same size, but their gates are BR and J, not NG, so the tile
+    places them.
+    """
+    core = size.core
+    devices = (MirrorDevice("MF1", core.follower_source_units, "B1"),
                MirrorDevice("MF2", core.follower_source_units, "B2"),
                MirrorDevice("MC", core.cascode_source_units, "VCAS"), MirrorDevice("MFR", 1, "BR"),
                MirrorDevice("MCT", size.output.tail_units, "CS"))
-    return MirrorSize("tail_mirror", "nmos", core.mos_width, core.mos_length, "NG", "VSS", devices,
-                      matched=("MT1", "MT2"), centre="MR", rows=3)
+    return MirrorSize("tail_sources", "nmos", core.mos_width, core.mos_length, "NG", "VSS", devices, rows=1)
 
 
 def bias_mirror_size(size=ClockSize()):
@@ -272,11 +283,11 @@ def reference_resistor_size(size=ClockSize()):
 
 
 def timing_cap_size(size=ClockSize()):
-    """C_T in a 2 x 2 array, the top plates of E1 on one diagonal and those of E2 on the other."""
+    """C_T in one ABBA row, the top plates E1, E2, E2, E1, so that it lies over the tail mirror's row."""
     core = size.core
     if core.capacitor_units != 4:
-        raise ValueError("timing_cap draws C_T as four units in two rows; give it a new arrangement")
-    return CapArraySize("timing_cap", core.capacitor_side, 3.0, (("E1", "E2"), ("E2", "E1")))
+        raise ValueError("timing_cap draws C_T as four units in one ABBA row; give it a new arrangement")
+    return CapArraySize("timing_cap", core.capacitor_side, 7.7, (("E1", "E2", "E2", "E1"),))
 
 
 def cascode_resistor_size(size=ClockSize()):
@@ -320,35 +331,38 @@ def device_row_size(cell, size=ClockSize()):
 
 # Floorplan of the tile, lower left corner of each cell's frame in um
 #
-# The core (npn rows, load strings and comparator) stands beside the tail mirror, which C_T covers, so
-# that E1, E2, B1 and B2 stay short. The logic sits beside the comparator and drives CLK at the right
-# edge. The bias rows fill the band above the tail mirror, and QREF, the widest row, closes the top.
+# The tail mirror's row runs along the bottom with C_T over it, so that the tails' drains rise to the
+# plates, and R_REF stands at its right end. The core (npn rows, load strings and comparator) stands
+# over the left end of C_T, where E1 and E2 leave it. The mirror's single units, with CY over them, and
+# the bias rows fill the right, the logic sits by the right edge, and QREF, the widest row, closes the top.
 
 FLOORPLAN = {
     "tail_mirror": (0.0, 0.0),
-    "timing_cap": (6.6, 6.1),
-    "npn_pair": (77.65, 0.0),
-    "cascode_pair": (77.65, 14.85),
-    "follower_clamps": (77.65, 29.05),
-    "load_strings": (77.65, 42.0),
-    "comparator_nmos": (99.3, 42.0),
-    "comparator_pmos": (99.3, 55.2),
-    "reference_resistor": (121.75, 0.0),
-    "sense_device": (0.0, 68.65),
-    "bias_mirror": (0.0, 74.15),
-    "nmos_logic": (85.1, 68.65),
-    "pmos_logic": (103.4, 68.65),
-    "nmos_bias": (85.1, 82.95),
-    "cascode_resistor": (135.4, 68.65),
+    "timing_cap": (-0.33, -0.12),
+    "reference_resistor": (125.0, 0.0),
+    "npn_pair": (0.0, 31.1),
+    "cascode_pair": (0.0, 45.95),
+    "follower_clamps": (0.0, 60.15),
+    "load_strings": (0.0, 73.1),
+    "comparator_nmos": (21.65, 73.1),
+    "comparator_pmos": (21.65, 86.3),
     "pmos_bias": (0.0, 98.4),
-    "bias_npn": (35.3, 98.4),
-    "reference_npn": (0.0, 114.5),
+    "tail_sources": (44.1, 31.1),
+    "bias_mirror": (44.1, 54.4),
+    "cascode_resistor": (135.6, 62.85),
+    "sense_device": (44.1, 78.6),
+    "nmos_bias": (44.1, 84.1),
+    "pmos_logic": (94.5, 84.1),
+    "nmos_logic": (117.3, 84.1),
+    "bias_npn": (94.5, 98.4),
+    "reference_npn": (0.0, 112.75),
 }
-# C_T lies over the tail mirror, with a VSS plane on Metal4 between them (architecture, The tile)
+# C_T lies over the tail mirror's row, with a VSS plane on Metal4 between them (architecture, The tile)
 STACKED = {"timing_cap": "tail_mirror"}
-LOOP_CAPACITOR = (87.0, 104.15)        # CY, lower left corner of its MIM, um
+LOOP_CAPACITOR = (100.0, 40.0)         # CY, lower left corner of its MIM, um
+LOOP_CAPACITOR_OVER = "tail_sources"   # the cell that CY lies over
 # Ports on the tile's edge, each at a height in um from the floorplan's origin
-PORT_PLACES = {"VDD": ("left", 50.0), "VSS": ("left", 30.0), "EN": ("right", 78.0), "CLK": ("right", 72.0)}
+PORT_PLACES = {"VDD": ("left", 50.0), "VSS": ("left", 30.0), "EN": ("right", 112.0), "CLK": ("right", 108.0)}
 
 
 def tile_cells():
@@ -357,6 +371,7 @@ def tile_cells():
     from aeglay import cells as primitive
     circuits = {
         "tail_mirror": primitive.mos_mirror(tail_mirror_size(size)),
+        "tail_sources": primitive.mos_mirror(tail_sources_size(size)),
         "bias_mirror": primitive.mos_mirror(bias_mirror_size(size)),
         "npn_pair": primitive.npn_pair(),
         "cascode_pair": primitive.npn_group(cascode_pair_size(size)),

@@ -2,14 +2,10 @@
 
 from dataclasses import dataclass
 
-from aeglay.cells import NPN_EMITTER_LENGTH, NPN_EMITTER_WIDTH
+from aeglay.blocks.devices import micrometres, mirror_unit, npn, units
 from aeglay.circuit import Circuit, CircuitError
 
 CORE_PORTS = ["VDD", "VSS", "IREF"]
-
-
-def micrometres(value):
-    return f"{value:g}u"
 
 
 @dataclass(frozen=True)
@@ -57,27 +53,12 @@ class CoreSize:
         return self.upper_units / (self.upper_units + self.lower_units)
 
 
-def npn(circuit, name, collector, base, emitter):
-    circuit.add(name, "npn13G2", [collector, base, emitter, "VSS"], Nx=1, le=NPN_EMITTER_LENGTH,
-                we=NPN_EMITTER_WIDTH)
-
-
-def units(circuit, name, count, add):
-    """Repeat one device 'count' times, named name_1, name_2 and so on."""
-    for index in range(1, count + 1):
-        add(f"{name}_{index}")
-
-
 def string(circuit, name, top, bottom, count, size):
     """Draw 'count' equal rppd units in series from top to bottom."""
     nodes = [top] + [f"{name}_N{index}" for index in range(1, count)] + [bottom]
     for index in range(count):
         circuit.add(f"{name}_{index + 1}", "rppd", [nodes[index], nodes[index + 1], "VSS"],
                     w=micrometres(size.resistor_width), l=micrometres(size.resistor_length))
-
-
-def mirror_unit(size):
-    return {"w": micrometres(size.mos_width), "l": micrometres(size.mos_length), "ng": 1}
 
 
 def add_core(circuit, size, gate):

@@ -91,38 +91,56 @@ def polygons(region_):
 
 # Units
 
+# The npn13G2 PCell draws its pSD ring 0.90 um beyond its TRANS marker on every side, and nothing further
+# out, so the marker widened by this much is the outline of the placed PCell
+NPN_OUTLINE_MARGIN_UM = 0.9
+
+
 def find_npn_units(layout, top, netlist, regions):
-    """Find every npn13G2 instance by its emitter windows and read the nets of its C, B and E labels."""
-    window_layer = layout.layer(*kit.layer("EmWind"))
+    """Find every npn13G2 by its TRANS marker and the emitter windows in it, and read the nets of its C, B
+    and E labels.
+
+    Only the drawn shapes are read, through the hierarchy or in a flat cell alike, so a layout that was
+    flattened is judged on the same geometry as the cell that holds the kit's PCells.
+    """
+    markers = polygons(region(layout, top, "TRANS"))
+    windows = region(layout, top, "EmWind")
+    stray = windows.outside(db.Region(markers))
+    if not stray.is_empty():
+        centre = stray.bbox().center()
+        raise MatchingError(f"emitter window at {um(centre.x)}, {um(centre.y)} um lies in no npn13G2 TRANS marker")
     text_layer = layout.layer(*kit.layer("TEXT.drawing"))
-    instances = {}
-    shapes = top.begin_shapes_rec(window_layer)
-    while not shapes.at_end():
-        key = (shapes.cell_index(), str(shapes.trans()))
-        entry = instances.setdefault(key, {"trans": shapes.trans(), "cell": shapes.cell_index(), "boxes": []})
-        entry["boxes"].append(shapes.shape().bbox().transformed(shapes.trans()))
-        shapes.next()
+    margin = round(NPN_OUTLINE_MARGIN_UM / kit.DBU_UM)
 
     units = []
-    for entry in instances.values():
-        windows = polygons(db.Region(entry["boxes"]).merged())
-        centre_x = sum(polygon.bbox().center().x for polygon in windows)
-        centre_y = sum(polygon.bbox().center().y for polygon in windows)
-        if centre_x % len(windows) or centre_y % len(windows):
-            raise MatchingError(f"npn13G2 at {um(centre_x / len(windows))}, {um(centre_y / len(windows))} um has "
+    for marker in markers:
+        inside = polygons(windows.inside(db.Region(marker)))
+        if not inside:
+            continue
+        centre_x = sum(polygon.bbox().center().x for polygon in inside)
+        centre_y = sum(polygon.bbox().center().y for polygon in inside)
+        if centre_x % len(inside) or centre_y % len(inside):
+            raise MatchingError(f"npn13G2 at {um(centre_x / len(inside))}, {um(centre_y / len(inside))} um has "
                                 f"its emitter centre off the database grid")
-        x, y = centre_x // len(windows), centre_y // len(windows)
-        owner = layout.cell(entry["cell"])
-        nets = {}
-        for text in owner.shapes(text_layer).each():
-            if not text.is_text() or text.text_string not in ("C", "B", "E"):
-                continue
-            point = entry["trans"] * db.Point(text.text.trans.disp.x, text.text.trans.disp.y)
-            metal = "Metal2" if text.text_string == "E" else "Metal1"
-            nets[text.text_string] = net_at(netlist, regions, metal, point)
-        if sorted(nets) != ["B", "C", "E"]:
+        x, y = centre_x // len(inside), centre_y // len(inside)
+        labels = {}
+        texts = top.begin_shapes_rec_touching(text_layer, marker.bbox())
+        while not texts.at_end():
+            shape = texts.shape()
+            if shape.is_text() and shape.text_string in ("C", "B", "E"):
+                point = texts.trans() * db.Point(shape.text.trans.disp.x, shape.text.trans.disp.y)
+                if marker.inside(point):
+                    labels.setdefault(shape.text_string, []).append(point)
+            texts.next()
+        if sorted(labels) != ["B", "C", "E"]:
             raise MatchingError(f"npn13G2 at {um(x)}, {um(y)} um shows no C, B and E labels")
-        frame = owner.bbox().transformed(entry["trans"])
+        if any(len(points) > 1 for points in labels.values()):
+            shown = ", ".join(f"{len(points)} {name}" for name, points in sorted(labels.items()))
+            raise MatchingError(f"npn13G2 at {um(x)}, {um(y)} um has {shown} labels in its TRANS marker, "
+                                f"so it is more than one device")
+        nets = {name: net_at(netlist, regions, "Metal2" if name == "E" else "Metal1", points[0])
+                for name, points in labels.items()}
+        frame = marker.bbox().enlarged(margin, margin)
         units.append(Unit(x, y, nets, extent=(frame.left, frame.right)))
     return sorted(units, key=lambda unit: (unit.y, unit.x))
 
@@ -158,13 +176,18 @@ def find_rppd_units(layout, top, netlist, regions):
 
 
 def find_cmim_units(layout, top, netlist, regions):
-    """Find every cap_cmim by its MIM layer and read the nets of its plates, TopMetal1 and Metal5."""
+    """Find every cap_cmim by its MIM shape and read the nets of its plates, TopMetal1 and Metal5.
+
+    Each merged MIM polygon is one capacitor, so a flat layout is read as the cell with the kit's PCells.
+    The PCell's Metal5 plate, its outline, encloses the MIM by the kit's rule Mim_c.
+    """
     units = []
-    for entry in instances_of(layout, top, "MIM"):
-        body = db.Region(entry["boxes"]).merged().bbox()
+    margin = kit.rule_dbu("Mim_c")
+    for polygon in polygons(region(layout, top, "MIM")):
+        body = polygon.bbox()
         centre = body.center()
         nets = {"T": net_at(netlist, regions, "TopMetal1", centre), "B": net_at(netlist, regions, "Metal5", centre)}
-        frame = entry["cell"].bbox().transformed(entry["trans"])
+        frame = body.enlarged(margin, margin)
         units.append(Unit(centre.x, centre.y, nets, "cmim", extent=(frame.left, frame.right)))
     return sorted(units, key=lambda unit: (unit.y, unit.x))
 

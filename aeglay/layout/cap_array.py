@@ -102,9 +102,26 @@ def build(layout, size):
 
     legs = {}
 
+    def bridge(column, row):
+        """Join two neighbours of like plates: the top plates on TopMetal1, the bottom plates on Metal5 below it."""
+        left_top, right_top = placed(column, row, "TopMetal1"), placed(column + 1, row, "TopMetal1")
+        left_metal5, right_metal5 = placed(column, row, "Metal5"), placed(column + 1, row, "Metal5")
+        middle = left_top.center().y // step * step
+        top_net, bottom_net = nets(column, row)
+        top_bar = db.Box(left_top.right - top_width, middle - top_width // 2 // step * step,
+                         right_top.left + top_width, middle - top_width // 2 // step * step + top_width)
+        pcell.rectangle(top, "TopMetal1", top_bar)
+        legs.setdefault(top_net, []).append(top_bar)
+        bottom_bar = db.Box(left_metal5.right - step, middle - metal5_width // 2 // step * step,
+                            right_metal5.left + step, middle - metal5_width // 2 // step * step + metal5_width)
+        pcell.rectangle(top, "Metal5", bottom_bar)
+
     # Joins across each column gap: the left top plate to the right bottom plate, low, and the other way, high
     for row in range(rows):
         for column in range(columns - 1):
+            if nets(column, row) == nets(column + 1, row):
+                bridge(column, row)
+                continue
             left_mim, right_mim = placed(column, row, "MIM"), placed(column + 1, row, "MIM")
             left_metal5, right_metal5 = placed(column, row, "Metal5"), placed(column + 1, row, "Metal5")
             left_top, right_top = placed(column, row, "TopMetal1"), placed(column + 1, row, "TopMetal1")

@@ -313,9 +313,13 @@ def second_pass(space, frame, least, most, gap, target_area):
         offset = quarter * pitch // 4 // step * step
         boxes = db.Region()
         for part in opened(space - grid_lines(frame, pitch, gap, offset), least).each():
-            box = largest_rectangle(part, least)
-            if box is not None:
-                boxes.insert(box)
+            # Two parts that the opening split apart at a narrow neck may still stand closer than the gap
+            room = opened(db.Region(part) - boxes.sized(gap), least)
+            for piece in room.each():
+                box = largest_rectangle(piece, least)
+                if box is not None:
+                    boxes.insert(box)
+                    break
         added += boxes
         space = (space - boxes.sized(gap)).merged()
     return added.merged()

@@ -6,11 +6,12 @@ import klayout.db as db
 
 from aeglay import kit
 from aeglay.blocks import relaxation_clock as block
-from aeglay.layout import device_row, pcell, router, tile_cells
+from aeglay.layout import device_row, guard_ring, pcell, router, tile_cells
 from aeglay.record import Pin, Primitive
 
 BUILDERS = {
     "tail_mirror": tile_cells.tail_mirror,
+    "tail_sources": tile_cells.tail_sources,
     "bias_mirror": tile_cells.bias_mirror,
     "npn_pair": tile_cells.npn_pair,
     "cascode_pair": tile_cells.cascode_pair,
@@ -39,6 +40,7 @@ SWITCHING = ("E1", "E2", "B1", "B2", "C1", "C2", "L1", "L2", "T1", "T2", "CS", "
              "CLKB", "CLK", "NA")
 SIDES = (("E1", "E2"), ("B1", "B2"), ("C1", "C2"), ("L1", "L2"), ("T1", "T2"))
 KEEPOUT = 1.0                # um
+TIE_STRIP = 2.0              # um, substrate ties over the tail mirror's ring
 
 
 def avoided(net):
@@ -58,8 +60,8 @@ class TileError(ValueError):
 def place(floorplan, sizes, stacked=None):
     """Frames in database units, refusing a corner off the grid or two cells that overlap.
 
-    A cell that stacked names lies over another cell on layers that cell does not use, so the two may
-    overlap, but the upper one must lie wholly inside the lower one.
+    A cell that stacked names lies over another cell on layers that cell does not use, so the two
+    must overlap. The upper cell may reach beyond the lower one, but not over any other cell.
     """
     stacked = stacked or {}
     step = kit.grid_dbu()
@@ -73,8 +75,8 @@ def place(floorplan, sizes, stacked=None):
     for upper, lower in stacked.items():
         if upper not in boxes or lower not in boxes:
             raise TileError(f"{upper} is stacked over {lower}, which the floorplan does not hold both of")
-        if not boxes[upper].inside(boxes[lower]):
-            raise TileError(f"{upper} is stacked over {lower} but reaches beyond it")
+        if not boxes[upper].overlaps(boxes[lower]):
+            raise TileError(f"{upper} is stacked over {lower} but does not lie over it")
     names = sorted(boxes)
     for index, first in enumerate(names):
         for second in names[index + 1:]:
@@ -85,14 +87,35 @@ def place(floorplan, sizes, stacked=None):
     return boxes
 
 
+def covered(upper_cell, upper_offset, lower_cell, lower_offset):
+    """Check that the MIM of the upper cell spans the Activ of every unit that the lower cell places.
+
+    The units are the lower cell's PCell instances, so its ring and tie strips do not count.
+    """
+    layout = upper_cell.layout()
+    mim = db.Region(upper_cell.begin_shapes_rec(pcell.layer_index(layout, "MIM"))).bbox().moved(*upper_offset)
+    activ = pcell.layer_index(layout, "Activ")
+    units = db.Box()
+    for instance in lower_cell.each_inst():
+        units += instance.cell.bbox_per_layer(activ).transformed(instance.trans)
+    units = units.moved(*lower_offset)
+    if units.empty() or not units.inside(mim):
+        raise TileError(f"the units of {lower_cell.name} span {router.box_text(units)}, beyond the MIM of "
+                        f"{upper_cell.name} at {router.box_text(mim)}")
+    return units
+
+
 def loop_capacitor(layout, top, corner):
-    """CY, its top plate Y led out on a TopMetal1 leg past its bottom plate, where a via stack reaches it."""
+    """CY, its top plate Y led out on a TopMetal1 leg past its bottom plate, where a via stack reaches it.
+
+    Return the pins, and the boxes of its MIM and of its plates with the leg.
+    """
     side = block.ClockSize().bias.loop_capacitor_side
     unit = pcell.pcell(layout, "cmim", w=f"{side}u", l=f"{side}u")
     x, y = (round(value / kit.DBU_UM) for value in corner)
     pcell.place(top, unit, x, y)
     plates = {name: db.Region(unit.begin_shapes_rec(pcell.layer_index(layout, name))).merged().bbox().moved(x, y)
-              for name in ("Metal5", "TopMetal1")}
+              for name in ("MIM", "Metal5", "TopMetal1")}
     step = kit.grid_dbu()
     width = kit.rule_dbu("TM1_a")
     middle = plates["TopMetal1"].center().y // step * step
@@ -102,20 +125,47 @@ def loop_capacitor(layout, top, corner):
     bottom = plates["Metal5"]
     return [("Y", router.Pin("TopMetal1", db.Box(end - width, leg.bottom, end, leg.top))),
             ("VSS", router.Pin("Metal5", db.Box(bottom.left, bottom.bottom, bottom.left + kit.snap_up(1.0),
-                                                bottom.top)))], bottom + leg
+                                                bottom.top)))], plates["MIM"], bottom + leg
+
+
+def tie_strip(top, frame, height=TIE_STRIP):
+    """Draw a strip of substrate ties along the top of a cell's ring, joined to the ring's Metal1 at both ends.
+
+    The strip lies in the channel under C_T's overhang, where the kit's fill cannot go, and brings the
+    tile's Activ to its density minimum.
+    """
+    step = kit.grid_dbu()
+    implant = kit.snap_up(0.1)
+    ring_top = frame.top - implant
+    bottom = ring_top + kit.snap_up(kit.rule("Act_b")) + kit.snap_up(0.1)
+    strip = db.Box(frame.left + implant, bottom, frame.right - implant, bottom + kit.dbu(height))
+    pcell.rectangle(top, "Activ", strip)
+    # Join the strip's implant to the ring's, which would otherwise stand under the pSD space apart
+    pcell.rectangle(top, "pSD", db.Box(strip.left - implant, ring_top, strip.right + implant, strip.top + implant))
+    pcell.rectangle(top, "Metal1", strip)
+    guard_ring.contact_row(top, strip.left + implant, strip.right - implant, strip.center().y // step * step, True)
+    reach = guard_ring.ring_width() // 2 // step * step
+    for left in (strip.left, strip.right - reach):
+        pcell.rectangle(top, "Metal1", db.Box(left, ring_top - reach, left + reach, strip.bottom))
+    return strip
+
+
+def plane_outline(cap_cell, offset):
+    """The box of the VSS plane under C_T: the bottom plates and the dummies' bar."""
+    layout = cap_cell.layout()
+    return db.Region(cap_cell.begin_shapes_rec(pcell.layer_index(layout, "Metal5"))).merged().bbox().moved(*offset)
 
 
 def vss_plane(top, cap_cell, offset, routed):
     """Draw the VSS plane on Metal4 under C_T's bottom plates, joined by Via4 to the dummies' bar.
 
-    Metal4 wider than 30 um needs slits (Slt.c.M4), and no slit may lie under MIM (Slt.e1), so the
-    plane is drawn as one strip under each column of plates, cut in the gaps between the columns.
-    Each strip is cut back by the wide-metal space (Mn.f) from Metal4 of any other net.
+    The plane is one solid sheet. Metal4 wider than 30 um needs slits (Slt.c.M4), and no slit may lie
+    under MIM (Slt.e1), so the one row of C_T keeps it under that width. It is cut back by the
+    wide-metal space (Mn.f) from Metal4 of any other net, which leaves openings only where a via stack
+    of another net passes.
     """
     layout = top.layout()
-    step = kit.grid_dbu()
-    metal5 = db.Region(cap_cell.begin_shapes_rec(pcell.layer_index(layout, "Metal5"))).merged()
-    outline = metal5.bbox().moved(*offset)
+    outline = plane_outline(cap_cell, offset)
     bar = db.Region(cap_cell.begin_shapes_rec(pcell.layer_index(layout, "Metal5.pin"))).bbox().moved(*offset)
     if bar.empty():
         raise TileError("timing_cap has no Metal5 pin for the dummies' bar, so the VSS plane cannot be joined")
@@ -127,37 +177,36 @@ def vss_plane(top, cap_cell, offset, routed):
         for layer, box in shapes.shapes:
             if layer == "Metal4":
                 (own if net == "VSS" else others).insert(box)
+    area = db.Region(outline)
     for polygon in own.merged().each():
         if polygon.bbox().overlaps(outline.enlarged(space, space)):
-            outline += polygon.bbox()
+            area.insert(polygon.bbox())
+    # Close gaps under the wide-metal space between the plane and VSS's own Metal4
+    area = area.merged().sized(space).sized(-space)
 
-    # Cut between the columns of MIM
-    mim = db.Region(cap_cell.begin_shapes_rec(pcell.layer_index(layout, "MIM"))).merged().moved(*offset)
-    columns = sorted({(polygon.bbox().left, polygon.bbox().right) for polygon in mim.each()})
-    cuts = db.Region()
-    for (_, right), (left, _) in zip(columns, columns[1:]):
-        if left - right < space:
-            raise TileError("the MIM columns of C_T stand too close to cut the VSS plane between them")
-        middle = (right + left) // 2 // step * step
-        cuts.insert(db.Box(middle - space // 2 // step * step, outline.bottom,
-                           middle - space // 2 // step * step + space, outline.top))
-
-    plane = (db.Region(outline) - cuts - others.sized(space)).merged()
+    plane = (area.merged() - others.sized(space)).merged()
     widest = max((min(polygon.bbox().width(), polygon.bbox().height()) for polygon in plane.each()), default=0)
     if widest > kit.dbu(30.0):
-        raise TileError(f"a strip of the VSS plane is {widest * kit.DBU_UM:.2f} um wide, over the 30 um that "
-                        f"needs no slit")
+        raise TileError(f"the VSS plane is {widest * kit.DBU_UM:.2f} um wide, over the 30 um that needs no slit")
     for polygon in plane.each():
         top.shapes(pcell.layer_index(layout, "Metal4")).insert(polygon)
 
-    # Via4 from each strip to the bar
-    count = 0
+    # Via4 from the plane to the bar, clear of the router's own Via4 into the bar
+    routed_vias = db.Region([box for shapes in routed.values() for layer, box in shapes.shapes if layer == "Via4"])
+    scratch = layout.create_cell(f"{top.name}_plane_vias")
     for polygon in plane.each():
         joint = bar & polygon.bbox()
-        if joint.width() > 0 and joint.height() > 0:
-            count += pcell.via_array(top, "Via4", joint, margin=kit.rule_dbu("Vn_c1"))
-    print(f"relaxation_clock: VSS plane of {plane.area() * kit.DBU_UM ** 2:.0f} um2 on Metal4 under C_T in "
-          f"{plane.count()} strips, {count} Via4 to the dummies' bar", flush=True)
+        least = kit.rule_dbu("Vn_a") + 2 * kit.rule_dbu("Vn_c1")
+        if not joint.empty() and joint.width() >= least and joint.height() >= least:
+            pcell.via_array(scratch, "Via4", joint, margin=kit.rule_dbu("Vn_c1"))
+    vias = db.Region(scratch.shapes(pcell.layer_index(layout, "Via4")))
+    vias = vias.outside(routed_vias.sized(kit.rule_dbu("Vn_b")))
+    layout.delete_cell(scratch.cell_index())
+    top.shapes(pcell.layer_index(layout, "Via4")).insert(vias)
+    count = vias.count()
+    holes = sum(polygon.holes() for polygon in plane.each())
+    print(f"relaxation_clock: VSS plane of {plane.area() * kit.DBU_UM ** 2:.0f} um2 on Metal4 under C_T, "
+          f"{plane.count()} sheet(s) with {holes} opening(s), {count} Via4 to the dummies' bar", flush=True)
     return plane
 
 
@@ -192,11 +241,19 @@ def build(layout, floorplan=None, stacked=None):
                 raise TileError(f"{name}: pin {pin.name} names no net")
             pins.setdefault(net, []).append(router.pin_from_record(pin, offset))
 
-    # CY beside the cells
-    cap_pins, cap_box = loop_capacitor(layout, top, block.LOOP_CAPACITOR)
-    for box in boxes.values():
-        if box.overlaps(cap_box):
-            raise TileError("CY overlaps a cell of the floorplan")
+    # C_T over the tail mirror's units, and ties along the mirror under C_T's overhang
+    for upper, lower in stacked.items():
+        covered(built[upper][0], offsets[upper], built[lower][0], offsets[lower])
+        tie_strip(top, boxes[lower])
+
+    # CY over the cell that LOOP_CAPACITOR_OVER names, clear of every other cell
+    cap_pins, cap_mim, cap_box = loop_capacitor(layout, top, block.LOOP_CAPACITOR)
+    below = block.LOOP_CAPACITOR_OVER
+    for name, box in boxes.items():
+        if name == below and not cap_box.inside(box):
+            raise TileError(f"CY reaches beyond {name}, which it lies over")
+        if name != below and box.overlaps(cap_box):
+            raise TileError(f"CY overlaps {name}")
     for net, pin in cap_pins:
         pins.setdefault(net, []).append(pin)
 
@@ -234,7 +291,20 @@ def build(layout, floorplan=None, stacked=None):
     nets = [router.Net(net, routed_pins[net], width=kit.dbu(SUPPLY_WIDTH) if net in LAST else 0,
                        avoid=avoided(net), keepout=kit.dbu(KEEPOUT)) for net in order]
     print(f"relaxation_clock: routing {len(nets)} nets of {sum(len(net.pins) for net in nets)} pins", flush=True)
-    routed = router.Router(top, area).route(nets)
+    # Keep Metal4 under C_T and CY for VSS, so that no other net runs beneath the plates
+    space = kit.rule_dbu("Mn_f")
+    tile_router = router.Router(top, area)
+    tile_router.obstacles["Metal4"].append(("reserved for VSS", cap_mim.enlarged(space, space)))
+    # Hold the tracks over CY's bottom plate for VSS, which routes last, as CY lies over a cell's wiring
+    for net, pin in cap_pins:
+        if net == "VSS":
+            for layer in (router.HORIZONTAL, router.VERTICAL):
+                tile_router.obstacles[layer].append(("reserved for VSS", pin.box.enlarged(space, space)))
+    for upper in stacked:
+        if upper == "timing_cap":
+            outline = plane_outline(built[upper][0], offsets[upper]).enlarged(space, space)
+            tile_router.obstacles["Metal4"].append(("reserved for VSS", outline))
+    routed = tile_router.route(nets)
 
     # VSS plane under C_T
     for upper in stacked:

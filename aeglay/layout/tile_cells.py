@@ -9,6 +9,10 @@ def tail_mirror(layout):
     return mos_mirror.build(layout, block.tail_mirror_size())
 
 
+def tail_sources(layout):
+    return mos_mirror.build(layout, block.tail_sources_size())
+
+
 def bias_mirror(layout):
     return mos_mirror.build(layout, block.bias_mirror_size())
 

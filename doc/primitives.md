@@ -143,7 +143,7 @@ signoff's LVS drops a device whose terminals all sit on one net. In the signoff 
 
 ## Matching check
 
-`aeglay/checks/matching.py` reads each cell's GDS and its record (`build/gds/CELL.json`). It finds every npn13G2 instance by its emitter windows, every MOS unit by its channel (gate poly over Activ), every rppd by its PolyRes body and every cap_cmim by its MIM. It traces the nets of each terminal through the gate poly and the metal stack up to TopMetal2, and names each unit by the device of the record whose nets it carries. An rppd unit is a unit of the string between two of whose consecutive nodes it sits. A unit with every terminal on the dummy net is a dummy. `make check-matching` runs it on every cell, and CI runs that target.
+`aeglay/checks/matching.py` reads each cell's GDS and its record (`build/gds/CELL.json`). It finds every npn13G2 by its TRANS marker and the emitter windows and C, B and E labels inside it, every MOS unit by its channel (gate poly over Activ), every rppd by its PolyRes body and every cap_cmim by its MIM. The npn13G2, MOS and cap_cmim units are found from the drawn shapes alone, so a copy of a cell flattened into its top cell is judged as the cell itself (tests/test_matching.py); an npn13G2's outline is its TRANS marker widened by the PCell's 0.9 um pSD ring, and a cap_cmim's is its MIM widened by the Metal5 enclosure Mim_c. The rppd finder still groups the PolyRes body and the Metal1 pins by PCell instance, so a flattened resistor cell stops with an error. It traces the nets of each terminal through the gate poly and the metal stack up to TopMetal2, and names each unit by the device of the record whose nets it carries. An rppd unit is a unit of the string between two of whose consecutive nodes it sits. A unit with every terminal on the dummy net is a dummy. `make check-matching` runs it on every cell, and CI runs that target.
 
 | check | passes when |
 |---|---|
