@@ -25,6 +25,9 @@ TURN_ON_FACTOR = 0.438          # epsilon of the turn-on current epsilon V_T / R
 SWITCH_DELAY = 2.228e-9         # t_s, the time each switch adds to a half period, s
 SAG_FACTOR = 1.099              # sigma of the sag sigma V_T of the conducting emitter before a switch
 EMITTER_CAPACITANCE = 20e-15    # C_E of each emitter node to ground, F, from the slope of the ramp
+# The VSS plane under C_T on the tile adds its bottom plates' capacitance to each emitter, the hand figure
+# of aeglay.checks.plane from the kit's Magic rules (tests/cases/plane_capacitance.csv)
+PLANE_CAPACITANCE = 84.5e-15
 MIRROR_LAMBDA = 0.0123          # relative change of a mirror output per volt of drain voltage
 MIRROR_VGS = 0.8025             # gate voltage of the mirror unit at its reference current, 27 C, tt
 MIRROR_VGS_SLOPE = -0.576e-3    # V/K
@@ -429,13 +432,14 @@ def block_reference(bias):
 
 
 def block(point_corner, temp, vdd=None, size=None):
-    """The core inside the whole block: the V_BE/R reference and the replica-biased mirror."""
+    """The core inside the whole block on its tile: the V_BE/R reference, the replica-biased mirror and the plane."""
     from aeglay.blocks.relaxation_clock import ClockSize
     size = size or ClockSize()
     reference = block_reference(size.bias)
     output = reference_current(reference, point_corner, temp) * size.bias.pmos_output_units \
         / size.bias.pmos_reference_units
-    return core(size.core, point_corner, temp, output, vdd, replica=True)
+    return core(size.core, point_corner, temp, output, vdd, replica=True,
+                emitter_capacitance=EMITTER_CAPACITANCE + PLANE_CAPACITANCE)
 
 
 def block_hand_ratio(simulated_mhz, point_corner, temp, vdd=None, size=None):

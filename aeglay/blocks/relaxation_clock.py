@@ -338,28 +338,28 @@ def device_row_size(cell, size=ClockSize()):
 
 FLOORPLAN = {
     "tail_mirror": (0.0, 0.0),
-    "timing_cap": (-0.33, -0.12),
-    "reference_resistor": (125.0, 0.0),
-    "npn_pair": (0.0, 31.1),
-    "cascode_pair": (0.0, 45.95),
-    "follower_clamps": (0.0, 60.15),
-    "load_strings": (0.0, 73.1),
-    "comparator_nmos": (21.65, 73.1),
-    "comparator_pmos": (21.65, 86.3),
-    "pmos_bias": (0.0, 98.4),
-    "tail_sources": (44.1, 31.1),
-    "bias_mirror": (44.1, 54.4),
-    "cascode_resistor": (135.6, 62.85),
-    "sense_device": (44.1, 78.6),
-    "nmos_bias": (44.1, 84.1),
-    "pmos_logic": (94.5, 84.1),
-    "nmos_logic": (117.3, 84.1),
-    "bias_npn": (94.5, 98.4),
-    "reference_npn": (0.0, 112.75),
+    "timing_cap": (-0.33, 0.0),
+    "reference_resistor": (124.1, 0.0),
+    "npn_pair": (0.0, 26.2),
+    "cascode_pair": (0.0, 40.75),
+    "follower_clamps": (0.0, 54.66),
+    "load_strings": (0.0, 67.29),
+    "comparator_nmos": (21.65, 67.29),
+    "comparator_pmos": (21.65, 80.16),
+    "pmos_bias": (0.0, 92.27),
+    "tail_sources": (44.1, 26.2),
+    "bias_mirror": (42.8, 49.5),
+    "cascode_resistor": (134.7, 62.85),
+    "sense_device": (44.1, 73.7),
+    "nmos_bias": (44.1, 79.2),
+    "pmos_logic": (94.5, 79.2),
+    "nmos_logic": (117.3, 79.2),
+    "bias_npn": (94.5, 93.2),
+    "reference_npn": (0.0, 106.28),
 }
 # C_T lies over the tail mirror's row, with a VSS plane on Metal4 between them (architecture, The tile)
 STACKED = {"timing_cap": "tail_mirror"}
-LOOP_CAPACITOR = (100.0, 40.0)         # CY, lower left corner of its MIM, um
+LOOP_CAPACITOR = (100.0, 35.1)         # CY, lower left corner of its MIM, um
 LOOP_CAPACITOR_OVER = "tail_sources"   # the cell that CY lies over
 # Ports on the tile's edge, each at a height in um from the floorplan's origin
 PORT_PLACES = {"VDD": ("left", 50.0), "VSS": ("left", 30.0), "EN": ("right", 112.0), "CLK": ("right", 108.0)}

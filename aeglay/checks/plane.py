@@ -85,6 +85,91 @@ def check(gds_path, record_path=None, cell="relaxation_clock"):
     return problems, figures
 
 
+# Hand figure of the plane
+
+RULES = {"plane_area": ("defaultoverlap", "allm5 metal5 allm4 metal4"),
+         "plane_edge": ("defaultsideoverlap", "allm5 metal5 allm4 metal4"),
+         "substrate_area": ("defaultareacap", "allm5 metal5"),
+         "substrate_edge": ("defaultperimeter", "allm5 metal5")}
+TOLERANCE = 0.3          # of the hand figure, either way
+
+
+def magic_rules(path=None):
+    """Metal5's capacitance to Metal4 and to the substrate, aF/um2 and aF/um, from the kit's Magic extraction rules.
+
+    The first extraction style of the file is read, as Magic takes it when none is named.
+    """
+    path = path or os.path.join(kit.pdk_root(), kit.KIT, "libs.tech", "magic", f"{kit.KIT}-extract.tech")
+    if not os.path.isfile(path):
+        raise PlaneError(f"no Magic extraction rules at {path}")
+    found, styles = {}, 0
+    for line in open(path, errors="replace"):
+        words = line.split()
+        if words[:1] == ["style"]:
+            styles += 1
+            if styles > 1:
+                break
+        for name, (keyword, layers) in RULES.items():
+            if name in found or words[:1] != [keyword]:
+                continue
+            if " ".join(words[1:-1]) == layers:
+                try:
+                    found[name] = float(words[-1])
+                except ValueError as error:
+                    raise PlaneError(f"{path}: cannot read '{line.strip()}'") from error
+    missing = sorted(set(RULES) - set(found))
+    if missing:
+        raise PlaneError(f"{path} gives no {', '.join(missing)} for Metal5")
+    return found
+
+
+def bottom_plates(gds_path, record_path=None, cell="relaxation_clock"):
+    """The area (um2) and edge length (um) of the Metal5 of E1 and of E2 under C_T's MIM and its gaps."""
+    record_path = record_path or os.path.splitext(str(gds_path))[0] + ".json"
+    try:
+        layout, top = matching.load(str(gds_path), cell)
+    except matching.MatchingError as error:
+        raise PlaneError(str(error)) from error
+    area = footprint(record_path, layout, top)
+    netlist, regions = matching.connectivity(layout, top)
+    plates = {net: db.Region() for net in STACK_NETS}
+    reach = kit.dbu(1.0)
+    for polygon in (matching.region(layout, top, "Metal5") & db.Region(area.enlarged(reach, reach))).each():
+        net = matching.net_at(netlist, regions, "Metal5", inner_point(polygon))
+        if net in plates:
+            plates[net].insert(polygon)
+    for net, region_ in plates.items():
+        if region_.is_empty():
+            raise PlaneError(f"no Metal5 of {net} lies under C_T")
+    return {net: (region_.merged().area() * kit.DBU_UM ** 2, region_.merged().perimeter() * kit.DBU_UM)
+            for net, region_ in plates.items()}
+
+
+def hand_figures(plates, rules):
+    """Each net's capacitance to the plane, to the substrate without it, and the difference, in fF."""
+    figures = {}
+    for net, (area, edge) in plates.items():
+        plane = (area * rules["plane_area"] + edge * rules["plane_edge"]) / 1000
+        substrate = (area * rules["substrate_area"] + edge * rules["substrate_edge"]) / 1000
+        figures[net] = {"plane": plane, "substrate": substrate, "added": plane - substrate}
+    return figures
+
+
+def compare(extracted, hand, tolerance=TOLERANCE):
+    """Problems where an extracted figure lies beyond the tolerance of its hand figure, both in fF by net."""
+    problems = []
+    for net in STACK_NETS:
+        if net not in extracted or net not in hand:
+            raise PlaneError(f"no figure of {net} to compare")
+        if hand[net] <= 0:
+            raise PlaneError(f"the hand figure of {net} is {hand[net]} fF")
+        ratio = extracted[net] / hand[net]
+        if abs(ratio - 1) > tolerance:
+            problems.append(f"{net}: the plane adds {extracted[net]:.1f} fF in extraction against {hand[net]:.1f} fF "
+                            f"by hand, a ratio of {ratio:.3f}")
+    return problems
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Only VSS lies on Metal4 under C_T, as one plane.")
     parser.add_argument("gds")

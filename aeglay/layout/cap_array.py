@@ -93,14 +93,14 @@ def build(layout, size):
 
     via, top_width, metal5_width = sizes["via"], sizes["top"], sizes["metal5"]
 
-    def stack(leg_from, tab_from, via_box, net_boxes):
+    def stack(leg_from, tab_from, via_box, net):
         """Draw a TopMetal1 leg from one plate, a Metal5 tab from another and the TopVia1 that joins them."""
         pcell.rectangle(top, "TopMetal1", leg_from)
         pcell.rectangle(top, "Metal5", tab_from)
         pcell.rectangle(top, "TopVia1", via_box)
-        net_boxes.append(leg_from)
+        tabs.setdefault(net, []).append(tab_from)
 
-    legs = {}
+    tabs = {}
 
     def bridge(column, row):
         """Join two neighbours of like plates: the top plates on TopMetal1, the bottom plates on Metal5 below it."""
@@ -111,7 +111,6 @@ def build(layout, size):
         top_bar = db.Box(left_top.right - top_width, middle - top_width // 2 // step * step,
                          right_top.left + top_width, middle - top_width // 2 // step * step + top_width)
         pcell.rectangle(top, "TopMetal1", top_bar)
-        legs.setdefault(top_net, []).append(top_bar)
         bottom_bar = db.Box(left_metal5.right - step, middle - metal5_width // 2 // step * step,
                             right_metal5.left + step, middle - metal5_width // 2 // step * step + metal5_width)
         pcell.rectangle(top, "Metal5", bottom_bar)
@@ -145,7 +144,7 @@ def build(layout, size):
                     tab = db.Box(left_metal5.right - step, via_box.bottom - sizes["metal5_enclosure"],
                                  via_right + sizes["metal5_enclosure"], via_box.top + sizes["metal5_enclosure"])
                     net = nets(column + 1, row)[0]
-                stack(leg, tab, via_box, legs.setdefault(net, []))
+                stack(leg, tab, via_box, net)
 
     # Joins across each row gap: a bottom plate to the top plate of the unit above it, in mid column
     for row in range(rows - 1):
@@ -161,7 +160,7 @@ def build(layout, size):
                          via_box.top + sizes["metal5_enclosure"])
             if tab.top + kit.rule_dbu("Mn_b") > upper_metal5.bottom:
                 raise kit.KitError(f"{size.cell}: the row gap is too small for its joins")
-            stack(leg, tab, via_box, legs.setdefault(nets(column, row + 1)[0], []))
+            stack(leg, tab, via_box, nets(column, row + 1)[0])
 
     # Dummies: both plates joined to a Metal5 strap outside each end of the rows, the straps joined below
     strap_width = metal5_width + 2 * kit.rule_dbu("TV1_c")
@@ -193,9 +192,20 @@ def build(layout, size):
     bar = db.Box(straps[0].left, bottom, straps[1].right, bottom + metal5_width)
     pcell.pin(top, "Metal5", size.dummy_net, bar)
 
-    # Pins: a TopMetal1 leg up out of the top plate of each net in the top row, the outermost one of each
+    # Pins of one row: the lower Metal5 tab of each net's joins, where a via stack from below reaches it
+    # between the plates. Both are the tab of a join to the right, so the two nets are reached alike, and
+    # they lie in different gaps, as far apart as the row allows.
     pins = {}
-    for column in range(columns):
+    if rows == 1:
+        if any(net not in tabs for net in size.nets):
+            raise kit.KitError(f"{size.cell}: the row has no join of each net in a gap to take a pin")
+        for net in size.nets:
+            tab = min(tabs[net], key=lambda box: (box.bottom, box.left))
+            pins[net] = ("Metal5", tab)
+            pcell.pin(top, "Metal5", net, tab)
+
+    # Pins of more rows: a TopMetal1 leg up out of the top plate of each net in the top row, the outermost one
+    for column in range(columns if rows > 1 else 0):
         net = nets(column, rows - 1)[0]
         plate = placed(column, rows - 1, "TopMetal1")
         x = (plate.center().x - top_width // 2) // step * step
@@ -206,15 +216,15 @@ def build(layout, size):
         pcell.rectangle(top, "TopMetal1", leg)
         pin_box = db.Box(leg.left, leg.top - top_width, leg.right, leg.top)
         pcell.pin(top, "TopMetal1", net, pin_box)
-        pins[net] = pin_box
+        pins[net] = ("TopMetal1", pin_box)
 
     # Record
     # The rows of the record's order run from the top, as those of the other primitives do
     order = [["dummy"] + [f"CT_{net}" for net in row] + ["dummy"] for row in reversed(size.top_nets)]
     record = Primitive(cell=top.name, parameters={"side": size.side, "dummy_width": size.dummy_width,
                                                    "order": order, "gap_um": spacing * kit.DBU_UM})
-    for net, box in pins.items():
-        record.pins.append(Pin(net, "TopMetal1", box_um(box)))
+    for net, (layer, box) in pins.items():
+        record.pins.append(Pin(net, layer, box_um(box)))
     record.pins.append(Pin(size.dummy_net, "Metal5", box_um(bar)))
     units = {}
     for row in size.top_nets:

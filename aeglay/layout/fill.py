@@ -48,7 +48,7 @@ NPN_NOFILL = ("Activ", "GatPoly", "Metal1", "Metal2")
 NOFILL_MARGIN = 2.0          # um around the MIM of C_T and around each npn's TRANS
 
 # Pieces of the second pass: least and most width and the space between them, in um
-PIECES = {"metal": (1.0, 4.4, 0.6), "top": (5.0, 10.0, 3.05)}
+PIECES = {"metal": (1.0, 4.4, 0.42), "top": (5.0, 10.0, 3.05)}
 MARGIN = 0.02                # fraction above a minimum that the second pass aims for
 
 FILL_CELL = "relaxation_clock_fill"

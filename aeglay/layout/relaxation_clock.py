@@ -6,7 +6,7 @@ import klayout.db as db
 
 from aeglay import kit
 from aeglay.blocks import relaxation_clock as block
-from aeglay.layout import device_row, guard_ring, pcell, router, tile_cells
+from aeglay.layout import device_row, pcell, router, tile_cells
 from aeglay.record import Pin, Primitive
 
 BUILDERS = {
@@ -27,7 +27,8 @@ for row_name in block.DEVICE_ROWS:
     BUILDERS[row_name] = (lambda name: lambda layout: device_row.build(layout, block.device_row_size(name)))(row_name)
 
 PORTS = ("VDD", "VSS", "EN", "CLK")
-MARGIN = 2.0                 # um of routing room around the cells
+MARGIN = 1.4                 # um of routing room around the cells; the routing grid starts here, and at 1.0, 1.2, 1.6 and 1.8 um a pin of this floorplan found no track
+PLANE_WINDOW = 1.0           # um around each of C_T's pins, where a via stack may pass the VSS plane
 SUPPLY_WIDTH = 0.6           # um, VDD and VSS wires
 # Timing and switching nets first, so that they take the shortest routes; the supplies last
 FIRST = ("E1", "E2", "B1", "B2", "C1", "C2", "T1", "T2", "L1", "L2", "NG", "VCAS")
@@ -40,7 +41,6 @@ SWITCHING = ("E1", "E2", "B1", "B2", "C1", "C2", "L1", "L2", "T1", "T2", "CS", "
              "CLKB", "CLK", "NA")
 SIDES = (("E1", "E2"), ("B1", "B2"), ("C1", "C2"), ("L1", "L2"), ("T1", "T2"))
 KEEPOUT = 1.0                # um
-TIE_STRIP = 2.0              # um, substrate ties over the tail mirror's ring
 
 
 def avoided(net):
@@ -128,35 +128,13 @@ def loop_capacitor(layout, top, corner):
                                                 bottom.top)))], plates["MIM"], bottom + leg
 
 
-def tie_strip(top, frame, height=TIE_STRIP):
-    """Draw a strip of substrate ties along the top of a cell's ring, joined to the ring's Metal1 at both ends.
-
-    The strip lies in the channel under C_T's overhang, where the kit's fill cannot go, and brings the
-    tile's Activ to its density minimum.
-    """
-    step = kit.grid_dbu()
-    implant = kit.snap_up(0.1)
-    ring_top = frame.top - implant
-    bottom = ring_top + kit.snap_up(kit.rule("Act_b")) + kit.snap_up(0.1)
-    strip = db.Box(frame.left + implant, bottom, frame.right - implant, bottom + kit.dbu(height))
-    pcell.rectangle(top, "Activ", strip)
-    # Join the strip's implant to the ring's, which would otherwise stand under the pSD space apart
-    pcell.rectangle(top, "pSD", db.Box(strip.left - implant, ring_top, strip.right + implant, strip.top + implant))
-    pcell.rectangle(top, "Metal1", strip)
-    guard_ring.contact_row(top, strip.left + implant, strip.right - implant, strip.center().y // step * step, True)
-    reach = guard_ring.ring_width() // 2 // step * step
-    for left in (strip.left, strip.right - reach):
-        pcell.rectangle(top, "Metal1", db.Box(left, ring_top - reach, left + reach, strip.bottom))
-    return strip
-
-
 def plane_outline(cap_cell, offset):
     """The box of the VSS plane under C_T: the bottom plates and the dummies' bar."""
     layout = cap_cell.layout()
     return db.Region(cap_cell.begin_shapes_rec(pcell.layer_index(layout, "Metal5"))).merged().bbox().moved(*offset)
 
 
-def vss_plane(top, cap_cell, offset, routed):
+def vss_plane(top, cap_cell, cap_record, offset, routed):
     """Draw the VSS plane on Metal4 under C_T's bottom plates, joined by Via4 to the dummies' bar.
 
     The plane is one solid sheet. Metal4 wider than 30 um needs slits (Slt.c.M4), and no slit may lie
@@ -166,9 +144,12 @@ def vss_plane(top, cap_cell, offset, routed):
     """
     layout = top.layout()
     outline = plane_outline(cap_cell, offset)
-    bar = db.Region(cap_cell.begin_shapes_rec(pcell.layer_index(layout, "Metal5.pin"))).bbox().moved(*offset)
-    if bar.empty():
-        raise TileError("timing_cap has no Metal5 pin for the dummies' bar, so the VSS plane cannot be joined")
+    bars = [router.pin_from_record(pin, offset).box for pin in cap_record.pins
+            if pin.name == "VSS" and pin.layer == "Metal5"]
+    if len(bars) != 1:
+        raise TileError(f"timing_cap has {len(bars)} Metal5 pins on VSS, not the one of the dummies' bar, so the "
+                        f"VSS plane cannot be joined")
+    bar = bars[0]
 
     # Keep the wide-metal space from other nets, and take in VSS's own Metal4 at the plane's edge
     space = kit.rule_dbu("Mn_f")
@@ -241,10 +222,9 @@ def build(layout, floorplan=None, stacked=None):
                 raise TileError(f"{name}: pin {pin.name} names no net")
             pins.setdefault(net, []).append(router.pin_from_record(pin, offset))
 
-    # C_T over the tail mirror's units, and ties along the mirror under C_T's overhang
+    # C_T over the tail mirror's units
     for upper, lower in stacked.items():
         covered(built[upper][0], offsets[upper], built[lower][0], offsets[lower])
-        tie_strip(top, boxes[lower])
 
     # CY over the cell that LOOP_CAPACITOR_OVER names, clear of every other cell
     cap_pins, cap_mim, cap_box = loop_capacitor(layout, top, block.LOOP_CAPACITOR)
@@ -302,14 +282,21 @@ def build(layout, floorplan=None, stacked=None):
                 tile_router.obstacles[layer].append(("reserved for VSS", pin.box.enlarged(space, space)))
     for upper in stacked:
         if upper == "timing_cap":
-            outline = plane_outline(built[upper][0], offsets[upper]).enlarged(space, space)
-            tile_router.obstacles["Metal4"].append(("reserved for VSS", outline))
+            # Open a window in the plane's reservation over each of C_T's own pins, for the stack that rises to it
+            outline = db.Region(plane_outline(built[upper][0], offsets[upper]).enlarged(space, space))
+            for net in ("E1", "E2"):
+                for pin in pins[net]:
+                    if pin.box.inside(outline.bbox()):
+                        window = pin.box.enlarged(kit.dbu(PLANE_WINDOW), kit.dbu(PLANE_WINDOW))
+                        outline -= db.Region(window)
+            for piece in outline.decompose_convex_to_region().each():
+                tile_router.obstacles["Metal4"].append(("reserved for VSS", piece.bbox()))
     routed = tile_router.route(nets)
 
     # VSS plane under C_T
     for upper in stacked:
         if upper == "timing_cap":
-            vss_plane(top, built[upper][0], offsets[upper], routed)
+            vss_plane(top, built[upper][0], built[upper][1], offsets[upper], routed)
 
     # A label of every net in the top cell, on its largest wire or, for a net inside one cell, on its pin
     labels = {}
