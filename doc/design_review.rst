@@ -146,14 +146,14 @@ These three findings are those of the plan's fourth review (Design review of the
      - The 2 x 2 C_T cannot lie over the tail mirror, whose tails cannot fold. Five units in two rows or two columns leave an odd offset sum, so the mirror stays one row 178.38 um long, the array covers only part of it, and a flat placement reaches 19,800 to 20,300 um2.
      - high
      - C_T is drawn as one ABBA row over the one-row mirror, and the cells' ring and bus overheads are compacted.
-     - The tile takes another way (doc/relaxation_clock.md, Layout). The mirror folds into three rows, where five columns hold MT1, MT2 and MR on one centroid and single units fill the slots left, and the 2 x 2 C_T lies wholly over the 76.16 x 67.14 um mirror. With the compacted cells the tile measures 18,296 um2, and the area row is met in the signoff run of 2026-12-23. The matching check passes on the folded mirror and on C_T over it, in the cells and in the tile.
+     - C_T is one ABBA row of its four units with 7.7 um dummies over the tail mirror's one row of eleven matched units, and the mirror's single units stand in ``tail_sources`` with CY over them (doc/relaxation_clock.md, Layout). The tile builder refuses C_T where its MIM does not span every unit of the mirror (``test_units_beyond_the_cover_are_refused``). The matching check passes on the one-row C_T and on the mirror under it, fails with either dummy of C_T deleted, with C_T in the order E1, E1, E2, E2, and with one MT1 unit under C_T moved by one grid step on the tile (tests/test_passives.py, tests/test_tile.py). The cells now come to 14,507 um2 against 17,069 um2 first drawn (doc/primitives.md), and the tile measures 16,930 um2 in signoff on commit d63e3dc, under the plan's 17,000 um2.
    * - 18
      - Shared guard-ring sides break the ring check both ways: two frames with a common side merge into one polygon with two holes, and one frame around both groups passes.
      - medium
      - Rings stay separate, 0.21 um apart or more.
-     - Every cell of the tile keeps its own ring, at least 1.5 um from its neighbour's. The matching check on the tile finds each group's own ring (``test_tile_matching_passes``), and ring_deleted is caught on the tile as on the cells.
+     - Every cell of the tile keeps its own ring, at least 0.9 um from its neighbour's (``bias_mirror`` and ``reference_resistor``). The matching check on the tile finds each group's own ring (``test_tile_matching_passes``), and ring_deleted is caught on the tile as on the cells.
    * - 19
      - The VSS plane's effect on the frequency is overstated: 84 fF per emitter net lowers the frequency by 1.4 %, not 2.5 %.
      - low
      - The plan states 84 fF and 1.4 %, and the hand analysis takes the plane into C_E.
-     - By hand from Magic's extraction rules, E1's bottom plates over the plane give 84.6 fF, and the extraction gives E1 110.0 fF to VSS, the rest being its wiring. Taking out every capacitor of E1 and E2 raised the extracted frequency at tt, 27 C by 2.8 %, which holds the plane, the 46 fF between E1 and E2 and the wiring (doc/relaxation_clock.md, Layout). The hand analysis does not take C_E from the extraction yet, so hand_formula misses (open row ``relaxation_clock:spec:hand_formula``).
+     - By hand from Magic's extraction rules, the bottom plates over the plane give 84.5 fF for E1 and 84.4 fF for E2. The plane adds 80.0 and 80.4 fF to VSS in signoff's extraction against 71.2 and 71.1 fF by hand (the plane less the substrate it replaces), and ``test_plane_hand_figure_matches_extraction`` holds them within 30 %, failing the figures doubled and halved (tests/test_plane.py, doc/relaxation_clock.md, VSS plane). The analysis takes the plane into C_E of the block (``PLANE_CAPACITANCE``) and shifts by -1.32 % at tt, 27 C, while the extracted netlists with and without the plane read 8.787 and 8.836 MHz, -0.55 %.

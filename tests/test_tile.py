@@ -146,7 +146,7 @@ def test_block_floorplan_places_every_schematic_device_once():
         schematic[device.name] += 1
     progress(f"{sum(placed.values())} placed devices against {sum(schematic.values())} in the schematic")
     assert sum(placed.values()) == sum(schematic.values())
-    assert set(block.FLOORPLAN) == set(tile.BUILDERS)
+    assert set(block.FLOORPLAN) | set(block.STACKED) == set(tile.BUILDERS)
 
 
 # Matching on the tile

@@ -338,7 +338,6 @@ def device_row_size(cell, size=ClockSize()):
 
 FLOORPLAN = {
     "tail_mirror": (0.0, 0.0),
-    "timing_cap": (-0.33, 0.0),
     "reference_resistor": (124.1, 0.0),
     "npn_pair": (0.0, 26.2),
     "cascode_pair": (0.0, 40.75),
@@ -357,7 +356,8 @@ FLOORPLAN = {
     "bias_npn": (94.5, 93.2),
     "reference_npn": (0.0, 106.28),
 }
-# C_T lies over the tail mirror's row, with a VSS plane on Metal4 between them (architecture, The tile)
+# C_T lies over the tail mirror's row, with a VSS plane on Metal4 between them (architecture, The tile). The
+# tile centres its MIM over the mirror's units, so it has no corner of its own.
 STACKED = {"timing_cap": "tail_mirror"}
 LOOP_CAPACITOR = (100.0, 35.1)         # CY, lower left corner of its MIM, um
 LOOP_CAPACITOR_OVER = "tail_sources"   # the cell that CY lies over

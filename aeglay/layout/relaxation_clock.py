@@ -27,8 +27,10 @@ for row_name in block.DEVICE_ROWS:
     BUILDERS[row_name] = (lambda name: lambda layout: device_row.build(layout, block.device_row_size(name)))(row_name)
 
 PORTS = ("VDD", "VSS", "EN", "CLK")
-MARGIN = 1.4                 # um of routing room around the cells; the routing grid starts here, and at 1.0, 1.2, 1.6 and 1.8 um a pin of this floorplan found no track
-PLANE_WINDOW = 1.0           # um around each of C_T's pins, where a via stack may pass the VSS plane
+# Routing room around the cells, um. The routing grid starts at its edge, and at 1.0, 1.2, 1.6 and 1.8 um
+# a pin of this floorplan found no free track.
+MARGIN = 1.4
+PLANE_WINDOW = 1.0           # um around each pin of E1 and E2 under C_T, where a via stack may pass the plane
 SUPPLY_WIDTH = 0.6           # um, VDD and VSS wires
 # Timing and switching nets first, so that they take the shortest routes; the supplies last
 FIRST = ("E1", "E2", "B1", "B2", "C1", "C2", "T1", "T2", "L1", "L2", "NG", "VCAS")
@@ -87,18 +89,39 @@ def place(floorplan, sizes, stacked=None):
     return boxes
 
 
-def covered(upper_cell, upper_offset, lower_cell, lower_offset):
-    """Check that the MIM of the upper cell spans the Activ of every unit that the lower cell places.
-
-    The units are the lower cell's PCell instances, so its ring and tie strips do not count.
-    """
-    layout = upper_cell.layout()
-    mim = db.Region(upper_cell.begin_shapes_rec(pcell.layer_index(layout, "MIM"))).bbox().moved(*upper_offset)
-    activ = pcell.layer_index(layout, "Activ")
+def unit_span(cell):
+    """The box of the Activ of a cell's PCell instances, its units, in the cell's coordinates; rings and ties do not count."""
+    activ = pcell.layer_index(cell.layout(), "Activ")
     units = db.Box()
-    for instance in lower_cell.each_inst():
+    for instance in cell.each_inst():
         units += instance.cell.bbox_per_layer(activ).transformed(instance.trans)
-    units = units.moved(*lower_offset)
+    return units
+
+
+def mim_span(cell):
+    return db.Region(cell.begin_shapes_rec(pcell.layer_index(cell.layout(), "MIM"))).bbox()
+
+
+def centred_corner(upper_cell, lower_cell, lower_corner):
+    """The corner in um of the upper cell's frame that puts the centre of its MIM over the centre of the lower cell's units."""
+    units, mim = unit_span(lower_cell), mim_span(upper_cell)
+    if units.empty() or mim.empty():
+        raise TileError(f"{upper_cell.name} has no MIM or {lower_cell.name} no units to centre it over")
+    step = kit.grid_dbu()
+    lower_frame, upper_frame = lower_cell.bbox(), upper_cell.bbox()
+    corner = []
+    for lower_at, unit_middle, lower_edge, mim_middle, upper_edge in (
+            (lower_corner[0], units.center().x, lower_frame.left, mim.center().x, upper_frame.left),
+            (lower_corner[1], units.center().y, lower_frame.bottom, mim.center().y, upper_frame.bottom)):
+        shift = unit_middle - lower_edge - (mim_middle - upper_edge)
+        corner.append(lower_at + round(shift / step) * step * kit.DBU_UM)
+    return tuple(round(value, 3) for value in corner)
+
+
+def covered(upper_cell, upper_offset, lower_cell, lower_offset):
+    """Check that the MIM of the upper cell spans the Activ of every unit that the lower cell places."""
+    mim = mim_span(upper_cell).moved(*upper_offset)
+    units = unit_span(lower_cell).moved(*lower_offset)
     if units.empty() or not units.inside(mim):
         raise TileError(f"the units of {lower_cell.name} span {router.box_text(units)}, beyond the MIM of "
                         f"{upper_cell.name} at {router.box_text(mim)}")
@@ -193,9 +216,13 @@ def vss_plane(top, cap_cell, cap_record, offset, routed):
 
 def build(layout, floorplan=None, stacked=None):
     """Draw every cell of the floorplan, CY and the ports, and join them with the router."""
-    floorplan = floorplan or block.FLOORPLAN
+    floorplan = dict(floorplan or block.FLOORPLAN)
     stacked = block.STACKED if stacked is None else stacked
-    missing = sorted(set(BUILDERS) - set(floorplan))
+    placed_twice = sorted(set(stacked) & set(floorplan))
+    if placed_twice:
+        raise TileError(f"{', '.join(placed_twice)} lie over another cell, which places them; leave them out of "
+                        f"the floorplan")
+    missing = sorted(set(BUILDERS) - set(floorplan) - set(stacked))
     unknown = sorted(set(floorplan) - set(BUILDERS))
     if missing or unknown:
         raise TileError(f"the floorplan lacks {', '.join(missing) or 'nothing'} and has no generator for "
@@ -204,9 +231,15 @@ def build(layout, floorplan=None, stacked=None):
 
     # Cells
     built = {}
-    for name in floorplan:
+    for name in list(floorplan) + list(stacked):
         print(f"relaxation_clock: drawing {name}", flush=True)
         built[name] = BUILDERS[name](layout)
+
+    # Centre each stacked cell's MIM over the units of the cell below it
+    for upper, lower in stacked.items():
+        if lower not in floorplan:
+            raise TileError(f"{upper} is stacked over {lower}, which the floorplan does not hold")
+        floorplan[upper] = centred_corner(built[upper][0], built[lower][0], floorplan[lower])
     sizes = {name: (cell.bbox().width(), cell.bbox().height()) for name, (cell, _) in built.items()}
     boxes = place(floorplan, sizes, stacked)
     pins, offsets = {}, {}
@@ -282,7 +315,8 @@ def build(layout, floorplan=None, stacked=None):
                 tile_router.obstacles[layer].append(("reserved for VSS", pin.box.enlarged(space, space)))
     for upper in stacked:
         if upper == "timing_cap":
-            # Open a window in the plane's reservation over each of C_T's own pins, for the stack that rises to it
+            # Open a window in the plane's reservation around every pin of E1 and E2 under C_T, C_T's own
+            # included, for the stacks that rise to them
             outline = db.Region(plane_outline(built[upper][0], offsets[upper]).enlarged(space, space))
             for net in ("E1", "E2"):
                 for pin in pins[net]:

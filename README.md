@@ -45,6 +45,8 @@ The project needs the `signoff` command, which is its sign-off. It runs the kit'
 | `make fixtures` | runs again every deck whose table lies in `tests/cases` |
 | `make mc` | runs the oscillation bench at tt with 300 Monte Carlo samples (`RUNS=`, `SEED=`, `CORES=`) and writes a report with duty and frequency histograms to `build/mc` (doc/benches.md, Monte Carlo) |
 | `make check-fill` | fails where a fill shape of the filled tile lies within 2 um of a timing net (doc/relaxation_clock.md, Fill) |
+| `make check-plane` | fails where a net other than VSS lies on Metal4 under C_T, or the VSS plane there has an opening without a via stack of E1 or E2 (doc/relaxation_clock.md, VSS plane) |
+| `build/venv/bin/python scripts/plane_capacitance.py` | extracts the filled tile with and without the VSS plane and writes E1 and E2 to VSS, with the hand figures, to tests/cases/plane_capacitance.csv |
 | `make route-cases` | routes the 20 generated routing cases, checks them for opens and shorts and runs the kit's DRC on them (doc/router.md) |
 | `make pictures` | draws the pictures of the primitive cells in doc/primitives.md and of the tile in doc/relaxation_clock.md from their GDS |
 | `make plots` | draws the datasheet plots doc/frequency_temperature.png and doc/duty_samples.png from the last `signoff run` |

@@ -2,21 +2,32 @@
 
 The relaxation clock's tile is built from matched groups that aeglay draws as cells of their own, each with its schematic, its record and its own DRC, LVS and extraction in `signoff run`. This guide covers the transistor groups (the npn13G2 rows and the interdigitated hv MOS mirrors) and the passives (the rppd arrays and the cap_cmim timing capacitor). The tile places these cells and joins them.
 
-| cell | devices | matched as | size (um) | area (um2) |
-|---|---|---|---|---|
-| `npn_pair` | Q1, Q2, two units each | common centroid, ABBA | 42.60 x 13.35 | 568.71 |
-| `cascode_pair` | Q5, Q6, two units each | common centroid, ABBA | 42.60 x 12.71 | 541.45 |
-| `follower_clamps` | Q3, Q4, D1, D2, one unit each | mirror images about the row's centre | 42.60 x 11.43 | 486.92 |
-| `reference_npn` | QREF, eight units of Nx = 4 | one array | 124.90 x 11.43 | 1427.6 |
-| `bias_npn` | QRF, DW1, DW2, one unit each | unmatched neighbours | 35.90 x 12.07 | 433.31 |
-| `tail_mirror` | MT1 x 5, MT2 x 5, MR, MF1, MF2, MC, MFR, MCT x 2, 16 / 8 um hv NMOS | MT1 and MT2 on one centroid, MR at it | 76.16 x 67.14 | 5113.4 |
-| `bias_mirror` | MP0 x 8, MPO x 8, MPY, MPW, MPS x 4, 4 / 4 um hv PMOS | MP0 and MPO on one centroid | 80.40 x 22.72 | 1826.7 |
-| `load_strings` | R_A1, R_B1, R_A2, R_B2, 2 + 3 units of 1 x 15.2 um rppd a side | R_A1 and R_A2, and R_B1 and R_B2, on the row's centre | 20.12 x 23.78 | 478.45 |
-| `reference_resistor` | R_REF, eight units of 1 x 54.67 um rppd in series | one array | 16.04 x 61.33 | 983.73 |
-| `cascode_resistor` | R_CAS, 0.5 x 155 um rppd folded by three bends | none | 5.38 x 43.22 | 232.52 |
-| `timing_cap` | C_T, four cap_cmim units of 22.355 um | the two units whose top plate is E1 with the two whose top plate is E2, on one centroid | 62.97 x 54.98 | 3461.5 |
+| cell | devices | matched as | size (um) | area (um2) | first drawn (um2) |
+|---|---|---|---|---|---|
+| `npn_pair` | Q1, Q2, two units each | common centroid, ABBA | 42.60 x 13.35 | 568.71 | 812.01 |
+| `cascode_pair` | Q5, Q6, two units each | common centroid, ABBA | 42.60 x 12.71 | 541.45 | 751.25 |
+| `follower_clamps` | Q3, Q4, D1, D2, one unit each | mirror images about the row's centre | 42.60 x 11.43 | 486.92 | 629.73 |
+| `reference_npn` | QREF, eight units of Nx = 4 | one array | 124.90 x 11.43 | 1427.6 | 1823.9 |
+| `bias_npn` | QRF, DW1, DW2, one unit each | unmatched neighbours | 35.90 x 12.07 | 433.31 | 583.9 |
+| `tail_mirror` | MT1 x 5, MT2 x 5, MR, 16 / 8 um hv NMOS | MT1 and MT2 on one centroid, MR at it | 122.26 x 23.08 | 2821.8 | 4819.8 with the single units |
+| `tail_sources` | MF1, MF2, MC, MFR, MCT x 2, the same unit on NG | none | 76.16 x 21.80 | 1660.3 | in `tail_mirror` |
+| `bias_mirror` | MP0 x 8, MPO x 8, MPY, MPW, MPS x 4, 4 / 4 um hv PMOS | MP0 and MPO on one centroid | 80.40 x 22.72 | 1826.7 | 2328.8 |
+| `load_strings` | R_A1, R_B1, R_A2, R_B2, 2 + 3 units of 1 x 15.2 um rppd a side | R_A1 and R_A2, and R_B1 and R_B2, on the row's centre | 20.12 x 23.78 | 478.45 | 640.57 |
+| `reference_resistor` | R_REF, eight units of 1 x 54.67 um rppd in series | one array | 16.04 x 61.33 | 983.73 | 1109.6 |
+| `cascode_resistor` | R_CAS, 0.5 x 155 um rppd folded by three bends | none | 5.38 x 43.22 | 232.52 | 314.23 |
+| `timing_cap` | C_T, four cap_cmim units of 22.355 um | the two units whose top plate is E1 with the two whose top plate is E2, on one centroid, in one ABBA row | 122.93 x 24.78 | 3045.5 | 3255.0 as 2 x 2 |
 
-The areas are signoff's `CELL.area_um2` figures from `signoff run signoff/relaxation_clock.toml` on 2026-12-23 (signoff 1.6c), on the cells of commit a88cdba. For the tile the cells were compacted: every bus is 0.4 um wide at the wide-line space (Mn.e), each ring stands 0.6 um outside what its cell holds, the tail mirror is folded into three rows, and the legs of C_T's top plates reach 3.3 um further out, to leave room for their via stacks.
+The areas are signoff's `CELL.area_um2` figures from `signoff run signoff/relaxation_clock.toml --only drc,lvs,pex` on 2026-12-24 (signoff 1.6c), on the cells of commit d63e3dc. The first-drawn areas are the same figures of 2026-12-23 on the cells of commit 2c96d00, 17,069 um2 in all, against 14,507 um2 now. The cells were compacted for the tile: every bus is 0.4 um wide at the wide-line space (Mn.e), and each ring stands 0.6 um outside what its cell holds, where it stood 1 um outside. Guard rings stay separate, so neighbouring cells keep at least the Activ space (Act.b, 0.21 um) between their rings.
+
+The npn13G2 cells now take 1.64 to 1.99 times the bounding box of their units, dummies included, where they took 2.1 to 2.8 times. Nearly all of what remains is height: each cell is 2.4 um wider than its row, and 4.3 to 6.2 um taller, from the buses above and below the row and the ring.
+
+| cell | units | bounding box of the units (um2) | cell over units |
+|---|---|---|---|
+| `npn_pair` | 6 | 40.20 x 7.11 = 285.8 | 1.99 |
+| `cascode_pair` | 6 | 285.8 | 1.89 |
+| `follower_clamps` | 6 | 285.8 | 1.70 |
+| `reference_npn` | 10 | 122.50 x 7.11 = 871.0 | 1.64 |
+| `bias_npn` | 5 | 33.50 x 7.11 = 238.2 | 1.82 |
 
 The pictures below are written from each cell's GDS by `make pictures` (scripts/layout_picture.py, in KLayout with the kit's layer colours).
 
@@ -52,6 +63,8 @@ To draw a row of another size, you give `NpnGroupSize` the cell name, the Nx, th
 
 ![tail_mirror](primitives_tail_mirror.png)
 
+![tail_sources](primitives_tail_sources.png)
+
 ![bias_mirror](primitives_bias_mirror.png)
 
 `aeglay/layout/mos_mirror.py` draws a mirror of sg13_hv_nmos or sg13_hv_pmos units from the kit's nmosHV and pmosHV PCells (ng = 1), from an `aeglay.cells.MirrorSize`: the unit (w, l), the devices with their unit counts and drain nets, the common gate and source nets, the matched devices, a centre unit and the number of rows.
@@ -62,13 +75,12 @@ The matched devices fill a block of slots, the same columns in every row. The bl
 
 | cell | rows, left to right |
 |---|---|
-| `tail_mirror` | dummy MCT MF1 MT1 MT2 MT1 MT2 dummy |
-| | dummy MCT MT1 MT2 MR MF2 MC dummy |
-| | dummy dummy MT2 MFR MT1 MT2 MT1 dummy |
+| `tail_mirror` | dummy MT1 MT2 MT1 MT2 MT2 MR MT1 MT2 MT1 MT1 MT2 dummy |
+| `tail_sources` | dummy MF1 MF2 MC MFR MCT MCT dummy |
 | `bias_mirror` | dummy MPY MPW MP0 MPO MP0 MPO MP0 MPO MP0 MPO MPS dummy |
 | | dummy MPS MPS MPO MP0 MPO MP0 MPO MP0 MPO MP0 MPS dummy |
 
-The record of each cell holds these rows (`parameters.order`). `tail_mirror` is folded into three rows of a block five columns wide, so that it is about as wide as the tile's other cells and C_T can lie over it (doc/relaxation_clock.md, Layout). MF1, MF2, MC and MFR take the four slots of the block that MT1 and MT2 leave. They are the same 16 / 8 um unit on NG, so every tail unit sees the same neighbours. With more than one row, a strip of ties under each row's source rail keeps the middle rows within the latch-up distance. MCAS, MNJ and MNG are units of the same size, but their gates are BR and J, not NG, so the tile places them.
+The record of each cell holds these rows (`parameters.order`). MT1 and MT2 have five units each, and five units in two rows cannot sum to a zero offset, so the tails stay one matched row of eleven units with MR at its centre, over which C_T lies in the tile (doc/relaxation_clock.md, Layout). The single units of the same mirror (MF1, MF2, MC, MFR and the comparator's tail MCT) are the same 16 / 8 um unit on NG and stand in `tail_sources`, a row of their own, over which the tile places CY. MCAS, MNJ and MNG are units of the same size, but their gates are BR and J, not NG, so the tile places them in a device row. With more than one row, a strip of ties under each row's source rail keeps the middle rows within the latch-up distance.
 
 ### Wiring
 
@@ -82,7 +94,7 @@ The ring around a mirror is its row of ties: pSD Activ (a substrate tie) around 
 
 ### Dummies in LVS
 
-signoff's LVS drops a MOS device whose gate, drain and source are on one net, and it dropped the npn13G2 dummies, whose terminals are all on VSS, in the same way. The schematics that aeglay writes for these cells (`aeglay.cells.mos_mirror`, `aeglay.cells.npn_group`) therefore leave the dummies out. In the signoff run above, LVS matched 17 devices of the 19 units drawn in `tail_mirror` and 22 of the 26 drawn in `bias_mirror`, the two and four dummies dropped, and likewise every npn13G2 cell without its two dummies.
+signoff's LVS drops a MOS device whose gate, drain and source are on one net, and it dropped the npn13G2 dummies, whose terminals are all on VSS, in the same way. The schematics that aeglay writes for these cells (`aeglay.cells.mos_mirror`, `aeglay.cells.npn_group`) therefore leave the dummies out. In the signoff run above, LVS matched 11 devices of the 13 units drawn in `tail_mirror`, 6 of the 8 in `tail_sources` and 22 of the 26 drawn in `bias_mirror`, the two, two and four dummies dropped, and likewise every npn13G2 cell without its two dummies.
 
 ## rppd arrays
 
@@ -116,26 +128,28 @@ signoff's extracted netlist writes the device back as the PCell's own stripe and
 
 ![timing_cap](primitives_timing_cap.png)
 
-`aeglay/layout/cap_array.py` draws `timing_cap`, the four cap_cmim units of C_T (22.355 um), from an `aeglay.cells.CapArraySize`. They sit in two rows of two, the top plates of E1 on one diagonal and those of E2 on the other, each bottom plate on the other net, as the schematic draws the units each way round. A narrow cap_cmim dummy of 3 x 22.355 um, both plates on VSS, closes each end of each row (design review, finding 14).
+`aeglay/layout/cap_array.py` draws `timing_cap`, the four cap_cmim units of C_T (22.355 um), from an `aeglay.cells.CapArraySize`. They sit in one ABBA row, with the top plates on E1, E2, E2 and E1 and each bottom plate on the other net, as the schematic draws the units each way round. So the two units whose top plate is E1 and the two whose top plate is E2 share the row's centre. A narrow cap_cmim dummy of 7.7 x 22.355 um, both plates on VSS, closes each end of the row (design review, finding 14). The dummies are as wide as it takes for the MIM of the row to span the eleven tail units and their dummies under it in the tile.
 
-| row | left dummy | column 0 | column 1 | right dummy |
-|---|---|---|---|---|
-| top | VSS | top E2, bottom E1 | top E1, bottom E2 | VSS |
-| bottom | VSS | top E1, bottom E2 | top E2, bottom E1 | VSS |
+| position | dummy | 1 | 2 | 3 | 4 | dummy |
+|---|---|---|---|---|---|---|
+| top plate | VSS | E1 | E2 | E2 | E1 | VSS |
+| bottom plate | VSS | E2 | E1 | E1 | E2 | VSS |
 
-Each plate is reached without a wire over another unit. In the gap between the two columns of a row, a TopMetal1 leg from each unit's top plate ends over a Metal5 tab from the other unit's bottom plate, and a TopVia1 joins them (one join low in the gap and one high). In the gap between the rows, a Metal5 tab from each lower bottom plate meets a TopMetal1 leg from the top plate above it in the same way. Every join is between like nets, so each net reaches its two top plates and two bottom plates. The gap between the units is the least that holds these joins under the kit's rules, read from its files: the Metal5 space (Mn_b), the TopVia1 and its enclosures (TV1_a, TV1_c, TV1_d), the TopMetal1 width and space (TM1_a, TM1_b), and the TopMetal1 space to MIM (MIM.e, from the kit's DRC deck). It comes to 2.925 um. The dummies' plates join a Metal5 strap outside each end of the rows, and a Metal5 bar below the array joins both straps and carries the VSS pin. The pins E1 and E2 are TopMetal1 legs out of the top plates of the top row.
+Each plate is reached without a wire over another unit. In the gap between units of unlike top plates (1 and 2, 3 and 4), a TopMetal1 leg from each unit's top plate ends over a Metal5 tab from the other unit's bottom plate, and a TopVia1 joins them (one join low in the gap and one high). Between the two middle units, whose top plates are both E2, a TopMetal1 bar joins the top plates and a Metal5 bar below it joins the bottom plates of E1. Every join is between like nets, so each net reaches its two top plates and two bottom plates. The gap between the units is the least that holds these joins under the kit's rules, read from its files: the Metal5 space (Mn_b), the TopVia1 and its enclosures (TV1_a, TV1_c, TV1_d), the TopMetal1 width and space (TM1_a, TM1_b), and the TopMetal1 space to MIM (MIM.e, from the kit's DRC deck). It comes to 2.925 um. The dummies' plates join a Metal5 strap outside each end of the row, and a Metal5 bar below the row joins both straps and carries the VSS pin.
 
-The joins of E1 are those of E2 turned round. Each net has one join low and one high in a column gap and one in a row gap, so their wiring agrees. An exact mirror image of E1 onto E2 cannot be drawn: each net reaches both columns, so a wire of E1 and its mirror image, a wire of E2, would cross the mirror axis at the same point on the same layer.
+The pins E1 and E2 are the Metal5 tabs of the two low joins to the right, E1 in the gap between units 1 and 2 and E2 in the gap between units 3 and 4, so that a via stack from below reaches each net alike, between the plates, where the tile's VSS plane has an opening for it. A two-row array keeps TopMetal1 legs out of the top plates of its top row as its pins, and its like neighbours must stand in a column, not in a row (`CapArraySize.validate`).
 
-`scripts/net_capacitance.py` sums the capacitance of each net in an extracted netlist, to ground (VSS, node 0 and Magic's untied substrate) and to the other named nets, and fails when two nets differ to ground by more than 10 %. On `timing_cap`'s netlist from the signoff run of 2026-12-23 (commit a88cdba) it reads the following.
+The joins of E1 are those of E2 turned round, except the middle bars, which put a short Metal5 bar on E1 and a TopMetal1 bar on E2. An exact mirror image of E1 onto E2 cannot be drawn: each net reaches both halves of the row, so a wire of E1 and its mirror image, a wire of E2, would cross the mirror axis at the same point on the same layer.
+
+`scripts/net_capacitance.py` sums the capacitance of each net in an extracted netlist, to ground (VSS, node 0 and Magic's untied substrate) and to the other named nets, and fails when two nets differ to ground by more than 10 %. On `timing_cap`'s netlist (`signoff extract signoff/relaxation_clock.toml timing_cap`, 2026-12-24, commit d63e3dc) it reads the following.
 
 ```
-net_capacitance: E1: 18.051 fF to VSS,0,untied_substrate, 13.645 fF to E2
-net_capacitance: E2: 18.051 fF to VSS,0,untied_substrate, 13.645 fF to E1
-net_capacitance: PASS E1 and E2 differ by 0.00 % to ground (limit 10 %)
+net_capacitance: E1: 19.833 fF to VSS,0,untied_substrate, 10.071 fF to E2
+net_capacitance: E2: 19.648 fF to VSS,0,untied_substrate, 10.071 fF to E1
+net_capacitance: PASS E1 and E2 differ by 0.94 % to ground (limit 10 %)
 ```
 
-The 13.6 fF between E1 and E2 adds 0.46 % to C_T (about 2.98 pF). The reference's loop capacitor CY (8 um) is placed by the tile.
+The 10.1 fF between E1 and E2 adds 0.34 % to C_T (about 2.98 pF). The reference's loop capacitor CY (8 um) is placed by the tile.
 
 ### Passive dummies in LVS
 

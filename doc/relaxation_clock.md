@@ -49,39 +49,67 @@ EN low holds the PMOS line P and VCAS at VDD and pulls Y, the gate line NG and t
 
 ![relaxation_clock tile](relaxation_clock_tile.png)
 
-`aeglay/layout/relaxation_clock.py` draws the tile as one top cell `relaxation_clock` with the primitive cells as subcells, into build/drawn/relaxation_clock.gds. The fill step then writes the filled tile, build/gds/relaxation_clock.gds, which signoff judges (Fill, below). It draws each cell at the tile's sizes, places it at the corner that `FLOORPLAN` in `aeglay/blocks/relaxation_clock.py` gives, draws the loop capacitor CY and the four ports, joins every net with the router (doc/router.md) and labels every net in the top cell. It refuses a floorplan in which two cells overlap or a corner lies off the 5 nm grid. C_T is the one cell that may lie over another (`STACKED`), and it must lie wholly inside the tail mirror. `make pictures` writes the picture above from the GDS.
+`aeglay/layout/relaxation_clock.py` draws the tile as one top cell `relaxation_clock` with the primitive cells as subcells, into build/drawn/relaxation_clock.gds. The fill step then writes the filled tile, build/gds/relaxation_clock.gds, which signoff judges (Fill, below). It draws each cell at the tile's sizes, places it at the corner that `FLOORPLAN` in `aeglay/blocks/relaxation_clock.py` gives, draws the loop capacitor CY and the four ports, joins every net with the router (doc/router.md) and labels every net in the top cell. It refuses a floorplan in which two cells overlap or a corner lies off the 5 nm grid. C_T is the one cell that may lie over another (`STACKED`). It must overlap the tail mirror and no other cell, and its MIM must span the Activ of every unit of the tail mirror, dummies included. CY must lie wholly over `tail_sources` (`LOOP_CAPACITOR_OVER`). `make pictures` writes the picture above from the GDS.
 
-The tile measures 144.78 x 126.37 um, 18,296 um2 (signoff's `relaxation_clock.area_um2`), 8.5 % inside the 20,000 um2 of the area row.
+The tile measures 143.27 x 118.17 um, 16,930 um2 (signoff's `relaxation_clock.area_um2`, `signoff run` of 2026-12-24 on commit d63e3dc), 15.4 % inside the 20,000 um2 of the area row and 70 um2 inside the plan's 17,000 um2.
 
 ### Floorplan
 
 | cell | holds | corner (um) | size (um) |
 |---|---|---|---|
-| `tail_mirror` | MT1, MT2, MR, MF1, MF2, MC, MFR, MCT (doc/primitives.md) | 0, 0 | 76.16 x 67.14 |
-| `timing_cap` | C_T, over the tail mirror | 6.60, 6.10 | 62.97 x 54.98 |
-| `npn_pair`, `cascode_pair`, `follower_clamps` | Q1 and Q2, Q5 and Q6, Q3, Q4, D1 and D2 | 77.65, 0 / 14.85 / 29.05 | 42.60 wide |
-| `load_strings` | R_A and R_B of both sides | 77.65, 42.00 | 20.12 x 23.78 |
-| `comparator_nmos` | MCN3, MCP1, MCP2, MCN4, MENC | 99.30, 42.00 | 18.95 x 11.67 |
-| `comparator_pmos` | MCL1, MCM1, MCM2, MCL2 | 99.30, 55.20 | 19.62 x 8.81 |
-| `reference_resistor` | R_REF | 121.75, 0 | 16.04 x 61.33 |
-| `sense_device` | MSD | 0, 68.65 | 83.62 x 3.97 |
-| `bias_mirror` | MP0, MPO, MPY, MPW, MPS | 0, 74.15 | 80.40 x 22.72 |
-| `nmos_logic` | IB1_N, MNA1, MNA2, IEN_N, IDRV_N | 85.10, 68.65 | 16.75 x 6.67 |
-| `pmos_logic` | IB1_P, MPA1, MPA2, IEN_P, IDRV_P | 103.40, 68.65 | 21.29 x 12.81 |
-| `nmos_bias` | MENY, MNF, MNC, MCAS, MNJ, MNG, MENG | 85.10, 82.95 | 48.84 x 19.67 |
-| `cascode_resistor` | R_CAS | 135.40, 68.65 | 5.38 x 43.22 |
-| `pmos_bias` | MENP, MPH, MPJ, MKICK, MENS, MENV | 0, 98.40 | 33.81 x 12.81 |
-| `bias_npn` | QRF, DW1, DW2 | 35.30, 98.40 | 35.90 x 12.07 |
-| `reference_npn` | QREF | 0, 114.50 | 124.90 x 11.43 |
-| CY | the loop capacitor, 8 um cap_cmim | 87.00, 104.15 | 9.20 x 9.20 |
+| `tail_mirror` | MT1, MT2 and MR in one row (doc/primitives.md) | 0, 0 | 122.26 x 23.08 |
+| `timing_cap` | C_T in one ABBA row, over the tail mirror | -0.33, 0 | 122.93 x 24.78 |
+| `reference_resistor` | R_REF | 124.10, 0 | 16.04 x 61.33 |
+| `npn_pair`, `cascode_pair`, `follower_clamps` | Q1 and Q2, Q5 and Q6, Q3, Q4, D1 and D2 | 0, 26.20 / 40.75 / 54.66 | 42.60 wide |
+| `load_strings` | R_A and R_B of both sides | 0, 67.29 | 20.12 x 23.78 |
+| `comparator_nmos` | MCN3, MCP1, MCP2, MCN4, MENC | 21.65, 67.29 | 18.95 x 11.67 |
+| `comparator_pmos` | MCL1, MCM1, MCM2, MCL2 | 21.65, 80.16 | 19.62 x 8.81 |
+| `pmos_bias` | MENP, MPH, MPJ, MKICK, MENS, MENV | 0, 92.27 | 33.81 x 12.81 |
+| `tail_sources` | MF1, MF2, MC, MFR, MCT | 44.10, 26.20 | 76.16 x 21.80 |
+| CY | the loop capacitor, 8 um cap_cmim, over `tail_sources` | 100.00, 35.10 | 9.20 x 9.20 |
+| `bias_mirror` | MP0, MPO, MPY, MPW, MPS | 42.80, 49.50 | 80.40 x 22.72 |
+| `sense_device` | MSD | 44.10, 73.70 | 83.62 x 3.97 |
+| `nmos_bias` | MENY, MNF, MNC, MCAS, MNJ, MNG, MENG | 44.10, 79.20 | 48.84 x 19.67 |
+| `pmos_logic` | IB1_P, MPA1, MPA2, IEN_P, IDRV_P | 94.50, 79.20 | 21.29 x 12.81 |
+| `nmos_logic` | IB1_N, MNA1, MNA2, IEN_N, IDRV_N | 117.30, 79.20 | 16.75 x 6.67 |
+| `bias_npn` | QRF, DW1, DW2 | 94.50, 93.20 | 35.90 x 12.07 |
+| `cascode_resistor` | R_CAS | 134.70, 62.85 | 5.38 x 43.22 |
+| `reference_npn` | QREF | 0, 106.28 | 124.90 x 11.43 |
 
-The core (the npn rows, the load strings and the comparator) stands beside the tail mirror, so that E1, E2, B1 and B2 stay short, and the logic stands beside the comparator. The bias rows fill the band above the tail mirror, and QREF, the widest row, closes the top. The devices that belong to no matched group are drawn by `aeglay/layout/device_row.py` in rows of one MOS kind, each in a ring of ties, grouped by function so that no bias device shares a row with a switching one. VDD and VSS are Metal2 pins on the left edge, at 50 and 30 um, and EN and CLK on the right edge beside the logic, at 78 and 72 um.
+The tail mirror's one matched row runs along the bottom of the tile with C_T over it, and R_REF stands at its right end. The core (the npn rows, the load strings and the comparator) stands over the left end of C_T, so that E1, E2, B1 and B2 stay short, and the comparator sits beside the load strings. The mirror's single units, with CY over them, the reference's mirror and the bias rows fill the right, the logic sits by the right edge, and QREF, the widest row, closes the top. The devices that belong to no matched group are drawn by `aeglay/layout/device_row.py` in rows of one MOS kind, each in a ring of ties, grouped by function so that no bias device shares a row with a switching one. VDD and VSS are Metal2 pins on the left edge, at 50 and 30 um, and EN and CLK on the right edge above R_CAS, at 112 and 108 um. The cells stand 0.9 to 1.5 um apart, and the routing area reaches 1.4 um beyond them (`MARGIN`). The router's grid starts at that edge, and with 1.0, 1.2, 1.6 or 1.8 um a pin of this floorplan found no free track, so the margin is a tuned value that a new floorplan may have to find again.
 
-The floorplan departs from the plan (architecture, The tile) in these points.
+### Placements tried
 
-- The tail mirror is three rows of eight units, not one row of eleven matched units, and C_T keeps its 2 x 2 array. The block of matched units is five columns by three rows with MR at its centre, and the single units (MF1, MF2, MC, MFR) take the four slots that MT1 and MT2 leave. Every unit is the same 16 / 8 um device on NG, so the tails see the same neighbours as in one row. The 62.97 x 54.98 um array then lies wholly over the 76.16 x 67.14 um mirror.
-- The VSS plane on Metal4 under C_T is four strips, one under each column of MIM, cut 0.6 um wide in the gaps between the columns. Metal4 wider than 30 um needs slits (Slt.c.M4), and the kit refuses slits under MIM (Slt.e1), so a solid plane over the 57 um width of the array cannot pass. The strips cover 3,077 um2 and reach the Metal5 bar of the dummies through 146 Via4.
-- The wires of B1 and B2, C1 and C2, L1 and L2, and T1 and T2 are not drawn as mirror images. The router mirrors a pair only about an axis of a placement that is itself mirrored, and the core's cells stand beside the tail mirror, not about it. Their wiring to ground differs by 11 to 47 % (Extraction, below), against the plan's 10 %. This stands in signoff/pending as `aeglay:tile:wiring_balance`.
+| placement | tile (um) | area (um2) |
+|---|---|---|
+| tail mirror folded into three rows of eight units, C_T as a 2 x 2 array over it, VSS plane in four strips (commit 0decafb) | 144.78 x 126.37 | 18,296 |
+| one matched row with C_T's one ABBA row over it, C_T's pins on TopMetal1 legs out of its top edge, a 2 um margin (commit 8b401f3) | 145.37 x 124.30 | 18,069 |
+| C_T's pins on its joins between the plates, cells 4.9 um lower, 2 um margin | 145.37 x 120.40 | 17,502 |
+| R_REF and R_CAS 0.9 um to the left, the left column's spaces 1.2 um, a 1.4 um margin (commit d63e3dc) | 143.27 x 118.17 | 16,930 |
+
+The one-row matched mirror is what C_T's one row needs, but on its own it saved little. The legs that carried C_T's pins out of its top edge stood 4.9 um above the plates, so C_T and the mirror took a band 29.7 um tall across the tile, and the cells above could start only above it. With the pins on the Metal5 tabs of the joins between the plates, where via stacks rise through the VSS plane, the band is 24.8 um tall. The last 570 um2 came from the spaces between cells and the routing margin.
+
+### VSS plane
+
+A solid VSS plane on Metal4 lies under C_T, between its bottom plates and the tail mirror's wiring. It covers C_T's Metal5 and the dummies' bar, 3,024 um2, and reaches the bar through 296 Via4. The row of C_T is 24.8 um tall, under the 30 um of Metal4 that would need slits (Slt.c.M4), so the plane needs none, and the kit refuses slits under MIM (Slt.e1) anyway. The router keeps Metal4 under C_T and under CY for VSS alone, except for a 1 um window around each of C_T's pins. The plane is cut back by the wide-metal space (Mn.f) from the Metal4 pads of the two via stacks that rise to E1 and E2, so it has two openings, alike for both nets.
+
+`make check-plane` (`aeglay.checks.plane`) reads the filled tile and fails where a shape of any net but VSS lies on Metal4 within C_T's MIM, other than a via stack pad of E1 or E2 (a pad with a Via3 and a Via4, no larger than 2 x 2 um), or where the plane leaves an opening that holds no such stack. On this tile it reads 2,664 um2 of VSS under the 2,670 um2 of C_T's MIM, with 2 via stack openings. A copy with an NG wire on Metal4 in a cut of the plane fails, and so does a copy with an empty opening (tests/test_plane.py).
+
+The plane adds the bottom plates' capacitance to each emitter. By hand from Magic's extraction rules (ihp-sg13g2-extract.tech, its first style: Metal5 over Metal4 67.225 aF/um2 and 49.517 aF/um of edge, Metal5 over substrate 7.136 aF/um2 and 27.527 aF/um), `aeglay.checks.plane` reads each net's Metal5 under C_T from the tile and gives the figures below. `scripts/plane_capacitance.py` extracts the filled tile with signoff and a copy of it without the plane, and writes both figures to tests/cases/plane_capacitance.csv (signoff extract of 2026-12-24, commit d63e3dc). The test holds what the plane adds in extraction to the hand figure within 30 %, and fails the extracted figures doubled and halved.
+
+| net | Metal5 under C_T | to the plane by hand | to the substrate by hand | to VSS, extracted with the plane | without it | added | added by hand |
+|---|---|---|---|---|---|---|---|
+| E1 | 1,112.6 um2, 196.7 um of edge | 84.5 fF | 13.4 fF | 98.6 fF | 18.6 fF | 80.0 fF | 71.2 fF |
+| E2 | 1,111.6 um2, 194.5 um of edge | 84.4 fF | 13.3 fF | 104.0 fF | 23.6 fF | 80.4 fF | 71.1 fF |
+
+The extraction adds about 9 fF more than the hand figure, because without the plane the plates couple partly to the mirror's wiring below, which the hand figure leaves out. The two nets gain the same to within 0.4 fF, so the plane does not move the duty.
+
+The hand analysis takes the plane into C_E of the block (`PLANE_CAPACITANCE`, 84.5 fF, in `aeglay.analysis.relaxation.block`), which lowers the hand frequency by 1.32 % at tt, 27 C (9.746 to 9.618 MHz). The oscillation bench on the two extracted netlists (`signoff sim` with the oscillation bench, --corner tt --at temp=27, 2026-12-24) reads 8.836 MHz without the plane and 8.787 MHz with it, 0.55 % lower. The simulated shift is less than half of the analysis's. The extracted netlists show why only in part: the plane adds 70.6 fF to all of E1's capacitance but also takes 3.8 fF off E1 to E2, and the rest of the difference lies in how the switching emitters share C_E, which the analysis holds through one fitted constant. This was not taken apart further.
+
+### Departures from the plan
+
+- The wires of B1 and B2, C1 and C2, L1 and L2, and T1 and T2 are not drawn as mirror images. The router mirrors a pair only about an axis of a placement that is itself mirrored, and the core's cells stand beside each other, not about an axis. Their wiring to ground differs by more than the plan's 10 % (Extraction, below). This stands in signoff/pending as `aeglay:tile:wiring_balance`.
+- C_T's dummies are 7.7 um wide, not 3 um, so that its MIM spans the tail mirror's end dummies.
 
 ### Routing
 
@@ -135,7 +163,7 @@ The emitters' share is what the formula T = 2 (C_T + C_E / 2) Sigma / I_T gives 
 
 The tile is a finished block, so signoff runs the kit's density rules on it (`density = true`). `make` runs `aeglay/layout/fill.py` in KLayout on the drawn tile, with PDK=ihp-sg13g2, and the step stops with a message when $PDK names another kit or one of the kit's three fill macros is missing. The picture above shows the fill of every layer with C_T's MIM and the npn devices (`make pictures`).
 
-The kit's fill macros (sg13g2_filler_ActGatP, _Metal and _TopMetal) fill only inside the holes of an EdgeSeal ring. The fill step therefore works on a scratch copy of the tile, flattened, with a temporary EdgeSeal frame 5 um wide around the tile's boundary and the keep-outs below drawn as the kit's nofill layers. It runs the three macros on that copy and keeps only their fill shapes (datatype 22). The kit's squares stand 1.5 to 2 um apart on Metal1 to Metal5 and 3.05 um apart on the top metals, and between the tile's wires they leave Metal1, Metal2, Metal3 and TopMetal2 under their minima. A second pass therefore cuts the space that is left into rectangles, 1.0 to 4.4 um wide and 0.6 um apart on the metals and 5 to 10 um wide and 3.05 um apart on the top metals, 0.42 um (3 um on the top metals) from drawn metal and 1 um (4.9 um) from TRANS, by the kit's filler rules. It fills each layer that the kit's squares leave under its minimum plus 2 %, which on this tile is every metal. Its first cut covers the whole tile, so a layer that needs little still gets a whole cut. Both passes go into the cell `relaxation_clock_fill`, placed once in the top cell, which also carries NoMetFiller over the whole tile, so that the fill of a chip around the tile leaves the keep-outs alone.
+The kit's fill macros (sg13g2_filler_ActGatP, _Metal and _TopMetal) fill only inside the holes of an EdgeSeal ring. The fill step therefore works on a scratch copy of the tile, flattened, with a temporary EdgeSeal frame 5 um wide around the tile's boundary and the keep-outs below drawn as the kit's nofill layers. It runs the three macros on that copy and keeps only their fill shapes (datatype 22). The kit's squares stand 1.5 to 2 um apart on Metal1 to Metal5 and 3.05 um apart on the top metals, and between the tile's wires they leave Metal1, Metal2, Metal3 and TopMetal2 under their minima. A second pass therefore cuts the space that is left into rectangles, 1.0 to 4.4 um wide and 0.42 um apart on the metals, the kit's filler space (M1Fil.b), and 5 to 10 um wide and 3.05 um apart on the top metals, 0.42 um (3 um on the top metals) from drawn metal and 1 um (4.9 um) from TRANS, by the kit's filler rules. It fills each layer that the kit's squares leave under its minimum plus 2 %, which on this tile is every metal but Metal4 and Metal5. Its pieces stood 0.6 um apart until this tile, whose Metal1 they left at 35.0 %, under the minimum. Its first cut covers the whole tile, so a layer that needs little still gets a whole cut. Both passes go into the cell `relaxation_clock_fill`, placed once in the top cell, which also carries NoMetFiller over the whole tile, so that the fill of a chip around the tile leaves the keep-outs alone.
 
 | keep-out | layers | distance |
 |---|---|---|
@@ -148,23 +176,23 @@ Fill under a net is kept away from it however deep it lies, because signoff's ex
 
 The nofill shapes stand only in the scratch copy. The kit's Magic technology (ihp-sg13g2-cifin.tech) reads the nofill purposes as obstruction types in the planes of Activ, GatPoly and the metals, and a drawn tile that carried them over the npn devices gave 0 of the 12 npn13g2 in `signoff extract` (2026-12-23).
 
-The fill step prints the density that each layer reaches, counted as the kit's density deck counts it (drawing, fill and Activ's mask purpose, less slits). On the tile of this commit it gives the figures below, the same as the kit's density deck gives on the filled tile to 0.01 % (tests/test_fill.py).
+The fill step prints the density that each layer reaches, counted as the kit's density deck counts it (drawing, fill and Activ's mask purpose, less slits). On the tile of commit d63e3dc it gives the figures below, the same as the kit's density deck gives on the filled tile to 0.01 % (tests/test_fill.py).
 
 | layer | drawn | with the kit's macros | filled | limits |
 |---|---|---|---|---|
-| Activ | 34.6 % | 36.4 % | 36.4 % | 35 to 55 % |
-| GatPoly | 24.8 % | 25.9 % | 25.9 % | 15 % least |
-| Metal1 | 10.8 % | 15.8 % | 35.6 % | 35 to 60 % |
-| Metal2 | 8.0 % | 20.3 % | 36.7 % | 35 to 60 % |
-| Metal3 | 3.8 % | 14.8 % | 36.4 % | 35 to 60 % |
-| Metal4 | 16.8 % | 37.0 % | 46.5 % | 35 to 60 % |
-| Metal5 | 15.5 % | 36.5 % | 47.0 % | 35 to 60 % |
-| TopMetal1 | 11.9 % | 26.9 % | 35.8 % | 25 to 70 % |
-| TopMetal2 | 0.0 % | 15.9 % | 27.9 % | 25 to 70 % |
+| Activ | 35.1 % | 36.0 % | 36.0 % | 35 to 55 % |
+| GatPoly | 24.4 % | 24.9 % | 24.9 % | 15 % least |
+| Metal1 | 11.6 % | 16.1 % | 37.7 % | 35 to 60 % |
+| Metal2 | 8.3 % | 17.5 % | 38.7 % | 35 to 60 % |
+| Metal3 | 3.7 % | 16.3 % | 44.1 % | 35 to 60 % |
+| Metal4 | 17.9 % | 39.4 % | 39.4 % | 35 to 60 % |
+| Metal5 | 16.8 % | 38.8 % | 38.8 % | 35 to 60 % |
+| TopMetal1 | 13.3 % | 26.3 % | 37.7 % | 25 to 70 % |
+| TopMetal2 | 0.0 % | 13.9 % | 25.9 % | 25 to 70 % |
 
-Fill reaches every minimum, so no VDD or VSS mesh is drawn on Metal4 or TopMetal2 beyond the VSS plane under C_T. Metal1 keeps the least margin, 0.6 %. The fill step takes about 6 CPU s.
+Fill reaches every minimum, so no VDD or VSS mesh is drawn on Metal4 or TopMetal2 beyond the VSS plane under C_T. TopMetal2 keeps the least margin, 0.9 %, and Activ, which has no second pass, 1.0 %. The fill step takes about 6 CPU s.
 
-Signoff's extraction still sees the fill as shields. On the filled tile it gives E1 and E2 12.2 and 12.7 fF less than on the drawn tile (165.6 and 164.7 fF against 177.8 and 177.4 fF in all, 98.6 and 103.6 fF against 110.0 and 115.7 fF to VSS). Taking the fill of one layer out of the filled GDS showed where it comes from. Without the Metal1, Metal2 or Metal3 fill each net regains about 4 fF, and without the fill of Activ to Metal3 inside the tail mirror's frame all of it. That is the fill within Magic's side halo of 8 um (ihp-sg13g2-extract.tech) of the tails' drain buses of E1 and E2. The other timing nets move by less than 0.1 fF. What the floating fill really couples to E1 and E2 is not known until klayout-pex, which sees fill, measures it, so this stands in signoff/pending as `aeglay:tile:fill_coupling`.
+Signoff's extraction still sees the fill as shields. On the filled tile of commit d63e3dc it gives E1 and E2 11.0 and 10.8 fF less to VSS than on the drawn tile (98.6 and 104.0 fF against 109.6 and 114.8 fF, `signoff extract` of both, 2026-12-24), and the other timing nets move by less than 0.1 fF. On the tile before this one (commit 066abbe), taking the fill of one layer out of the filled GDS showed where it comes from: without the Metal1, Metal2 or Metal3 fill each net regained about 4 fF, and without the fill of Activ to Metal3 inside the tail mirror's frame all of it. That is the fill within Magic's side halo of 8 um (ihp-sg13g2-extract.tech) of the tails' drain buses of E1 and E2. What the floating fill really couples to E1 and E2 is not known until klayout-pex, which sees fill, measures it, so this stands in signoff/pending as `aeglay:tile:fill_coupling`.
 
 ## Results
 
