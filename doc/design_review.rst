@@ -146,7 +146,7 @@ These three findings are those of the plan's fourth review (Design review of the
      - The 2 x 2 C_T cannot lie over the tail mirror, whose tails cannot fold. Five units in two rows or two columns leave an odd offset sum, so the mirror stays one row 178.38 um long, the array covers only part of it, and a flat placement reaches 19,800 to 20,300 um2.
      - high
      - C_T is drawn as one ABBA row over the one-row mirror, and the cells' ring and bus overheads are compacted.
-     - C_T is one ABBA row of its four units with 7.7 um dummies over the tail mirror's one row of eleven matched units, and the mirror's single units stand in ``tail_sources`` with CY over them (doc/relaxation_clock.md, Layout). The tile builder refuses C_T where its MIM does not span every unit of the mirror (``test_units_beyond_the_cover_are_refused``). The matching check passes on the one-row C_T and on the mirror under it, fails with either dummy of C_T deleted, with C_T in the order E1, E1, E2, E2, and with one MT1 unit under C_T moved by one grid step on the tile (tests/test_passives.py, tests/test_tile.py). The cells now come to 14,507 um2 against 17,069 um2 first drawn (doc/primitives.md), and the tile measures 16,930 um2 in signoff on commit d63e3dc, under the plan's 17,000 um2.
+     - C_T is one ABBA row of its four units with 7.7 um dummies over the tail mirror's one row of eleven matched units, and the mirror's single units stand in ``tail_sources`` with CY over them (doc/relaxation_clock.md, Layout). The tile builder refuses C_T where its MIM does not span every unit of the mirror (``test_units_beyond_the_cover_are_refused``). The matching check passes on the one-row C_T and on the mirror under it, fails with either dummy of C_T deleted, with C_T in the order E1, E1, E2, E2, and with one MT1 unit under C_T moved by one grid step on the tile (tests/test_passives.py, tests/test_tile.py). The cells now come to 14,507 um2 against 17,069 um2 first drawn (doc/primitives.md), and the tile measures 16,881 um2 in signoff on commit f100fef, under the plan's 17,000 um2.
    * - 18
      - Shared guard-ring sides break the ring check both ways: two frames with a common side merge into one polygon with two holes, and one frame around both groups passes.
      - medium
@@ -156,4 +156,4 @@ These three findings are those of the plan's fourth review (Design review of the
      - The VSS plane's effect on the frequency is overstated: 84 fF per emitter net lowers the frequency by 1.4 %, not 2.5 %.
      - low
      - The plan states 84 fF and 1.4 %, and the hand analysis takes the plane into C_E.
-     - By hand from Magic's extraction rules, the bottom plates over the plane give 84.5 fF for E1 and 84.4 fF for E2. The plane adds 80.0 and 80.4 fF to VSS in signoff's extraction against 71.2 and 71.1 fF by hand (the plane less the substrate it replaces), and ``test_plane_hand_figure_matches_extraction`` holds them within 30 %, failing the figures doubled and halved (tests/test_plane.py, doc/relaxation_clock.md, VSS plane). The analysis takes the plane into C_E of the block (``PLANE_CAPACITANCE``) and shifts by -1.32 % at tt, 27 C, while the extracted netlists with and without the plane read 8.787 and 8.836 MHz, -0.55 %.
+     - By hand from Magic's extraction rules, the bottom plates over the plane give 84.5 fF for E1 and 84.4 fF for E2. The plane adds 79.9 and 80.2 fF to VSS in signoff's extraction against 71.2 and 71.1 fF by hand (the plane less the substrate it replaces), and ``test_plane_hand_figure_matches_extraction`` holds them within 30 %, failing the figures doubled and halved (tests/test_plane.py, doc/relaxation_clock.md, VSS plane). The analysis takes the plane into C_E of the block (``PLANE_CAPACITANCE``) and shifts by -1.32 % at tt, 27 C, while the extracted netlists with and without the plane read 8.781 and 8.829 MHz, -0.55 % (commit f100fef).

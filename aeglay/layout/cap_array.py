@@ -54,9 +54,10 @@ def build(layout, size):
 
     The units sit in rows and columns, each top plate on the net that size.top_nets gives and each
     bottom plate on the other net. A narrow unit with both plates on VSS closes each end of every row.
-    Within a row, each unit's top plate reaches the bottom plate of its neighbour through a TopVia1
-    in the gap between them, and within a column, each unit's bottom plate reaches the top plate
-    of the unit above it the same way.
+    Within a row, each unit's top plate reaches the bottom plate of a neighbour of the other top net
+    through a TopVia1 in the gap between them, and neighbours of one top net are bridged plate to
+    plate. Within a column, each unit's bottom plate reaches the top plate of the unit above it
+    through a TopVia1.
     """
     size.validate()
     top = layout.create_cell(size.cell)

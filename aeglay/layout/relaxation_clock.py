@@ -27,11 +27,12 @@ for row_name in block.DEVICE_ROWS:
     BUILDERS[row_name] = (lambda name: lambda layout: device_row.build(layout, block.device_row_size(name)))(row_name)
 
 PORTS = ("VDD", "VSS", "EN", "CLK")
-# Routing room around the cells, um. The routing grid starts at its edge, and at 1.0, 1.2, 1.6 and 1.8 um
-# a pin of this floorplan found no free track.
+# Routing room around the cells, um. The routing grid starts at its edge, and at 1.2 and 1.8 um a pin of
+# this floorplan found no free track.
 MARGIN = 1.4
 PLANE_WINDOW = 1.0           # um around each pin of E1 and E2 under C_T, where a via stack may pass the plane
 SUPPLY_WIDTH = 0.6           # um, VDD and VSS wires
+SMALL_PIN = 1.5              # um, side of the square under whose area a supply pin keeps the tracks over it
 # Timing and switching nets first, so that they take the shortest routes; the supplies last
 FIRST = ("E1", "E2", "B1", "B2", "C1", "C2", "T1", "T2", "L1", "L2", "NG", "VCAS")
 LAST = ("VDD", "VSS")
@@ -308,11 +309,15 @@ def build(layout, floorplan=None, stacked=None):
     space = kit.rule_dbu("Mn_f")
     tile_router = router.Router(top, area)
     tile_router.obstacles["Metal4"].append(("reserved for VSS", cap_mim.enlarged(space, space)))
-    # Hold the tracks over CY's bottom plate for VSS, which routes last, as CY lies over a cell's wiring
-    for net, pin in cap_pins:
-        if net == "VSS":
-            for layer in (router.HORIZONTAL, router.VERTICAL):
-                tile_router.obstacles[layer].append(("reserved for VSS", pin.box.enlarged(space, space)))
+    # Hold the tracks over CY's bottom plate and over each small pin of the supplies, which route last, so
+    # that a wire of an earlier net cannot take the only way in. CY lies over a cell's wiring, and a short
+    # bus between other buses of its cell is reached only through the Metal3 over it.
+    held = [(layer, "VSS", pin.box.enlarged(space, space)) for net, pin in cap_pins if net == "VSS"
+            for layer in (router.HORIZONTAL, router.VERTICAL)]
+    held += [(router.VERTICAL, net, pin.box.enlarged(space, space)) for net in LAST for pin in routed_pins.get(net, [])
+             if pin.box.area() <= kit.dbu(SMALL_PIN) ** 2]
+    for layer, net, box in held:
+        tile_router.obstacles[layer].append((f"reserved for {net}", box))
     for upper in stacked:
         if upper == "timing_cap":
             # Open a window in the plane's reservation around every pin of E1 and E2 under C_T, C_T's own

@@ -51,14 +51,14 @@ EN low holds the PMOS line P and VCAS at VDD and pulls Y, the gate line NG and t
 
 `aeglay/layout/relaxation_clock.py` draws the tile as one top cell `relaxation_clock` with the primitive cells as subcells, into build/drawn/relaxation_clock.gds. The fill step then writes the filled tile, build/gds/relaxation_clock.gds, which signoff judges (Fill, below). It draws each cell at the tile's sizes, places it at the corner that `FLOORPLAN` in `aeglay/blocks/relaxation_clock.py` gives, draws the loop capacitor CY and the four ports, joins every net with the router (doc/router.md) and labels every net in the top cell. It refuses a floorplan in which two cells overlap or a corner lies off the 5 nm grid. C_T is the one cell that may lie over another (`STACKED`). It must overlap the tail mirror and no other cell, and its MIM must span the Activ of every unit of the tail mirror, dummies included. CY must lie wholly over `tail_sources` (`LOOP_CAPACITOR_OVER`). `make pictures` writes the picture above from the GDS.
 
-The tile measures 143.27 x 118.17 um, 16,930 um2 (signoff's `relaxation_clock.area_um2`, `signoff run` of 2026-12-24 on commit d63e3dc), 15.4 % inside the 20,000 um2 of the area row and 70 um2 inside the plan's 17,000 um2.
+The tile measures 143.27 x 117.83 um, 16,881 um2 (signoff's `relaxation_clock.area_um2`, `signoff run --only drc,lvs,pex` of 2026-12-24 on commit f100fef), 15.6 % inside the 20,000 um2 of the area row and 119 um2 inside the plan's 17,000 um2.
 
 ### Floorplan
 
 | cell | holds | corner (um) | size (um) |
 |---|---|---|---|
 | `tail_mirror` | MT1, MT2 and MR in one row (doc/primitives.md) | 0, 0 | 122.26 x 23.08 |
-| `timing_cap` | C_T in one ABBA row, over the tail mirror | -0.33, 0 | 122.93 x 24.78 |
+| `timing_cap` | C_T in one ABBA row, its MIM centred over the tail mirror's units | -0.33, -0.115 | 122.93 x 24.78 |
 | `reference_resistor` | R_REF | 124.10, 0 | 16.04 x 61.33 |
 | `npn_pair`, `cascode_pair`, `follower_clamps` | Q1 and Q2, Q5 and Q6, Q3, Q4, D1 and D2 | 0, 26.20 / 40.75 / 54.66 | 42.60 wide |
 | `load_strings` | R_A and R_B of both sides | 0, 67.29 | 20.12 x 23.78 |
@@ -76,7 +76,7 @@ The tile measures 143.27 x 118.17 um, 16,930 um2 (signoff's `relaxation_clock.ar
 | `cascode_resistor` | R_CAS | 134.70, 62.85 | 5.38 x 43.22 |
 | `reference_npn` | QREF | 0, 106.28 | 124.90 x 11.43 |
 
-The tail mirror's one matched row runs along the bottom of the tile with C_T over it, and R_REF stands at its right end. The core (the npn rows, the load strings and the comparator) stands over the left end of C_T, so that E1, E2, B1 and B2 stay short, and the comparator sits beside the load strings. The mirror's single units, with CY over them, the reference's mirror and the bias rows fill the right, the logic sits by the right edge, and QREF, the widest row, closes the top. The devices that belong to no matched group are drawn by `aeglay/layout/device_row.py` in rows of one MOS kind, each in a ring of ties, grouped by function so that no bias device shares a row with a switching one. VDD and VSS are Metal2 pins on the left edge, at 50 and 30 um, and EN and CLK on the right edge above R_CAS, at 112 and 108 um. The cells stand 0.9 to 1.5 um apart, and the routing area reaches 1.4 um beyond them (`MARGIN`). The router's grid starts at that edge, and with 1.0, 1.2, 1.6 or 1.8 um a pin of this floorplan found no free track, so the margin is a tuned value that a new floorplan may have to find again.
+The tail mirror's one matched row runs along the bottom of the tile with C_T over it, and R_REF stands at its right end. The core (the npn rows, the load strings and the comparator) stands over the left end of C_T, so that E1, E2, B1 and B2 stay short, and the comparator sits beside the load strings. The mirror's single units, with CY over them, the reference's mirror and the bias rows fill the right, the logic sits by the right edge, and QREF, the widest row, closes the top. The devices that belong to no matched group are drawn by `aeglay/layout/device_row.py` in rows of one MOS kind, each in a ring of ties, grouped by function so that no bias device shares a row with a switching one. VDD and VSS are Metal2 pins on the left edge, at 50 and 30 um, and EN and CLK on the right edge above R_CAS, at 112 and 108 um. The cells stand 0.9 to 1.5 um apart, and the routing area reaches 1.4 um beyond them (`MARGIN`). The router's grid starts at that edge, so the margin sets where its tracks fall on the cells' pins. VDD and VSS route last, and a wire of an earlier net could take the only way into a short supply bus between other buses of its cell, so the Metal3 over every VDD and VSS pin smaller than 1.5 x 1.5 um, and the tracks over CY's bottom plate, are held for their own net (`SMALL_PIN`). Without that hold, margins of 1.0, 1.2, 1.6 and 1.8 um each left a pin without a free track, and the tail_widened fault's copy, whose tail mirror is taller, did not route at 1.4 um (the CI run pinned to two cores on commit f100fef). With it, 1.0, 1.4 and 1.6 um route and 1.2 and 1.8 um still leave the VCAS pin of R_CAS without a track. The margin is a tuned value that a new floorplan may have to find again.
 
 ### Placements tried
 
@@ -86,6 +86,7 @@ The tail mirror's one matched row runs along the bottom of the tile with C_T ove
 | one matched row with C_T's one ABBA row over it, C_T's pins on TopMetal1 legs out of its top edge, a 2 um margin (commit 8b401f3) | 145.37 x 124.30 | 18,069 |
 | C_T's pins on its joins between the plates, cells 4.9 um lower, 2 um margin | 145.37 x 120.40 | 17,502 |
 | R_REF and R_CAS 0.9 um to the left, the left column's spaces 1.2 um, a 1.4 um margin (commit d63e3dc) | 143.27 x 118.17 | 16,930 |
+| C_T's MIM centred over the mirror's units by the tile builder (commit f100fef) | 143.27 x 117.83 | 16,881 |
 
 The one-row matched mirror is what C_T's one row needs, but on its own it saved little. The legs that carried C_T's pins out of its top edge stood 4.9 um above the plates, so C_T and the mirror took a band 29.7 um tall across the tile, and the cells above could start only above it. With the pins on the Metal5 tabs of the joins between the plates, where via stacks rise through the VSS plane, the band is 24.8 um tall. The last 570 um2 came from the spaces between cells and the routing margin.
 
@@ -95,16 +96,16 @@ A solid VSS plane on Metal4 lies under C_T, between its bottom plates and the ta
 
 `make check-plane` (`aeglay.checks.plane`) reads the filled tile and fails where a shape of any net but VSS lies on Metal4 within C_T's MIM, other than a via stack pad of E1 or E2 (a pad with a Via3 and a Via4, no larger than 2 x 2 um), or where the plane leaves an opening that holds no such stack. On this tile it reads 2,664 um2 of VSS under the 2,670 um2 of C_T's MIM, with 2 via stack openings. A copy with an NG wire on Metal4 in a cut of the plane fails, and so does a copy with an empty opening (tests/test_plane.py).
 
-The plane adds the bottom plates' capacitance to each emitter. By hand from Magic's extraction rules (ihp-sg13g2-extract.tech, its first style: Metal5 over Metal4 67.225 aF/um2 and 49.517 aF/um of edge, Metal5 over substrate 7.136 aF/um2 and 27.527 aF/um), `aeglay.checks.plane` reads each net's Metal5 under C_T from the tile and gives the figures below. `scripts/plane_capacitance.py` extracts the filled tile with signoff and a copy of it without the plane, and writes both figures to tests/cases/plane_capacitance.csv (signoff extract of 2026-12-24, commit d63e3dc). The test holds what the plane adds in extraction to the hand figure within 30 %, and fails the extracted figures doubled and halved.
+The plane adds the bottom plates' capacitance to each emitter. By hand from Magic's extraction rules (ihp-sg13g2-extract.tech, its first style: Metal5 over Metal4 67.225 aF/um2 and 49.517 aF/um of edge, Metal5 over substrate 7.136 aF/um2 and 27.527 aF/um), `aeglay.checks.plane` reads each net's Metal5 under C_T from the tile and gives the figures below. `scripts/plane_capacitance.py` extracts the filled tile with signoff and a copy of it without the plane, and writes both figures to tests/cases/plane_capacitance.csv (signoff extract of 2026-12-24, commit f100fef). The test holds what the plane adds in extraction to the hand figure within 30 %, and fails the extracted figures doubled and halved.
 
 | net | Metal5 under C_T | to the plane by hand | to the substrate by hand | to VSS, extracted with the plane | without it | added | added by hand |
 |---|---|---|---|---|---|---|---|
-| E1 | 1,112.6 um2, 196.7 um of edge | 84.5 fF | 13.4 fF | 98.6 fF | 18.6 fF | 80.0 fF | 71.2 fF |
-| E2 | 1,111.6 um2, 194.5 um of edge | 84.4 fF | 13.3 fF | 104.0 fF | 23.6 fF | 80.4 fF | 71.1 fF |
+| E1 | 1,112.6 um2, 196.7 um of edge | 84.5 fF | 13.4 fF | 99.1 fF | 19.2 fF | 79.9 fF | 71.2 fF |
+| E2 | 1,111.6 um2, 194.5 um of edge | 84.4 fF | 13.3 fF | 103.7 fF | 23.4 fF | 80.2 fF | 71.1 fF |
 
-The extraction adds about 9 fF more than the hand figure, because without the plane the plates couple partly to the mirror's wiring below, which the hand figure leaves out. The two nets gain the same to within 0.4 fF, so the plane does not move the duty.
+The extraction adds about 9 fF more than the hand figure, because without the plane the plates couple partly to the mirror's wiring below, which the hand figure leaves out. The two nets gain the same to within 0.3 fF, so the plane does not move the duty.
 
-The hand analysis takes the plane into C_E of the block (`PLANE_CAPACITANCE`, 84.5 fF, in `aeglay.analysis.relaxation.block`), which lowers the hand frequency by 1.32 % at tt, 27 C (9.746 to 9.618 MHz). The oscillation bench on the two extracted netlists (`signoff sim` with the oscillation bench, --corner tt --at temp=27, 2026-12-24) reads 8.836 MHz without the plane and 8.787 MHz with it, 0.55 % lower. The simulated shift is less than half of the analysis's. The extracted netlists show why only in part: the plane adds 70.6 fF to all of E1's capacitance but also takes 3.8 fF off E1 to E2, and the rest of the difference lies in how the switching emitters share C_E, which the analysis holds through one fitted constant. This was not taken apart further.
+The hand analysis takes the plane into C_E of the block (`PLANE_CAPACITANCE`, 84.5 fF, in `aeglay.analysis.relaxation.block`), which lowers the hand frequency by 1.32 % at tt, 27 C (9.746 to 9.618 MHz). The oscillation bench on the two extracted netlists (`signoff sim` with the oscillation bench, --corner tt --at temp=27, 2026-12-24, commit f100fef) reads 8.829 MHz without the plane and 8.781 MHz with it, 0.55 % lower. The simulated shift is less than half of the analysis's. The extracted netlists show why only in part: the plane adds 72.2 fF to all of E1's capacitance and 73.2 fF to E2's, but also takes 2.5 fF off E1 to E2, and the rest of the difference lies in how the switching emitters share C_E, which the analysis holds through one fitted constant. This was not taken apart further.
 
 ### Departures from the plan
 
@@ -125,24 +126,22 @@ Every net that the router joins carries a text label on its largest Metal2 or Me
 
 ### Extraction
 
-signoff extracts the filled tile with Magic (parasitics "c") and gives `relaxation_clock.wiring_fF` = 1,322 fF, 1,370 fF before fill. The wiring of the core's nets follows, from `scripts/net_capacitance.py` on signoff's extracted netlists of 2026-12-23. The total sums every capacitor on the net.
+signoff extracts the filled tile with Magic (parasitics "c") and gives `relaxation_clock.wiring_fF` = 1,280 fF (`signoff run --only drc,lvs,pex` on commit f100fef). The wiring of the core's nets follows, from `scripts/net_capacitance.py` on signoff's extraction of the filled and of the drawn tile (`signoff extract`, 2026-12-24, commit f100fef). The total sums every capacitor on the net.
 
 | net | to VSS | to its other side | total | total before fill |
 |---|---|---|---|---|
-| E1 | 98.6 fF | 46.3 fF | 165.6 fF | 177.8 fF |
-| E2 | 103.6 fF | 46.3 fF | 164.7 fF | 177.4 fF |
-| B1 | 11.8 fF | 8.6 fF | 31.2 fF | 31.2 fF |
-| B2 | 13.1 fF | 8.6 fF | 32.2 fF | 32.3 fF |
-| C1 | 5.0 fF | 16.5 fF | 34.5 fF | 34.5 fF |
-| C2 | 5.7 fF | 16.5 fF | 33.8 fF | 33.8 fF |
-| L1 | 4.4 fF | 8.7 fF | 18.5 fF | 18.4 fF |
-| L2 | 3.3 fF | 8.7 fF | 23.8 fF | 23.8 fF |
-| T1 | 2.0 fF | 0.9 fF | 5.0 fF | 5.0 fF |
-| T2 | 3.1 fF | 0.9 fF | 7.8 fF | 7.8 fF |
+| E1 | 99.1 fF | 37.5 fF | 153.2 fF | 164.3 fF |
+| E2 | 103.7 fF | 37.5 fF | 148.4 fF | 159.6 fF |
+| B1 | 9.6 fF | 8.8 fF | 24.4 fF | 24.4 fF |
+| B2 | 12.3 fF | 8.8 fF | 29.3 fF | 29.6 fF |
+| C1 | 5.6 fF | 16.5 fF | 34.1 fF | 34.1 fF |
+| C2 | 5.7 fF | 16.5 fF | 33.2 fF | 33.3 fF |
+| L1 | 4.4 fF | 8.7 fF | 18.3 fF | 18.3 fF |
+| L2 | 3.4 fF | 8.7 fF | 23.3 fF | 23.3 fF |
+| T1 | 2.0 fF | 0.8 fF | 4.8 fF | 4.8 fF |
+| T2 | 2.9 fF | 0.8 fF | 7.4 fF | 7.4 fF |
 
-The fill takes 12 fF off E1 and E2 in the extraction and moves the other nets by less than 0.1 fF (Fill, below). The rest of this section was worked out on the tile before fill.
-
-Most of E1's capacitance to VSS is its two bottom plates over the VSS plane. By hand from Magic's extraction rules (ihp-sg13g2-extract.tech, Metal5 over Metal4: 67.225 aF/um2 and 49.517 aF/um of edge), the 1,112.5 um2 and 197.5 um of edge of E1's bottom plates give 74.8 + 9.8 = 84.6 fF, so wiring and the tails' drain buses give the other 25 fF. Without the plane, in the `timing_cap` cell alone, the same plates give 12.5 fF to the substrate in signoff's extraction against 13.4 fF by hand (7.136 aF/um2 and 27.527 aF/um).
+E1 and E2 differ to VSS by 4.5 %, and C1 and C2 by 2.4 %. B1 and B2 differ by 24.1 %, L1 and L2 by 27.2 % and T1 and T2 by 38.5 %, over the plan's 10 % (Departures from the plan, above). Against the 2 x 2 tile of commit 0decafb, E1 and E2 lost 8.8 fF across C_T (46.3 to 37.5 fF) and kept about the same to VSS, because the one row puts the same bottom plate area over the plane. The fill takes about 11 fF off E1 and E2 in the extraction and moves the other nets by less than 0.4 fF (Fill, below). The study below was worked out on the 2 x 2 tile before fill (commit 61faa13).
 
 The extracted tile runs 10 % slower than the schematic, 8.729 against 9.699 MHz at tt, 27 C. To find which wiring does it, the extracted netlist was simulated at tt, 27 C with the capacitors of some nets taken out (ngspice, 3 us from the oscillation bench's start, frequency over the rising edges after 1.1 us).
 
@@ -176,23 +175,23 @@ Fill under a net is kept away from it however deep it lies, because signoff's ex
 
 The nofill shapes stand only in the scratch copy. The kit's Magic technology (ihp-sg13g2-cifin.tech) reads the nofill purposes as obstruction types in the planes of Activ, GatPoly and the metals, and a drawn tile that carried them over the npn devices gave 0 of the 12 npn13g2 in `signoff extract` (2026-12-23).
 
-The fill step prints the density that each layer reaches, counted as the kit's density deck counts it (drawing, fill and Activ's mask purpose, less slits). On the tile of commit d63e3dc it gives the figures below, the same as the kit's density deck gives on the filled tile to 0.01 % (tests/test_fill.py).
+The fill step prints the density that each layer reaches, counted as the kit's density deck counts it (drawing, fill and Activ's mask purpose, less slits). On the tile of commit f100fef it gives the figures below, the same as the kit's density deck gives on the filled tile to 0.01 % (tests/test_fill.py).
 
 | layer | drawn | with the kit's macros | filled | limits |
 |---|---|---|---|---|
-| Activ | 35.1 % | 36.0 % | 36.0 % | 35 to 55 % |
-| GatPoly | 24.4 % | 24.9 % | 24.9 % | 15 % least |
-| Metal1 | 11.6 % | 16.1 % | 37.7 % | 35 to 60 % |
-| Metal2 | 8.3 % | 17.5 % | 38.7 % | 35 to 60 % |
-| Metal3 | 3.7 % | 16.3 % | 44.1 % | 35 to 60 % |
-| Metal4 | 17.9 % | 39.4 % | 39.4 % | 35 to 60 % |
-| Metal5 | 16.8 % | 38.8 % | 38.8 % | 35 to 60 % |
-| TopMetal1 | 13.3 % | 26.3 % | 37.7 % | 25 to 70 % |
-| TopMetal2 | 0.0 % | 13.9 % | 25.9 % | 25 to 70 % |
+| Activ | 35.2 % | 36.1 % | 36.1 % | 35 to 55 % |
+| GatPoly | 24.4 % | 25.0 % | 25.0 % | 15 % least |
+| Metal1 | 11.6 % | 16.2 % | 37.2 % | 35 to 60 % |
+| Metal2 | 8.3 % | 17.9 % | 38.0 % | 35 to 60 % |
+| Metal3 | 3.8 % | 16.2 % | 43.4 % | 35 to 60 % |
+| Metal4 | 17.9 % | 39.5 % | 39.5 % | 35 to 60 % |
+| Metal5 | 16.8 % | 39.1 % | 39.1 % | 35 to 60 % |
+| TopMetal1 | 13.4 % | 26.4 % | 38.3 % | 25 to 70 % |
+| TopMetal2 | 0.0 % | 16.9 % | 25.9 % | 25 to 70 % |
 
-Fill reaches every minimum, so no VDD or VSS mesh is drawn on Metal4 or TopMetal2 beyond the VSS plane under C_T. TopMetal2 keeps the least margin, 0.9 %, and Activ, which has no second pass, 1.0 %. The fill step takes about 6 CPU s.
+Fill reaches every minimum, so no VDD or VSS mesh is drawn on Metal4 or TopMetal2 beyond the VSS plane under C_T. TopMetal2 keeps the least margin, 0.9 %, and Activ, which has no second pass, 1.1 %. The fill step takes about 6 CPU s.
 
-Signoff's extraction still sees the fill as shields. On the filled tile of commit d63e3dc it gives E1 and E2 11.0 and 10.8 fF less to VSS than on the drawn tile (98.6 and 104.0 fF against 109.6 and 114.8 fF, `signoff extract` of both, 2026-12-24), and the other timing nets move by less than 0.1 fF. On the tile before this one (commit 066abbe), taking the fill of one layer out of the filled GDS showed where it comes from: without the Metal1, Metal2 or Metal3 fill each net regained about 4 fF, and without the fill of Activ to Metal3 inside the tail mirror's frame all of it. That is the fill within Magic's side halo of 8 um (ihp-sg13g2-extract.tech) of the tails' drain buses of E1 and E2. What the floating fill really couples to E1 and E2 is not known until klayout-pex, which sees fill, measures it, so this stands in signoff/pending as `aeglay:tile:fill_coupling`.
+Signoff's extraction still sees the fill as shields. On the filled tile of commit f100fef it gives E1 and E2 10.5 and 10.7 fF less to VSS than on the drawn tile (99.1 and 103.7 fF against 109.6 and 114.4 fF, `signoff extract` of both, 2026-12-24), and the other timing nets move by less than 0.4 fF. On the tile before this one (commit 066abbe), taking the fill of one layer out of the filled GDS showed where it comes from: without the Metal1, Metal2 or Metal3 fill each net regained about 4 fF, and without the fill of Activ to Metal3 inside the tail mirror's frame all of it. That is the fill within Magic's side halo of 8 um (ihp-sg13g2-extract.tech) of the tails' drain buses of E1 and E2. What the floating fill really couples to E1 and E2 is not known until klayout-pex, which sees fill, measures it, so this stands in signoff/pending as `aeglay:tile:fill_coupling`.
 
 ## Results
 
