@@ -146,7 +146,7 @@ These three findings are those of the plan's fourth review (Design review of the
      - The 2 x 2 C_T cannot lie over the tail mirror, whose tails cannot fold. Five units in two rows or two columns leave an odd offset sum, so the mirror stays one row 178.38 um long, the array covers only part of it, and a flat placement reaches 19,800 to 20,300 um2.
      - high
      - C_T is drawn as one ABBA row over the one-row mirror, and the cells' ring and bus overheads are compacted.
-     - C_T is one ABBA row of its four units with 7.7 um dummies over the tail mirror's one row of eleven matched units, and the mirror's single units stand in ``tail_sources`` with CY over them (doc/relaxation_clock.md, Layout). The tile builder refuses C_T where its MIM does not span every unit of the mirror (``test_units_beyond_the_cover_are_refused``). The matching check passes on the one-row C_T and on the mirror under it, fails with either dummy of C_T deleted, with C_T in the order E1, E1, E2, E2, and with one MT1 unit under C_T moved by one grid step on the tile (tests/test_passives.py, tests/test_tile.py). The cells now come to 14,507 um2 against 17,069 um2 first drawn (doc/primitives.md), and the tile measures 16,881 um2 in signoff on commit f100fef, under the plan's 17,000 um2.
+     - C_T is one ABBA row of its four units with 7.7 um dummies over the tail mirror's one row of eleven matched units, and the mirror's single units stand in ``tail_sources`` with CY over them (doc/relaxation_clock.md, Layout). The tile builder refuses C_T where its MIM does not span every unit of the mirror (``test_units_beyond_the_cover_are_refused``). The matching check passes on the one-row C_T and on the mirror under it, fails with either dummy of C_T deleted, with C_T in the order E1, E1, E2, E2, and with one MT1 unit under C_T moved by one grid step on the tile (tests/test_passives.py, tests/test_tile.py). The cells now come to 14,507 um2 against 17,069 um2 first drawn (doc/primitives.md), and the tile measures 16,881 um2 in signoff on commit 55daad2, under the plan's 17,000 um2.
    * - 18
      - Shared guard-ring sides break the ring check both ways: two frames with a common side merge into one polygon with two holes, and one frame around both groups passes.
      - medium

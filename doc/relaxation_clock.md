@@ -51,7 +51,7 @@ EN low holds the PMOS line P and VCAS at VDD and pulls Y, the gate line NG and t
 
 `aeglay/layout/relaxation_clock.py` draws the tile as one top cell `relaxation_clock` with the primitive cells as subcells, into build/drawn/relaxation_clock.gds. The fill step then writes the filled tile, build/gds/relaxation_clock.gds, which signoff judges (Fill, below). It draws each cell at the tile's sizes, places it at the corner that `FLOORPLAN` in `aeglay/blocks/relaxation_clock.py` gives, draws the loop capacitor CY and the four ports, joins every net with the router (doc/router.md) and labels every net in the top cell. It refuses a floorplan in which two cells overlap or a corner lies off the 5 nm grid. C_T is the one cell that may lie over another (`STACKED`). It must overlap the tail mirror and no other cell, and its MIM must span the Activ of every unit of the tail mirror, dummies included. CY must lie wholly over `tail_sources` (`LOOP_CAPACITOR_OVER`). `make pictures` writes the picture above from the GDS.
 
-The tile measures 143.27 x 117.83 um, 16,881 um2 (signoff's `relaxation_clock.area_um2`, `signoff run --only drc,lvs,pex` of 2026-12-24 on commit f100fef), 15.6 % inside the 20,000 um2 of the area row and 119 um2 inside the plan's 17,000 um2.
+The tile measures 143.27 x 117.83 um, 16,881 um2 (signoff's `relaxation_clock.area_um2`, `signoff run --only drc,lvs,pex` of 2026-12-24 on commit 55daad2), 15.6 % inside the 20,000 um2 of the area row and 119 um2 inside the plan's 17,000 um2.
 
 ### Floorplan
 
@@ -86,7 +86,7 @@ The tail mirror's one matched row runs along the bottom of the tile with C_T ove
 | one matched row with C_T's one ABBA row over it, C_T's pins on TopMetal1 legs out of its top edge, a 2 um margin (commit 8b401f3) | 145.37 x 124.30 | 18,069 |
 | C_T's pins on its joins between the plates, cells 4.9 um lower, 2 um margin | 145.37 x 120.40 | 17,502 |
 | R_REF and R_CAS 0.9 um to the left, the left column's spaces 1.2 um, a 1.4 um margin (commit d63e3dc) | 143.27 x 118.17 | 16,930 |
-| C_T's MIM centred over the mirror's units by the tile builder (commit f100fef) | 143.27 x 117.83 | 16,881 |
+| C_T's MIM centred over the mirror's units by the tile builder (commits f100fef and 55daad2) | 143.27 x 117.83 | 16,881 |
 
 The one-row matched mirror is what C_T's one row needs, but on its own it saved little. The legs that carried C_T's pins out of its top edge stood 4.9 um above the plates, so C_T and the mirror took a band 29.7 um tall across the tile, and the cells above could start only above it. With the pins on the Metal5 tabs of the joins between the plates, where via stacks rise through the VSS plane, the band is 24.8 um tall. The last 570 um2 came from the spaces between cells and the routing margin.
 
@@ -96,7 +96,7 @@ A solid VSS plane on Metal4 lies under C_T, between its bottom plates and the ta
 
 `make check-plane` (`aeglay.checks.plane`) reads the filled tile and fails where a shape of any net but VSS lies on Metal4 within C_T's MIM, other than a via stack pad of E1 or E2 (a pad with a Via3 and a Via4, no larger than 2 x 2 um), or where the plane leaves an opening that holds no such stack. On this tile it reads 2,664 um2 of VSS under the 2,670 um2 of C_T's MIM, with 2 via stack openings. A copy with an NG wire on Metal4 in a cut of the plane fails, and so does a copy with an empty opening (tests/test_plane.py).
 
-The plane adds the bottom plates' capacitance to each emitter. By hand from Magic's extraction rules (ihp-sg13g2-extract.tech, its first style: Metal5 over Metal4 67.225 aF/um2 and 49.517 aF/um of edge, Metal5 over substrate 7.136 aF/um2 and 27.527 aF/um), `aeglay.checks.plane` reads each net's Metal5 under C_T from the tile and gives the figures below. `scripts/plane_capacitance.py` extracts the filled tile with signoff and a copy of it without the plane, and writes both figures to tests/cases/plane_capacitance.csv (signoff extract of 2026-12-24, commit f100fef). The test holds what the plane adds in extraction to the hand figure within 30 %, and fails the extracted figures doubled and halved.
+The plane adds the bottom plates' capacitance to each emitter. By hand from Magic's extraction rules (ihp-sg13g2-extract.tech, its first style: Metal5 over Metal4 67.225 aF/um2 and 49.517 aF/um of edge, Metal5 over substrate 7.136 aF/um2 and 27.527 aF/um), `aeglay.checks.plane` reads each net's Metal5 under C_T from the tile and gives the figures below. `scripts/plane_capacitance.py` extracts the filled tile with signoff and a copy of it without the plane, and writes both figures to tests/cases/plane_capacitance.csv (signoff extract of 2026-12-24, commit 55daad2). The test holds what the plane adds in extraction to the hand figure within 30 %, and fails the extracted figures doubled and halved.
 
 | net | Metal5 under C_T | to the plane by hand | to the substrate by hand | to VSS, extracted with the plane | without it | added | added by hand |
 |---|---|---|---|---|---|---|---|
@@ -126,7 +126,7 @@ Every net that the router joins carries a text label on its largest Metal2 or Me
 
 ### Extraction
 
-signoff extracts the filled tile with Magic (parasitics "c") and gives `relaxation_clock.wiring_fF` = 1,280 fF (`signoff run --only drc,lvs,pex` on commit f100fef). The wiring of the core's nets follows, from `scripts/net_capacitance.py` on signoff's extraction of the filled and of the drawn tile (`signoff extract`, 2026-12-24, commit f100fef). The total sums every capacitor on the net.
+signoff extracts the filled tile with Magic (parasitics "c") and gives `relaxation_clock.wiring_fF` = 1,280 fF (`signoff run --only drc,lvs,pex` on commit 55daad2). The wiring of the core's nets follows, from `scripts/net_capacitance.py` on signoff's extraction of the filled and of the drawn tile (`signoff extract`, 2026-12-24, commit 55daad2). The total sums every capacitor on the net.
 
 | net | to VSS | to its other side | total | total before fill |
 |---|---|---|---|---|
@@ -175,15 +175,15 @@ Fill under a net is kept away from it however deep it lies, because signoff's ex
 
 The nofill shapes stand only in the scratch copy. The kit's Magic technology (ihp-sg13g2-cifin.tech) reads the nofill purposes as obstruction types in the planes of Activ, GatPoly and the metals, and a drawn tile that carried them over the npn devices gave 0 of the 12 npn13g2 in `signoff extract` (2026-12-23).
 
-The fill step prints the density that each layer reaches, counted as the kit's density deck counts it (drawing, fill and Activ's mask purpose, less slits). On the tile of commit f100fef it gives the figures below, the same as the kit's density deck gives on the filled tile to 0.01 % (tests/test_fill.py).
+The fill step prints the density that each layer reaches, counted as the kit's density deck counts it (drawing, fill and Activ's mask purpose, less slits). On the tile of commit 55daad2 it gives the figures below, the same as the kit's density deck gives on the filled tile to 0.01 % (tests/test_fill.py).
 
 | layer | drawn | with the kit's macros | filled | limits |
 |---|---|---|---|---|
 | Activ | 35.2 % | 36.1 % | 36.1 % | 35 to 55 % |
 | GatPoly | 24.4 % | 25.0 % | 25.0 % | 15 % least |
 | Metal1 | 11.6 % | 16.2 % | 37.2 % | 35 to 60 % |
-| Metal2 | 8.3 % | 17.9 % | 38.0 % | 35 to 60 % |
-| Metal3 | 3.8 % | 16.2 % | 43.4 % | 35 to 60 % |
+| Metal2 | 8.3 % | 17.8 % | 38.0 % | 35 to 60 % |
+| Metal3 | 3.8 % | 16.1 % | 43.3 % | 35 to 60 % |
 | Metal4 | 17.9 % | 39.5 % | 39.5 % | 35 to 60 % |
 | Metal5 | 16.8 % | 39.1 % | 39.1 % | 35 to 60 % |
 | TopMetal1 | 13.4 % | 26.4 % | 38.3 % | 25 to 70 % |
@@ -191,40 +191,42 @@ The fill step prints the density that each layer reaches, counted as the kit's d
 
 Fill reaches every minimum, so no VDD or VSS mesh is drawn on Metal4 or TopMetal2 beyond the VSS plane under C_T. TopMetal2 keeps the least margin, 0.9 %, and Activ, which has no second pass, 1.1 %. The fill step takes about 6 CPU s.
 
-Signoff's extraction still sees the fill as shields. On the filled tile of commit f100fef it gives E1 and E2 10.5 and 10.7 fF less to VSS than on the drawn tile (99.1 and 103.7 fF against 109.6 and 114.4 fF, `signoff extract` of both, 2026-12-24), and the other timing nets move by less than 0.4 fF. On the tile before this one (commit 066abbe), taking the fill of one layer out of the filled GDS showed where it comes from: without the Metal1, Metal2 or Metal3 fill each net regained about 4 fF, and without the fill of Activ to Metal3 inside the tail mirror's frame all of it. That is the fill within Magic's side halo of 8 um (ihp-sg13g2-extract.tech) of the tails' drain buses of E1 and E2. What the floating fill really couples to E1 and E2 is not known until klayout-pex, which sees fill, measures it, so this stands in signoff/pending as `aeglay:tile:fill_coupling`.
+Signoff's extraction still sees the fill as shields. On the filled tile of commit 55daad2 it gives E1 and E2 10.5 and 10.7 fF less to VSS than on the drawn tile (99.1 and 103.7 fF against 109.6 and 114.4 fF, `signoff extract` of both, 2026-12-24), and the other timing nets move by less than 0.4 fF. On the tile before this one (commit 066abbe), taking the fill of one layer out of the filled GDS showed where it comes from: without the Metal1, Metal2 or Metal3 fill each net regained about 4 fF, and without the fill of Activ to Metal3 inside the tail mirror's frame all of it. That is the fill within Magic's side halo of 8 um (ihp-sg13g2-extract.tech) of the tails' drain buses of E1 and E2. What the floating fill really couples to E1 and E2 is not known until klayout-pex, which sees fill, measures it, so this stands in signoff/pending as `aeglay:tile:fill_coupling`.
 
 ## Results
 
-The figures below come from `signoff run signoff/relaxation_clock.toml` on 2026-12-23 (signoff 1.6c, ngspice-45) on the extracted filled tile of commit 066abbe, in the CI run pinned to two cores (Benches, below). Beside them stand the same command's figures on the tile before fill (commit 61faa13, its pinned CI run) and on the schematic (commit a1ddb78, before the tile existed). Each row holds at tt, slow and fast, each at -40, 27 and 85 C.
+The figures below come from `signoff run signoff/relaxation_clock.toml` on 2026-12-24 (signoff 1.6c, ngspice-45) on the extracted filled tile of commit 55daad2, in the CI run pinned to two cores (Benches, below). Beside them stand the same command's figures on the filled 2 x 2 tile of commit 066abbe (its pinned CI run of 2026-12-23) and on the schematic (commit a1ddb78, before the tile existed). Each row holds at tt, slow and fast, each at -40, 27 and 85 C.
 
-| row | limit | filled tile, worst | tile before fill | schematic | state |
+| row | limit | one-row tile, worst | 2 x 2 tile | schematic | state |
 |---|---|---|---|---|---|
-| frequency | 8 to 12 MHz | 7.241 and 10.824 MHz (slow, 85 C and fast, -40 C) | 7.239 and 10.807 MHz | 8.055 and 11.953 MHz | missed at slow |
-| duty_mismatch, mean +- 3 sigma of 30 samples | +-2 pp | -0.87 to +0.86 pp | -0.87 to +0.86 pp | -0.64 to +0.88 pp | met |
-| duty_corners | +-2 pp | +0.43 pp (fast, 85 C) | +0.44 pp | +0.43 pp | met |
-| supply_current | 200 uA | 112.5 uA | 112.5 uA | 112.1 uA | met |
-| line_sensitivity | +-5 %/V | +0.13 %/V (fast, -40 C) | +0.13 %/V | +0.18 %/V | met |
-| startup | 2 us | 1.52 us (slow, 85 C) | 1.52 us | 1.47 us | met |
-| area | 20,000 um2 | 18,296 um2 | 18,296 um2 | | met |
+| frequency | 8 to 12 MHz | 7.281 and 10.864 MHz (slow, 85 C and fast, -40 C) | 7.241 and 10.824 MHz | 8.055 and 11.953 MHz | missed at slow |
+| duty_mismatch, mean +- 3 sigma of 30 samples | +-2 pp | -1.00 to +0.98 pp | -0.87 to +0.86 pp | -0.64 to +0.88 pp | met |
+| duty_corners | +-2 pp | +0.54 pp (fast, 85 C) | +0.43 pp | +0.43 pp | met |
+| supply_current | 200 uA | 113.5 uA | 112.5 uA | 112.1 uA | met |
+| line_sensitivity | +-5 %/V | -0.27 %/V (slow, 85 C) | +0.13 %/V | +0.18 %/V | met |
+| startup | 2 us | 1.56 us (slow, 85 C) | 1.52 us | 1.47 us | met |
+| area | 20,000 um2 | 16,881 um2 | 18,296 um2 | | met |
 | vce_margin | 1.4 V | 1.235 V (slow, -40 C) | 1.235 V | 1.241 V | met |
-| temperature_drift (stretch) | 2 % | 1.70 % (fast) | 1.66 % | 0.30 % | met |
-| jitter (stretch) | 0.1 % of the period | 0.0645 % at tt, 0.0565 % at fast, slow not measured | 0.0563 % and 0.0557 % | 0.1031 % (slow) | open |
-| hand_formula (project) | 0.9 to 1.1 | 0.889 to 0.911 | 0.889 to 0.910 | 0.992 to 1.010 | missed at five points |
+| temperature_drift (stretch) | 2 % | 1.55 % (fast) | 1.70 % | 0.30 % | met |
+| jitter (stretch) | 0.1 % of the period | 0.0631 % at tt, 0.0577 % at fast, slow not measured | 0.0645 % and 0.0565 % | 0.1031 % (slow) | open |
+| hand_formula (project) | 0.9 to 1.1 | 0.908 to 0.926 | 0.889 to 0.911 | 0.992 to 1.010 | met |
 | duty_anchor (project) | 2.1 to 2.7 pp | +2.38 pp | +2.38 pp | +2.46 pp | met |
 
-The frequency at each point follows, in MHz, on the filled tile, before fill and on the schematic. doc/frequency_temperature.png draws the schematic's.
+The frequency at each point follows, in MHz, on the one-row tile, on the 2 x 2 tile and on the schematic. doc/frequency_temperature.png draws the schematic's.
 
 | corner | -40 C | 27 C | 85 C |
 |---|---|---|---|
-| tt | 8.866 / 8.854 / 9.717 | 8.738 / 8.729 / 9.699 | 8.632 / 8.629 / 9.707 |
-| slow (ss, wcs, 2.25 V) | 7.403 / 7.393 / 8.061 | 7.312 / 7.305 / 8.055 | 7.241 / 7.239 / 8.073 |
-| fast (ff, bcs, 2.75 V) | 10.824 / 10.807 / 11.953 | 10.642 / 10.630 / 11.917 | 10.487 / 10.482 / 11.910 |
+| tt | 8.896 / 8.866 / 9.717 | 8.780 / 8.738 / 9.699 | 8.685 / 8.632 / 9.707 |
+| slow (ss, wcs, 2.25 V) | 7.426 / 7.403 / 8.061 | 7.344 / 7.312 / 8.055 | 7.281 / 7.241 / 8.073 |
+| fast (ff, bcs, 2.75 V) | 10.864 / 10.824 / 11.953 | 10.698 / 10.642 / 11.917 | 10.559 / 10.487 / 11.910 |
 
-The fill raises every point by 0.03 to 0.16 % and moves no row from pass to fail. Its one crossing goes the other way: hand_formula at slow, 27 C reads 0.9001 against 0.8993 before fill, inside its bound by 0.0001, so the row misses at five points in place of six. Both shifts come from the 12 fF that the extraction takes off E1 and E2 with the fill (Layout, Fill), which is the extraction's view and not a measured effect of the fill, so the rows stand in signoff/pending as they did. The duty rows, the supply current, the line sensitivity, the start-up and the stress move by less than their last printed digit. The drift reads 1.24 to 1.70 % in place of 1.21 to 1.66 %.
+The one-row tile runs 0.3 to 0.7 % faster than the 2 x 2 tile at every point, as E1 and E2 lost 8.8 fF across C_T and B1 and B2 carry 3 to 7 fF less (Layout, Extraction). The frequency row still misses at slow at all three temperatures, 9 % below the schematic, and stands in signoff/pending until C_T is chosen again from the extracted frequency. The spread between slow, 85 C and fast, -40 C is 1.492, inside the window of 1.5, so the re-centring can place both ends inside the row.
 
-Before fill, the extraction lowered every point by 8.3 to 12.0 % from the schematic, most at 85 C (Layout, Extraction), so slow misses the row at all three temperatures while fast keeps 10 % of margin. The spread between slow, 85 C and fast, -40 C is 1.493, as on the schematic (1.484), so the two ends fit the window of 1.5 only once C_T is chosen again from the extracted frequency, which the frequency row's next attempt does. The wiring also makes the frequency fall with temperature, by 2.1 to 3.0 % from -40 to 85 C where the schematic held it within 0.3 %, and the drift bench reads 1.21 to 1.66 %. The hand formula, which holds no wiring capacitance, reads 9 to 11 % high, so hand_formula missed at six points before fill and misses at five on the filled tile. Both rows stand in signoff/pending with the filled tile's figures. Every other binding row is met on the extraction and left signoff/pending.
+hand_formula is met at every point (0.908 to 0.926), where it missed at five points on the 2 x 2 tile, because the analysis now takes the plane into C_E (Layout, VSS plane). Its row left signoff/pending. The plane moves the hand frequency by 1.32 % where it moves the simulated one by 0.55 %, so part of the gain is the analysis' own, and the ratio still lies 7 to 9 % under one, from the wiring that the analysis does not hold.
 
-On the filled tile the jitter bench reads 0.0645 % at tt and 0.0565 % at fast, from 203 and 206 periods. Before fill it read 0.0563 % and 0.0557 % (and 0.0557 % and 0.0562 % in the run on a88cdba, whose netlist was the same). The sizing fitted the same sources at tt within 0.2 % on both netlists, and the seeded draws are the same, but the period differs by 0.1 %, which over 200 periods moves the edges by about a fifth of a period against the draws. The two records are therefore taken as two samples. Their 15 % at tt is three times the 5 % that 200 independent periods would give, and the record is too short to show what the fill does to the jitter. At slow the fitted sources miss the .noise densities by 32 % inside their bands (33 % before fill), over the 30 % that the sizing accepts, so the bench stops and slow is not measured. The row stands in signoff/pending as `aeglay:stretch:jitter`. The extracted tile runs up to 11 % below the hand frequency, so the bench now runs 12 % more time than the periods at the hand frequency need (`PERIOD_MARGIN`), where it ran 3 % more on the schematic.
+The duty rows moved by up to 0.13 pp and the line sensitivity by 0.4 %/V at slow, 85 C, each well inside its limit. The drift reads 1.11 to 1.55 % in place of 1.24 to 1.70 %.
+
+The jitter bench reads 0.0631 % at tt and 0.0577 % at fast, from 207 and 210 periods. At slow the fitted sources miss the .noise densities by 32 % inside their bands, over the 30 % that the sizing accepts, so the bench stops and slow is not measured, as on the 2 x 2 tile. The row stands in signoff/pending as `aeglay:stretch:jitter`. On the 2 x 2 tile two runs of one netlist at tt read 15 % apart, so the change from 0.0645 % is within what one record resolves.
 
 ### Monte Carlo
 
@@ -238,13 +240,13 @@ doc/crossings.md runs the oscillation, start-up and stress benches at fifteen cr
 
 | fault | planted by | caught by | figure in report.json |
 |---|---|---|---|
-| tail_widened | tests/faults/tail_widened.patch draws each unit of the E1 tail 18.88 um wide in place of 16 um, in the schematic and in the tail mirror of the layout | duty_mismatch | mean +- 3 sigma of +3.25 to +5.10 pp |
+| tail_widened | tests/faults/tail_widened.patch draws each unit of the E1 tail 18.88 um wide in place of 16 um, in the schematic and in the tail mirror of the layout | duty_mismatch | mean +- 3 sigma of +3.49 to +4.93 pp |
 | duty_edges_swapped | tests/faults/duty_edges_swapped.patch swaps the rising and falling crossings | duty_anchor | -2.38 pp |
 | timing_cap_open | tests/faults/timing_cap_open.patch leaves C_T's E2 pin off the router in the tile generator | LVS | 37 nets in the layout against 36 in the schematic, E2 split from the E2 plates of C_T |
-| timing_cap_open_frequency | the same patch | frequency, not judged yet | the oscillation bench reads 0 MHz at all nine points |
-| ring_deleted, dummy_deleted, ring_spacing_cut | patches to the guard ring, the pair's row and the npn13G2 row generator (doc/primitives.md) | the matching check on every primitive cell and the tile, DRC | bias_npn/M1.b for ring_spacing_cut |
+| timing_cap_open_frequency | the same patch | frequency, not judged yet | the oscillation bench read 0 MHz at all nine points on the 2 x 2 tile |
+| ring_deleted, dummy_deleted, ring_spacing_cut | patches to the guard ring, the pair's row and the npn13G2 row generator (doc/primitives.md) | the matching check on every primitive cell and the tile, DRC | "no guard ring", "no dummy at the right end", bias_npn/M1.b |
 
-The figures are those of the pinned CI run on commit 61faa13 (Benches, below), the same as on a88cdba. Each layout fault rebuilds every cell and the tile in its copy (`make -B layout`), and tail_widened and both timing_cap_open entries rebuild the tile, because signoff simulates the extracted tile.
+The figures are those of the pinned CI run on commit 55daad2 (Benches, below). Each layout fault rebuilds every cell and the tile in its copy (`make -B layout`), and tail_widened and both timing_cap_open entries rebuild the tile, because signoff simulates the extracted tile. A layout fault changes the size of some cells in its copy, so the tile builder centres C_T over the tail mirror's units itself, and holds the tracks over the supplies' small pins, so that every copy still draws and routes. Without these, ring_deleted failed in its build on commit d63e3dc and tail_widened on commit f100fef, which signoff counts as no catch.
 
 With tail_widened the E1 tail carries 1.18 times the current of the E2 tail. CLK is high while Q1 conducts, and that half period ends when the E2 tail has ramped C_T, so the duty moves by 1.18 / 2.18 - 0.5 = +4.13 pp. On the extracted tile at tt, 27 C the patch read +4.17 pp (signoff sim on the patched copy, 2026-12-23) against -0.02 pp without it, a shift of +4.19 pp. Before the tile existed the patch widened the schematic alone, which signoff no longer simulates once the layout exists, so the patch now widens the units in the tail mirror too. They are drawn from a PCell 18 % wider with their Activ lowered so that its top stays put, and the patched tile is still clean in DRC and LVS.
 
