@@ -121,7 +121,7 @@ These five findings are those of the plan's third review (Design review of the r
      - The CI budget breaks the plan's own share for signoff. Pinned to 2 cores, the schematic stage used 63.2 CPU minutes in 36.7 minutes. The tile's 15 to 25 CPU minutes take signoff to 77 to 87 against its 70, and that estimate left out the rebuild and refill of the tile in every layout fault's copy and the primitive cells' own checks.
      - low
      - The budget is counted in wall minutes of a CI run pinned to 2 cores, with a ceiling of 50 minutes that counts the fault rebuilds. The jitter bench gets the pre-charged start of the oscillation bench before the tile lands.
-     - The jitter bench now starts as the oscillation bench does and counts from 1.5 us (doc/benches.md, Jitter), but that saved under 1 % of its cost. Run side by side at slow on 2026-12-23, the transient took 425.9 s from rest and 422.4 s pre-charged, because the 200 periods and not the start make it. The jitter bench still takes about 17 CPU minutes of every signoff run, so the tile's checks must find their room elsewhere. The whole CI pinned to 2 cores took 36 min 32 s and 62.2 CPU minutes on 2026-12-23 with the pre-charged bench, against 36 min 42 s and 63.2 CPU minutes before (doc/relaxation_clock.md, Benches). Each issue records one such run there. With the tile, its checks, the rebuild of the tile in six fault copies and every bench on the extracted netlist, the pinned run took 52 min 15 s on commit a88cdba, and 43 min 53 s and 78.8 CPU minutes on commit 61faa13 after the start-up bench was cut to 3 us and the layout build and tests were shortened. With the fill, its density rules and the refill in the fault copies it took 46 min 38 s and 84.4 CPU minutes on commit 066abbe.
+     - The jitter bench now starts as the oscillation bench does and counts from 1.5 us (doc/benches.md, Jitter), but that saved under 1 % of its cost. Run side by side at slow on 2026-12-23, the transient took 425.9 s from rest and 422.4 s pre-charged, because the 200 periods and not the start make it. The jitter bench still takes about 17 CPU minutes of every signoff run, so the tile's checks must find their room elsewhere. The whole CI pinned to 2 cores took 36 min 32 s and 62.2 CPU minutes on 2026-12-23 with the pre-charged bench, against 36 min 42 s and 63.2 CPU minutes before (doc/relaxation_clock.md, Benches). Each issue records one such run there. With the tile, its checks, the rebuild of the tile in six fault copies and every bench on the extracted netlist, the pinned run took 52 min 15 s on commit a88cdba, and 43 min 53 s and 78.8 CPU minutes on commit 61faa13 after the start-up bench was cut to 3 us and the layout build and tests were shortened. With the fill, its density rules and the refill in the fault copies it took 46 min 38 s and 84.4 CPU minutes on commit 066abbe. With the one-row tile it took 53 min 8 s and 95.3 CPU minutes on commit c6e463f, over the ceiling of 50 minutes, which stands in signoff/pending as ``aeglay:ci:pinned_time``.
    * - 16
      - The ADC divider was sized for 10 MHz. 9.70 MHz / 6667 is 1,454.9 Hz, 3 % below the 1.5 kHz ECG rate at the typical corner.
      - low

@@ -270,7 +270,9 @@ On the extracted filled tile the jitter bench sizes its sources in a few CPU s a
 
 A whole `signoff run` makes 39 oscillation runs (nine points and 30 Monte Carlo samples), nine runs of line, startup and stress, three of drift and jitter and one of the anchor, and then the planted faults: the anchor under duty_edges_swapped, 30 oscillation runs under tail_widened, nine under timing_cap_open_frequency, and a rebuild of the tile in six copies (with every cell in the three layout faults' copies). Each fault's copy runs on one core, so tail_widened, whose 30 samples follow one another, sets the length of the faults step. The tile's own checks cost 20.5 CPU s of DRC, 2.4 s of LVS and 2.6 s of extraction (one core, `signoff run --only` on a configuration of the tile alone, 2026-12-23), and drawing it costs about 17 CPU s and filling it 6.3 CPU s. Each layout fault's copy draws every cell and draws and fills the tile again (`make -B layout`, 45.6 CPU s user in one serial run on 2026-12-23), and each copy of timing_cap_open and tail_widened draws and fills the tile (`make -B build/gds/relaxation_clock.gds`, 23.1 CPU s).
 
-The whole of `.ci/run` on a fresh clone pinned to two cores (`taskset -c 0,1`, HOME empty, beside ../shared) took 46 min 38 s of wall time and 84.4 CPU minutes (4990 s user, 76 s system, by `/usr/bin/time`) on commit 066abbe on 2026-12-23, with the filled tile, while a clean clone's `.ci/run` ran on the machine's other six cores for its first 30 minutes. It ended in SIGNOFF OPEN with exit 0. The layout build took 38 s, the 445 tests 30 s, and the signoff step 45 min 12 s, of which DRC with density, LVS and extraction took 52 s each, the benches 1855 s and the planted faults 855 s. The jitter transient took 478.4 s at tt and 377.5 s at fast.
+The whole of `.ci/run` on a fresh clone pinned to two cores (`taskset -c 0,1`, HOME empty, beside ../shared) took 53 min 8 s of wall time and 95.3 CPU minutes (5635 s user, 86 s system, by `/usr/bin/time`) on commit c6e463f on 2026-12-24, with the one-row tile, while nothing else ran on the machine. It ended in SIGNOFF OPEN with exit 0, within CI's 60 minutes but 3 min 8 s over the plan's ceiling of 50 minutes, which stands in signoff/pending as `aeglay:ci:pinned_time`. The layout build took 46 s, the 477 tests 36 s, and the signoff step 51 min 26 s, of which DRC with density, LVS and extraction took 47 s each, the benches 2003 s and the planted faults 1080 s. The jitter transient took 469.4 s at tt and 427.5 s at fast. The same run on commit 55daad2, while this session's tests and extractions ran on the other six cores for its first minutes, took 50 min 40 s and 90.8 CPU minutes, with 1941 s of benches and 984 s of faults, and gave the same figures. Against the 2 x 2 tile the benches take 86 to 148 s more and the faults 129 to 225 s more. Where that time goes was not taken apart: the extracted netlist holds fewer capacitors (481 against 510), and the jitter transients take no longer.
+
+On the 2 x 2 tile the whole of `.ci/run` pinned the same way took 46 min 38 s of wall time and 84.4 CPU minutes (4990 s user, 76 s system, by `/usr/bin/time`) on commit 066abbe on 2026-12-23, with the filled tile, while a clean clone's `.ci/run` ran on the machine's other six cores for its first 30 minutes. It ended in SIGNOFF OPEN with exit 0. The layout build took 38 s, the 445 tests 30 s, and the signoff step 45 min 12 s, of which DRC with density, LVS and extraction took 52 s each, the benches 1855 s and the planted faults 855 s. The jitter transient took 478.4 s at tt and 377.5 s at fast.
 
 Before fill the same pinned run took 43 min 53 s of wall time and 78.8 CPU minutes (4659 s user, 69 s system) on commit 61faa13, while other work ran on the machine's other six cores. The layout build took 27 s, the 412 tests 21 s, and the signoff step 42 min 50 s, of which DRC, LVS and extraction took 34 s each, the benches 1693 s and the planted faults 876 s. The fill itself costs the fill step and the density deck, about 10 CPU s, and the refill in six fault copies, about 40 CPU s. Most of the 2 min 45 s more lies in the benches, whose jitter transient at tt alone took 478.4 s against 420.8 s. The same run on commit a88cdba took 52 min 15 s and 93.2 CPU minutes (5510 s user, 85 s system), over the plan's ceiling of 50 minutes. Its benches took 2016 s, the faults 918 s, the serial layout build 74 s and the tests, which drew every cell again, 102 s. Commit 61faa13 then ran the start-up bench to 3 us in place of 4 us (the same figures at all nine points), cut the jitter margin from 15 % to 12 %, built the layouts with `make -j` and let the tests take the cells that `make layout` had just drawn. An oscillation window ending at 1.5 us, which would have saved more, reads 0.65 % low at slow, 85 C (doc/benches.md), so the oscillation benches were left as they are.
 
