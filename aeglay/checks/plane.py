@@ -40,15 +40,14 @@ def inner_point(polygon):
     return piece.bbox().center()
 
 
-def is_stack(polygon, layout, top):
+def is_stack(polygon, vias):
     """Whether a Metal4 shape is a via stack's pad: it lands a Via3 and a Via4 and is no larger than a few vias."""
-    vias = [matching.region(layout, top, name) & db.Region(polygon) for name in ("Via3", "Via4")]
     limit = kit.dbu(2.0) ** 2
-    return all(not via.is_empty() for via in vias) and polygon.area() <= limit
+    return all(not (via & db.Region(polygon)).is_empty() for via in vias) and polygon.area() <= limit
 
 
-def check(gds_path, record_path=None, cell="relaxation_clock"):
-    """Return the faults of the plane: another net on Metal4 under C_T, or an opening with no via stack in it."""
+def open_tile(gds_path, record_path, cell):
+    """The tile's layout and top cell, the box of C_T's MIM in it, and its nets."""
     record_path = record_path or os.path.splitext(str(gds_path))[0] + ".json"
     try:
         layout, top = matching.load(str(gds_path), cell)
@@ -56,9 +55,16 @@ def check(gds_path, record_path=None, cell="relaxation_clock"):
         raise PlaneError(str(error)) from error
     area = footprint(record_path, layout, top)
     netlist, regions = matching.connectivity(layout, top)
+    return layout, top, area, netlist, regions
+
+
+def check(gds_path, record_path=None, cell="relaxation_clock"):
+    """Return the faults of the plane: another net on Metal4 under C_T, or an opening with no via stack in it."""
+    layout, top, area, netlist, regions = open_tile(gds_path, record_path, cell)
 
     # Metal4 under C_T, net by net
     metal = matching.region(layout, top, "Metal4") & db.Region(area)
+    vias = [matching.region(layout, top, name) & db.Region(area) for name in ("Via3", "Via4")]
     problems, stacks, plane = [], db.Region(), db.Region()
     for polygon in metal.each():
         point = inner_point(polygon)
@@ -66,7 +72,7 @@ def check(gds_path, record_path=None, cell="relaxation_clock"):
         where = f"({point.x * kit.DBU_UM:.3f}, {point.y * kit.DBU_UM:.3f})"
         if net == PLANE_NET:
             plane.insert(polygon)
-        elif net in STACK_NETS and is_stack(polygon, layout, top):
+        elif net in STACK_NETS and is_stack(polygon, vias):
             stacks.insert(polygon)
         else:
             problems.append(f"{net or 'no net'} runs on Metal4 under C_T at {where}")
@@ -125,13 +131,7 @@ def magic_rules(path=None):
 
 def bottom_plates(gds_path, record_path=None, cell="relaxation_clock"):
     """The area (um2) and edge length (um) of the Metal5 of E1 and of E2 under C_T's MIM and its gaps."""
-    record_path = record_path or os.path.splitext(str(gds_path))[0] + ".json"
-    try:
-        layout, top = matching.load(str(gds_path), cell)
-    except matching.MatchingError as error:
-        raise PlaneError(str(error)) from error
-    area = footprint(record_path, layout, top)
-    netlist, regions = matching.connectivity(layout, top)
+    layout, top, area, netlist, regions = open_tile(gds_path, record_path, cell)
     plates = {net: db.Region() for net in STACK_NETS}
     reach = kit.dbu(1.0)
     for polygon in (matching.region(layout, top, "Metal5") & db.Region(area.enlarged(reach, reach))).each():
@@ -141,8 +141,8 @@ def bottom_plates(gds_path, record_path=None, cell="relaxation_clock"):
     for net, region_ in plates.items():
         if region_.is_empty():
             raise PlaneError(f"no Metal5 of {net} lies under C_T")
-    return {net: (region_.merged().area() * kit.DBU_UM ** 2, region_.merged().perimeter() * kit.DBU_UM)
-            for net, region_ in plates.items()}
+    merged = {net: region_.merged() for net, region_ in plates.items()}
+    return {net: (region_.area() * kit.DBU_UM ** 2, region_.perimeter() * kit.DBU_UM) for net, region_ in merged.items()}
 
 
 def hand_figures(plates, rules):
