@@ -156,4 +156,4 @@ These three findings are those of the plan's fourth review (Design review of the
      - The VSS plane's effect on the frequency is overstated: 84 fF per emitter net lowers the frequency by 1.4 %, not 2.5 %.
      - low
      - The plan states 84 fF and 1.4 %, and the hand analysis takes the plane into C_E.
-     - By hand from Magic's extraction rules, the bottom plates over the plane give 84.5 fF for E1 and 84.4 fF for E2. The plane adds 79.9 and 80.2 fF to VSS in signoff's extraction against 71.2 and 71.1 fF by hand (the plane less the substrate it replaces), and ``test_plane_hand_figure_matches_extraction`` holds them within 30 %, failing the figures doubled and halved (tests/test_plane.py, doc/relaxation_clock.md, VSS plane). The analysis takes the plane into C_E of the block (``PLANE_CAPACITANCE``) and shifts by -1.32 % at tt, 27 C, while the extracted netlists with and without the plane read 8.781 and 8.829 MHz, -0.55 % (commit f100fef).
+     - By hand from Magic's extraction rules, the bottom plates over the plane give 84.6 fF for E1 and 84.4 fF for E2 (commit 55daad2). The plane adds 79.9 and 80.2 fF to VSS in signoff's extraction against 71.2 and 71.1 fF by hand (the plane less the substrate it replaces), and ``test_plane_hand_figure_matches_extraction`` holds them within 30 %, failing the figures doubled and halved (tests/test_plane.py, doc/relaxation_clock.md, VSS plane). The analysis takes the plane into C_E of the block (``PLANE_CAPACITANCE``) and shifts by -1.32 % at tt, 27 C, while the extracted netlists with and without the plane read 8.781 and 8.829 MHz, -0.55 % (commit f100fef).

@@ -100,8 +100,8 @@ The plane adds the bottom plates' capacitance to each emitter. By hand from Magi
 
 | net | Metal5 under C_T | to the plane by hand | to the substrate by hand | to VSS, extracted with the plane | without it | added | added by hand |
 |---|---|---|---|---|---|---|---|
-| E1 | 1,112.6 um2, 196.7 um of edge | 84.5 fF | 13.4 fF | 99.1 fF | 19.2 fF | 79.9 fF | 71.2 fF |
-| E2 | 1,111.6 um2, 194.5 um of edge | 84.4 fF | 13.3 fF | 103.7 fF | 23.4 fF | 80.2 fF | 71.1 fF |
+| E1 | 1,112.7 um2, 197.3 um of edge | 84.6 fF | 13.4 fF | 99.1 fF | 19.2 fF | 79.9 fF | 71.2 fF |
+| E2 | 1,111.6 um2, 194.9 um of edge | 84.4 fF | 13.3 fF | 103.7 fF | 23.4 fF | 80.2 fF | 71.1 fF |
 
 The extraction adds about 9 fF more than the hand figure, because without the plane the plates couple partly to the mirror's wiring below, which the hand figure leaves out. The two nets gain the same to within 0.3 fF, so the plane does not move the duty.
 
