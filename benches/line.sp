@@ -15,7 +15,7 @@ cload CLK 0 100f
 .ic v(xdut.E1)={supply-0.9} v(xdut.E2)={supply-1.1} v(xdut.NG)=0.78 v(xdut.P)={supply-0.85} v(xdut.Y)=1.45
 + v(xdut.X)=0.56 v(xdut.VCAS)={supply-0.4}
 
-.tran 0.1n 1.8u 0 0.1n
+.tran 0.2n 1.8u 0 0.2n
 
 .control
 set wr_singlescale

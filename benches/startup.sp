@@ -13,7 +13,7 @@ cload CLK 0 100f
 
 * Run 1 us past the 2 us limit, so that a start-up near the limit still has seven periods or more after
 * it to be judged on
-.tran 0.1n 3u 0 0.1n
+.tran 0.2n 3u 0 0.2n
 
 .control
 set wr_singlescale

@@ -11,7 +11,7 @@ cload CLK 0 100f
 * the plates sit exactly level. The 20 mV stands for the pair's own offset and is gone within the start.
 .ic v(xdut.E1)={vdd-0.32} v(xdut.E2)={vdd-0.34}
 
-.tran 0.1n 4.2u 0 0.1n
+.tran 0.2n 4.2u 0 0.2n
 
 .control
 set wr_singlescale

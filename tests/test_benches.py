@@ -30,9 +30,9 @@ def test_deck_follows_the_bench_rules(deck):
     capacitors = [line for line in body if line[0].lower() == "c"]
     assert capacitors == ["cload CLK 0 100f"], capacitors
 
-    # Every transient with a 0.1 ns maximum step
+    # Every transient with the 0.2 ns maximum step of doc/benches.md, Maximum step
     transients = [line for line in body if line.lower().startswith(".tran")]
-    assert transients and all(line.split()[-1] == "0.1n" for line in transients), transients
+    assert transients and all(line.split()[-1] == "0.2n" for line in transients), transients
 
 
 def start(deck):

@@ -1,8 +1,10 @@
 # Fill of the relaxation clock tile
+import importlib.util
 import os
 import re
 import shutil
 import subprocess
+from pathlib import Path
 
 import klayout.db as db
 import pytest
@@ -13,6 +15,10 @@ from aeglay.layout import fill
 from conftest import ROOT, draw, progress
 
 MACRO_FOLDER = ("libs.tech", "klayout", "tech", "macros")
+NECK = ROOT / "tests" / "cases" / "fill_neck.txt"
+UNMENDED = ROOT / "tests" / "faults" / "fill_neck_unmended.patch"
+# Values on each line of a second-pass case
+CASE_KEYS = {"unit": 1, "frame": 4, "least": 1, "most": 1, "gap": 1, "point": 2}
 
 
 def um(value):
@@ -187,6 +193,105 @@ def test_second_pass_stops_at_its_target():
     pieces = fill.second_pass(space, box(0, 0, 40, 40), um(1.0), um(4.4), um(0.6), 1)
     everything = fill.second_pass(space, box(0, 0, 40, 40), um(1.0), um(4.4), um(0.6), um(1000) * um(1000))
     assert 0 < pieces.area() <= everything.area()
+
+
+# Second pass across a narrow neck
+
+def read_case(path):
+    """A second-pass case: the free space as a region, then the frame, least, most and gap in dbu."""
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise ValueError(f"cannot read the fill case {path}: {error}") from error
+    found, points = {}, []
+    for number, line in enumerate(text.splitlines(), 1):
+        words = line.split("#", 1)[0].split()
+        if not words:
+            continue
+        key, values = words[0], words[1:]
+        if CASE_KEYS.get(key) != len(values) or (key in found and key != "point"):
+            raise ValueError(f"{path}:{number}: cannot read '{line.strip()}'")
+        if key == "unit":
+            if values != ["um"]:
+                raise ValueError(f"{path}:{number}: lengths must be in um, not {values[0]}")
+            found[key] = values
+            continue
+        try:
+            lengths = [um(float(value)) for value in values]
+        except (ValueError, kit.KitError) as error:
+            raise ValueError(f"{path}:{number}: {error}") from error
+        if key == "point":
+            points.append(db.Point(*lengths))
+        else:
+            found[key] = lengths
+    missing = [key for key in CASE_KEYS if key != "point" and key not in found]
+    if missing:
+        raise ValueError(f"{path}: no {', '.join(missing)}")
+    polygon = db.Polygon(points)
+    if len(points) < 4 or not polygon.is_rectilinear():
+        raise ValueError(f"{path}: the points give no Manhattan polygon")
+    return db.Region(polygon), db.Box(*found["frame"]), found["least"][0], found["most"][0], found["gap"][0]
+
+
+def unmended_fill(folder):
+    """The fill module with the pre-mend second pass, patched and imported from a copy in a folder."""
+    copy = folder / "aeglay" / "layout" / "fill.py"
+    copy.parent.mkdir(parents=True)
+    shutil.copy(ROOT / "aeglay" / "layout" / "fill.py", copy)
+    subprocess.run(["patch", "-p1", "--fuzz=0", "-i", str(UNMENDED)], cwd=folder, check=True, capture_output=True)
+    spec = importlib.util.spec_from_file_location("fill_neck_unmended", copy)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def test_second_pass_keeps_the_gap_across_a_neck():
+    space, frame, least, most, gap = read_case(NECK)
+    pieces = fill.second_pass(space, frame, least, most, gap, frame.area())
+    progress(f"{pieces.count()} pieces in the neck case, gap {gap / 1000:.2f} um")
+    assert pieces.count() >= 2
+    assert (pieces - space).is_empty()
+    for piece in pieces.each():
+        assert piece.is_box()
+        assert least <= min(piece.bbox().width(), piece.bbox().height())
+        assert max(piece.bbox().width(), piece.bbox().height()) <= most
+    assert pieces.space_check(gap).is_empty()
+
+
+def test_neck_case_catches_the_unmended_second_pass(tmp_path):
+    space, frame, least, most, gap = read_case(NECK)
+    unmended = unmended_fill(tmp_path)
+    progress(f"{UNMENDED.name} applied to a copy of fill.py")
+    pieces = unmended.second_pass(space, frame, least, most, gap, frame.area())
+    faults = pieces.space_check(gap)
+    for pair in faults.each():
+        progress(f"boxes {pair.distance() / 1000:.3f} um apart at {pair.bbox()}")
+    assert not faults.is_empty()
+
+
+GARBLED = {"gap_not_a_number": ("gap 0.420", "gap wide", r"fill_neck.txt:\d+: could not convert"),
+           "gap_missing": ("gap 0.420\n", "", "no gap"),
+           "unit_nm": ("unit um", "unit nm", "must be in um"),
+           "extra_value": ("least 1.000", "least 1.000 2.000", "cannot read 'least"),
+           "point_off_grid": ("point 22.370 72.185", "point 22.372 72.185", "not on the"),
+           "point_missing": ("point 25.180 72.185\n", "", "no Manhattan polygon")}
+
+
+@pytest.mark.parametrize("name", GARBLED)
+def test_garbled_neck_case_is_refused(tmp_path, name):
+    original, replacement, message = GARBLED[name]
+    text = NECK.read_text()
+    assert original in text
+    garbled = tmp_path / NECK.name
+    garbled.write_text(text.replace(original, replacement))
+    progress(f"{name}: '{original.strip()}' made '{replacement.strip()}'")
+    with pytest.raises(ValueError, match=message):
+        read_case(garbled)
+
+
+def test_missing_neck_case_is_refused(tmp_path):
+    with pytest.raises(ValueError, match="cannot read the fill case"):
+        read_case(tmp_path / NECK.name)
 
 
 # Keep-out check on small cases

@@ -17,7 +17,7 @@ iextra xdut.E1 0 2.5u
 .ic v(xdut.E1)={vdd-0.9} v(xdut.E2)={vdd-1.1} v(xdut.NG)=0.78 v(xdut.P)={vdd-0.85} v(xdut.Y)=1.45
 + v(xdut.X)=0.56 v(xdut.VCAS)={vdd-0.4}
 
-.tran 0.1n 1.8u 0 0.1n
+.tran 0.2n 1.8u 0 0.2n
 
 .control
 set wr_singlescale

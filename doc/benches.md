@@ -17,7 +17,7 @@ The oscillator core has its own deck, `benches/core_oscillation.sp`, which `make
 
 ## Benches of the whole block
 
-Each bench of the block is a plain ngspice deck that signoff runs at every corner and temperature, on the extracted tile. The deck instantiates `xdut VDD 0 EN CLK relaxation_clock`, feeds it from `{vdd}`, loads CLK with 100 fF and sets a maximum step of 0.1 ns. It writes its waveform with `wrdata` (`wr_singlescale` and `wr_vecnames` set), and its `post` script, `python3 -m aeglay.measure BENCH`, prints the figures.
+Each bench of the block is a plain ngspice deck that signoff runs at every corner and temperature, on the extracted tile. The deck instantiates `xdut VDD 0 EN CLK relaxation_clock`, feeds it from `{vdd}`, loads CLK with 100 fF and sets a maximum step of 0.2 ns (Maximum step, below). It writes its waveform with `wrdata` (`wr_singlescale` and `wr_vecnames` set), and its `post` script, `python3 -m aeglay.measure BENCH`, prints the figures.
 
 | bench | stimulus | figures |
 |---|---|---|
@@ -58,6 +58,79 @@ The load matters because the last inverter pulls up and down with unequal streng
 The oscillation, line and drift benches take the frequency from whole periods, as the number of periods between the first and the last interpolated rising crossing of VDD/2, divided by the time between those two crossings. The crossing count over the window is printed beside it as a check only. A complete waveform with fewer than two rising crossings gives freq_mhz = 0, so a stopped clock still fails the frequency row.
 
 A crossing count cannot serve as the frequency. Over a 2 us window at 10 MHz, one crossing is 2.5 % of the figure. A clock at 9.55 MHz (2.25 V) and 9.95 MHz (2.75 V) can show 39 crossings in both runs, so the line row would read 0 %/V where the true figure is 8.2 %/V against a limit of 5 %/V. Likewise 12.2 MHz can count 48 crossings and read 12.0 MHz, which passes. Resolving the 0.2 % that the frequency window needs by counting would take about 500 crossings, or 25 us of simulation per run.
+
+## Maximum step
+
+Every transient bench of the block runs with a maximum step of 0.2 ns, which halves its cost against 0.1 ns. The step was chosen on the oscillation bench and then held to each bench's own figure.
+
+The decks of the extracted tile came from `signoff run signoff/relaxation_clock.toml` on 2026-12-24 (commit 26ef062, every bench then at 0.1 ns). `scripts/step_study.py` copied each run folder, set the `.tran` line's print step and maximum step to 0.1, 0.2 and 0.3 ns, ran ngspice on one thread and the bench's own post script, and printed the changes from the 0.1 ns run. The CPU seconds are user and system time of each ngspice run, taken while six to eight runs shared the machine's eight cores, so they compare steps and not machines.
+
+```
+build/venv/bin/python scripts/step_study.py --benches oscillation,line --points tt_temp_27,slow_temp_85,fast_temp_-40
+build/venv/bin/python scripts/step_study.py --benches startup --points slow_temp_85,tt_temp_27
+build/venv/bin/python scripts/step_study.py --benches jitter --points tt --seeds 1,2 --steps 0.1,0.2
+```
+
+### Oscillation bench
+
+A step holds where, at every point, the frequency stays within 0.05 %, the duty within 0.05 pp and the supply current within 0.1 % of the 0.1 ns run.
+
+| point | step (ns) | CPU (s) | freq_mhz | change | duty_error_pp | change | supply_ua | change |
+|---|---|---|---|---|---|---|---|---|
+| tt, 27 C | 0.1 | 27.3 | 8.78045 | | -0.0298 | | 113.517 | |
+| tt, 27 C | 0.2 | 12.6 | 8.78232 | +0.021 % | -0.0202 | +0.010 pp | 113.519 | +0.002 % |
+| tt, 27 C | 0.3 | 9.2 | 8.78567 | +0.059 % | -0.0206 | +0.009 pp | 113.580 | +0.056 % |
+| slow, 85 C | 0.1 | 27.2 | 7.28058 | | 0.1559 | | 82.214 | |
+| slow, 85 C | 0.2 | 15.0 | 7.28146 | +0.012 % | 0.1538 | -0.002 pp | 82.239 | +0.030 % |
+| slow, 85 C | 0.3 | 10.5 | 7.28237 | +0.025 % | 0.1531 | -0.003 pp | 82.262 | +0.059 % |
+| fast, -40 C | 0.1 | 26.8 | 10.8640 | | -0.0871 | | 156.100 | |
+| fast, -40 C | 0.2 | 15.2 | 10.8688 | +0.044 % | -0.0957 | -0.009 pp | 156.256 | +0.0999 % |
+| fast, -40 C | 0.3 | 11.6 | 10.8777 | +0.126 % | -0.1008 | -0.014 pp | 156.599 | +0.320 % |
+
+At 0.3 ns the frequency moves by more than 0.05 % at tt and at fast, and the supply current by 0.32 % at fast, so 0.2 ns is the largest step that holds. Its closest figure is the supply current at fast, -40 C, 0.0999 % against 0.1 %. The frequency and the supply current rise with the step at every point.
+
+### Every bench
+
+Each bench was held at its worst point of the same signoff run (the longest start-up, the highest V_CE, the largest line and drift figures), and at tt, 27 C where that differs. A bench takes 0.2 ns where its start-up stays within 1 %, vce_max_v within 5 mV, line_pct_per_v within 0.05 %/V and drift_pct within 0.05 % of the 0.1 ns run, and the jitter at tt within the spread of two seeds at 0.1 ns.
+
+| bench | point | figure | 0.1 ns | 0.2 ns | change | CPU at 0.1 and 0.2 ns (s) |
+|---|---|---|---|---|---|---|
+| line | slow, 85 C | line_pct_per_v | -0.2748 | -0.2730 | +0.0018 %/V | 50.7, 30.1 |
+| line | tt, 27 C | line_pct_per_v | 0.0788 | 0.0749 | -0.0039 %/V | 47.9, 26.1 |
+| line | fast, -40 C | line_pct_per_v | 0.1271 | 0.1275 | +0.0004 %/V | 46.2, 26.1 |
+| startup | slow, 85 C | startup_us | 1.55598 | 1.55651 | +0.034 % | 38.8, 20.0 |
+| startup | tt, 27 C | startup_us | 1.17271 | 1.17294 | +0.020 % | 41.5, 21.3 |
+| stress | slow, -40 C | vce_max_v | 1.23460 | 1.23448 | -0.12 mV | 52.5, 27.6 |
+| stress | tt, 27 C | vce_max_v | 1.04703 | 1.04721 | +0.18 mV | 53.9, 28.8 |
+| drift | fast | drift_pct | 1.5507 | 1.5651 | +0.014 % | 69.6, 39.7 |
+| drift | tt | drift_pct | 1.3216 | 1.3337 | +0.012 % | 71.9, 39.6 |
+| drift | slow | drift_pct | 1.1118 | 1.1226 | +0.011 % | 68.1, 37.7 |
+| anchor | tt, 27 C | duty_error_pp | 2.3773 | 2.3665 | -0.011 pp | 22.5, 12.0 |
+| jitter, seed 1 | tt, 27 C | jitter_pct | 0.06309 | 0.06194 | -0.00115 | 386.3, 250.7 |
+| jitter, seed 2 | tt, 27 C | jitter_pct | 0.06165 | 0.06178 | +0.00013 | 393.0, 247.3 |
+
+Every bench holds at 0.2 ns. The two seeds of the jitter bench differ by 0.00144 at 0.1 ns, and neither moves by more than that at 0.2 ns. Because trrandom draws every 1 ns whatever the step, the same seed meets the same noise at both steps, so the change is the integration alone. The line, start-up, stress and drift benches also held at 0.3 ns, but they keep the oscillation bench's step, because their windows hold the same oscillation.
+
+The jitter runs copy the transient deck that `aeglay.noise` wrote in the signoff run, with its header's seed set to 1 or 2. The seed of that signoff run was 1, and its jitter at tt read 0.06309 %.
+
+### Maximum step of each deck
+
+`tests/test_steps.py` holds every deck in benches/ and tests/cases/ that has a `.tran` line to this table, and fails on a deck whose maximum step differs, a deck without a maximum step and a deck that the table lacks.
+
+| deck | maximum step (ns) | reason |
+|---|---|---|
+| `benches/oscillation.sp` | 0.2 | chosen above |
+| `benches/line.sp` | 0.2 | holds, above |
+| `benches/startup.sp` | 0.2 | holds, above |
+| `benches/stress.sp` | 0.2 | holds, above |
+| `benches/drift.sp` | 0.2 | holds, above |
+| `benches/jitter.sp` | 0.2 | holds, above |
+| `tests/cases/anchor.sp` | 0.2 | holds, above |
+| `benches/core_oscillation.sp` | 0.1 | the core deck behind the hand analysis, which CI does not run; its tables in tests/cases were made at 0.1 ns |
+| `tests/cases/core_duty.sp` | 0.1 | made tests/cases/core_duty.csv at 0.1 ns, outside CI |
+| `tests/cases/noise_core.sp` | {noise_step} | a static case of the jitter sizing, which steps at each noise draw |
+| `tests/cases/noise_rc.sp` | {noise_step} | a static case of the jitter sizing, which steps at each noise draw |
+| `tests/cases/labels_unknown_net.sp` | 0.1 | read by the label check and never simulated |
 
 ## Monte Carlo
 
