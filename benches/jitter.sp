@@ -20,7 +20,9 @@ ib2 xdut.B2 0 dc 0 trrandom(2 {noise_step} 0 {noise_threshold} 0)
 .ic v(xdut.E1)={vdd-0.9} v(xdut.E2)={vdd-1.1} v(xdut.NG)=0.78 v(xdut.P)={vdd-0.85} v(xdut.Y)=1.45
 + v(xdut.X)=0.56 v(xdut.VCAS)={vdd-0.4}
 
-.tran 0.2n {stop} 0 0.2n
+* Keep the 0.1 ns step of the earlier benches. At 0.2 ns the jitter at fast moved by up to 12 % for the
+* same noise draws, more than the spread between seeds (doc/benches.md, Maximum step).
+.tran 0.1n {stop} 0 0.1n
 
 .control
 set wr_singlescale

@@ -25,6 +25,7 @@ STEPS = (
 )
 FAULT = re.compile(r"/faults/([A-Za-z0-9_]+)/")
 BENCH = re.compile(r"/spec/([A-Za-z0-9_]+)/")
+UNSEEN = "reaped by the root, in no sample"
 COPY = re.compile(r"(/var/tmp/signoff-[A-Za-z0-9_]+)/")
 CLEAN = re.compile(r"/faults/clean-[0-9a-f]+\.log")
 
@@ -161,11 +162,21 @@ def attribute(profile, run_folder):
         return candidates[-1] if candidates else None
 
     items, runs = defaultdict(float), defaultdict(int)
-    children = defaultdict(float)
+    below = defaultdict(list)
     for process in processes:
         above = parent(process)
         if above is not None:
-            children[id(above)] += process["cpu"] + process["children_cpu"]
+            below[id(above)].append(process)
+
+    # Take a subtree's CPU from its samples where a parent's count of reaped children was read too early
+    subtree = {}
+
+    def total(process):
+        if id(process) not in subtree:
+            seen = sum(total(child) for child in below[id(process)])
+            subtree[id(process)] = process["cpu"] + max(process["children_cpu"], seen)
+        return subtree[id(process)]
+    children = {id(process): sum(total(child) for child in below[id(process)]) for process in processes}
     for process in processes:
         chain = [process]
         while parent(chain[-1]) is not None:
@@ -176,6 +187,11 @@ def attribute(profile, run_folder):
             item = next((found for found in (step_item(member) for member in reversed(chain)) if found), "other")
         # Count what reaped children used that no sample saw
         unseen = max(0.0, process["children_cpu"] - children[id(process)])
+        # Keep what the root reaped unseen apart, because it would make the sum equal the total by construction
+        if process["pid"] == profile.get("root") and parent(process) is None:
+            if unseen:
+                items[UNSEEN] += unseen
+            unseen = 0.0
         items[item] += process["cpu"] + unseen
         if process["name"] == "ngspice":
             runs[item] += 1
@@ -185,14 +201,16 @@ def attribute(profile, run_folder):
 def table(profile, run_folder):
     items, runs = attribute(profile, run_folder)
     total = profile["cpu_s"]
+    unseen = items.pop(UNSEEN, 0.0)
     counted = sum(items.values())
     order = [name for name, _ in STEPS] + ["drc", "lvs and pex"]
     rows = sorted(items, key=lambda name: (name.startswith("fault"), name.startswith("bench"),
                                             order.index(name) if name in order else len(order), name))
     lines = ["| item | ngspice runs | CPU s |", "|---|---|---|"]
-    lines += [f"| {name} | {runs.get(name, 0)} | {items[name]:.0f} |" for name in rows]
-    lines.append(f"| sum of the items | {sum(runs.values())} | {counted:.0f} |")
-    lines.append(f"| the run, from its own accounting | | {total:.0f} |")
+    lines += [f"| {name} | {runs.get(name, 0)} | {items[name]:.1f} |" for name in rows]
+    lines.append(f"| sum of the items | {sum(runs.values())} | {counted:.1f} |")
+    lines.append(f"| {UNSEEN} | | {unseen:.1f} |")
+    lines.append(f"| the run, from its own accounting | | {total:.1f} |")
     share = abs(counted - total) / total if total else float("inf")
     return "\n".join(lines), share
 

@@ -30,9 +30,10 @@ def test_deck_follows_the_bench_rules(deck):
     capacitors = [line for line in body if line[0].lower() == "c"]
     assert capacitors == ["cload CLK 0 100f"], capacitors
 
-    # Every transient with the 0.2 ns maximum step of doc/benches.md, Maximum step
+    # Every transient with its maximum step of doc/benches.md, Maximum step
+    step = "0.1n" if deck.name == "jitter.sp" else "0.2n"
     transients = [line for line in body if line.lower().startswith(".tran")]
-    assert transients and all(line.split()[-1] == "0.2n" for line in transients), transients
+    assert transients and all(line.split()[-1] == step for line in transients), transients
 
 
 def start(deck):

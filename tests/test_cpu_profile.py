@@ -54,6 +54,16 @@ def test_items_by_path_copy_and_parent(run_folder):
     assert runs == {"bench oscillation": 1, "fault tail_widened": 1}
 
 
+def test_root_reaps_what_no_sample_saw(run_folder):
+    profile = ci_profile(60.0)
+    profile["processes"][0]["children_cpu"] = 59.0
+    items, _ = cpu_profile.attribute(profile, run_folder)
+    progress(f"root reaped {items[cpu_profile.UNSEEN]:g} s unseen")
+    assert items[cpu_profile.UNSEEN] == 8.5
+    text, share = cpu_profile.table(profile, run_folder)
+    assert abs(share - 8.5 / 60.0) < 1e-9 and f"| {cpu_profile.UNSEEN} | | 8.5 |" in text
+
+
 def test_unseen_children_count_with_their_parent(run_folder):
     profile = ci_profile(51.5)
     # Let the test run reap 6 s of children where only 4 s were seen
@@ -69,8 +79,9 @@ def test_parent_is_the_one_alive_at_the_start(run_folder):
     profile["processes"].append(process(3, 1, 0.0, "bash -c 'python -m aeglay.checks.fill'", start=100))
     profile["processes"].append(process(11, 3, 4.0, "python3 -c work", start=50))
     items, _ = cpu_profile.attribute(profile, run_folder)
-    progress(f"child of the first process 3 goes to {'tests' if items['tests'] == 13.0 else 'another item'}")
-    assert items["tests"] == 13.0
+    progress(f"child of the first process 3 goes to {'tests' if items['tests'] == 12.0 else 'another item'}")
+    # The test run's 4 s of reaped children were read before process 11 ended, so its samples count
+    assert items["tests"] == 12.0
 
 
 # Coverage of the run

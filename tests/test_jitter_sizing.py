@@ -31,7 +31,7 @@ def test_jitter_deck_follows_the_bench_rules():
     assert "xdut VDD 0 EN CLK relaxation_clock" in body
     assert any(line.startswith("vdd VDD 0 {") for line in body)
     assert [line for line in body if line[0].lower() == "c"] == ["cload CLK 0 100f"]
-    assert [line.split()[-1] for line in body if line.lower().startswith(".tran")] == ["0.2n"]
+    assert [line.split()[-1] for line in body if line.lower().startswith(".tran")] == ["0.1n"]
     # Start pre-charged, C_T and the bias nodes held by one .ic over two lines
     text = "\n".join(body).replace("\n+", "")
     assert ".ic v(xdut.E1)={vdd-0.9} v(xdut.E2)={vdd-1.1} v(xdut.NG)=0.78" in text

@@ -12,7 +12,8 @@ The first block is the 10 MHz emitter-coupled relaxation clock (2.5 V) of a UHF/
 | `timing_cap` | C_T as four cap_cmim units in common centroid, with narrow dummies (doc/primitives.md) | drawn, DRC, LVS and extraction clean in `signoff run`; E1 and E2 wiring equal to ground |
 | `router_demo` | kit devices joined only by the Manhattan router (doc/router.md) | drawn, DRC, LVS and extraction clean in `signoff run` |
 | `relaxation_core` | the clock's oscillator core, with an ideal reference current in its bench (doc/analysis.md) | schematic and nine-point bench, within 2.3 % of the hand analysis |
-| `relaxation_clock` | the tag's reference clock (doc/relaxation_clock.md) | tile of 18,296 um2 drawn and filled, DRC with density, LVS and extraction clean in `signoff run`; every row simulated on the extraction, frequency and hand_formula missed there (signoff/pending) |
+| `relaxation_clock` | the tag's reference clock (doc/relaxation_clock.md) | one-row tile of 16,881 um2 drawn and filled, DRC with density, LVS and extraction clean; on the extraction, frequency misses at slow (7.281 MHz at 85 C against 8 MHz) and every other row is met: duty_mismatch, duty_corners, supply_current, line_sensitivity, startup, area, vce_margin, hand_formula and duty_anchor; of the stretch rows temperature_drift is met and jitter is not measured at slow (pinned CI run of commit 5d13256, 2026-12-24; signoff/pending) |
+| `ring_clock` | the quadrature CML ring clock of the next release | its locked limits are copied to `signoff/ring_clock.limits.toml`; no configuration includes them yet and nothing is built (signoff/pending) |
 
 ## Set-up
 
@@ -23,7 +24,7 @@ make         # build every layout and netlist, then signoff run signoff/relaxati
 make test    # run the tests
 ```
 
-Both create a Python environment in `build/venv` with the dependencies pinned in `pyproject.toml`. The sign-off checks every cell and the tile and simulates every bench of the relaxation clock on the extracted tile at nine points and 30 Monte Carlo samples, and the planted faults, about 84 CPU minutes, so `make` takes about 47 minutes on 2 cores (doc/relaxation_clock.md, Benches). The machine must also provide KLayout, ngspice, Magic, Netgen, the ihp-sg13g2 kit under `PDK_ROOT` (default `/opt/pdk`) and `signoff`. `.ci/run` checks that each of them is present, then runs the same steps as CI.
+Both create a Python environment in `build/venv` with the dependencies pinned in `pyproject.toml`. The sign-off checks every cell and the tile and simulates every bench of the relaxation clock on the extracted tile at nine points and 30 Monte Carlo samples, and the planted faults. The whole of `.ci/run` pinned to 2 cores took 28 min 39 s and 52.3 CPU minutes (commit 5d13256, 2026-12-24), and the sign-off step of it 27 min (doc/benches.md, Where the time goes). The machine must also provide KLayout, ngspice, Magic, Netgen, the ihp-sg13g2 kit under `PDK_ROOT` (default `/opt/pdk`) and `signoff`. `.ci/run` checks that each of them is present, then runs the same steps as CI.
 
 ## Sign-off
 
@@ -49,6 +50,8 @@ The project needs the `signoff` command, which is its sign-off. It runs the kit'
 | `build/venv/bin/python scripts/plane_capacitance.py` | extracts the filled tile with and without the VSS plane and writes E1 and E2 to VSS, with the hand figures, to tests/cases/plane_capacitance.csv |
 | `make route-cases` | routes the 20 generated routing cases, checks them for opens and shorts and runs the kit's DRC on them (doc/router.md) |
 | `make pictures` | draws the pictures of the primitive cells in doc/primitives.md and of the tile in doc/relaxation_clock.md from their GDS |
+| `build/venv/bin/python scripts/step_study.py` | runs the decks of the last `signoff run` again at other maximum steps and prints each figure's change (doc/benches.md, Maximum step) |
+| `build/venv/bin/python scripts/cpu_profile.py` | records the CPU time of every process of a command such as `.ci/run`, and tabulates it by bench and fault (doc/benches.md, Where the time goes) |
 | `make plots` | draws the datasheet plots doc/frequency_temperature.png and doc/duty_samples.png from the last `signoff run` |
 
 ## Layout of the repository
@@ -70,7 +73,7 @@ The project needs the `signoff` command, which is its sign-off. It runs the kit'
 | `benches/` | ngspice decks: the block's benches, the core bench and the device decks behind the analysis |
 | `aeglay/measure.py` | waveform measurements, run as each bench's post script |
 | `aeglay/noise.py` | the jitter bench: noise sources sized from .noise, and the transient that measures the jitter |
-| `scripts/` | layout, netlist and bench run scripts, the Monte Carlo report and the datasheet plots, all called by the Makefile |
+| `scripts/` | layout, netlist and bench run scripts, the Monte Carlo report and the datasheet plots, which the Makefile calls, and the studies of the plane, the transient step and the CPU time of a run |
 | `signoff/` | the sign-off configuration, the locked limits, the open items and the crossing study's configuration (doc/crossings.md) |
 | `tests/` | pytest cases, with planted faults in `tests/faults/` |
 | `doc/` | user guides and the design review table |

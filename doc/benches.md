@@ -17,7 +17,7 @@ The oscillator core has its own deck, `benches/core_oscillation.sp`, which `make
 
 ## Benches of the whole block
 
-Each bench of the block is a plain ngspice deck that signoff runs at every corner and temperature, on the extracted tile. The deck instantiates `xdut VDD 0 EN CLK relaxation_clock`, feeds it from `{vdd}`, loads CLK with 100 fF and sets a maximum step of 0.2 ns (Maximum step, below). It writes its waveform with `wrdata` (`wr_singlescale` and `wr_vecnames` set), and its `post` script, `python3 -m aeglay.measure BENCH`, prints the figures.
+Each bench of the block is a plain ngspice deck that signoff runs at every corner and temperature, on the extracted tile. The deck instantiates `xdut VDD 0 EN CLK relaxation_clock`, feeds it from `{vdd}`, loads CLK with 100 fF and sets a maximum step of 0.2 ns, or 0.1 ns in the jitter bench (Maximum step, below). It writes its waveform with `wrdata` (`wr_singlescale` and `wr_vecnames` set), and its `post` script, `python3 -m aeglay.measure BENCH`, prints the figures.
 
 | bench | stimulus | figures |
 |---|---|---|
@@ -61,7 +61,7 @@ A crossing count cannot serve as the frequency. Over a 2 us window at 10 MHz, on
 
 ## Maximum step
 
-Every transient bench of the block runs with a maximum step of 0.2 ns, which halves its cost against 0.1 ns. The step was chosen on the oscillation bench and then held to each bench's own figure.
+Every transient bench of the block but the jitter bench runs with a maximum step of 0.2 ns, which halves its cost against 0.1 ns. The step was chosen on the oscillation bench and then held to each bench's own figure. The jitter bench keeps 0.1 ns.
 
 The decks of the extracted tile came from `signoff run signoff/relaxation_clock.toml` on 2026-12-24 (commit 26ef062, every bench then at 0.1 ns). `scripts/step_study.py` copied each run folder, set the `.tran` line's print step and maximum step to 0.1, 0.2 and 0.3 ns, ran ngspice on one thread and the bench's own post script, and printed the changes from the 0.1 ns run. The CPU seconds are user and system time of each ngspice run, taken while six to eight runs shared the machine's eight cores, so they compare steps and not machines.
 
@@ -69,6 +69,7 @@ The decks of the extracted tile came from `signoff run signoff/relaxation_clock.
 build/venv/bin/python scripts/step_study.py --benches oscillation,line --points tt_temp_27,slow_temp_85,fast_temp_-40
 build/venv/bin/python scripts/step_study.py --benches startup --points slow_temp_85,tt_temp_27
 build/venv/bin/python scripts/step_study.py --benches jitter --points tt --seeds 1,2 --steps 0.1,0.2
+build/venv/bin/python scripts/step_study.py --benches jitter --points fast --seeds 1,2,3 --steps 0.1,0.2
 ```
 
 ### Oscillation bench
@@ -108,8 +109,11 @@ Each bench was held at its worst point of the same signoff run (the longest star
 | anchor | tt, 27 C | duty_error_pp | 2.3773 | 2.3665 | -0.011 pp | 22.5, 12.0 |
 | jitter, seed 1 | tt, 27 C | jitter_pct | 0.06309 | 0.06194 | -0.00115 | 386.3, 250.7 |
 | jitter, seed 2 | tt, 27 C | jitter_pct | 0.06165 | 0.06178 | +0.00013 | 393.0, 247.3 |
+| jitter, seed 1 | fast, -40 C | jitter_pct | 0.05766 | 0.05323 | -0.00443 | 368.4, 250.5 |
+| jitter, seed 2 | fast, -40 C | jitter_pct | 0.05627 | 0.04951 | -0.00675 | 362.0, 240.3 |
+| jitter, seed 3 | fast, -40 C | jitter_pct | 0.05250 | 0.05547 | +0.00297 | 351.8, 246.0 |
 
-Every bench holds at 0.2 ns. The two seeds of the jitter bench differ by 0.00144 at 0.1 ns, and neither moves by more than that at 0.2 ns. Because trrandom draws every 1 ns whatever the step, the same seed meets the same noise at both steps, so the change is the integration alone. The line, start-up, stress and drift benches also held at 0.3 ns, but they keep the oscillation bench's step, because their windows hold the same oscillation.
+Every bench but the jitter bench holds at 0.2 ns. At tt the two seeds of the jitter bench differ by 0.00144 at 0.1 ns, and neither moves by more than that at 0.2 ns, so the jitter holds where the test was set. Because trrandom draws every 1 ns whatever the step, the same seed meets the same noise at both steps. At fast, where the no-noise floor of the bench is highest (Jitter, Checks of the bench), the same seeds moved by 6 to 12 % of the figure, up to 0.00675 against a spread of 0.00516 between three seeds at 0.1 ns. The mean of the three seeds fell by 5 %, within what three records resolve, but a step that moves one draw by more than the seeds differ is not a step the figure holds at, so the jitter bench keeps 0.1 ns. It costs about 320 CPU s more than at 0.2 ns over tt and fast. Whether 0.1 ns itself is converged at fast was not measured. The line, start-up, stress and drift benches also held at 0.3 ns, but they keep the oscillation bench's step, because their windows hold the same oscillation.
 
 The jitter runs copy the transient deck that `aeglay.noise` wrote in the signoff run, with its header's seed set to 1 or 2. The seed of that signoff run was 1, and its jitter at tt read 0.06309 %.
 
@@ -124,7 +128,7 @@ The jitter runs copy the transient deck that `aeglay.noise` wrote in the signoff
 | `benches/startup.sp` | 0.2 | holds, above |
 | `benches/stress.sp` | 0.2 | holds, above |
 | `benches/drift.sp` | 0.2 | holds, above |
-| `benches/jitter.sp` | 0.2 | holds, above |
+| `benches/jitter.sp` | 0.1 | at fast the same noise draws moved by up to 12 % at 0.2 ns, more than the spread between seeds, above |
 | `tests/cases/anchor.sp` | 0.2 | holds, above |
 | `benches/core_oscillation.sp` | 0.1 | the core deck behind the hand analysis, which CI does not run; its tables in tests/cases were made at 0.1 ns |
 | `tests/cases/core_duty.sp` | 0.1 | made tests/cases/core_duty.csv at 0.1 ns, outside CI |
@@ -140,7 +144,7 @@ The jitter runs copy the transient deck that `aeglay.noise` wrote in the signoff
 signoff sim signoff/relaxation_clock.toml oscillation --schematic --corner tt --samples RUNS --seed SEED --out build/mc -j CORES
 ```
 
-with RUNS = 300, SEED = 0 and as many cores as the machine has, unless you set them (`make mc RUNS=100 SEED=3 CORES=4`). signoff also runs tt at -40, 27 and 85 C without mismatch, because the bench's other rows ask for them. One oscillation run costs about 18 CPU seconds, so 300 samples take about 1.5 CPU hours.
+with RUNS = 300, SEED = 0 and as many cores as the machine has, unless you set them (`make mc RUNS=100 SEED=3 CORES=4`). signoff also runs tt at -40, 27 and 85 C without mismatch, because the bench's other rows ask for them. At the earlier 0.1 ns step one oscillation run on the schematic cost about 18 CPU seconds, so 300 samples took about 1.5 CPU hours. The 0.2 ns step roughly halves that (Maximum step), which was measured on the extracted tile and not on the schematic.
 
 Sample k of seed S uses the ngspice seed (|S| mod 100000) x 10000 + k. Seed 0 therefore gives the ngspice seeds 1 to RUNS, and the 30 samples of `signoff run` are the first 30 of them. Each sample has its own folder, spec/oscillation/tt_sample_N, named by its ngspice seed N.
 
@@ -258,3 +262,45 @@ The slow corner settles last, although its gate line NG sits at 0.774 V, close t
 A whole run at a corner costs 270 to 390 CPU seconds, nearly all of it the transient, and the three corners about 17 CPU minutes with the sizing (2.1 to 3.8 s each). The pre-charged start saves little, because the 200 periods and not the start make the transient. At slow the transient now runs 27.46 us in place of 27.96 us, 1.8 % shorter. The two benches were run side by side on 2026-12-23, each by `signoff sim signoff/relaxation_clock.toml jitter --schematic --samples 0 --corner slow` on a core of its own while other simulations shared the machine, the earlier one in a worktree of commit bb5ee11. The transient took 425.9 s from rest and 422.4 s from the pre-charged start, 0.8 % less, and read 0.0994 % and 0.1031 %.
 
 The draws every 1 ns cost about 20 % (3 us at tt took 38.2 s with them and 31.8 s without), because ngspice restarts its step at each draw. Without them, 200 periods after the settling still cost about 240 s at tt at the 0.1 ns maximum step. About 150 periods at every corner would fit in 12 CPU minutes, with a one-sigma uncertainty of about 6 %, but the slow corner sits on its limit, so the bench keeps 200.
+
+## Where the time goes
+
+The table below comes from the whole `.ci/run` on a fresh clone of commit 5d13256, pinned to two cores (`taskset -c 0,1`, HOME empty, beside ../shared) on 2026-12-24. It took 28 min 39 s of wall time and 3,138 CPU s (52.3 CPU minutes, 3,079 s user and 60 s system by `/usr/bin/time`), and ended in SIGNOFF OPEN with exit 0. `scripts/cpu_profile.py record` ran it on a third core and read every process under it from /proc every 0.1 s, and `scripts/cpu_profile.py table` gave each process's CPU time to the bench or fault whose folder it names, or else to the step of .ci/run that started it.
+
+```
+taskset -c 2 build/venv/bin/python scripts/cpu_profile.py record --out profile.json -- \
+    taskset -c 0,1 /usr/bin/time -v env HOME=$(mktemp -d) bash .ci/run
+build/venv/bin/python scripts/cpu_profile.py table profile.json --run build/signoff/relaxation_clock
+```
+
+| item | ngspice runs | CPU (s) |
+|---|---|---|
+| Python environment (pip, already installed) | 0 | 18.4 |
+| layouts and netlists | 0 | 60.9 |
+| tests (517) | 7 | 36.0 |
+| own checks (matching, fill keep-out, plane) | 0 | 1.4 |
+| signoff DRC with density | 0 | 21.9 |
+| signoff LVS and extraction | 0 | 4.7 |
+| signoff itself (copies, netlists, judging) | 0 | 20.1 |
+| bench oscillation (nine points, tt for the supply row, 30 samples) | 40 | 549.9 |
+| bench line | 9 | 251.0 |
+| bench startup | 9 | 229.3 |
+| bench stress | 9 | 368.6 |
+| bench drift | 3 | 156.6 |
+| bench anchor | 1 | 22.5 |
+| bench jitter (sizing and transient, slow stops in the sizing) | 5 | 591.5 |
+| fault ring_deleted | 0 | 57.4 |
+| fault dummy_deleted | 0 | 56.2 |
+| fault ring_spacing_cut | 0 | 70.0 |
+| fault tail_widened | 30 | 437.4 |
+| fault duty_edges_swapped | 1 | 15.7 |
+| fault timing_cap_open | 0 | 32.7 |
+| fault timing_cap_open_frequency | 9 | 132.3 |
+| clean copy of the command faults | 0 | 1.2 |
+| sum of the items | 123 | 3,135.8 |
+| reaped by the run's root process and seen in no sample | | 2.6 |
+| the run, by its own accounting | | 3,138.5 |
+
+The items sum to within 0.1 % of the run. The jitter bench counts its own CPU time too, and printed 309.5 s of transient and 2.2 s of sizing at tt and 264.9 s and 4.2 s at fast, 580.8 s in all, against the 592 s above, which also holds the sizing at slow and Python's start. The benches take 2,169 CPU s, 69 % of the run, and the faults 803 s, 26 %. The jitter bench is the largest single item, and the 30 Monte Carlo samples of tail_widened, which follow one another on one core, are the longest fault.
+
+Against the run of commit c6e463f at 0.1 ns (53 min 8 s, 95.3 CPU minutes), the 0.2 ns step took the benches' step of signoff from 2,003 s to 1,118 s of wall time and the faults' from 1,080 s to 501 s. No row, corner, sample, period count or fault changed.

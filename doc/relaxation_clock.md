@@ -195,11 +195,11 @@ Signoff's extraction still sees the fill as shields. On the filled tile of commi
 
 ## Results
 
-The figures below come from `signoff run signoff/relaxation_clock.toml` on 2026-12-24 (signoff 1.6c, ngspice-45) on the extracted filled tile of commit 55daad2, in the CI run pinned to two cores (Benches, below). Beside them stand the same command's figures on the filled 2 x 2 tile of commit 066abbe (its pinned CI run of 2026-12-23) and on the schematic (commit a1ddb78, before the tile existed). Each row holds at tt, slow and fast, each at -40, 27 and 85 C.
+The figures below come from `signoff run signoff/relaxation_clock.toml` on 2026-12-24 (signoff 1.6c, ngspice-45) on the extracted filled tile of commit 5d13256, in the CI run pinned to two cores (Benches, below), with every transient bench at the 0.2 ns maximum step (doc/benches.md, Maximum step). The tile is the one of commit 55daad2, whose run at 0.1 ns read each figure within the step study's changes of these. Beside them stand the same command's figures on the filled 2 x 2 tile of commit 066abbe (its pinned CI run of 2026-12-23) and on the schematic (commit a1ddb78, before the tile existed). Each row holds at tt, slow and fast, each at -40, 27 and 85 C.
 
 | row | limit | one-row tile, worst | 2 x 2 tile | schematic | state |
 |---|---|---|---|---|---|
-| frequency | 8 to 12 MHz | 7.281 and 10.864 MHz (slow, 85 C and fast, -40 C) | 7.241 and 10.824 MHz | 8.055 and 11.953 MHz | missed at slow |
+| frequency | 8 to 12 MHz | 7.281 and 10.869 MHz (slow, 85 C and fast, -40 C) | 7.241 and 10.824 MHz | 8.055 and 11.953 MHz | missed at slow |
 | duty_mismatch, mean +- 3 sigma of 30 samples | +-2 pp | -1.00 to +0.98 pp | -0.87 to +0.86 pp | -0.64 to +0.88 pp | met |
 | duty_corners | +-2 pp | +0.54 pp (fast, 85 C) | +0.43 pp | +0.43 pp | met |
 | supply_current | 200 uA | 113.5 uA | 112.5 uA | 112.1 uA | met |
@@ -207,26 +207,26 @@ The figures below come from `signoff run signoff/relaxation_clock.toml` on 2026-
 | startup | 2 us | 1.56 us (slow, 85 C) | 1.52 us | 1.47 us | met |
 | area | 20,000 um2 | 16,881 um2 | 18,296 um2 | | met |
 | vce_margin | 1.4 V | 1.235 V (slow, -40 C) | 1.235 V | 1.241 V | met |
-| temperature_drift (stretch) | 2 % | 1.55 % (fast) | 1.70 % | 0.30 % | met |
-| jitter (stretch) | 0.1 % of the period | 0.0631 % at tt, 0.0577 % at fast, slow not measured | 0.0645 % and 0.0565 % | 0.1031 % (slow) | open |
-| hand_formula (project) | 0.9 to 1.1 | 0.908 to 0.926 | 0.889 to 0.911 | 0.992 to 1.010 | met |
-| duty_anchor (project) | 2.1 to 2.7 pp | +2.38 pp | +2.38 pp | +2.46 pp | met |
+| temperature_drift (stretch) | 2 % | 1.57 % (fast) | 1.70 % | 0.30 % | met |
+| jitter (stretch) | 0.1 % of the period | 0.0619 % at tt, 0.0532 % at fast, slow not measured | 0.0645 % and 0.0565 % | 0.1031 % (slow) | open |
+| hand_formula (project) | 0.9 to 1.1 | 0.908 to 0.927 | 0.889 to 0.911 | 0.992 to 1.010 | met |
+| duty_anchor (project) | 2.1 to 2.7 pp | +2.37 pp | +2.38 pp | +2.46 pp | met |
 
 The frequency at each point follows, in MHz, on the one-row tile, on the 2 x 2 tile and on the schematic. doc/frequency_temperature.png draws the schematic's.
 
 | corner | -40 C | 27 C | 85 C |
 |---|---|---|---|
-| tt | 8.896 / 8.866 / 9.717 | 8.780 / 8.738 / 9.699 | 8.685 / 8.632 / 9.707 |
-| slow (ss, wcs, 2.25 V) | 7.426 / 7.403 / 8.061 | 7.344 / 7.312 / 8.055 | 7.281 / 7.241 / 8.073 |
-| fast (ff, bcs, 2.75 V) | 10.864 / 10.824 / 11.953 | 10.698 / 10.642 / 11.917 | 10.559 / 10.487 / 11.910 |
+| tt | 8.899 / 8.866 / 9.717 | 8.782 / 8.738 / 9.699 | 8.686 / 8.632 / 9.707 |
+| slow (ss, wcs, 2.25 V) | 7.428 / 7.403 / 8.061 | 7.346 / 7.312 / 8.055 | 7.281 / 7.241 / 8.073 |
+| fast (ff, bcs, 2.75 V) | 10.869 / 10.824 / 11.953 | 10.701 / 10.642 / 11.917 | 10.561 / 10.487 / 11.910 |
 
-The one-row tile runs 0.3 to 0.7 % faster than the 2 x 2 tile at every point, as E1 and E2 lost 8.8 fF across C_T and B1 and B2 carry 3 to 7 fF less (Layout, Extraction). The frequency row still misses at slow at all three temperatures, 9 % below the schematic, and stands in signoff/pending until C_T is chosen again from the extracted frequency. The spread between slow, 85 C and fast, -40 C is 1.492, inside the window of 1.5, so the re-centring can place both ends inside the row.
+The one-row tile runs 0.3 to 0.7 % faster than the 2 x 2 tile at every point, as E1 and E2 lost 8.8 fF across C_T and B1 and B2 carry 3 to 7 fF less (Layout, Extraction). The frequency row still misses at slow at all three temperatures, 9 % below the schematic, and stands in signoff/pending until C_T is chosen again from the extracted frequency. The spread between slow, 85 C and fast, -40 C is 1.493, inside the window of 1.5, so the re-centring can place both ends inside the row.
 
-hand_formula is met at every point (0.908 to 0.926), where it missed at five points on the 2 x 2 tile, because the analysis now takes the plane into C_E (Layout, VSS plane). Its row left signoff/pending. The plane moves the hand frequency by 1.32 % where it moves the simulated one by 0.55 %, so part of the gain is the analysis' own, and the ratio still lies 7 to 9 % under one, from the wiring that the analysis does not hold.
+hand_formula is met at every point (0.908 to 0.927), where it missed at five points on the 2 x 2 tile, because the analysis now takes the plane into C_E (Layout, VSS plane). Its row left signoff/pending. The plane moves the hand frequency by 1.32 % where it moves the simulated one by 0.55 %, so part of the gain is the analysis' own, and the ratio still lies 7 to 9 % under one, from the wiring that the analysis does not hold.
 
-The duty rows moved by up to 0.13 pp and the line sensitivity by 0.4 %/V at slow, 85 C, each well inside its limit. The drift reads 1.11 to 1.55 % in place of 1.24 to 1.70 %.
+The duty rows moved by up to 0.13 pp and the line sensitivity by 0.4 %/V at slow, 85 C, each well inside its limit. The drift reads 1.12 to 1.57 % in place of 1.24 to 1.70 %.
 
-The jitter bench reads 0.0631 % at tt and 0.0577 % at fast, from 207 and 210 periods. At slow the fitted sources miss the .noise densities by 32 % inside their bands, over the 30 % that the sizing accepts, so the bench stops and slow is not measured, as on the 2 x 2 tile. The row stands in signoff/pending as `aeglay:stretch:jitter`. On the 2 x 2 tile two runs of one netlist at tt read 15 % apart, so the change from 0.0645 % is within what one record resolves.
+The jitter bench reads 0.0619 % at tt and 0.0532 % at fast, from 207 and 210 periods. At slow the fitted sources miss the .noise densities by 32 % inside their bands, over the 30 % that the sizing accepts, so the bench stops and slow is not measured, as on the 2 x 2 tile. The row stands in signoff/pending as `aeglay:stretch:jitter`. On the 2 x 2 tile two runs of one netlist at tt read 15 % apart, so the change from 0.0645 % is within what one record resolves.
 
 ### Monte Carlo
 
@@ -254,23 +254,25 @@ With C_T's E2 plates cut off, the clock stops and the oscillation bench reads 0 
 
 ## Benches
 
-| bench | deck | figures | CPU time of one run at tt, 27 C, extracted tile before fill | on the schematic |
-|---|---|---|---|---|
-| oscillation | benches/oscillation.sp | freq_mhz, duty_error_pp, supply_ua, hand_ratio | 29.5 s | 18 s |
-| line | benches/line.sp | line_pct_per_v | 56.6 s | 36 s |
-| startup | benches/startup.sp | startup_us | 42.2 s (3 us) | 43 s (4 us) |
-| stress | benches/stress.sp | vce_max_v | 62.1 s | 45 s |
-| drift | benches/drift.sp | drift_pct | 84.4 s | 53 s |
-| anchor | tests/cases/anchor.sp | duty_error_pp with unequal tails | 27.9 s | 18 s |
-| jitter | benches/jitter_noise.sp, benches/jitter.sp | jitter_pct | 411.5 s of transient (see below) | 327 s |
+| bench | deck | figures | CPU time of one run at tt, 27 C on the extracted filled tile, 0.1 ns | at 0.2 ns | on the schematic, 0.1 ns |
+|---|---|---|---|---|---|
+| oscillation | benches/oscillation.sp | freq_mhz, duty_error_pp, supply_ua, hand_ratio | 27.3 s | 12.6 s | 18 s |
+| line | benches/line.sp | line_pct_per_v | 47.9 s | 26.1 s | 36 s |
+| startup | benches/startup.sp | startup_us | 41.5 s | 21.3 s | 43 s (4 us) |
+| stress | benches/stress.sp | vce_max_v | 53.9 s | 28.8 s | 45 s |
+| drift | benches/drift.sp | drift_pct | 71.9 s | 39.6 s | 53 s |
+| anchor | tests/cases/anchor.sp | duty_error_pp with unequal tails | 22.5 s | 12.0 s | 18 s |
+| jitter | benches/jitter_noise.sp, benches/jitter.sp | jitter_pct | 386.3 s of transient (see below) | 250.7 s, not used | 327 s |
 
-The times are user CPU seconds of one ngspice thread, measured on 2026-12-23 by rerunning each bench's tt, 27 C deck from the signoff run with `/usr/bin/time`, one run to a core. On the extracted tile a run costs about 1.6 times what it cost on the schematic, because the netlist adds about 570 capacitors and the shorted dummies, which the schematic leaves out. The oscillation, line, drift and anchor benches start with the bias pre-charged (doc/benches.md), which brought one oscillation run on the schematic from 31 s to 18 s.
+Every transient bench but the jitter bench runs with a maximum step of 0.2 ns, the largest at which the figures held against 0.1 ns. The jitter bench keeps 0.1 ns, because at fast its figure moved by more than the spread between seeds (doc/benches.md, Maximum step). The times on the tile are user and system CPU seconds of one ngspice thread, from `scripts/step_study.py` on the decks of the signoff run of commit 26ef062 on 2026-12-24, while six to eight runs shared the machine's eight cores. The schematic's are those of 2026-12-23, by `/usr/bin/time`. On the extracted tile a run at 0.1 ns costs 1.2 to 1.5 times what it cost on the schematic, because the netlist adds 481 capacitors and the shorted dummies, which the schematic leaves out. The oscillation, line, drift and anchor benches start with the bias pre-charged (doc/benches.md), which brought one oscillation run on the schematic from 31 s to 18 s.
 
-On the extracted filled tile the jitter bench sizes its sources in a few CPU s and then runs the transient, which took 478.4 s at tt and 377.5 s at fast in the pinned CI run of commit 066abbe (slow stopped in the sizing), and 420.8 s and 345.7 s before fill (commit 61faa13). On the schematic, in its run of 2026-12-23, it took 325 s at tt, 390 s at slow and 269 s at fast.
+On the extracted filled tile the jitter bench sizes its sources in a few CPU s and then runs the transient, which took 309.5 s at tt and 264.9 s at fast at 0.2 ns in the pinned CI run of commit 5d13256 (slow stopped in the sizing), 478.4 s and 377.5 s at 0.1 ns in that of commit 066abbe, and 420.8 s and 345.7 s before fill (commit 61faa13). On the schematic, in its run of 2026-12-23, it took 325 s at tt, 390 s at slow and 269 s at fast.
 
-A whole `signoff run` makes 39 oscillation runs (nine points and 30 Monte Carlo samples), nine runs of line, startup and stress, three of drift and jitter and one of the anchor, and then the planted faults: the anchor under duty_edges_swapped, 30 oscillation runs under tail_widened, nine under timing_cap_open_frequency, and a rebuild of the tile in six copies (with every cell in the three layout faults' copies). Each fault's copy runs on one core, so tail_widened, whose 30 samples follow one another, sets the length of the faults step. The tile's own checks cost 20.5 CPU s of DRC, 2.4 s of LVS and 2.6 s of extraction (one core, `signoff run --only` on a configuration of the tile alone, 2026-12-23), and drawing it costs about 17 CPU s and filling it 6.3 CPU s. Each layout fault's copy draws every cell and draws and fills the tile again (`make -B layout`, 45.6 CPU s user in one serial run on 2026-12-23), and each copy of timing_cap_open and tail_widened draws and fills the tile (`make -B build/gds/relaxation_clock.gds`, 23.1 CPU s).
+A whole `signoff run` makes 40 oscillation runs (nine points, tt for the supply row and 30 Monte Carlo samples), nine runs of line, startup and stress, three of drift and jitter and one of the anchor, and then the planted faults: the anchor under duty_edges_swapped, 30 oscillation runs under tail_widened, nine under timing_cap_open_frequency, and a rebuild of the tile in six copies (with every cell in the three layout faults' copies). Each fault's copy runs on one core, so tail_widened, whose 30 samples follow one another, sets the length of the faults step. The tile's own checks cost 20.5 CPU s of DRC, 2.4 s of LVS and 2.6 s of extraction (one core, `signoff run --only` on a configuration of the tile alone, 2026-12-23), and drawing it costs about 17 CPU s and filling it 6.3 CPU s. Each layout fault's copy draws every cell and draws and fills the tile again (`make -B layout`, 45.6 CPU s user in one serial run on 2026-12-23), and each copy of timing_cap_open and tail_widened draws and fills the tile (`make -B build/gds/relaxation_clock.gds`, 23.1 CPU s).
 
-The whole of `.ci/run` on a fresh clone pinned to two cores (`taskset -c 0,1`, HOME empty, beside ../shared) took 53 min 8 s of wall time and 95.3 CPU minutes (5635 s user, 86 s system, by `/usr/bin/time`) on commit c6e463f on 2026-12-24, with the one-row tile, while nothing else ran on the machine. It ended in SIGNOFF OPEN with exit 0, within CI's 60 minutes but 3 min 8 s over the plan's ceiling of 50 minutes, which stands in signoff/pending as `aeglay:ci:pinned_time`. The layout build took 46 s, the 477 tests 36 s, and the signoff step 51 min 26 s, of which DRC with density, LVS and extraction took 47 s each, the benches 2003 s and the planted faults 1080 s. The jitter transient took 469.4 s at tt and 427.5 s at fast. The same run on commit 55daad2, while this session's tests and extractions ran on the other six cores for its first minutes, took 50 min 40 s and 90.8 CPU minutes, with 1941 s of benches and 984 s of faults, and gave the same figures. Against the 2 x 2 tile the benches take 86 to 148 s more and the faults 129 to 225 s more. Where that time goes was not taken apart: the extracted netlist holds fewer capacitors (481 against 510), and the jitter transients take no longer.
+The whole of `.ci/run` on a fresh clone pinned to two cores (`taskset -c 0,1`, HOME empty, beside ../shared) took 28 min 39 s of wall time and 52.3 CPU minutes (3,079 s user, 60 s system, by `/usr/bin/time`) on commit 5d13256 on 2026-12-24, with every transient bench at 0.2 ns, while nothing but its CPU profile ran on the machine. It ended in SIGNOFF OPEN with exit 0, 6 min 21 s inside the plan's 35 minutes for the relaxation clock alone, so `aeglay:ci:pinned_time` left signoff/pending. The layout build took 42 s, the 517 tests 36 s, and the signoff step 27 min 2 s, of which DRC with density took 30 s, LVS and extraction 28 s each, the benches 1,118 s and the planted faults 501 s. doc/benches.md, Where the time goes, gives the CPU time of every bench and fault in that run.
+
+Before the 0.2 ns step, the same pinned run took 53 min 8 s of wall time and 95.3 CPU minutes (5635 s user, 86 s system, by `/usr/bin/time`) on commit c6e463f on 2026-12-24, with the one-row tile, while nothing else ran on the machine. It ended in SIGNOFF OPEN with exit 0, within CI's 60 minutes but 3 min 8 s over the plan's ceiling of 50 minutes, and stood in signoff/pending as `aeglay:ci:pinned_time`. The layout build took 46 s, the 477 tests 36 s, and the signoff step 51 min 26 s, of which DRC with density, LVS and extraction took 47 s each, the benches 2003 s and the planted faults 1080 s. The jitter transient took 469.4 s at tt and 427.5 s at fast. The same run on commit 55daad2, while this session's tests and extractions ran on the other six cores for its first minutes, took 50 min 40 s and 90.8 CPU minutes, with 1941 s of benches and 984 s of faults, and gave the same figures. Against the 2 x 2 tile the benches took 86 to 148 s more and the faults 129 to 225 s more, although the extracted netlist holds fewer capacitors (481 against 510) and the jitter transients took no longer. That run was not profiled.
 
 On the 2 x 2 tile the whole of `.ci/run` pinned the same way took 46 min 38 s of wall time and 84.4 CPU minutes (4990 s user, 76 s system, by `/usr/bin/time`) on commit 066abbe on 2026-12-23, with the filled tile, while a clean clone's `.ci/run` ran on the machine's other six cores for its first 30 minutes. It ended in SIGNOFF OPEN with exit 0. The layout build took 38 s, the 445 tests 30 s, and the signoff step 45 min 12 s, of which DRC with density, LVS and extraction took 52 s each, the benches 1855 s and the planted faults 855 s. The jitter transient took 478.4 s at tt and 377.5 s at fast.
 
