@@ -27,7 +27,6 @@ FAULT = re.compile(r"/faults/([A-Za-z0-9_]+)/")
 BENCH = re.compile(r"/spec/([A-Za-z0-9_]+)/")
 UNSEEN = "reaped by the root, in no sample"
 COPY = re.compile(r"(/var/tmp/signoff-[A-Za-z0-9_]+)/")
-CLEAN = re.compile(r"/faults/clean-[0-9a-f]+\.log")
 
 
 class ProfileError(RuntimeError):

@@ -29,10 +29,6 @@ VDD = re.compile(r"^\.param\s+vdd\s*=\s*([-+0-9.eE]+)\s*$", re.IGNORECASE | re.M
 SEED = re.compile(r"\bseed=\d+")
 TEMP = re.compile(r"^\.temp\s+([-+0-9.eE]+)\s*$", re.IGNORECASE | re.MULTILINE)
 
-# Jitter bench as signoff/relaxation_clock.toml runs it
-JITTER_START = 1.5e-6
-JITTER_PERIODS = 200
-
 # How far each figure may move from the 0.1 ns run, as (kind, bound): rel in %, abs in the figure's unit
 TOLERANCES = {
     "freq_mhz": ("rel", 0.05),
@@ -70,7 +66,7 @@ def maximum_step(text):
         raise StudyError("the deck has no .tran line with a maximum step")
     if len(lines) > 1:
         raise StudyError("the deck has more than one .tran line")
-    print_step, _, _, largest = lines[0]
+    largest = lines[0][3]
     if not largest:
         raise StudyError("the deck's .tran line sets no maximum step")
     return nanoseconds(largest)
@@ -86,9 +82,25 @@ def with_step(text, step_ns):
 
 
 def benches():
-    """The deck benches of the sign-off configuration, by name, with their post commands."""
+    """The benches of the sign-off configuration, by name."""
     configuration = tomllib.loads(CONFIGURATION.read_text())
-    return {bench["name"]: bench for bench in configuration["bench"] if "deck" in bench}
+    return {bench["name"]: bench for bench in configuration["bench"]}
+
+
+def jitter_window(command):
+    """The --periods and --start of the jitter bench's command, so that the study counts as signoff does."""
+    periods, start = re.search(r"--periods\s+(\d+)", command), re.search(r"--start\s+(\S+)", command)
+    if not periods or not start:
+        raise StudyError(f"the jitter command '{command}' gives no --periods or no --start")
+    return periods.group(1), start.group(1)
+
+
+def start_up_file(source):
+    """The start-up file of the signoff run that a run folder belongs to."""
+    init = source.parents[2] / "spice" / ".spiceinit"
+    if not init.is_file():
+        raise StudyError(f"the signoff run has no start-up file {init}")
+    return init
 
 
 def corner_of(folder):
@@ -122,14 +134,22 @@ def one_run(job):
     (folder / "post.log").write_text(measured.stdout + measured.stderr)
     if measured.returncode != 0:
         raise StudyError(f"the post script failed in {folder}: {measured.stderr.strip()[-300:]}")
+    return folder, cpu, post_figures(measured.stdout, folder)
+
+
+def post_figures(text, folder):
+    """The 'name = number' lines of a post script's output; a garbled number or no figure at all fails."""
     figures = {}
-    for line in measured.stdout.splitlines():
+    for line in text.splitlines():
         match = run_bench.FIGURE.match(line)
         if match:
-            figures[match.group(1)] = float(match.group(2))
+            try:
+                figures[match.group(1)] = float(match.group(2))
+            except ValueError as error:
+                raise StudyError(f"{folder}: cannot read '{line.strip()}'") from error
     if not figures:
         raise StudyError(f"the post script printed no figure in {folder}")
-    return folder, cpu, figures
+    return figures
 
 
 def prepare(source, target, step_ns):
@@ -139,19 +159,16 @@ def prepare(source, target, step_ns):
             raise StudyError(f"{source} holds no {name}")
     target.mkdir(parents=True, exist_ok=True)
     shutil.copy(source / "cells.spice", target)
-    (target / "run.sp").write_text(with_step((source / "run.sp").read_text(), step_ns))
-    init = source.parents[2] / "spice" / ".spiceinit"
-    if not init.is_file():
-        raise StudyError(f"the signoff run has no start-up file {init}")
-    shutil.copy(init, target / ".spiceinit")
     text = (source / "run.sp").read_text()
+    (target / "run.sp").write_text(with_step(text, step_ns))
+    shutil.copy(start_up_file(source), target / ".spiceinit")
     vdd, temp = VDD.findall(text), TEMP.findall(text)
     if not vdd or not temp:
         raise StudyError(f"{source / 'run.sp'} sets no vdd or no .temp")
     return vdd[0], temp[0]
 
 
-def prepare_jitter(source, target, step_ns, seed):
+def prepare_jitter(source, target, step_ns, seed, command):
     """Copy the jitter transient of one signoff run with another step and seed; return its post command."""
     for name in ("jitter.sp", "header.spice", "cells.spice"):
         if not (source / name).is_file():
@@ -164,12 +181,13 @@ def prepare_jitter(source, target, step_ns, seed):
     (target / "header.spice").write_text(SEED.sub(f"seed={seed}", header))
     deck = with_step((source / "jitter.sp").read_text(), step_ns).replace(str(source), str(target))
     (target / "jitter.sp").write_text(deck)
-    shutil.copy(source.parents[2] / "spice" / ".spiceinit", target / ".spiceinit")
+    shutil.copy(start_up_file(source), target / ".spiceinit")
     stop = re.search(r"^\.param stop=(\S+)$", deck, re.MULTILINE)
     vdd, temp = VDD.findall(header), TEMP.findall(header)
     if not stop or not vdd or not temp:
         raise StudyError(f"{source} sets no stop, vdd or .temp")
-    post = f"python3 -m aeglay.measure jitter --until {stop.group(1)} --start {JITTER_START} --periods {JITTER_PERIODS}"
+    periods, start = jitter_window(command)
+    post = f"python3 -m aeglay.measure jitter --until {stop.group(1)} --start {start} --periods {periods}"
     return post, vdd[0], temp[0]
 
 
@@ -261,11 +279,11 @@ def main(argv=None):
                 for seed in arguments.seeds.split(","):
                     for step in steps:
                         target = arguments.out / f"jitter_seed_{seed}" / point / f"step_{step:g}"
-                        post, vdd, temp = prepare_jitter(source, target, step, seed)
+                        post, vdd, temp = prepare_jitter(source, target, step, seed, decks["jitter"]["command"])
                         jobs.append((target, "jitter.sp", post, corner_of(source), temp, vdd))
                         print(f"step_study: prepared {target.relative_to(arguments.out)}", flush=True)
             continue
-        if bench not in decks:
+        if "deck" not in decks.get(bench, {}):
             raise StudyError(f"signoff/relaxation_clock.toml has no deck bench {bench}")
         for point in arguments.points.split(","):
             source = arguments.run / "spec" / bench / point

@@ -209,3 +209,21 @@ def test_jitter_with_one_seed_or_a_missing_run_fails():
         step_study.jitter_holds(jitter_rows({("1", 0.1): 0.063, ("1", 0.2): 0.062}), 0.2)
     with pytest.raises(step_study.StudyError, match="seed 2"):
         step_study.jitter_holds(jitter_rows({("1", 0.1): 0.063, ("2", 0.1): 0.061, ("1", 0.2): 0.062}), 0.2)
+
+
+def test_post_figures_are_read_and_garbled_ones_fail():
+    progress("post output with two figures, a garbled one and none")
+    assert step_study.post_figures("measure: tt\nfreq_mhz = 8.78\nduty_error_pp = -0.03\n", "run") == {
+        "freq_mhz": 8.78, "duty_error_pp": -0.03}
+    with pytest.raises(step_study.StudyError, match="cannot read"):
+        step_study.post_figures("freq_mhz = 8.7.8\n", "run")
+    with pytest.raises(step_study.StudyError, match="no figure"):
+        step_study.post_figures("measure: ERROR no waveform\n", "run")
+
+
+def test_jitter_window_comes_from_the_configuration():
+    command = step_study.benches()["jitter"]["command"]
+    progress(f"jitter command '{command}'")
+    assert step_study.jitter_window(command) == ("200", "1.5e-6")
+    with pytest.raises(step_study.StudyError, match="no --periods"):
+        step_study.jitter_window("python3 -m aeglay.noise bench --start 1.5e-6")

@@ -12,7 +12,7 @@ The first block is the 10 MHz emitter-coupled relaxation clock (2.5 V) of a UHF/
 | `timing_cap` | C_T as four cap_cmim units in common centroid, with narrow dummies (doc/primitives.md) | drawn, DRC, LVS and extraction clean in `signoff run`; E1 and E2 wiring equal to ground |
 | `router_demo` | kit devices joined only by the Manhattan router (doc/router.md) | drawn, DRC, LVS and extraction clean in `signoff run` |
 | `relaxation_core` | the clock's oscillator core, with an ideal reference current in its bench (doc/analysis.md) | schematic and nine-point bench, within 2.3 % of the hand analysis |
-| `relaxation_clock` | the tag's reference clock (doc/relaxation_clock.md) | one-row tile of 16,881 um2 drawn and filled, DRC with density, LVS and extraction clean; on the extraction, frequency misses at slow (7.281 MHz at 85 C against 8 MHz) and every other row is met: duty_mismatch, duty_corners, supply_current, line_sensitivity, startup, area, vce_margin, hand_formula and duty_anchor; of the stretch rows temperature_drift is met and jitter is not measured at slow (pinned CI run of commit 5d13256, 2026-12-24; signoff/pending) |
+| `relaxation_clock` | the tag's reference clock (doc/relaxation_clock.md) | one-row tile of 16,881 um2 drawn and filled, DRC with density, LVS and extraction clean; on the extraction, frequency misses at slow (7.281 MHz at 85 C against 8 MHz) and every other row is met: duty_mismatch, duty_corners, supply_current, line_sensitivity, startup, area, vce_margin, hand_formula and duty_anchor; of the stretch rows temperature_drift is met and jitter is not measured at slow (pinned CI run of commit a3abcea, 2026-12-24; signoff/pending) |
 | `ring_clock` | the quadrature CML ring clock of the next release | its locked limits are copied to `signoff/ring_clock.limits.toml`; no configuration includes them yet and nothing is built (signoff/pending) |
 
 ## Set-up
@@ -24,7 +24,7 @@ make         # build every layout and netlist, then signoff run signoff/relaxati
 make test    # run the tests
 ```
 
-Both create a Python environment in `build/venv` with the dependencies pinned in `pyproject.toml`. The sign-off checks every cell and the tile and simulates every bench of the relaxation clock on the extracted tile at nine points and 30 Monte Carlo samples, and the planted faults. The whole of `.ci/run` pinned to 2 cores took 28 min 39 s and 52.3 CPU minutes (commit 5d13256, 2026-12-24), and the sign-off step of it 27 min (doc/benches.md, Where the time goes). The machine must also provide KLayout, ngspice, Magic, Netgen, the ihp-sg13g2 kit under `PDK_ROOT` (default `/opt/pdk`) and `signoff`. `.ci/run` checks that each of them is present, then runs the same steps as CI.
+Both create a Python environment in `build/venv` with the dependencies pinned in `pyproject.toml`. The sign-off checks every cell and the tile and simulates every bench of the relaxation clock on the extracted tile at nine points and 30 Monte Carlo samples, and the planted faults. The whole of `.ci/run` pinned to 2 cores took 32 min 12 s and 59.4 CPU minutes (commit a3abcea, 2026-12-24), and the sign-off step of it 30 min 37 s, so `make` takes about as long on 2 cores (doc/benches.md, Where the time goes). The machine must also provide KLayout, ngspice, Magic, Netgen, the ihp-sg13g2 kit under `PDK_ROOT` (default `/opt/pdk`) and `signoff`. `.ci/run` checks that each of them is present, then runs the same steps as CI.
 
 ## Sign-off
 

@@ -265,7 +265,7 @@ The draws every 1 ns cost about 20 % (3 us at tt took 38.2 s with them and 31.8 
 
 ## Where the time goes
 
-The table below comes from the whole `.ci/run` on a fresh clone of commit 5d13256, pinned to two cores (`taskset -c 0,1`, HOME empty, beside ../shared) on 2026-12-24. It took 28 min 39 s of wall time and 3,138 CPU s (52.3 CPU minutes, 3,079 s user and 60 s system by `/usr/bin/time`), and ended in SIGNOFF OPEN with exit 0. `scripts/cpu_profile.py record` ran it on a third core and read every process under it from /proc every 0.1 s, and `scripts/cpu_profile.py table` gave each process's CPU time to the bench or fault whose folder it names, or else to the step of .ci/run that started it.
+The table below comes from the whole `.ci/run` on a fresh clone of commit a3abcea, pinned to two cores (`taskset -c 0,1`, HOME empty, beside ../shared) on 2026-12-24. It took 32 min 12 s of wall time and 3,566 CPU s (59.4 CPU minutes, 3,501 s user and 65 s system by `/usr/bin/time`), and ended in SIGNOFF OPEN with exit 0. `scripts/cpu_profile.py record` ran it on a third core and read every process under it from /proc every 0.1 s, and `scripts/cpu_profile.py table` gave each process's CPU time to the bench or fault whose folder it names, or else to the step of .ci/run that started it.
 
 ```
 taskset -c 2 build/venv/bin/python scripts/cpu_profile.py record --out profile.json -- \
@@ -275,32 +275,34 @@ build/venv/bin/python scripts/cpu_profile.py table profile.json --run build/sign
 
 | item | ngspice runs | CPU (s) |
 |---|---|---|
-| Python environment (pip, already installed) | 0 | 18.4 |
-| layouts and netlists | 0 | 60.9 |
-| tests (517) | 7 | 36.0 |
-| own checks (matching, fill keep-out, plane) | 0 | 1.4 |
-| signoff DRC with density | 0 | 21.9 |
-| signoff LVS and extraction | 0 | 4.7 |
-| signoff itself (copies, netlists, judging) | 0 | 20.1 |
-| bench oscillation (nine points, tt for the supply row, 30 samples) | 40 | 549.9 |
-| bench line | 9 | 251.0 |
-| bench startup | 9 | 229.3 |
-| bench stress | 9 | 368.6 |
-| bench drift | 3 | 156.6 |
-| bench anchor | 1 | 22.5 |
-| bench jitter (sizing and transient, slow stops in the sizing) | 5 | 591.5 |
-| fault ring_deleted | 0 | 57.4 |
-| fault dummy_deleted | 0 | 56.2 |
-| fault ring_spacing_cut | 0 | 70.0 |
-| fault tail_widened | 30 | 437.4 |
-| fault duty_edges_swapped | 1 | 15.7 |
-| fault timing_cap_open | 0 | 32.7 |
-| fault timing_cap_open_frequency | 9 | 132.3 |
-| clean copy of the command faults | 0 | 1.2 |
-| sum of the items | 123 | 3,135.8 |
-| reaped by the run's root process and seen in no sample | | 2.6 |
-| the run, by its own accounting | | 3,138.5 |
+| Python environment (pip, already installed) | 0 | 17.7 |
+| layouts and netlists | 0 | 59.2 |
+| tests (518) | 6 | 35.7 |
+| own checks (matching, fill keep-out, plane) | 0 | 1.8 |
+| signoff DRC with density | 0 | 21.3 |
+| signoff LVS and extraction | 0 | 5.6 |
+| signoff itself (copies, netlists, judging) | 0 | 19.5 |
+| bench oscillation (nine points, tt for the supply row, 30 samples) | 40 | 565.1 |
+| bench line | 9 | 300.1 |
+| bench startup | 9 | 223.8 |
+| bench stress | 9 | 335.4 |
+| bench drift | 3 | 131.7 |
+| bench anchor | 1 | 13.2 |
+| bench jitter at 0.1 ns (sizing and transient, slow stops in the sizing) | 5 | 958.7 |
+| fault ring_deleted | 0 | 59.6 |
+| fault dummy_deleted | 0 | 61.7 |
+| fault ring_spacing_cut | 0 | 77.4 |
+| fault tail_widened | 30 | 476.7 |
+| fault duty_edges_swapped | 1 | 16.2 |
+| fault timing_cap_open | 0 | 32.4 |
+| fault timing_cap_open_frequency | 9 | 149.9 |
+| clean copy of the command faults, and processes of no item | 0 | 1.0 |
+| sum of the items | 122 | 3,563.7 |
+| reaped by the run's root process and seen in no sample | | 2.7 |
+| the run, by its own accounting | | 3,566.4 |
 
-The items sum to within 0.1 % of the run. The jitter bench counts its own CPU time too, and printed 309.5 s of transient and 2.2 s of sizing at tt and 264.9 s and 4.2 s at fast, 580.8 s in all, against the 592 s above, which also holds the sizing at slow and Python's start. The benches take 2,169 CPU s, 69 % of the run, and the faults 803 s, 26 %. The jitter bench is the largest single item, and the 30 Monte Carlo samples of tail_widened, which follow one another on one core, are the longest fault.
+The items sum to within 0.1 % of the run. The jitter bench counts its own CPU time too, and printed 510.8 s of transient and 2.5 s of sizing at tt and 425.9 s and 4.0 s at fast, 943.2 s in all, against the 958.7 s above, which also holds the sizing at slow and Python's start. The benches take 2,528 CPU s, 71 % of the run, and the faults 874 s, 25 %. The jitter bench is the largest single item, 27 % of the run, and the 30 Monte Carlo samples of tail_widened, which follow one another on one core, are the longest fault.
 
-Against the run of commit c6e463f at 0.1 ns (53 min 8 s, 95.3 CPU minutes), the 0.2 ns step took the benches' step of signoff from 2,003 s to 1,118 s of wall time and the faults' from 1,080 s to 501 s. No row, corner, sample, period count or fault changed.
+The run before it, on commit 5d13256 with the jitter bench at 0.2 ns as well, took 28 min 39 s and 3,138 CPU s, with 591.5 CPU s of jitter. Keeping the jitter bench at 0.1 ns (Maximum step) costs 3 min 33 s of pinned wall time, and the jitter bench 367 CPU s more. The worst figures of the other rows, and the frequency at each of the nine points, are equal in the two runs, and the CPU times of the other items moved by less than 50 s each.
+
+Against the run of commit c6e463f with every bench at 0.1 ns (53 min 8 s, 95.3 CPU minutes), the signoff step's benches went from 2,003 s to 1,289 s of wall time and its faults from 1,080 s to 545 s. No row, corner, sample, period count or fault changed.

@@ -195,7 +195,7 @@ Signoff's extraction still sees the fill as shields. On the filled tile of commi
 
 ## Results
 
-The figures below come from `signoff run signoff/relaxation_clock.toml` on 2026-12-24 (signoff 1.6c, ngspice-45) on the extracted filled tile of commit 5d13256, in the CI run pinned to two cores (Benches, below), with every transient bench at the 0.2 ns maximum step (doc/benches.md, Maximum step). The tile is the one of commit 55daad2, whose run at 0.1 ns read each figure within the step study's changes of these. Beside them stand the same command's figures on the filled 2 x 2 tile of commit 066abbe (its pinned CI run of 2026-12-23) and on the schematic (commit a1ddb78, before the tile existed). Each row holds at tt, slow and fast, each at -40, 27 and 85 C.
+The figures below come from `signoff run signoff/relaxation_clock.toml` on 2026-12-24 (signoff 1.6c, ngspice-45) on the extracted filled tile of commit a3abcea, in the CI run pinned to two cores (Benches, below), with every transient bench but the jitter bench at the 0.2 ns maximum step (doc/benches.md, Maximum step). The tile is the one of commit 55daad2, whose run at 0.1 ns read each figure within the step study's changes of these. Beside them stand the same command's figures on the filled 2 x 2 tile of commit 066abbe (its pinned CI run of 2026-12-23) and on the schematic (commit a1ddb78, before the tile existed). Each row holds at tt, slow and fast, each at -40, 27 and 85 C.
 
 | row | limit | one-row tile, worst | 2 x 2 tile | schematic | state |
 |---|---|---|---|---|---|
@@ -208,7 +208,7 @@ The figures below come from `signoff run signoff/relaxation_clock.toml` on 2026-
 | area | 20,000 um2 | 16,881 um2 | 18,296 um2 | | met |
 | vce_margin | 1.4 V | 1.235 V (slow, -40 C) | 1.235 V | 1.241 V | met |
 | temperature_drift (stretch) | 2 % | 1.57 % (fast) | 1.70 % | 0.30 % | met |
-| jitter (stretch) | 0.1 % of the period | 0.0619 % at tt, 0.0532 % at fast, slow not measured | 0.0645 % and 0.0565 % | 0.1031 % (slow) | open |
+| jitter (stretch) | 0.1 % of the period | 0.0631 % at tt, 0.0577 % at fast, slow not measured | 0.0645 % and 0.0565 % | 0.1031 % (slow) | open |
 | hand_formula (project) | 0.9 to 1.1 | 0.908 to 0.927 | 0.889 to 0.911 | 0.992 to 1.010 | met |
 | duty_anchor (project) | 2.1 to 2.7 pp | +2.37 pp | +2.38 pp | +2.46 pp | met |
 
@@ -226,7 +226,7 @@ hand_formula is met at every point (0.908 to 0.927), where it missed at five poi
 
 The duty rows moved by up to 0.13 pp and the line sensitivity by 0.4 %/V at slow, 85 C, each well inside its limit. The drift reads 1.12 to 1.57 % in place of 1.24 to 1.70 %.
 
-The jitter bench reads 0.0619 % at tt and 0.0532 % at fast, from 207 and 210 periods. At slow the fitted sources miss the .noise densities by 32 % inside their bands, over the 30 % that the sizing accepts, so the bench stops and slow is not measured, as on the 2 x 2 tile. The row stands in signoff/pending as `aeglay:stretch:jitter`. On the 2 x 2 tile two runs of one netlist at tt read 15 % apart, so the change from 0.0645 % is within what one record resolves.
+The jitter bench reads 0.0631 % at tt and 0.0577 % at fast, from 207 and 210 periods, at 0.1 ns as before. At slow the fitted sources miss the .noise densities by 32 % inside their bands, over the 30 % that the sizing accepts, so the bench stops and slow is not measured, as on the 2 x 2 tile. The row stands in signoff/pending as `aeglay:stretch:jitter`. On the 2 x 2 tile two runs of one netlist at tt read 15 % apart, so the change from 0.0645 % is within what one record resolves.
 
 ### Monte Carlo
 
@@ -266,11 +266,11 @@ With C_T's E2 plates cut off, the clock stops and the oscillation bench reads 0 
 
 Every transient bench but the jitter bench runs with a maximum step of 0.2 ns, the largest at which the figures held against 0.1 ns. The jitter bench keeps 0.1 ns, because at fast its figure moved by more than the spread between seeds (doc/benches.md, Maximum step). The times on the tile are user and system CPU seconds of one ngspice thread, from `scripts/step_study.py` on the decks of the signoff run of commit 26ef062 on 2026-12-24, while six to eight runs shared the machine's eight cores. The schematic's are those of 2026-12-23, by `/usr/bin/time`. On the extracted tile a run at 0.1 ns costs 1.2 to 1.5 times what it cost on the schematic, because the netlist adds 481 capacitors and the shorted dummies, which the schematic leaves out. The oscillation, line, drift and anchor benches start with the bias pre-charged (doc/benches.md), which brought one oscillation run on the schematic from 31 s to 18 s.
 
-On the extracted filled tile the jitter bench sizes its sources in a few CPU s and then runs the transient, which took 309.5 s at tt and 264.9 s at fast at 0.2 ns in the pinned CI run of commit 5d13256 (slow stopped in the sizing), 478.4 s and 377.5 s at 0.1 ns in that of commit 066abbe, and 420.8 s and 345.7 s before fill (commit 61faa13). On the schematic, in its run of 2026-12-23, it took 325 s at tt, 390 s at slow and 269 s at fast.
+On the extracted filled tile the jitter bench sizes its sources in a few CPU s and then runs the transient, which took 510.8 s at tt and 425.9 s at fast in the pinned CI run of commit a3abcea (slow stopped in the sizing), 309.5 s and 264.9 s at 0.2 ns in that of commit 5d13256, 478.4 s and 377.5 s in that of commit 066abbe, and 420.8 s and 345.7 s before fill (commit 61faa13). On the schematic, in its run of 2026-12-23, it took 325 s at tt, 390 s at slow and 269 s at fast.
 
 A whole `signoff run` makes 40 oscillation runs (nine points, tt for the supply row and 30 Monte Carlo samples), nine runs of line, startup and stress, three of drift and jitter and one of the anchor, and then the planted faults: the anchor under duty_edges_swapped, 30 oscillation runs under tail_widened, nine under timing_cap_open_frequency, and a rebuild of the tile in six copies (with every cell in the three layout faults' copies). Each fault's copy runs on one core, so tail_widened, whose 30 samples follow one another, sets the length of the faults step. The tile's own checks cost 20.5 CPU s of DRC, 2.4 s of LVS and 2.6 s of extraction (one core, `signoff run --only` on a configuration of the tile alone, 2026-12-23), and drawing it costs about 17 CPU s and filling it 6.3 CPU s. Each layout fault's copy draws every cell and draws and fills the tile again (`make -B layout`, 45.6 CPU s user in one serial run on 2026-12-23), and each copy of timing_cap_open and tail_widened draws and fills the tile (`make -B build/gds/relaxation_clock.gds`, 23.1 CPU s).
 
-The whole of `.ci/run` on a fresh clone pinned to two cores (`taskset -c 0,1`, HOME empty, beside ../shared) took 28 min 39 s of wall time and 52.3 CPU minutes (3,079 s user, 60 s system, by `/usr/bin/time`) on commit 5d13256 on 2026-12-24, with every transient bench at 0.2 ns, while nothing but its CPU profile ran on the machine. It ended in SIGNOFF OPEN with exit 0, 6 min 21 s inside the plan's 35 minutes for the relaxation clock alone, so `aeglay:ci:pinned_time` left signoff/pending. The layout build took 42 s, the 517 tests 36 s, and the signoff step 27 min 2 s, of which DRC with density took 30 s, LVS and extraction 28 s each, the benches 1,118 s and the planted faults 501 s. doc/benches.md, Where the time goes, gives the CPU time of every bench and fault in that run.
+The whole of `.ci/run` on a fresh clone pinned to two cores (`taskset -c 0,1`, HOME empty, beside ../shared) took 32 min 12 s of wall time and 59.4 CPU minutes (3,501 s user, 65 s system, by `/usr/bin/time`) on commit a3abcea on 2026-12-24, with every transient bench but the jitter bench at 0.2 ns, while nothing but its CPU profile ran on the machine. It ended in SIGNOFF OPEN with exit 0, 2 min 48 s inside the plan's 35 minutes for the relaxation clock alone, so `aeglay:ci:pinned_time` left signoff/pending. The layout build took 41 s, the 518 tests 36 s, and the signoff step 30 min 37 s, of which DRC with density took 43 s, LVS and extraction 30 s each, the benches 1,289 s and the planted faults 545 s. doc/benches.md, Where the time goes, gives the CPU time of every bench and fault in that run. The run of commit 5d13256, with the jitter bench at 0.2 ns too, took 28 min 39 s and 52.3 CPU minutes.
 
 Before the 0.2 ns step, the same pinned run took 53 min 8 s of wall time and 95.3 CPU minutes (5635 s user, 86 s system, by `/usr/bin/time`) on commit c6e463f on 2026-12-24, with the one-row tile, while nothing else ran on the machine. It ended in SIGNOFF OPEN with exit 0, within CI's 60 minutes but 3 min 8 s over the plan's ceiling of 50 minutes, and stood in signoff/pending as `aeglay:ci:pinned_time`. The layout build took 46 s, the 477 tests 36 s, and the signoff step 51 min 26 s, of which DRC with density, LVS and extraction took 47 s each, the benches 2003 s and the planted faults 1080 s. The jitter transient took 469.4 s at tt and 427.5 s at fast. The same run on commit 55daad2, while this session's tests and extractions ran on the other six cores for its first minutes, took 50 min 40 s and 90.8 CPU minutes, with 1941 s of benches and 984 s of faults, and gave the same figures. Against the 2 x 2 tile the benches took 86 to 148 s more and the faults 129 to 225 s more, although the extracted netlist holds fewer capacitors (481 against 510) and the jitter transients took no longer. That run was not profiled.
 
