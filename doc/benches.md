@@ -68,6 +68,9 @@ The decks of the extracted tile came from `signoff run signoff/relaxation_clock.
 ```
 build/venv/bin/python scripts/step_study.py --benches oscillation,line --points tt_temp_27,slow_temp_85,fast_temp_-40
 build/venv/bin/python scripts/step_study.py --benches startup --points slow_temp_85,tt_temp_27
+build/venv/bin/python scripts/step_study.py --benches stress --points slow_temp_-40,tt_temp_27
+build/venv/bin/python scripts/step_study.py --benches drift --points tt,slow,fast
+build/venv/bin/python scripts/step_study.py --benches anchor --points tt
 build/venv/bin/python scripts/step_study.py --benches jitter --points tt --seeds 1,2 --steps 0.1,0.2
 build/venv/bin/python scripts/step_study.py --benches jitter --points fast --seeds 1,2,3 --steps 0.1,0.2
 ```
