@@ -146,7 +146,7 @@ def step_item(process):
 
 
 def attribute(profile, run_folder):
-    """CPU seconds and ngspice runs of every item, and the CPU seconds of the run as a whole."""
+    """CPU seconds and ngspice runs of every item."""
     processes = profile.get("processes")
     if not processes or "cpu_s" not in profile:
         raise ProfileError("the profile holds no processes or no total")
@@ -155,10 +155,15 @@ def attribute(profile, run_folder):
     for process in sorted(processes, key=lambda process: process["start"]):
         by_pid.setdefault(process["pid"], []).append(process)
 
-    def parent(process):
+    def latest_parent(process):
         # Take the latest process of the parent's id that started before this one
         candidates = [other for other in by_pid.get(process["ppid"], []) if other["start"] <= process["start"]]
         return candidates[-1] if candidates else None
+
+    parents = {id(process): latest_parent(process) for process in processes}
+
+    def parent(process):
+        return parents[id(process)]
 
     items, runs = defaultdict(float), defaultdict(int)
     below = defaultdict(list)

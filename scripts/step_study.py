@@ -122,9 +122,10 @@ def one_run(job):
     (folder / "run.log").write_text(log)
     if result.returncode != 0:
         raise StudyError(f"ngspice exited with {result.returncode} in {folder}")
-    for line in log.splitlines():
-        if run_bench.FAILURE.search(line):
-            raise StudyError(f"{folder}: the run reports {line.strip()}")
+    try:
+        run_bench.read_figures(log, [])
+    except run_bench.BenchError as error:
+        raise StudyError(f"{folder}: {error}") from error
     cpu = after.ru_utime - before.ru_utime + after.ru_stime - before.ru_stime
 
     # Measure as signoff does, with the variables it sets
