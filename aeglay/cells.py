@@ -53,12 +53,18 @@ def npn_pair(size=NpnPairSize()):
     return circuit
 
 
+# Buses of the pair from the row outward. The emitters part the collectors, a free track parts each
+# collector from its emitter and another parts the bases. Buses at the least space coupled about 8 fF
+# each, and between the two sides a switching edge sees that twice (doc/relaxation_clock.md, Extraction).
+NPN_PAIR_BUS_ORDER = {"above": ("C1", None, "E1", "E2", None, "C2"), "below": ("B1", None, "B2")}
+
+
 def npn_pair_group(size=NpnPairSize()):
     """The pair as a row of the npn group generator."""
     size.validate()
     return NpnGroupSize("npn_pair", size.nx, tuple(npn_pair_pattern(size.units)), NPN_PAIR_DEVICES,
                         ({"name": "pair", "kind": record.COMMON_CENTROID[0], "devices": ("Q1", "Q2")},),
-                        ports=tuple(NPN_PAIR_PORTS))
+                        ports=tuple(NPN_PAIR_PORTS), bus_order=NPN_PAIR_BUS_ORDER)
 
 
 # Rows of npn13G2 units
@@ -77,6 +83,9 @@ class NpnGroupSize:
     groups: tuple             # {name, kind, devices, and pairs for a mirror group}
     ports: tuple
     ring_net: str = "VSS"
+    # Bus order of a side from the row outward, as {"above": nets, "below": nets}, None for a free track.
+    # A side left out takes the nets in the order the row meets them.
+    bus_order: dict = None
 
     @property
     def kind(self):
@@ -110,6 +119,10 @@ class NpnGroupSize:
                             or at[0] + at[1] != len(self.pattern) - 1:
                         raise CircuitError(f"{self.cell}: {first} and {second} are not one unit each at mirror "
                                            f"positions of the row")
+        for side, order in (self.bus_order or {}).items():
+            listed = [net for net in order if net is not None]
+            if side not in ("above", "below") or len(listed) != len(set(listed)):
+                raise CircuitError(f"{self.cell}: the bus order of '{side}' names no side or a net twice")
         nets = {net for nets in self.devices.values() for net in nets.values()} | {self.ring_net}
         if set(self.ports) != nets:
             raise CircuitError(f"{self.cell}: the ports {', '.join(self.ports)} are not the nets "
@@ -286,6 +299,7 @@ class CapArraySize:
     top_nets: tuple           # rows from the bottom, each the top-plate net of its units from the left
     nets: tuple = ("E1", "E2")
     dummy_net: str = "VSS"
+    span: float = 0.0         # MIM width of each row, um, met by widening the dummies; 0 keeps dummy_width
 
     def other(self, net):
         first, second = self.nets
@@ -309,6 +323,8 @@ class CapArraySize:
                 raise CircuitError(f"{self.cell}: neighbours in a column have their top plates on one net")
         if not 0 < self.dummy_width < self.side:
             raise CircuitError(f"{self.cell}: the dummy must be narrower than a unit")
+        if self.span and self.span <= len(self.top_nets[0]) * self.side + 2 * self.dummy_width:
+            raise CircuitError(f"{self.cell}: a row of {self.span:g} um does not hold its units, dummies and gaps")
 
     def ports(self):
         return list(self.nets) + [self.dummy_net]

@@ -62,8 +62,9 @@ class OutputSize:
 
 @dataclass(frozen=True)
 class ClockSize:
-    # C_T is a little smaller than the core bench's, to centre the whole block at 9.70 MHz
-    core: CoreSize = field(default_factory=lambda: CoreSize(capacitor_side=22.355))
+    # C_T is chosen from the extracted tile's frequency at tt, 27 C, for equal margins at both ends of the
+    # frequency row (doc/analysis.md, Frequency window, attempt 5)
+    core: CoreSize = field(default_factory=lambda: CoreSize(capacitor_side=21.615))
     bias: BiasSize = field(default_factory=BiasSize)
     output: OutputSize = field(default_factory=OutputSize)
 
@@ -213,7 +214,10 @@ def bias_mirror_size(size=ClockSize()):
 
 
 def cascode_pair_size(size=ClockSize()):
-    """Q5 and Q6, the collector cascodes, in the ABBA order of the pair."""
+    """Q5 and Q6, the collector cascodes, in the ABBA order of the pair.
+
+    Each side's collector bus runs beside its own emitter bus, and a free track parts C1 from C2.
+    """
     units = size.core.pair_units
     row = []
     for _ in range(units // 2):
@@ -221,7 +225,8 @@ def cascode_pair_size(size=ClockSize()):
     devices = {"Q5": {"C": "L1", "B": "VCAS", "E": "C1"}, "Q6": {"C": "L2", "B": "VCAS", "E": "C2"}}
     return NpnGroupSize("cascode_pair", 1, tuple([DUMMY] + row + [DUMMY]), devices,
                         ({"name": "cascode", "kind": COMMON_CENTROID[0], "devices": ("Q5", "Q6")},),
-                        ports=("L1", "C1", "L2", "C2", "VCAS", "VSS"))
+                        ports=("L1", "C1", "L2", "C2", "VCAS", "VSS"),
+                        bus_order={"above": ("L1", "C1", None, "C2", "L2")})
 
 
 def follower_clamps_size(size=ClockSize()):
@@ -282,12 +287,21 @@ def reference_resistor_size(size=ClockSize()):
                              ports=("X", "VSS"))
 
 
+# MIM width of C_T's row, which spans the tail mirror's units: four units of 22.355 um, two dummies
+# of 7.7 um and five gaps of 2.925 um
+TIMING_CAP_SPAN = 119.445
+
+
 def timing_cap_size(size=ClockSize()):
-    """C_T in one ABBA row, the top plates E1, E2, E2, E1, so that it lies over the tail mirror's row."""
+    """C_T in one ABBA row, the top plates E1, E2, E2, E1, so that it lies over the tail mirror's row.
+
+    The dummies take up what the units lose against the row's span, so that C_T keeps covering the
+    tail mirror's units whatever side the re-centring chooses.
+    """
     core = size.core
     if core.capacitor_units != 4:
         raise ValueError("timing_cap draws C_T as four units in one ABBA row; give it a new arrangement")
-    return CapArraySize("timing_cap", core.capacitor_side, 7.7, (("E1", "E2", "E2", "E1"),))
+    return CapArraySize("timing_cap", core.capacitor_side, 7.7, (("E1", "E2", "E2", "E1"),), span=TIMING_CAP_SPAN)
 
 
 def cascode_resistor_size(size=ClockSize()):
@@ -339,7 +353,7 @@ def device_row_size(cell, size=ClockSize()):
 FLOORPLAN = {
     "tail_mirror": (0.0, 0.0),
     "reference_resistor": (124.1, 0.0),
-    "npn_pair": (0.0, 26.2),
+    "npn_pair": (0.0, 25.0),
     "cascode_pair": (0.0, 40.75),
     "follower_clamps": (0.0, 54.66),
     "load_strings": (0.0, 67.29),
@@ -359,6 +373,10 @@ FLOORPLAN = {
 # C_T lies over the tail mirror's row, with a VSS plane on Metal4 between them (architecture, The tile). The
 # tile centres its MIM over the mirror's units, so it has no corner of its own.
 STACKED = {"timing_cap": "tail_mirror"}
+# Lower left corner of the routing area, um, where the router's grid starts. C_T's frame reached to
+# -0.115 um at a unit side of 22.355 um, and the tile keeps that corner for a smaller C_T, so that the
+# tracks fall on the cells' pins as before (a C_T of 21 um left the VCAS pin of R_CAS without a track).
+ROUTING_CORNER = (-1.73, -1.515)
 LOOP_CAPACITOR = (100.0, 35.1)         # CY, lower left corner of its MIM, um
 LOOP_CAPACITOR_OVER = "tail_sources"   # the cell that CY lies over
 # Ports on the tile's edge, each at a height in um from the floorplan's origin

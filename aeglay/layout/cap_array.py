@@ -63,12 +63,21 @@ def build(layout, size):
     top = layout.create_cell(size.cell)
     side = f"{size.side}u"
     unit = pcell.pcell(layout, "cmim", w=side, l=side)
-    dummy = pcell.pcell(layout, "cmim", w=f"{size.dummy_width}u", l=side)
-    unit_plates, dummy_plates = plates(unit), plates(dummy)
+    unit_plates = plates(unit)
     sizes = stack_sizes()
     step = kit.grid_dbu()
     spacing = gap(unit_plates)
     mim = unit_plates["MIM"]
+    dummy_um = size.dummy_width
+    if size.span:
+        # Widen the dummies to what the units and gaps leave of the row's span, a grid step short at most
+        columns = len(size.top_nets[0])
+        left = kit.dbu(size.span) - columns * mim.width() - (columns + 1) * spacing
+        if left <= 2 * step:
+            raise kit.KitError(f"{size.cell}: a row of {size.span:g} um leaves no room for its dummies")
+        dummy_um = round(left // (2 * step) * step * kit.DBU_UM, 3)
+    dummy = pcell.pcell(layout, "cmim", w=f"{dummy_um}u", l=side)
+    dummy_plates = plates(dummy)
     pitch_x, pitch_y = mim.width() + spacing, mim.height() + spacing
     dummy_width = dummy_plates["MIM"].width()
     rows, columns = len(size.top_nets), len(size.top_nets[0])
@@ -222,7 +231,7 @@ def build(layout, size):
     # Record
     # The rows of the record's order run from the top, as those of the other primitives do
     order = [["dummy"] + [f"CT_{net}" for net in row] + ["dummy"] for row in reversed(size.top_nets)]
-    record = Primitive(cell=top.name, parameters={"side": size.side, "dummy_width": size.dummy_width,
+    record = Primitive(cell=top.name, parameters={"side": size.side, "dummy_width": dummy_um,
                                                    "order": order, "gap_um": spacing * kit.DBU_UM})
     for net, (layer, box) in pins.items():
         record.pins.append(Pin(net, layer, box_um(box)))

@@ -276,6 +276,9 @@ def build(layout, floorplan=None, stacked=None):
     margin = kit.dbu(MARGIN)
     step = kit.grid_dbu()
     area = content.enlarged(margin, margin)
+    # Start the grid at the routing corner unless the cells reach beyond it
+    corner = [kit.dbu(value) for value in block.ROUTING_CORNER]
+    area = db.Box(min(area.left, corner[0]), min(area.bottom, corner[1]), area.right, area.top)
     area = db.Box(area.left // step * step, area.bottom // step * step, -(-area.right // step) * step,
                   -(-area.top // step) * step)
     port_size = (kit.snap_up(1.2), kit.snap_up(0.6))
