@@ -98,11 +98,11 @@ fixtures: $(VENV)/installed
 	$(BENCH) benches/core_oscillation.sp --figures $(CORE_FIGURES) --corners tt --temps 27 --vdd 2.75 \
 		--core --reference --output build/runs/core_line_high --csv tests/cases/core_line.csv --append
 
-# Monte Carlo of the oscillation bench at tt, 27 C, with a report and histograms in build/mc
+# Monte Carlo of the oscillation bench on the extracted tile at tt, 27 C, with a report and histograms in build/mc
 RUNS ?= 300
 SEED ?= 0
 CORES ?= $(shell nproc)
-mc: netlist $(VENV)/installed
+mc: netlist build/gds/relaxation_clock.gds $(VENV)/installed
 	$(PYTHON) scripts/monte_carlo.py --runs $(RUNS) --seed $(SEED) --cores $(CORES) --out build/mc
 
 # Datasheet plots in doc/ from the last signoff run

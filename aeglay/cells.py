@@ -119,10 +119,14 @@ class NpnGroupSize:
                             or at[0] + at[1] != len(self.pattern) - 1:
                         raise CircuitError(f"{self.cell}: {first} and {second} are not one unit each at mirror "
                                            f"positions of the row")
+        # Buses above the row carry collectors and emitters, those below the bases of all but diodes
+        wanted = {"above": {nets[terminal] for nets in self.devices.values() for terminal in ("C", "E")},
+                  "below": {nets["B"] for nets in self.devices.values() if nets["B"] != nets["C"]}}
         for side, order in (self.bus_order or {}).items():
             listed = [net for net in order if net is not None]
-            if side not in ("above", "below") or len(listed) != len(set(listed)):
-                raise CircuitError(f"{self.cell}: the bus order of '{side}' names no side or a net twice")
+            if side not in wanted or len(listed) != len(set(listed)) or set(listed) != wanted[side]:
+                raise CircuitError(f"{self.cell}: the bus order {side} the row is not the nets "
+                                   f"{', '.join(sorted(wanted.get(side, ())))} once each")
         nets = {net for nets in self.devices.values() for net in nets.values()} | {self.ring_net}
         if set(self.ports) != nets:
             raise CircuitError(f"{self.cell}: the ports {', '.join(self.ports)} are not the nets "

@@ -230,7 +230,7 @@ def duty_limits():
 
 
 def plot_histograms(samples, duty, frequency, run, duty_path, frequency_path):
-    where = f"{run['samples']} mismatch samples at tt, 27 C (seed {run['seed']}, schematic)"
+    where = f"{run['samples']} mismatch samples at tt, 27 C (seed {run['seed']}, {run.get('netlist', 'schematic')})"
     histogram(samples, duty, f"Duty error of {where}", "duty error (pp)", duty_path, duty_limits())
     histogram(samples, frequency, f"Frequency of {where}", "frequency (MHz)", frequency_path)
 
@@ -260,17 +260,21 @@ def version(command):
     return "unknown"
 
 
-def run_signoff(out, samples, seed, cores):
-    """Run signoff sim on the oscillation bench at tt, streaming its output, and return what names the run."""
+def run_signoff(out, samples, seed, cores, schematic=False):
+    """Run signoff sim on the oscillation bench at tt, streaming its output, and return what names the run.
+
+    signoff extracts the tile and simulates its netlist, unless schematic is set.
+    """
     if Path(out).resolve() == SIGNOFF_RUN.resolve():
         raise MonteCarloError(f"{out} holds the last signoff run, which signoff sim would empty; choose another folder")
     signoff = shutil.which("signoff")
     if not signoff:
         raise MonteCarloError("signoff is not on PATH")
-    command = ["signoff", "sim", CONFIG, BENCH, "--schematic", "--corner", CORNER, "--samples", str(samples),
-               "--seed", str(seed), "--out", str(out), "-j", str(cores)]
+    command = ["signoff", "sim", CONFIG, BENCH] + (["--schematic"] if schematic else []) \
+        + ["--corner", CORNER, "--samples", str(samples), "--seed", str(seed), "--out", str(out), "-j", str(cores)]
     environment = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=os.environ.get("PDK_ROOT", "/opt/pdk"))
-    run = {"samples": samples, "seed": seed, "cores": cores, **git_state(),
+    run = {"samples": samples, "seed": seed, "cores": cores, "netlist": "schematic" if schematic else "extracted tile",
+           **git_state(),
            "signoff_version": version([signoff, "--version"]), "ngspice_version": version(["ngspice", "--version"]),
            "command": shlex.join(["scripts/monte_carlo.py", *sys.argv[1:]]), "signoff_command": shlex.join(command)}
     print(f"monte_carlo: {run['signoff_command']}", flush=True)
@@ -342,7 +346,8 @@ def report(folder, run, duty, frequency, bounds, images, published=False):
         "",
         "# Monte Carlo of the relaxation clock",
         "",
-        f"The oscillation bench ran on the schematic at tt (2.5 V, 27 C) with {run['samples']} mismatch samples. "
+        f"The oscillation bench ran on the {run.get('netlist', 'schematic')} at tt (2.5 V, 27 C) with "
+        f"{run['samples']} mismatch samples. "
         "Each sample draws the kit's mismatch models with its own ngspice seed, and the bench's post script "
         "(aeglay.measure) prints its duty_error_pp and freq_mhz.",
         "",
@@ -423,6 +428,7 @@ def main(argv=None):
     parser.add_argument("--runs", type=int, help="mismatch samples (default 300)")
     parser.add_argument("--seed", type=int, help="signoff's seed of the draw (default 0)")
     parser.add_argument("--cores", type=int, default=os.cpu_count() or 1)
+    parser.add_argument("--schematic", action="store_true", help="simulate the schematic, not the extracted tile")
     parser.add_argument("--out", type=Path, default=Path("build/mc"), help="run folder, emptied by signoff first")
     mode = parser.add_mutually_exclusive_group()
     mode.add_argument("--report-only", action="store_true", help="write the report of an existing run folder again")
@@ -439,7 +445,8 @@ def main(argv=None):
         runs = 300 if arguments.runs is None else arguments.runs
         if runs < 2:
             raise MonteCarloError(f"--runs {runs} gives no sigma; ask for 2 or more")
-        run = run_signoff(arguments.out, runs, 0 if arguments.seed is None else arguments.seed, arguments.cores)
+        run = run_signoff(arguments.out, runs, 0 if arguments.seed is None else arguments.seed, arguments.cores,
+                          arguments.schematic)
 
     if arguments.publish:
         write_report(arguments.out, run, arguments.doc, "monte_carlo_", published=True)

@@ -220,14 +220,15 @@ def test_drawn_ring_gaps_match_a_hand_count(pair_layout):
     # Bottom side by hand: 42.40 um long, contacts 0.16 um at a 0.345 um pitch from 0.17 um in from each
     # end, so 122 fit in 42.06 um and leave 0.155 um, of which 0.075 um goes before the first one.
     # The right end is then 0.170 + 0.155 - 0.075 = 0.250 um clear, the largest gap of the side.
-    # Left side: the column starts 0.51 um up and fits 35 contacts with 0.240 um left, 0.120 um before
-    # the first, so the gap above the corner contact is 0.51 + 0.12 - 0.33 = 0.300 um. The side counts
-    # the two corner contacts too, 37 in all.
+    # Left side: the column starts 0.51 um up and is 14.05 um long with the pair's six bus tracks, so it
+    # fits 41 contacts in 13.96 um with 0.090 um left, 0.045 um before the first. The gap above the
+    # corner contact is 0.51 + 0.045 - 0.33 = 0.225 um. The side counts the two corner contacts too,
+    # 43 in all.
     notes = []
     progress("ring contact gaps of the drawn pair")
     assert matching.check(str(gds), str(gds.with_suffix(".json")), notes) == []
     assert "bottom side: 122 contacts, largest gap 0.250 um (limit 6.000 um)" in notes, notes
-    assert "left side: 37 contacts, largest gap 0.300 um (limit 6.000 um)" in notes, notes
+    assert "left side: 43 contacts, largest gap 0.225 um (limit 6.000 um)" in notes, notes
 
 
 @pytest.mark.parametrize("side", ["bottom", "top", "left", "right"])

@@ -224,6 +224,23 @@ def test_cap_arrangement_with_like_neighbours_is_refused():
         cells.CapArraySize(size.cell, size.side, size.dummy_width, (("E1", "E1"), ("E2", "E2"))).validate()
 
 
+def test_timing_cap_row_keeps_its_span(cell_layouts):
+    record = json.loads(cell_layouts["timing_cap"].with_suffix(".json").read_text())
+    parameters = record["parameters"]
+    span = 4 * parameters["side"] + 2 * parameters["dummy_width"] + 5 * parameters["gap_um"]
+    progress(f"timing_cap: side {parameters['side']} um, dummies {parameters['dummy_width']} um, "
+             f"gaps {parameters['gap_um']} um, row {span:.3f} um against {block.TIMING_CAP_SPAN} um")
+    assert block.TIMING_CAP_SPAN - kit.grid_um() - 1e-9 <= span <= block.TIMING_CAP_SPAN + 1e-9
+
+
+def test_cap_row_too_short_for_its_units_is_refused():
+    size = block.timing_cap_size()
+    progress("timing_cap asked for a row no longer than its units and nominal dummies")
+    with pytest.raises(cells.CircuitError, match="does not hold"):
+        cells.CapArraySize(size.cell, size.side, size.dummy_width, size.top_nets,
+                           span=4 * size.side + 2 * size.dummy_width).validate()
+
+
 def test_garbled_cap_record_fails(cell_layouts, tmp_path):
     gds = cell_layouts["timing_cap"]
     record = tmp_path / "timing_cap.json"

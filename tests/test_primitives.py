@@ -73,7 +73,9 @@ def test_npn_pair_keeps_its_layout(cell_layouts):
     layout.read(str(gds))
     box = layout.top_cell().bbox()
     progress(f"npn_pair: {box.width() / 1000:.2f} x {box.height() / 1000:.2f} um")
-    assert (box.width(), box.height()) == (42600, 13350)
+    # Check the height by hand: 13.35 um with six buses, and three free tracks at a 0.64 um pitch
+    # (0.40 um bus, 0.24 um space) add 1.92 um
+    assert (box.width(), box.height()) == (42600, 15270)
 
 
 # Dummies
@@ -306,6 +308,32 @@ def test_mirror_pair_off_its_positions_is_refused():
     progress("follower_clamps with Q4 and D2 swapped")
     with pytest.raises(cells.CircuitError, match="mirror positions"):
         cells.NpnGroupSize(size.cell, size.nx, pattern, size.devices, size.groups, size.ports).validate()
+
+
+@pytest.mark.parametrize("order", [{"above": ("C1", "E1", "E1", "C2")}, {"above": ("C1", "E1", "C2")},
+                                   {"above": ("C1", "E1", "E2", "C2", "B1")}, {"below": ("B1",)},
+                                   {"beside": ("B1", "B2")}],
+                         ids=["net_twice", "net_missing", "base_above", "base_missing", "unknown_side"])
+def test_garbled_bus_order_is_refused(order):
+    size = cells.npn_pair_group()
+    progress(f"npn_pair with the bus order {order}")
+    with pytest.raises(cells.CircuitError, match="bus order"):
+        cells.NpnGroupSize(size.cell, size.nx, size.pattern, size.devices, size.groups, size.ports,
+                           bus_order=order).validate()
+
+
+def test_pair_buses_keep_the_sides_apart(cell_layouts):
+    gds = cell_layouts["npn_pair"]
+    record = json.loads(gds.with_suffix(".json").read_text())
+    pins = {pin["name"]: pin["box"] for pin in record["pins"]}
+    progress("npn_pair bus heights from its record: " + ", ".join(f"{net} {pins[net][1]:.3f}" for net in sorted(pins)))
+    # Order the buses above the row by height, C1 lowest, and find a free track between unlike sides
+    above = sorted(("C1", "E1", "E2", "C2"), key=lambda net: pins[net][1])
+    assert above == ["C1", "E1", "E2", "C2"]
+    pitch = pins["E2"][1] - pins["E1"][1]
+    assert pins["E1"][1] - pins["C1"][1] == pytest.approx(2 * pitch)
+    assert pins["C2"][1] - pins["E2"][1] == pytest.approx(2 * pitch)
+    assert pins["B1"][1] - pins["B2"][1] == pytest.approx(2 * pitch)
 
 
 @pytest.mark.parametrize("size", [block.tail_mirror_size(), block.bias_mirror_size()], ids=MIRRORS)

@@ -219,3 +219,52 @@ def test_negative_keepout_fails():
     progress("a keep-out of -0.5 um")
     with pytest.raises(router.RouteError, match="negative"):
         side_by_side(-0.5)
+
+
+def corner_router(other_box=None):
+    """A router holding the two VSS boxes of the tile whose corners stood 20 nm apart on Metal3."""
+    layout = pcell.new_layout()
+    cell = layout.create_cell("corners")
+    route = router.Router(cell, db.Box(-2000, -2000, 4000, 4000))
+    if other_box is not None:
+        route.obstacles["Metal3"].append(("B", other_box))
+    return route, router.Net("VSS", [router.Pin("Metal3", db.Box(450, 45, 1050, 645))])
+
+
+def test_diagonal_corners_are_patched():
+    progress("two VSS boxes whose corners stand 20 nm apart, as on the tile of commit 0660b10")
+    route, net = corner_router()
+    boxes = [db.Box(450, 45, 1050, 645), db.Box(-170, 665, 430, 2825)]
+    metal = db.Region(boxes).merged()
+    assert metal.space_check(route.space("Metal3")).count() > 0
+    space = route.space("Metal3")
+    patches = route.corner_patches("Metal3", boxes, metal, net)
+    assert patches == [db.Box(430 - space, 645 - space, 450 + space, 665 + space)]
+    closed = (metal + db.Region(patches)).merged()
+    assert (closed.space_check(space).count(), closed.notch_check(space).count(), closed.width_check(space).count()) \
+        == (0, 0, 0)
+
+
+@pytest.mark.parametrize("gap", [0, None])
+def test_corners_at_a_touch_or_the_space_are_left(gap):
+    route, net = corner_router()
+    gap = route.space("Metal3") if gap is None else gap
+    progress(f"corners {gap} nm apart both ways")
+    boxes = [db.Box(450, 45, 1050, 645), db.Box(-170, 645 + gap, 450 - gap, 2825)]
+    assert route.corner_patches("Metal3", boxes, db.Region(boxes).merged(), net) == []
+
+
+def test_corner_patch_near_another_net_fails():
+    progress("the patch would come within the space of net B")
+    route, net = corner_router(other_box=db.Box(700, 700, 1200, 1200))
+    boxes = [db.Box(450, 45, 1050, 645), db.Box(-170, 665, 430, 2825)]
+    with pytest.raises(router.RouteError, match="diagonally"):
+        route.corner_patches("Metal3", boxes, db.Region(boxes).merged(), net)
+
+
+def test_corners_a_grid_step_inside_the_space_are_patched():
+    route, net = corner_router()
+    gap = route.space("Metal3") - kit.grid_dbu()
+    progress(f"corners {gap} nm apart both ways")
+    boxes = [db.Box(450, 45, 1050, 645), db.Box(-170, 645 + gap, 450 - gap, 2825)]
+    assert len(route.corner_patches("Metal3", boxes, db.Region(boxes).merged(), net)) == 1

@@ -276,9 +276,13 @@ def build(layout, floorplan=None, stacked=None):
     margin = kit.dbu(MARGIN)
     step = kit.grid_dbu()
     area = content.enlarged(margin, margin)
-    # Start the grid at the routing corner unless the cells reach beyond it
+    # Start the grid at the routing corner, or whole pitches beyond it where the cells reach farther, so
+    # that the tracks fall on the same lines in every copy of the tile
+    pitch = router.Rules().pitch()
     corner = [kit.dbu(value) for value in block.ROUTING_CORNER]
-    area = db.Box(min(area.left, corner[0]), min(area.bottom, corner[1]), area.right, area.top)
+    left = corner[0] - max(0, -(-(corner[0] - area.left) // pitch)) * pitch
+    bottom = corner[1] - max(0, -(-(corner[1] - area.bottom) // pitch)) * pitch
+    area = db.Box(left, bottom, area.right, area.top)
     area = db.Box(area.left // step * step, area.bottom // step * step, -(-area.right // step) * step,
                   -(-area.top // step) * step)
     port_size = (kit.snap_up(1.2), kit.snap_up(0.6))

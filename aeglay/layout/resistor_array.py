@@ -203,7 +203,7 @@ def build_folded(layout, size):
     step = kit.grid_dbu()
     width, space, strap, margin = bus_width(), bus_space(), strap_width(), via_margin()
 
-    # One bus below the resistor for each end, the left end on the lower bus
+    # One bus below the resistor for each end, the left end on the upper bus
     boxes = {}
     for index, (net, pin) in enumerate(zip((size.top_net, size.bottom_net), pins)):
         bottom = frame.bottom - space - width - index * (width + space)
@@ -213,10 +213,12 @@ def build_folded(layout, size):
         pcell.rectangle(top, "Metal1", box)
         pcell.via_array(top, "Via1", box & bus, margin=margin)
         boxes[net] = bus
+    # Run each bus from its end outward to the resistor's edge, so that neither lies over the other and a
+    # via stack can reach each from above
     left = min(box.left for box in boxes.values())
     right = max(box.right for box in boxes.values())
-    for net, bus in boxes.items():
-        bus = db.Box(left, bus.bottom, right, bus.top)
+    for index, (net, bus) in enumerate(boxes.items()):
+        bus = db.Box(left, bus.bottom, bus.right, bus.top) if index == 0 else db.Box(bus.left, bus.bottom, right, bus.top)
         pcell.pin(top, "Metal2", net, bus)
         boxes[net] = bus
     ring = guard_ring.surround(top, size.ring_net)

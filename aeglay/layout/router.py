@@ -1,6 +1,7 @@
 """Manhattan router with via stacks."""
 
 import heapq
+import itertools
 from dataclasses import dataclass, field
 
 import klayout.db as db
@@ -441,6 +442,40 @@ class Router:
                 for polygon in filled.each():
                     self.cell.shapes(pcell.layer_index(self.layout, layer)).insert(polygon)
                     self.add(routed.name, [(layer, polygon.bbox())])
+                # Close corners that face each other across a diagonal gap, which the sizing leaves open
+                net = by_name[routed.name]
+                boxes = [box for shape_layer, box in routed.shapes if shape_layer == layer]
+                boxes += [pin.box for pin in net.pins if pin.layer == layer]
+                for patch in self.corner_patches(layer, boxes, metal, net):
+                    pcell.rectangle(self.cell, layer, patch)
+                    self.add(routed.name, [(layer, patch)])
+
+    def corner_patches(self, layer, boxes, metal, net):
+        """Patches over the corners of a net's own boxes that stand diagonally closer than the space.
+
+        Each patch reaches the space beyond both corners, so that it leaves neither a notch nor a
+        neck. A patch that would come within the space of another net's metal stops the routing.
+        """
+        space = self.space(layer)
+        patches = []
+        for first, second in itertools.combinations(boxes, 2):
+            gap_x = max(second.left - first.right, first.left - second.right)
+            gap_y = max(second.bottom - first.top, first.bottom - second.top)
+            if not (0 < gap_x < space and 0 < gap_y < space):
+                continue
+            # Take the gap between the corners, grown by the space
+            left, bottom = min(first.right, second.right), min(first.top, second.top)
+            right, top = max(first.left, second.left), max(first.bottom, second.bottom)
+            gap = db.Box(left, bottom, right, top)
+            if (metal & db.Region(gap)).area() == gap.area():
+                continue
+            patch = gap.enlarged(space, space)
+            if not self.clear(layer, patch, net):
+                raise RouteError(f"net {net.name}: two corners on {layer} at {box_text(patch)} stand diagonally "
+                                 f"closer than the space, and no patch fits between them")
+            if patch not in patches:
+                patches.append(patch)
+        return patches
 
     # Nets
 

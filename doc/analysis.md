@@ -150,8 +150,34 @@ The analysis puts the whole corners at 8.024 to 11.877 MHz, a spread of 1.480 in
 |---|---|---|---|---|
 | 1 | c = 5.651 from the analysis, core bench with the ideal reference | 7.950 at -40 C | 12.089 at 85 C | core_points.csv, 2026-12-22 |
 | 2 | whole block, V_BE/R cell with c = 5.645, replica-biased mirror, C_T of 22.355 um | 8.057 at 27 C | 11.953 at -40 C | signoff run of 2026-12-22 (doc/relaxation_clock.md) |
+| 3 | the extracted one-row tile, C_T of 22.355 um | 7.282 at 85 C | 10.869 at -40 C | pinned CI run of commit a3abcea, 2026-12-24 |
+| 4 | the same tile with C_T of 21.0 um | 8.106 at 85 C | 12.163 at -40 C | oscillation bench at three points, 2026-12-24 |
+| 5 | the pair's and the cascodes' buses parted by side, C_T of 21.615 um | 8.064 at 85 C | 11.890 at -40 C | signoff run of commit 4a1c2f0, 2026-12-24 |
 
-In the whole block the typical frequency moves by only 0.19 % over temperature and the line sensitivity is 0.02 to 0.18 %/V, so the spread of the nine points is 1.484 and the row is met on the schematic. C_T was chosen from the block's simulated frequency at tt, 27 C (9.571 MHz at 22.515 um), scaled to 9.70 MHz. The row stays open in signoff/pending until it holds after extraction.
+In the whole block the typical frequency moves by only 0.19 % over temperature and the line sensitivity is 0.02 to 0.18 %/V, so the spread of the nine points is 1.484 and the row is met on the schematic. C_T was chosen from the block's simulated frequency at tt, 27 C (9.571 MHz at 22.515 um), scaled to 9.70 MHz.
+
+### After extraction
+
+The extracted tile (attempt 3) ran 9 % below the schematic, with a spread of 1.493 between slow, 85 C and fast, -40 C. Shrinking C_T to re-centre it made the spread grow. At 21.0 um (attempt 4) the tile ran 11.6 % faster at tt, 27 C, but its spread was 1.5005, so no size of C_T fits the row. Each period holds a part that does not scale with C_T. From the two sizes it is 18.6 ns at slow, 85 C, 13.2 ns at tt, 27 C and 8.8 ns at fast, -40 C, a ratio of 2.12 between the ends, where the part that scales with C_T varies by 1.43. The switch delay grows with the wiring on the switching nodes and goes as 1 / I_T or steeper, while the ramp goes as (k V_D - delta) / I_T, whose temperature terms cancel. So every femtofarad on those nodes widens the spread.
+
+The extraction's per-net figures (`scripts/net_capacitance.py`) named the wiring. Inside `npn_pair` and `cascode_pair` the buses of the two sides ran side by side at the least space, and each such pair of buses coupled about 8 fF (C1 to C2 in both cells, B1 to B2, L1 to L2, C1 to L2 and C2 to E1). Two nodes of opposite sides swing opposite ways at a switch, so each coupling loads its nodes about twice. The oscillation bench on the extracted netlist of attempt 4 with some capacitors taken out gave the following at the three points.
+
+| capacitors taken out | tt, 27 C (MHz) | slow, 85 C (MHz) | fast, -40 C (MHz) | spread |
+|---|---|---|---|---|
+| none | 9.801 | 8.106 | 12.163 | 1.5005 |
+| those between the two sides (C1-C2, C1-L2, C2-L1, L1-L2, B1-B2, C2-E1, C1-E2), 50.8 fF | 10.340 | 8.627 | 12.712 | 1.4735 |
+| every capacitor of C1, C2, L1, L2, T1 and T2, 84.4 fF | 10.478 | 8.716 | 12.919 | 1.4822 |
+| every capacitor of B1 and B2, 44.8 fF | 9.944 | 8.280 | 12.280 | 1.4831 |
+
+Attempt 5 mends the layout. `npn_pair` runs its buses above the row as C1, E1, E2 and C2 from the row outward, with a free track between each collector and its emitter, and a free track parts B1 from B2 below the row. `cascode_pair` runs L1, C1, C2 and L2, with a free track between C1 and C2 (`bus_order` of `aeglay.cells.NpnGroupSize`). The two cells grew by 1.92 and 0.64 um, which the smaller C_T row gave back. In the extraction C1 to C2 fell from 16.5 to 2.8 fF, B1 to B2 from 8.8 to 2.9 fF and L1 to L2 from 8.7 to 0.9 fF, and C2 to E1 went. The spread at 22.355 um fell to 1.4730 (9.109, 7.597 and 11.191 MHz at the three points), and at 21.0 um to 1.4764 (10.187, 8.490 and 12.534 MHz).
+
+C_T was then chosen as on the schematic, from the extracted frequency at tt, 27 C. With each point's period taken as linear in the unit's area between the two sizes, 21.615 um puts slow, 85 C and fast, -40 C 0.84 % and 0.87 % inside the row, at 9.676 MHz at tt, 27 C. The signoff run gave the nine points below (MHz), 0.80 % above 8 MHz at slow, 85 C and 0.92 % below 12 MHz at fast, -40 C, a spread of 1.4746.
+
+| corner | -40 C | 27 C | 85 C |
+|---|---|---|---|
+| tt | 9.725 | 9.671 | 9.649 |
+| slow | 8.109 | 8.073 | 8.064 |
+| fast | 11.890 | 11.810 | 11.766 |
 
 The crossing study (doc/crossings.md) found the block's extremes at the mixed hv MOS corners, 8.049 MHz with fs and slow passives at 2.25 V, 27 C, and 11.960 MHz with sf and fast passives at 2.75 V, -40 C. That is a spread of 1.486, 0.007 MHz above and 0.006 MHz below the locked corners.
 

@@ -15,7 +15,7 @@
 
 ### Core
 
-The core is that of doc/analysis.md, with the same devices and sizes except C_T. The four cap_cmim units are 22.355 um square in the block (2.98 pF in all), against 22.515 um in the core bench, which centres the block at 9.70 MHz. Its mirror outputs (five units per tail, one per follower source and one for VCAS) hang on the gate line NG.
+The core is that of doc/analysis.md, with the same devices and sizes except C_T. The four cap_cmim units are 21.615 um square in the block (2.82 pF in all), against 22.515 um in the core bench. That size was chosen from the extracted tile's frequency at tt, 27 C, so that both ends of the frequency row have equal margins (doc/analysis.md, Frequency window). Its mirror outputs (five units per tail, one per follower source and one for VCAS) hang on the gate line NG.
 
 ### Reference
 
