@@ -209,15 +209,33 @@ def environment(name, default=None):
     return value
 
 
-def hand_ratio(frequency_mhz):
-    """Simulated over analysed frequency at this run's corner, temperature and supply."""
+def run_wiring(netlist):
+    """Per-net wiring of the core in the run's netlist, or None for a schematic without any capacitor."""
+    from aeglay import wiring
+    from aeglay.analysis import relaxation
+    try:
+        nets = wiring.core_wiring(netlist)
+    except wiring.CapacitanceError as error:
+        raise MeasureError(f"no hand ratio without the run's wiring: {error}") from error
+    if nets is None:
+        print(f"hand: {netlist} holds no capacitor, so the analysis takes it as the schematic", flush=True)
+        return None
+    emitters = " and ".join(f"{nets[net].ground * 1e15:.1f}" for net in ("E1", "E2"))
+    print(f"hand: wiring from {netlist}: E1 and E2 {emitters} fF to ground and {nets['E1'].other_side * 1e15:.1f} fF "
+          f"between them, {relaxation.switching_capacitance(nets) * 1e15:.1f} fF on B, C, L and T", flush=True)
+    return nets
+
+
+def hand_ratio(frequency_mhz, netlist):
+    """Simulated over analysed frequency at this run's corner, temperature, supply and wiring."""
     from aeglay.analysis import relaxation
     point_corner = relaxation.corner(environment("SIGNOFF_CORNER"))
     temp = float(environment("SIGNOFF_TEMP"))
     vdd = float(environment("SIGNOFF_VDD", str(point_corner.vdd)))
+    nets = run_wiring(netlist)
     if frequency_mhz <= 0:
         return 0.0
-    return relaxation.block_hand_ratio(frequency_mhz, point_corner, temp, vdd)
+    return relaxation.block_hand_ratio(frequency_mhz, point_corner, temp, vdd, wiring=nets)
 
 
 def oscillation(folder, arguments):
@@ -232,7 +250,7 @@ def oscillation(folder, arguments):
     else:
         figures["supply_ua"] = -1e6 * average(time, waveform["i(vdd)"], arguments.start, time[-1])
     if arguments.hand:
-        figures["hand_ratio"] = hand_ratio(result.frequency_mhz)
+        figures["hand_ratio"] = hand_ratio(result.frequency_mhz, arguments.netlist or folder / "cells.spice")
     return figures
 
 
@@ -317,6 +335,7 @@ def main(argv=None):
     parser.add_argument("--low", type=float, default=2.25)
     parser.add_argument("--high", type=float, default=2.75)
     parser.add_argument("--hand", action="store_true", help="also print hand_ratio against the analysis")
+    parser.add_argument("--netlist", type=Path, help="the run's netlist for --hand (default: cells.spice in the folder)")
     arguments = parser.parse_args(argv)
 
     folder = arguments.folder or Path(environment("SIGNOFF_DIR", "."))

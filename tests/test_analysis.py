@@ -324,3 +324,63 @@ def test_block_hand_ratio_of_a_stopped_clock_fails():
     progress("block hand ratio at 0 MHz")
     with pytest.raises(relaxation.AnalysisError, match="0 MHz"):
         relaxation.block_hand_ratio(0.0, relaxation.corner("tt"), 27.0)
+
+
+# Whole block on its extracted wiring
+
+def extracted_wiring():
+    from aeglay import wiring
+    return wiring.core_wiring(CASES / "tile_wiring.spice")
+
+
+def test_block_without_wiring_keeps_the_schematic_figures():
+    # The block's frequencies at commit 0660b10, before the analysis read any wiring
+    before = {"tt": (10.245660342271385, 10.243423108663356, 10.15695775556112),
+              "slow": (8.5533986583078, 8.551968650949982, 8.4798058152121),
+              "fast": (12.4813063958257, 12.47794817735498, 12.37248624248361)}
+    for name, frequencies in before.items():
+        progress(f"{name}: block without wiring at -40, 27 and 85 C")
+        for temp, frequency in zip(relaxation.TEMPERATURES, frequencies):
+            assert relaxation.block(relaxation.corner(name), temp).frequency_mhz == pytest.approx(frequency, rel=1e-12)
+
+
+def test_wiring_fit_reproduces_the_constant():
+    row = next(row for row in table("block_points.csv") if row["corner"] == "tt" and float(row["temp"]) == 27.0)
+    voltage = relaxation.fit_wiring_voltage(float(row["freq_mhz"]), relaxation.corner("tt"), 27.0, extracted_wiring())
+    progress(f"V_W from the tt 27 C run on the extracted tile: {voltage:.4f} V")
+    assert voltage == pytest.approx(relaxation.WIRING_VOLTAGE, abs=5e-4)
+
+
+def test_block_on_its_wiring_within_5_percent():
+    nets = extracted_wiring()
+    for row in table("block_points.csv"):
+        point_corner, temp = point(row)
+        ratio = relaxation.block_hand_ratio(float(row["freq_mhz"]), point_corner, temp, float(row["vdd"]), wiring=nets)
+        progress(f"{row['corner']} {row['temp']} C: simulated on the extraction over analysed frequency {ratio:.4f}")
+        assert relaxation.within_bounds(ratio) and abs(ratio - 1) < 0.05, row
+
+
+def test_wiring_terms_by_hand():
+    # By hand from tests/cases/core_wiring.spice: C_T gains the 30 fF between E1 and E2, C_E is 20 fF and the
+    # mean of 95 and 96.5 fF to ground, and t_s grows by C_sw V_W / I_T with C_sw = 112.7 fF
+    from aeglay import wiring
+    from aeglay.blocks.relaxation_clock import ClockSize
+    nets = wiring.core_wiring(CASES / "core_wiring.spice")
+    typical = relaxation.corner("tt")
+    bare = relaxation.block(typical, 27.0)
+    wired = relaxation.block(typical, 27.0, wiring=nets)
+    progress(f"t_s {wired.switch_delay_ns:.3f} ns at I_T {wired.tail_ua:.2f} uA, C_T {wired.capacitance_pf:.4f} pF")
+    assert wired.capacitance_pf == pytest.approx(bare.capacitance_pf + 0.030, rel=1e-12)
+    delay = relaxation.SWITCH_DELAY + 112.7e-15 * relaxation.WIRING_VOLTAGE / (wired.tail_ua * 1e-6)
+    assert wired.switch_delay_ns == pytest.approx(delay * 1e9, rel=1e-9)
+    plain = relaxation.core(ClockSize().core, typical, 27.0, wired.reference_ua * 1e-6, replica=True, coupling=30e-15,
+                            emitter_capacitance=(20 + (95 + 96.5) / 2) * 1e-15, switch_delay=delay)
+    assert wired.frequency_mhz == pytest.approx(plain.frequency_mhz, rel=1e-9)
+
+
+def test_block_wiring_without_a_net_fails():
+    nets = dict(extracted_wiring())
+    del nets["T2"]
+    progress("block wiring without T2")
+    with pytest.raises(relaxation.AnalysisError, match="lacks T2"):
+        relaxation.block(relaxation.corner("tt"), 27.0, wiring=nets)

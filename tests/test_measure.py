@@ -10,6 +10,7 @@ from aeglay import measure
 from conftest import ROOT, progress
 
 VDD = 2.5
+EXTRACTED = ROOT / "tests" / "cases" / "tile_wiring.spice"
 
 
 def square(path, frequency_hz, duty, cycles=20, start_high=False, step=0.05e-9, rise=0.2e-9, until=None,
@@ -164,9 +165,65 @@ def test_supply_over_whole_periods(tmp_path):
 
 def test_hand_ratio_needs_a_known_corner(tmp_path):
     square(tmp_path / "waveform.txt", 10e6, 0.5, until=2e-6)
+    shutil.copy(EXTRACTED, tmp_path / "cells.spice")
     progress("hand ratio at a corner that does not exist")
     code, output = run("oscillation", tmp_path, "--until", "2e-6", "--hand", corner="nokit")
-    assert code != 0
+    assert code != 0 and "nokit" in output
+
+
+# Hand ratio on the run's wiring
+
+def test_hand_ratio_on_the_extracted_wiring(tmp_path):
+    from aeglay import wiring
+    from aeglay.analysis import relaxation
+    square(tmp_path / "waveform.txt", 9.67125e6, 0.5, until=2e-6)
+    shutil.copy(EXTRACTED, tmp_path / "cells.spice")
+    progress("9.67125 MHz at tt 27 C on the extraction that V_W was fitted to")
+    code, output = run("oscillation", tmp_path, "--until", "2e-6", "--hand")
+    assert code == 0, output
+    assert "hand: wiring from" in output and "153.1 fF on B, C, L and T" in output
+    values = figures(output)
+    expected = relaxation.block_hand_ratio(values["freq_mhz"], relaxation.corner("tt"), 27.0, VDD,
+                                           wiring=wiring.core_wiring(EXTRACTED))
+    assert values["hand_ratio"] == pytest.approx(expected, rel=1e-5)
+    assert values["hand_ratio"] == pytest.approx(1.0, abs=1e-3)
+
+
+def test_hand_ratio_on_the_schematic(tmp_path):
+    from aeglay.analysis import relaxation
+    from aeglay.blocks.relaxation_clock import relaxation_clock
+    square(tmp_path / "waveform.txt", 10e6, 0.5, until=2e-6)
+    relaxation_clock().write(str(tmp_path / "cells.spice"))
+    progress("10 MHz at tt 27 C on the schematic")
+    code, output = run("oscillation", tmp_path, "--until", "2e-6", "--hand")
+    assert code == 0, output
+    assert "takes it as the schematic" in output
+    values = figures(output)
+    expected = values["freq_mhz"] / relaxation.block(relaxation.corner("tt"), 27.0, VDD).frequency_mhz
+    assert values["hand_ratio"] == pytest.approx(expected, rel=1e-5)
+
+
+def test_hand_ratio_without_its_wiring_fails(tmp_path):
+    text = EXTRACTED.read_text()
+    cases = {
+        "no netlist": None,
+        "a garbled capacitor": text.replace(".ends", "Cw9999 e1 VSS 1.2.3f\n.ends"),
+        "an extraction without T2": "".join(line for line in text.splitlines(keepends=True) if " t2 " not in line),
+        "a netlist cut after its first lines": "".join(text.splitlines(keepends=True)[:5]),
+        "a folder in the netlist's place": "",
+    }
+    for number, (name, netlist) in enumerate(cases.items()):
+        progress(f"hand ratio with {name}")
+        folder = tmp_path / str(number)
+        folder.mkdir()
+        square(folder / "waveform.txt", 10e6, 0.5, until=2e-6)
+        if name.startswith("a folder"):
+            (folder / "cells.spice").mkdir()
+        elif netlist is not None:
+            (folder / "cells.spice").write_text(netlist)
+        code, output = run("oscillation", folder, "--until", "2e-6", "--hand")
+        assert code != 0 and "no hand ratio without the run's wiring" in output, (name, output)
+        assert "hand_ratio" not in figures(output), name
 
 
 # Line sensitivity

@@ -28,11 +28,15 @@ EMITTER_CAPACITANCE = 20e-15    # C_E of each emitter node to ground, F, from th
 # The VSS plane under C_T on the tile adds its bottom plates' capacitance to each emitter, the hand figure
 # of aeglay.checks.plane from the kit's Magic rules (tests/cases/plane_capacitance.csv)
 PLANE_CAPACITANCE = 84.5e-15
+WIRING_VOLTAGE = 0.349          # V_W, the charge C_sw V_W that the tail current moves in each switch, V
 MIRROR_LAMBDA = 0.0123          # relative change of a mirror output per volt of drain voltage
 MIRROR_VGS = 0.8025             # gate voltage of the mirror unit at its reference current, 27 C, tt
 MIRROR_VGS_SLOPE = -0.576e-3    # V/K
 TAIL_KNEE = 0.30                # lowest tail drain voltage that keeps the tail current within 1.5 %
 
+# Nets of the extracted tile that the block analysis reads
+EMITTER_NETS = ("E1", "E2")
+SWITCHING_NETS = ("B1", "B2", "C1", "C2", "L1", "L2", "T1", "T2")
 
 
 class AnalysisError(ValueError):
@@ -236,6 +240,7 @@ class CorePoint:
     tail_headroom_v: float
     supply_ua: float
     vce: dict
+    switch_delay_ns: float
 
     @property
     def vce_max_v(self):
@@ -244,7 +249,7 @@ class CorePoint:
 
 def core(size, point_corner, temp, reference_current_a, vdd=None, turn_on_factor=TURN_ON_FACTOR,
          switch_delay=SWITCH_DELAY, sag_factor=SAG_FACTOR, emitter_capacitance=EMITTER_CAPACITANCE,
-         replica=False):
+         replica=False, coupling=0.0, switch_charge=0.0):
     """Frequency, swing, headroom and V_CE of the core at one corner, temperature and reference current.
 
     The off transistor regenerates once it carries I_on = epsilon V_T / R_A, where the loop gain
@@ -255,7 +260,8 @@ def core(size, point_corner, temp, reference_current_a, vdd=None, turn_on_factor
     shifts the whole emitter waveform down without changing its period.
 
     With replica set, the mirror's reference unit sits at the replica emitter level VDD - V_F - V_BE
-    of the block, and otherwise at its own gate voltage.
+    of the block, and otherwise at its own gate voltage. The wiring between E1 and E2 (coupling, F)
+    adds to C_T, and the wiring of the switching nodes adds switch_charge / I_T to t_s.
     """
     size.validate()
     vdd = point_corner.vdd if vdd is None else vdd
@@ -268,7 +274,8 @@ def core(size, point_corner, temp, reference_current_a, vdd=None, turn_on_factor
     upper = size.upper_units * unit
     string = (size.upper_units + size.lower_units) * unit
     k = upper / string
-    capacitance = size.capacitor_units * cmim(size.capacitor_side, size.capacitor_side, temp, values["cap_carea"])
+    capacitance = size.capacitor_units * cmim(size.capacitor_side, size.capacitor_side, temp, values["cap_carea"]) \
+        + coupling
     cascode_resistor = rppd(size.cascode_resistor_width, size.cascode_resistor_length, temp, values["rsh_rppd"])
     sag = sag_factor * thermal
 
@@ -301,7 +308,8 @@ def core(size, point_corner, temp, reference_current_a, vdd=None, turn_on_factor
         ramp = k * clamp - delta
         share = capacitance / (capacitance + emitter_capacitance)
         # The falling emitter goes on at the ramp's slope while the switch takes its time
-        overshoot = tail * switch_delay / (capacitance + emitter_capacitance)
+        delay = switch_delay + switch_charge / tail
+        overshoot = tail * delay / (capacitance + emitter_capacitance)
         emitter_min = emitter_on - ramp - overshoot - sag
         emitter_max = emitter_on + ramp * share - sag
         updated = size.tail_units * unit_current * mirror_gain((emitter_min + emitter_max) / 2, reference_drain)
@@ -312,7 +320,7 @@ def core(size, point_corner, temp, reference_current_a, vdd=None, turn_on_factor
         raise AnalysisError(f"the tail current does not settle at {point_corner.name}, {temp} C")
     if ramp <= 0:
         raise AnalysisError(f"the turn-on step exceeds k V_D at {point_corner.name}, {temp} C")
-    half_period = (2 * capacitance + emitter_capacitance) * ramp / tail + switch_delay
+    half_period = (2 * capacitance + emitter_capacitance) * ramp / tail + delay
     frequency = 1 / (2 * half_period)
 
     # Cascode bias and collector-emitter voltages, the VCAS source's drain taken at its 0.4 V design drop
@@ -337,7 +345,7 @@ def core(size, point_corner, temp, reference_current_a, vdd=None, turn_on_factor
     return CorePoint(point_corner.name, temp, vdd, reference_current_a * 1e6, tail * 1e6, follower * 1e6,
                      capacitance * 1e12, k, clamp, diode * 1e6, delta, ramp, frequency / 1e6,
                      ramp * (1 + share) + overshoot, emitter_min, emitter_on, cascode, emitter_min - TAIL_KNEE,
-                     supply * 1e6, vce)
+                     supply * 1e6, vce, delay * 1e9)
 
 
 def bisect(function, low, high, steps=100):
@@ -431,21 +439,54 @@ def block_reference(bias):
                      device_current_ratio=1 / bias.pmos_reference_units)
 
 
-def block(point_corner, temp, vdd=None, size=None):
-    """The core inside the whole block on its tile: the V_BE/R reference, the replica-biased mirror and the plane."""
+def switching_capacitance(wiring):
+    """C_sw, the wiring of B, C, L and T of both sides, in F.
+
+    Every capacitor on a net loads it, and a coupling to the same net of the other side counts once
+    more, because the two nets swing opposite ways.
+    """
+    return sum(wiring[net].total + wiring[net].other_side for net in SWITCHING_NETS)
+
+
+def block(point_corner, temp, vdd=None, size=None, wiring=None, wiring_voltage=WIRING_VOLTAGE):
+    """The core inside the whole block on its tile: the V_BE/R reference and the replica-biased mirror.
+
+    Without wiring (the schematic) C_E holds the VSS plane under C_T by hand. With the per-net figures of
+    an extraction (aeglay.wiring.core_wiring), the E1 to E2 coupling adds to C_T, C_E is the device part
+    plus the emitters' wiring to ground, and t_s grows by C_sw V_W / I_T.
+    """
     from aeglay.blocks.relaxation_clock import ClockSize
     size = size or ClockSize()
     reference = block_reference(size.bias)
     output = reference_current(reference, point_corner, temp) * size.bias.pmos_output_units \
         / size.bias.pmos_reference_units
-    return core(size.core, point_corner, temp, output, vdd, replica=True,
-                emitter_capacitance=EMITTER_CAPACITANCE + PLANE_CAPACITANCE)
+    if wiring is None:
+        return core(size.core, point_corner, temp, output, vdd, replica=True,
+                    emitter_capacitance=EMITTER_CAPACITANCE + PLANE_CAPACITANCE)
+    missing = [net for net in EMITTER_NETS + SWITCHING_NETS if net not in wiring]
+    if missing:
+        raise AnalysisError(f"the wiring lacks {', '.join(missing)}")
+
+    # Each emitter ramps in one half period, so the period takes the mean of the two sides
+    coupling = sum(wiring[net].other_side for net in EMITTER_NETS) / 2
+    ground = sum(wiring[net].ground for net in EMITTER_NETS) / 2
+    return core(size.core, point_corner, temp, output, vdd, replica=True, coupling=coupling,
+                emitter_capacitance=EMITTER_CAPACITANCE + ground,
+                switch_charge=switching_capacitance(wiring) * wiring_voltage)
 
 
-def block_hand_ratio(simulated_mhz, point_corner, temp, vdd=None, size=None):
+def block_hand_ratio(simulated_mhz, point_corner, temp, vdd=None, size=None, wiring=None):
     if not simulated_mhz > 0:
         raise AnalysisError(f"a simulated frequency of {simulated_mhz} MHz has no hand ratio")
-    return simulated_mhz / block(point_corner, temp, vdd, size).frequency_mhz
+    return simulated_mhz / block(point_corner, temp, vdd, size, wiring).frequency_mhz
+
+
+def fit_wiring_voltage(simulated_mhz, point_corner, temp, wiring, vdd=None, size=None):
+    """Return the V_W at which the block with this wiring meets one simulated frequency."""
+    def error(voltage):
+        return block(point_corner, temp, vdd, size, wiring, voltage).frequency_mhz - simulated_mhz
+
+    return bisect(error, 0.0, 5.0)
 
 
 # Hand ratio

@@ -42,7 +42,7 @@ V_D is the clamp diode's V_BE at 2 I_T less the string current V_D / (R_A + R_B)
 
 V_BE comes from the VBIC card of npn13G2 in the kit (IS, NF with TNF, EA, XIS, VER, VEF, RE with XRE), scaled by the corner's vbic_is and vbic_re. The rppd resistance is rsh_rppd l / (w + 0.012 um) plus two heads of 35e-6 / w ohm, with the kit's tc1 and tc2 on the body and tc1rc on the heads. The cap_cmim capacitance is cap_carea w l plus 2 CJSW (w + l), with TC1 and TC2. Against their own simulations (tables in tests/cases, written by the decks in benches/) V_BE agrees within 0.4 mV over five currents, three corners and three temperatures, the resistance within 0.2 % and the capacitance within 0.1 %.
 
-Four constants were fitted once to simulation and are then held fixed.
+Five constants were fitted once to simulation and are then held fixed. The last, V_W, belongs to the whole block on its extracted tile (The whole block, below).
 
 | constant | value | from |
 |---|---|---|
@@ -52,6 +52,7 @@ Four constants were fitted once to simulation and are then held fixed.
 | C_E, emitter node to ground | 20 fF | the ramp slope of the first run |
 | lambda and V_GS of the mirror unit | 1.23 %/V, 0.8025 V at 27 C, -0.576 mV/K | a DC sweep of one unit against five at tt |
 | tail knee | 0.30 V | the drain voltage at which the tail current is 1.5 % below its value at 1 V, ss, -40 C |
+| V_W, charge voltage of the switching nodes' wiring | 0.349 V | the oscillation bench at tt, 27 C on the extracted tile of commit 0660b10, 9.671 MHz (`signoff sim`, 2026-12-24, tests/cases/block_points.csv and tile_wiring.spice) |
 
 A fixed m was tried first. It met the tt, 27 C run but read 2.3 % low at fast, -40 C and 3.4 % high at fast, 85 C with a constant reference current, with the wrong sign of drift. Scaling m with the loop-gain current, and taking the switch time apart from the ramp, brought every point of that set within 2.4 %.
 
@@ -152,7 +153,7 @@ The analysis puts the whole corners at 8.024 to 11.877 MHz, a spread of 1.480 in
 | 2 | whole block, V_BE/R cell with c = 5.645, replica-biased mirror, C_T of 22.355 um | 8.057 at 27 C | 11.953 at -40 C | signoff run of 2026-12-22 (doc/relaxation_clock.md) |
 | 3 | the extracted one-row tile, C_T of 22.355 um | 7.282 at 85 C | 10.869 at -40 C | pinned CI run of commit a3abcea, 2026-12-24 |
 | 4 | the same tile with C_T of 21.0 um | 8.106 at 85 C | 12.163 at -40 C | oscillation bench at three points, 2026-12-24 |
-| 5 | the pair's and the cascodes' buses parted by side, C_T of 21.615 um | 8.064 at 85 C | 11.890 at -40 C | signoff run of commit 4a1c2f0, 2026-12-24 |
+| 5 | the pair's and the cascodes' buses parted by side, C_T of 21.615 um | 8.064 at 85 C | 11.890 at -40 C | signoff run of commit febc057, 2026-12-24 |
 
 In the whole block the typical frequency moves by only 0.19 % over temperature and the line sensitivity is 0.02 to 0.18 %/V, so the spread of the nine points is 1.484 and the row is met on the schematic. C_T was chosen from the block's simulated frequency at tt, 27 C (9.571 MHz at 22.515 um), scaled to 9.70 MHz.
 
@@ -183,7 +184,41 @@ The crossing study (doc/crossings.md) found the block's extremes at the mixed hv
 
 ## The whole block
 
-`block()` evaluates the core inside the whole block. Its reference is the V_BE/R cell of the block, read as the law with c = 0 and the npn13G2 at 1/256 of the density of one unit at I_REF, and its mirror reference sits at the replica level VDD - V_F - V_BE instead of at its own gate voltage. `block_hand_ratio()` gives the simulated frequency over this figure, and the oscillation bench prints it as hand_ratio for the project row hand_formula (0.9 to 1.1). In the signoff run of 2026-12-22 it lay between 0.992 and 1.010 at the nine points.
+`block()` evaluates the core inside the whole block. Its reference is the V_BE/R cell of the block, read as the law with c = 0 and the npn13G2 at 1/256 of the density of one unit at I_REF, and its mirror reference sits at the replica level VDD - V_F - V_BE instead of at its own gate voltage. `block_hand_ratio()` gives the simulated frequency over this figure, and the oscillation bench prints it as hand_ratio for the project row hand_formula (0.9 to 1.1).
+
+On the extracted tile the analysis takes the wiring of the ten switching nets from the run's netlist. `aeglay.wiring.core_wiring()` gives, for each of E1, E2, B1, B2, C1, C2, L1, L2, T1 and T2, its capacitance to ground (VSS, node 0 and Magic's untied substrate), to the same net of the other side, and the sum of every capacitor on it. Net names are compared without case, because Magic writes some nets in lower case. With these figures three terms of the half period change.
+
+| term | schematic | extracted tile |
+|---|---|---|
+| C_T | the cap_cmim units | the units plus the mean coupling of E1 to E2 |
+| C_E | 20 fF plus the VSS plane by hand (84.5 fF) | 20 fF plus the mean of E1 and E2 to ground, which holds the plane |
+| t_s | 2.228 ns | 2.228 ns + C_sw V_W / I_T |
+
+C_sw is the wiring of B, C, L and T of both sides. Every capacitor on these nets counts, and a coupling to the same net of the other side counts once more, because the two nets swing opposite ways. In each switch the tail current has to move the charge C_sw V_W on these nodes, so the added delay goes as 1 / I_T and not as the ramp over I_T. V_W is fitted once at tt, 27 C (Frequency, above). Without per-net figures, as on the schematic, `block()` gives exactly the figures it gave before the wiring was read, and tests/test_analysis.py holds them.
+
+`python3 -m aeglay.measure oscillation --hand` reads the run's netlist, cells.spice in `$SIGNOFF_DIR` unless --netlist names another, and prints which kind it used. A netlist without any capacitor is taken as the schematic. A missing or unreadable netlist, a capacitor that cannot be read, or an extraction without one of the ten nets fails the measurement, so no ratio is printed without its wiring.
+
+### Against the extracted tile
+
+The table compares the two analyses with the oscillation bench on the extracted filled tile of commit 0660b10 (`signoff sim signoff/relaxation_clock.toml oscillation --corner NAME --at temp=-40,27,85 --samples 0`, 2026-12-24). The plane-only column is the analysis of 0660b10. The extraction holds 95.3 and 98.5 fF from E1 and E2 to ground, 38.7 fF between them and C_sw = 153.1 fF.
+
+| corner | temp (C) | f simulated (MHz) | f analysis with wiring (MHz) | hand_ratio, plane only | hand_ratio, wiring | t_s (ns) |
+|---|---|---|---|---|---|---|
+| tt | -40 | 9.725 | 9.748 | 0.949 | 0.998 | 3.99 |
+| tt | 27 | 9.671 | 9.671 | 0.944 | 1.000 | 4.38 |
+| tt | 85 | 9.649 | 9.490 | 0.950 | 1.017 | 4.95 |
+| slow | -40 | 8.109 | 8.172 | 0.948 | 0.992 | 4.15 |
+| slow | 27 | 8.073 | 8.115 | 0.944 | 0.995 | 4.57 |
+| slow | 85 | 8.064 | 7.972 | 0.951 | 1.012 | 5.17 |
+| fast | -40 | 11.890 | 11.818 | 0.953 | 1.006 | 3.82 |
+| fast | 27 | 11.812 | 11.714 | 0.947 | 1.008 | 4.18 |
+| fast | 85 | 11.766 | 11.480 | 0.951 | 1.025 | 4.70 |
+
+The tt, 27 C point is the fit, so only the other eight test the form. They lie between 0.992 and 1.025, where the plane alone left every point between 0.944 and 0.953. `make test` holds the nine ratios within 5 % against tests/cases/block_points.csv.
+
+The form was checked on the same extraction by taking capacitors out of the run's netlist and running its deck again with ngspice (scratch runs, not kept in the project). Without every capacitor of B, C, L and T, the half period shortened by 2.27 ns at tt, 27 C, 3.07 ns at slow, 85 C and 1.72 ns at fast, -40 C, against 2.15, 2.95 and 1.59 ns from C_sw V_W / I_T. At tt, 27 C the couplings between the same nets of the two sides took 0.057 ns per fF, the capacitors to ground 0.019 ns per fF and the other couplings 0.016 ns per fF, so the other side's coupling weighs about three times a capacitor to ground, where the form counts four times.
+
+The ratio still rises by about 2 % from -40 to 85 C at every corner, and the analysis with wiring falls by 2.7 % from -40 to 85 C at tt, where the simulation falls by 0.8 %. Two causes are known. On the schematic of the same commit the printed ratio, which holds the plane by hand, rises by 0.7 to 1.0 % from 27 to 85 C as well (1.010 to 1.018 at tt, `signoff sim` with --schematic, 2026-12-24). And the emitters' wiring to ground moves the simulated period less than C_E does in the formula. Taking the capacitors of E1 and E2 to ground and to each other out shortened the half period by 0.99, 0.71 and 1.05 ns at tt 27, slow 85 and fast -40 C, where the analysis moves by 1.42, 1.57 and 1.28 ns. This was not taken apart further.
 
 ## Running the analysis
 
