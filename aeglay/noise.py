@@ -22,15 +22,20 @@ JITTER_DECK = ROOT / "benches" / "jitter.sp"
 NOISE_STEP = 1e-9             # s between trrandom draws
 RAMP_BAND = (1e5, 3e7)        # Hz over which the ramp and bias sources are fitted
 THRESHOLD_BAND = (1e6, 3e8)   # Hz over which the threshold sources are fitted
+# Corner of the rise source's high-pass. Referred to a base, the noise of the held core climbs from about
+# 50 MHz and levels off above about 400 MHz (induced gate noise of the follower sinks MF1 and MF2), and a
+# white source alone misses the top of the threshold band by more than FIT_LIMIT at slow. The corner lies
+# inside the band, so the fit sees the shelf level off and cannot carry a steeper rise past the band's top.
+RISE_CORNER = 150e6
 FIT_LIMIT = 0.3               # largest departure of a fitted density from .noise inside its band
 TOLERANCE = 0.2               # transient variance against the integrated .noise density
 HOLD_V = -0.1                 # E1 - E2 held in the noise deck, a quarter of the way along a ramp
 SETTLE_S = 1.5e-6             # s from the pre-charged start to the first period that counts
-# Simulated time over that of the periods at the hand frequency. The extracted tile runs up to 11 %
-# below the hand frequency until the design is centred again on it, so the margin covers 12 %.
+# Simulated time over that of the periods at the hand frequency. The extracted tile runs about 6 % below
+# the hand frequency, and 12 % covers a clock down to 0.9 of it, the hand_formula row's lower limit.
 PERIOD_MARGIN = 1.12
 SPECTRA = ("ramp_ramp", "ramp_bias", "b1_b1", "b1_bias", "b2_b2", "b2_bias")   # output_injection point
-SOURCES = ("ramp", "bias", "threshold")
+SOURCES = ("ramp", "bias", "threshold", "rise")
 FAILURE = re.compile(r"^\s*error\b|timestep too small|failed!|aborted|no such vector|undefined parameter",
                      re.IGNORECASE | re.MULTILINE)
 
@@ -118,6 +123,12 @@ def hold_weight(frequency, step):
     return 1.0 if angle == 0 else (math.sin(angle) / angle) ** 2
 
 
+def shelf(frequency, corner=RISE_CORNER):
+    """Power gain of a first-order high-pass, the shape of the rise source's density."""
+    ratio = (frequency / corner) ** 2
+    return ratio / (1 + ratio)
+
+
 def amplitude(density, step):
     """Rms per draw of a source redrawn every step that has the one-sided density (A^2/Hz) below 1/(2 step)."""
     if density < 0 or step <= 0:
@@ -178,6 +189,8 @@ class Sizing:
     threshold: float          # A^2/Hz into each of B1 and B2, the mean of the two sides
     threshold_sides: tuple
     fit_error: float          # worst departure of the fitted densities from .noise in their bands
+    rise: float = 0.0         # A^2/Hz above RISE_CORNER into each of B1 and B2, the mean of the two sides
+    rise_sides: tuple = (0.0, 0.0)
 
     def amplitudes(self, step=NOISE_STEP, scale=1.0, sources=SOURCES):
         unknown = set(sources) - set(SOURCES)
@@ -215,23 +228,27 @@ def size(folder):
     errors = [abs(sum(densities[name] * gains[name][index] for name in gains) / value - 1)
               for index, value in enumerate(target)]
 
-    # Fit each threshold node with the bias loop's share held
-    sides = []
+    # Fit each threshold node, white and rising, with the bias loop's share held
+    sides, rises = [], []
     for side in ("b1", "b2"):
         own, through_bias = spectra[f"{side}_{side}"], spectra[f"{side}_bias"]
         chosen = _band(own, THRESHOLD_BAND)
         target = [own.density[index] for index in chosen]
         bias_gain = [through_bias.gain[index] for index in chosen]
-        found = least_squares(target, {side: [own.gain[index] for index in chosen]},
-                              {"bias": (densities["bias"], bias_gain)})[side]
-        sides.append(found)
-        errors += [abs((found * own.gain[index] + densities["bias"] * gain) / value - 1)
-                   for index, gain, value in zip(chosen, bias_gain, target)]
+        gains = {"threshold": [own.gain[index] for index in chosen],
+                 "rise": [own.gain[index] * shelf(own.frequency[index]) for index in chosen]}
+        found = least_squares(target, gains, {"bias": (densities["bias"], bias_gain)})
+        sides.append(found["threshold"])
+        rises.append(found["rise"])
+        fitted = [sum(found[name] * gains[name][number] for name in gains) + densities["bias"] * gain
+                  for number, gain in enumerate(bias_gain)]
+        errors += [abs(model / value - 1) for model, value in zip(fitted, target)]
     worst = max(errors)
     if worst > FIT_LIMIT:
         raise NoiseError(f"the fitted sources miss the .noise density by {worst:.0%} inside their bands, "
                          f"more than {FIT_LIMIT:.0%}")
-    return Sizing(densities["ramp"], densities["bias"], sum(sides) / 2, tuple(sides), worst)
+    return Sizing(densities["ramp"], densities["bias"], sum(sides) / 2, tuple(sides), worst,
+                  sum(rises) / 2, tuple(rises))
 
 
 # Static checks
@@ -313,6 +330,11 @@ def ramp_jitter_pct(density, current, period):
 
 # Runs
 
+def rise_tau(corner=RISE_CORNER):
+    """Time constant in s of the rise source's high-pass, 1 ohm beside an inductor of as many henries."""
+    return 1 / (2 * math.pi * corner)
+
+
 def write_run(folder, deck, name, includes, parameters):
     """Write a run deck: the deck's title, the includes, the parameters, then the rest of the deck."""
     lines = deck.read_text().splitlines()
@@ -387,7 +409,7 @@ def bench(arguments):
     period = 1e-6 / relaxation.block(point, temp, vdd).frequency_mhz
     stop = math.ceil((arguments.start + (arguments.periods + 3) * period * PERIOD_MARGIN) * 1e9) / 1e9
     amplitudes = sizing.amplitudes(arguments.step, arguments.scale, arguments.sources.split(","))
-    parameters = {"noise_step": f"{arguments.step:.6g}", "stop": f"{stop:.12g}",
+    parameters = {"noise_step": f"{arguments.step:.6g}", "stop": f"{stop:.12g}", "rise_tau": f"{rise_tau():.6g}",
                   **{f"noise_{name}": f"{value:.6g}" for name, value in amplitudes.items()}}
     used = cpu_seconds()
     deck = write_run(folder, JITTER_DECK, "jitter.sp", [header, netlist], parameters)
@@ -404,7 +426,8 @@ def bench(arguments):
         "jitter_pct": spread.jitter_pct, "period_ns": spread.period * 1e9, "jitter_periods": spread.periods,
         "ramp_hand_pct": ramp_jitter_pct(ramp_density, ramp_ua * 1e-6, spread.period),
         "ramp_pa": math.sqrt(sizing.ramp) * 1e12, "bias_pa": math.sqrt(sizing.bias) * 1e12,
-        "threshold_pa": math.sqrt(sizing.threshold) * 1e12, "ramp_ua": ramp_ua,
+        "threshold_pa": math.sqrt(sizing.threshold) * 1e12, "rise_pa": math.sqrt(sizing.rise) * 1e12,
+        "ramp_ua": ramp_ua,
         "fit_error_pct": 100 * sizing.fit_error, "noise_cpu_s": noise_cpu, "transient_cpu_s": transient_cpu,
     }
 

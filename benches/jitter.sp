@@ -15,6 +15,19 @@ ibias xdut.NG 0 dc 0 trrandom(2 {noise_step} 0 {noise_bias} 0)
 ib1 xdut.B1 0 dc 0 trrandom(2 {noise_step} 0 {noise_threshold} 0)
 ib2 xdut.B2 0 dc 0 trrandom(2 {noise_step} 0 {noise_threshold} 0)
 
+* The rising part of the base noise: a white current into 1 ohm in parallel with rise_tau henries,
+* a high-pass whose voltage drives 1 A/V into each base. The source must be a current, because a
+* trrandom voltage source stops ngspice-45 from redrawing the trrandom current sources after their
+* first draw. An inductor shapes it so that cload stays the bench's only capacitor.
+irise1 0 SHELF1 dc 0 trrandom(2 {noise_step} 0 {noise_rise} 0)
+rrise1 SHELF1 0 1
+lrise1 SHELF1 0 {rise_tau}
+grise1 xdut.B1 0 SHELF1 0 1
+irise2 0 SHELF2 dc 0 trrandom(2 {noise_step} 0 {noise_rise} 0)
+rrise2 SHELF2 0 1
+lrise2 SHELF2 0 {rise_tau}
+grise2 xdut.B2 0 SHELF2 0 1
+
 * Start as the oscillation bench does. The operating point is solved with EN low while .ic holds the
 * C_T plates 0.2 V apart and the bias nodes near their running levels, and EN rises in 0.1 ns.
 .ic v(xdut.E1)={vdd-0.9} v(xdut.E2)={vdd-1.1} v(xdut.NG)=0.78 v(xdut.P)={vdd-0.85} v(xdut.Y)=1.45

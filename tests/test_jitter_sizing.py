@@ -1,5 +1,6 @@
 # Transient noise sized from .noise
 import math
+import re
 
 import pytest
 
@@ -39,7 +40,33 @@ def test_jitter_deck_follows_the_bench_rules():
     assert "wrdata waveform.txt v(CLK)" in body
     # Every source of noise redraws from the seed that signoff sets, which trnoise ignores
     assert "trnoise" not in "\n".join(body).lower()
-    assert sum("trrandom(2 {noise_step} 0 {noise_" in line for line in body) == 4
+    assert sum("trrandom(2 {noise_step} 0 {noise_" in line for line in body) == 6
+    # A trrandom voltage source would hold every trrandom current source at its first draw
+    assert not [line for line in body if line[0].lower() == "v" and "trrandom" in line.lower()]
+    # Shape the rise source by 1 ohm beside an inductor, one network for each base
+    for side in ("1", "2"):
+        assert f"irise{side} 0 SHELF{side} dc 0 trrandom(2 {{noise_step}} 0 {{noise_rise}} 0)" in body
+        assert f"rrise{side} SHELF{side} 0 1" in body
+        assert f"lrise{side} SHELF{side} 0 {{rise_tau}}" in body
+        assert f"grise{side} xdut.B{side} 0 SHELF{side} 0 1" in body
+
+
+def rise_network():
+    """The rise sources of the bench deck, each line as benches/jitter.sp holds it."""
+    lines = [line.strip() for line in noise.JITTER_DECK.read_text().splitlines()]
+    network = [line for line in lines if re.match(r"[irlg]rise[12] ", line)]
+    if len(network) != 8:
+        raise AssertionError(f"{noise.JITTER_DECK} holds {len(network)} lines of the rise network, not 8")
+    return network
+
+
+def with_rise_network(folder):
+    """A copy of the core case in folder, with the bench's rise sources placed before its .tran line."""
+    lines = (CASES / "noise_core.sp").read_text().splitlines()
+    at = next(index for index, line in enumerate(lines) if line.startswith(".tran"))
+    path = folder / "noise_core_rise.sp"
+    path.write_text("\n".join(lines[:at] + rise_network() + lines[at:]) + "\n")
+    return path
 
 
 # RC network
@@ -123,16 +150,18 @@ def core(tmp_path_factory):
     run_case(folder, CASES / "noise_core.sp", parameters, [f"noise_{name}.txt" for name in noise.SPECTRA], header)
     sizing = noise.size(folder)
     progress(f"ramp {math.sqrt(sizing.ramp) * 1e12:.3f}, bias {math.sqrt(sizing.bias) * 1e12:.3f}, "
-             f"threshold {math.sqrt(sizing.threshold) * 1e12:.3f} pA/sqrt(Hz), fit within {sizing.fit_error:.0%}")
+             f"threshold {math.sqrt(sizing.threshold) * 1e12:.3f}, rise {math.sqrt(sizing.rise) * 1e12:.3f} "
+             f"pA/sqrt(Hz), fit within {sizing.fit_error:.0%}")
     return folder, header, sizing
 
 
-def core_transient(core, step, stop):
+def core_transient(core, step, stop, amplitudes=None):
     folder, header, sizing = core
-    amplitudes = sizing.amplitudes(step)
+    amplitudes = amplitudes or sizing.amplitudes(step)
     parameters = {"transient": 1, "stop": f"{stop:.6g}", "noise_step": f"{step:.6g}",
+                  "rise_tau": f"{noise.rise_tau():.6g}",
                   **{f"noise_{name}": f"{value:.6g}" for name, value in amplitudes.items()}}
-    run_case(folder, CASES / "noise_core.sp", parameters, ["waveform.txt"], header)
+    run_case(folder, with_rise_network(folder), parameters, ["waveform.txt"], header)
     return measure.read(folder / "waveform.txt", stop)
 
 
@@ -146,6 +175,42 @@ def test_core_threshold_nodes_match_noise(core):
                                            1 / (stop - start), 1e10) for side in ("b1", "b2"))
     ratio = noise.agree(measured, expected)
     progress(f"B1 and B2 over 1.5 us: {measured:.4e} V^2 against {expected:.4e} V^2 from .noise, ratio {ratio:.3f}")
+
+
+RISE_DENSITY = 4e-24   # A^2/Hz above the corner
+
+
+def rise_transient(core, factor, step=1e-9, start=0.1e-6, stop=1.6e-6):
+    """Variance of B1 and B2 with only the rise sources, factor times their amplitude, and its expected value."""
+    amplitudes = dict.fromkeys(noise.SOURCES, 0.0) | {"rise": factor * noise.amplitude(RISE_DENSITY, step)}
+    waveform = core_transient(core, step, stop, amplitudes)
+    measured = sum(noise.transient_variance(waveform["time"], waveform[f"v(xdut.{side})"], start, stop)
+                   for side in ("b1", "b2"))
+
+    # Weigh each base's transimpedance by the high-pass and the hold of one draw
+    expected = 0.0
+    for side in ("b1", "b2"):
+        spectrum = noise.read_spectrum(core[0] / f"noise_{side}_{side}.txt")
+        weighed = [RISE_DENSITY * gain * noise.shelf(frequency) * noise.hold_weight(frequency, step)
+                   for frequency, gain in zip(spectrum.frequency, spectrum.gain)]
+        expected += noise.integrate(spectrum.frequency, weighed, 1 / (stop - start), spectrum.frequency[-1])
+    return measured, expected
+
+
+def test_core_rise_source_matches_its_density(core):
+    measured, expected = rise_transient(core, 1.0)
+    ratio = noise.agree(measured, expected)
+    progress(f"rise sources alone, {RISE_DENSITY:g} A^2/Hz above {noise.RISE_CORNER / 1e6:.0f} MHz: "
+             f"{measured:.4e} V^2 against {expected:.4e} V^2, ratio {ratio:.3f}")
+
+
+@pytest.mark.parametrize("factor,mistake", [(math.sqrt(2), "a two-sided density taken as one-sided"),
+                                            (math.sqrt(0.5), "a one-sided density halved")])
+def test_core_rise_source_off_by_two_fails(core, factor, mistake):
+    measured, expected = rise_transient(core, factor)
+    progress(f"rise source, {mistake}: ratio {measured / expected:.3f}")
+    with pytest.raises(noise.NoiseError, match="outside"):
+        noise.agree(measured, expected)
 
 
 def test_core_ramp_charge_matches_noise(core):
@@ -175,6 +240,15 @@ def test_unknown_source_fails():
     with pytest.raises(noise.NoiseError, match="no noise source tail"):
         sizing.amplitudes(sources=["ramp", "tail"])
     assert sizing.amplitudes(sources=["ramp"])["threshold"] == 0.0
+
+
+def test_shelf_and_rise_network_by_hand():
+    # A first-order high-pass passes half its power at the corner, and 1 ohm with 1.061 nH has its corner at 150 MHz
+    progress(f"high-pass with its corner at {noise.RISE_CORNER / 1e6:.0f} MHz")
+    assert noise.shelf(noise.RISE_CORNER) == pytest.approx(0.5)
+    assert noise.shelf(noise.RISE_CORNER / 10) == pytest.approx(1 / 101)
+    assert noise.shelf(noise.RISE_CORNER * 10) == pytest.approx(100 / 101)
+    assert noise.rise_tau(150e6) == pytest.approx(1.0610e-9, rel=1e-4)
 
 
 def test_ramp_jitter_by_hand():
@@ -277,3 +351,121 @@ def test_density_that_the_sources_cannot_give_fails(core, tmp_path):
     progress("ramp density with a bump of 3 near 2.5 MHz")
     with pytest.raises(noise.NoiseError, match="miss the .noise density"):
         noise.size(tmp_path)
+
+
+# Sizing on tables that the sources give exactly
+
+FREQUENCY = [1e3 * 10 ** (index / 20) for index in range(141)]
+RAMP, BIAS = 2e-24, 4e-24                                  # A^2/Hz
+THRESHOLD = {"b1": (5e-24, 2e-24), "b2": (3e-24, 6e-24)}   # white and rise, A^2/Hz
+
+
+def bias_loop(frequency, dc):
+    return dc / (1 + (frequency / 1e6) ** 2)
+
+
+def base(frequency):
+    return 1e8 / (1 + (frequency / 5e8) ** 2)
+
+
+def write_table(path, outputs, gains, factors):
+    lines = ["frequency onoise_spectrum inoise_spectrum"]
+    for frequency, output, gain, factor in zip(FREQUENCY, outputs, gains, factors):
+        density = output * factor
+        lines.append(f"{frequency:.8e} {math.sqrt(density):.8e} {math.sqrt(density / gain):.8e}")
+    path.write_text("\n".join(lines) + "\n")
+
+
+def exact_tables(folder, factors=None):
+    """The six tables of four sources of known density, each output scaled by factors[output] at some points."""
+    factors = factors or {}
+    scale = {output: [factors.get(output, {}).get(index, 1.0) for index in range(len(FREQUENCY))]
+             for output in ("ramp", "b1", "b2")}
+    ramp_bias = [bias_loop(frequency, 25.0) for frequency in FREQUENCY]
+    outputs = [RAMP + BIAS * gain for gain in ramp_bias]
+    write_table(folder / "noise_ramp_ramp.txt", outputs, [1.0] * len(FREQUENCY), scale["ramp"])
+    write_table(folder / "noise_ramp_bias.txt", outputs, ramp_bias, scale["ramp"])
+    for side, (white, rise) in THRESHOLD.items():
+        own = [base(frequency) for frequency in FREQUENCY]
+        through_bias = [bias_loop(frequency, 4e6) for frequency in FREQUENCY]
+        outputs = [gain * (white + rise * noise.shelf(frequency)) + BIAS * other
+                   for frequency, gain, other in zip(FREQUENCY, own, through_bias)]
+        write_table(folder / f"noise_{side}_{side}.txt", outputs, own, scale[side])
+        write_table(folder / f"noise_{side}_bias.txt", outputs, through_bias, scale[side])
+    return folder
+
+
+def nearest(frequency):
+    return min(range(len(FREQUENCY)), key=lambda index: abs(FREQUENCY[index] - frequency))
+
+
+def test_sizing_finds_the_densities_by_hand(tmp_path):
+    progress("tables from white ramp, bias, threshold and rise sources of known density")
+    sizing = noise.size(exact_tables(tmp_path))
+    assert sizing.ramp == pytest.approx(RAMP, rel=1e-5) and sizing.bias == pytest.approx(BIAS, rel=1e-5)
+    assert sizing.threshold_sides == pytest.approx((5e-24, 3e-24), rel=1e-5)
+    assert sizing.rise_sides == pytest.approx((2e-24, 6e-24), rel=1e-5)
+    assert sizing.threshold == pytest.approx(4e-24, rel=1e-5) and sizing.rise == pytest.approx(4e-24, rel=1e-5)
+    assert sizing.fit_error < 1e-5
+
+
+@pytest.mark.parametrize("factor", [2.0, 0.5])
+@pytest.mark.parametrize("output,frequency", [("b1", 2.5e8), ("b2", 2.5e8), ("ramp", 2e7)])
+def test_density_off_by_two_at_one_frequency_fails(tmp_path, output, frequency, factor):
+    progress(f"{output} density {factor:g} times the sources' at {frequency / 1e6:g} MHz")
+    with pytest.raises(noise.NoiseError, match="miss the .noise density"):
+        noise.size(exact_tables(tmp_path, {output: {nearest(frequency): factor}}))
+
+
+# Raise one point by 1.45 or 1.5, which the fit then misses by 28.7 to 29.6 % or 31 to 32 %
+@pytest.mark.parametrize("factor,passes", [(1.45, True), (1.5, False)])
+@pytest.mark.parametrize("output", ["b1", "b2", "ramp"])
+def test_fit_just_inside_and_just_past_the_limit(tmp_path, output, factor, passes):
+    frequency = 2e7 if output == "ramp" else 2.5e8
+    factors = {output: {nearest(frequency): factor}}
+    if passes:
+        sizing = noise.size(exact_tables(tmp_path, factors))
+        progress(f"{output} density {factor:g} times the sources' at {frequency / 1e6:g} MHz: fit within "
+                 f"{sizing.fit_error:.2%}")
+        assert 0.28 < sizing.fit_error <= noise.FIT_LIMIT
+    else:
+        progress(f"{output} density {factor:g} times the sources' at {frequency / 1e6:g} MHz")
+        with pytest.raises(noise.NoiseError, match=r"by 3[0-2]%"):
+            noise.size(exact_tables(tmp_path, factors))
+
+
+@pytest.mark.parametrize("first,second", [(1.5, 1.2), (1.2, 1.5)])
+def test_worst_side_fails_in_either_order(tmp_path, first, second):
+    progress(f"B1 {first:g} and B2 {second:g} times the sources' density at 250 MHz")
+    at = nearest(2.5e8)
+    with pytest.raises(noise.NoiseError, match=r"by 3[0-2]%"):
+        noise.size(exact_tables(tmp_path, {"b1": {at: first}, "b2": {at: second}}))
+
+
+def test_threshold_table_missing_garbled_or_short_fails(tmp_path):
+    progress("sizing without noise_b1_b1.txt")
+    exact_tables(tmp_path)
+    (tmp_path / "noise_b1_b1.txt").unlink()
+    with pytest.raises(noise.NoiseError, match="there is no noise table"):
+        noise.size(tmp_path)
+
+    progress("noise_b2_b2.txt with a garbled density at 250 MHz")
+    exact_tables(tmp_path)
+    path = tmp_path / "noise_b2_b2.txt"
+    lines = path.read_text().splitlines()
+    row = nearest(2.5e8) + 1
+    lines[row] = lines[row].replace("e-", "x-", 1)
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(noise.NoiseError, match="not a number"):
+        noise.size(tmp_path)
+
+    # Both sweeps of B2 end at 500 kHz, below the threshold band
+    progress("sweeps of B2 that end below the threshold band")
+    exact_tables(tmp_path)
+    for name in ("b2_b2", "b2_bias"):
+        path = tmp_path / f"noise_{name}.txt"
+        lines = path.read_text().splitlines()
+        path.write_text("\n".join(lines[:1 + nearest(5e5)]) + "\n")
+    with pytest.raises(noise.NoiseError, match="fewer than three frequencies"):
+        noise.size(tmp_path)
+

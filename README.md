@@ -12,7 +12,7 @@ The first block is the 10 MHz emitter-coupled relaxation clock (2.5 V) of a UHF/
 | `timing_cap` | C_T as four cap_cmim units in common centroid, with narrow dummies (doc/primitives.md) | drawn, DRC, LVS and extraction clean in `signoff run`; E1 and E2 wiring equal to ground |
 | `router_demo` | kit devices joined only by the Manhattan router (doc/router.md) | drawn, DRC, LVS and extraction clean in `signoff run` |
 | `relaxation_core` | the clock's oscillator core, with an ideal reference current in its bench (doc/analysis.md) | schematic and nine-point bench, within 2.3 % of the hand analysis |
-| `relaxation_clock` | the tag's reference clock (doc/relaxation_clock.md) | one-row tile of 16,881 um2 drawn and filled, DRC with density, LVS and extraction clean; on the extraction, frequency misses at slow (7.281 MHz at 85 C against 8 MHz) and every other row is met: duty_mismatch, duty_corners, supply_current, line_sensitivity, startup, area, vce_margin, hand_formula and duty_anchor; of the stretch rows temperature_drift is met and jitter is not measured at slow (pinned CI run of commit a3abcea, 2026-12-24; signoff/pending) |
+| `relaxation_clock` | the tag's reference clock (doc/relaxation_clock.md) | one-row tile of 16,864 um2 drawn and filled, DRC with density, LVS and extraction clean; C_T re-centred on the extraction, and every binding row met there at nine points: frequency (8.064 to 11.890 MHz), duty_mismatch, duty_corners, supply_current, line_sensitivity, startup, area and vce_margin, with the project rows hand_formula and duty_anchor; of the stretch rows temperature_drift is met and jitter is not measured at slow (signoff run of commit febc057, 2026-12-24; signoff/pending) |
 | `ring_clock` | the quadrature CML ring clock of the next release | its locked limits are copied to `signoff/ring_clock.limits.toml`; no configuration includes them yet and nothing is built (signoff/pending) |
 
 ## Set-up
@@ -44,7 +44,7 @@ The project needs the `signoff` command, which is its sign-off. It runs the kit'
 |---|---|
 | `make core` | runs the core oscillation bench at the nine points of the specification and prints the tables of doc/analysis.md |
 | `make fixtures` | runs again every deck whose table lies in `tests/cases` |
-| `make mc` | runs the oscillation bench at tt with 300 Monte Carlo samples (`RUNS=`, `SEED=`, `CORES=`) and writes a report with duty and frequency histograms to `build/mc` (doc/benches.md, Monte Carlo) |
+| `make mc` | runs the oscillation bench on the extracted tile at tt with 300 Monte Carlo samples (`RUNS=`, `SEED=`, `CORES=`) and writes a report with duty and frequency histograms to `build/mc` (doc/benches.md, Monte Carlo) |
 | `make check-fill` | fails where a fill shape of the filled tile lies within 2 um of a timing net (doc/relaxation_clock.md, Fill) |
 | `make check-plane` | fails where a net other than VSS lies on Metal4 under C_T, or the VSS plane there has an opening without a via stack of E1 or E2 (doc/relaxation_clock.md, VSS plane) |
 | `build/venv/bin/python scripts/plane_capacitance.py` | extracts the filled tile with and without the VSS plane and writes E1 and E2 to VSS, with the hand figures, to tests/cases/plane_capacitance.csv |

@@ -141,13 +141,13 @@ The jitter runs copy the transient deck that `aeglay.noise` wrote in the signoff
 
 ## Monte Carlo
 
-`make mc` runs the oscillation bench on the schematic at tt (2.5 V, 27 C) with mismatch samples and writes a report with histograms. `scripts/monte_carlo.py` calls
+`make mc` runs the oscillation bench on the extracted tile at tt (2.5 V, 27 C) with mismatch samples and writes a report with histograms. It builds the filled tile first, and signoff extracts it. `scripts/monte_carlo.py` calls
 
 ```
-signoff sim signoff/relaxation_clock.toml oscillation --schematic --corner tt --samples RUNS --seed SEED --out build/mc -j CORES
+signoff sim signoff/relaxation_clock.toml oscillation --corner tt --samples RUNS --seed SEED --out build/mc -j CORES
 ```
 
-with RUNS = 300, SEED = 0 and as many cores as the machine has, unless you set them (`make mc RUNS=100 SEED=3 CORES=4`). signoff also runs tt at -40, 27 and 85 C without mismatch, because the bench's other rows ask for them. At the earlier 0.1 ns step one oscillation run on the schematic cost about 18 CPU seconds, so 300 samples took about 1.5 CPU hours. The 0.2 ns step roughly halves that (Maximum step), which was measured on the extracted tile and not on the schematic.
+with RUNS = 300, SEED = 0 and as many cores as the machine has, unless you set them (`make mc RUNS=100 SEED=3 CORES=4`). `scripts/monte_carlo.py --schematic` runs the schematic instead. signoff also runs tt at -40, 27 and 85 C without mismatch, because the bench's other rows ask for them. At the earlier 0.1 ns step one oscillation run on the schematic cost about 18 CPU seconds, so 300 samples took about 1.5 CPU hours. The 0.2 ns step roughly halves that (Maximum step), which was measured on the extracted tile and not on the schematic.
 
 Sample k of seed S uses the ngspice seed (|S| mod 100000) x 10000 + k. Seed 0 therefore gives the ngspice seeds 1 to RUNS, and the 30 samples of `signoff run` are the first 30 of them. Each sample has its own folder, spec/oscillation/tt_sample_N, named by its ngspice seed N.
 
@@ -183,7 +183,7 @@ Signoff's start-up file is used because it is the one that the sample ran with. 
 
 ## Jitter
 
-The jitter bench runs the oscillation bench for 200 periods with white current sources that stand for the circuit's own noise. `python3 -m aeglay.noise bench` sizes the sources from .noise at each corner's operating point, runs the transient and prints jitter_pct, the rms of the periods of CLK about their mean as a share of the mean period. It is a signoff command bench, because the sizing needs a .noise run and a transient at the same corner:
+The jitter bench runs the oscillation bench for 200 periods with current sources that stand for the circuit's own noise, white or through a high-pass. `python3 -m aeglay.noise bench` sizes the sources from .noise at each corner's operating point, runs the transient and prints jitter_pct, the rms of the periods of CLK about their mean as a share of the mean period. It is a signoff command bench, because the sizing needs a .noise run and a transient at the same corner:
 
 ```
 [[bench]]
@@ -202,15 +202,26 @@ Six .noise sweeps give the density of three outputs, each referred to its own in
 |---|---|---|---|
 | ramp | across C_T, E1 to E2 | the held C_T current, jointly with the bias source | 100 kHz to 30 MHz |
 | bias | gate line NG | the held C_T current, jointly with the ramp source | 100 kHz to 30 MHz |
-| threshold | B1 and B2, each to VSS | the voltage of each base, with the bias source's share held | 1 MHz to 300 MHz |
+| threshold | B1 and B2, each to VSS | the voltage of each base, jointly with the rise source, with the bias source's share held | 1 MHz to 300 MHz |
+| rise | B1 and B2, through a high-pass at 150 MHz | the voltage of each base, jointly with the threshold source, with the bias source's share held | 1 MHz to 300 MHz |
 
-The C_T current holds two parts. Above about 5 MHz it is nearly white. Below, it is many times that (30 times at 1 MHz, tt), and referred to NG it is flat from 100 kHz to 3 MHz. That part is the noise of the reference and the mirror, which reaches every tail through NG and falls off with the bias loop above about 1 MHz. A white source at NG reproduces it with the loop's own shape, and moves both tails and the follower sources together as the real noise does. The threshold source holds the noise of the loads, clamps and followers at the bases, whose difference sets the moment at which the off transistor turns on. The held state has one base on each side, so both bases get the mean of the two fitted densities. The run fails when a fitted density departs from .noise by more than 30 % anywhere in its band.
+The C_T current holds two parts. Above about 5 MHz it is nearly white. Below, it is many times that (30 times at 1 MHz, tt), and referred to NG it is flat from 100 kHz to 3 MHz. That part is the noise of the reference and the mirror, which reaches every tail through NG and falls off with the bias loop above about 1 MHz. A white source at NG reproduces it with the loop's own shape, and moves both tails and the follower sources together as the real noise does. The threshold source holds the noise of the loads, clamps and followers at the bases, whose difference sets the moment at which the off transistor turns on. The held state has one base on each side, so both bases get the mean of the two fitted densities, and likewise for the rise source. The run fails when a fitted density departs from .noise by more than 30 % anywhere in its band.
 
-| corner | ramp (pA/sqrt(Hz)) | bias (pA/sqrt(Hz)) | threshold (pA/sqrt(Hz)) | ramp current (uA) | worst fit |
-|---|---|---|---|---|---|
-| tt | 1.492 | 1.962 | 2.494 | 24.97 | 15 % |
-| slow | 1.423 | 1.858 | 1.966 | 18.27 | 25 % |
-| fast | 1.494 | 2.010 | 3.325 | 33.81 | 17 % |
+Referred to a base, the noise is white up to about 50 MHz, then climbs and levels off above about 400 MHz. The climb is the induced gate noise of the follower sink at that base (MF1 or MF2, 16 by 8 um), which grows with the square of the frequency. In ngspice's noise of each device at B2 of the held state on the extracted tile, the sink MF2 gives 29 % of the output density at 250 MHz at slow and 22 % at tt, against 13 % and 10 % at 10 MHz. A white source cannot follow the climb. On the tile of commit 0660b10 it missed the density of B2 at 282 MHz by 37 % at slow, which stopped the bench in its sizing, and by 20 % at tt.
+
+The rise source adds the climb. Its density at each base is R (f/fc)^2 / (1 + (f/fc)^2), with the corner fc at 150 MHz (RISE_CORNER in aeglay.noise), and R is fitted jointly with the white threshold density. The corner lies inside the band, so the fit sees the shelf level off. From 300 MHz to 1 GHz, beyond the band, the fitted density then lies between 13 % under and 4 % over .noise at both bases at every corner but B2 at fast, where .noise falls and the white part alone lies 13 to 26 % over it. Corners of 100 to 250 MHz fit the threshold band within 12 % at every corner. A corner of 500 MHz fits it within 9 %, but its steeper rise does not level off inside the band and lies up to 119 % over .noise between 300 MHz and 1 GHz at slow.
+
+In `benches/jitter.sp` each rise source is a trrandom current into 1 ohm beside an inductor of 1.061 nH (rise_tau), whose voltage drives 1 A/V into its base. An inductor shapes it because cload must stay the bench's only capacitor. The source must be a current. With a trrandom voltage source anywhere in a deck, ngspice-45 holds every trrandom current source at its first draw. In a deck of a white current into 1 ohm, the rms read 0.904 V, the first draw, in every window with a trrandom voltage source beside it, and 1.01 to 1.04 V without. The deck test fails on a trrandom voltage source.
+
+The sizes below come from the runs of the next section, on the extracted tile of commit 0660b10 with the rise source. The last column gives the worst fit of a white threshold source alone on the same tables.
+
+| corner | ramp (pA/sqrt(Hz)) | bias (pA/sqrt(Hz)) | threshold (pA/sqrt(Hz)) | rise (pA/sqrt(Hz)) | ramp current (uA) | worst fit | white alone |
+|---|---|---|---|---|---|---|---|
+| tt | 1.508 | 1.959 | 2.455 | 0.938 | 24.97 | 13 % | 20 % |
+| slow | 1.444 | 1.854 | 1.909 | 1.318 | 18.27 | 16 % | 37 % |
+| fast | 1.505 | 2.008 | 3.287 | 0.796 | 33.73 | 14 % | 14 % |
+
+With the rise source the worst fit at every corner lies at the top of the ramp band, where the fitted ramp density falls 13 to 16 % under .noise at 25 to 28 MHz.
 
 Each source is redrawn every 1 ns with an rms of sqrt(S / (2 x 1 ns)) per draw, for a one-sided density S in A^2/Hz. The bench uses ngspice's trrandom (Gaussian) and not trnoise. ngspice seeds the white and 1/f noise of trnoise from its process id at start-up, and neither `.option seed` nor `setseed` reaches that generator, so every trnoise run is a new draw. This is what signoff's remark "trrandom repeats; trnoise does not" means. trrandom draws from the generator that signoff's `.option seed` sets, so a run repeats exactly. Two runs of 20 periods at tt gave jitter_pct = 0.106937 both times.
 
@@ -218,17 +229,22 @@ Flicker noise below 100 kHz is left out, and so is the base noise above about 50
 
 ### Measurement
 
-The transient is the oscillation bench with the four sources added. It starts as the oscillation bench does, with C_T and the bias nodes pre-charged by `.ic` and EN rising within 0.1 ns, and it runs until 200 whole periods and 3 more, at the hand analysis' frequency and 12 % longer, follow the start of the count at 1.5 us. The margin was 3 % on the schematic. The extracted tile runs up to 11 % below the hand frequency, and at 3 % the bench found only 185 periods. `aeglay.measure.period_jitter` takes every whole period between rising crossings of VDD/2 after the start. It uses the same checks as the frequency measurement, so a missing or extra edge fails the run, and it fails when fewer than 200 periods follow the start or the clock has stopped. `python3 -m aeglay.measure jitter` makes the same measurement on any waveform.txt.
+The transient is the oscillation bench with the six sources added. It starts as the oscillation bench does, with C_T and the bias nodes pre-charged by `.ic` and EN rising within 0.1 ns, and it runs until 200 whole periods and 3 more, at the hand analysis' frequency and 12 % longer, follow the start of the count at 1.5 us. The margin was 3 % on the schematic, and on an earlier extracted tile, 11 % below the hand frequency, it gave only 185 periods. The tile of commit 0660b10 runs 4.8 to 5.6 % below the hand frequency, and 12 % covers a clock down to 0.9 of it, the lower limit of the hand_formula row. `aeglay.measure.period_jitter` takes every whole period between rising crossings of VDD/2 after the start. It uses the same checks as the frequency measurement, so a missing or extra edge fails the run, and it fails when fewer than 200 periods follow the start or the clock has stopped. `python3 -m aeglay.measure jitter` makes the same measurement on any waveform.txt.
 
-The figures below come from `signoff run build/try/jitter_only.toml --only spec` on 2026-12-23 (signoff 1.6c, ngspice-45), a configuration that held only the jitter bench of `signoff/relaxation_clock.toml`, run on commit 68935fb with this bench's changes uncommitted. The CPU time is the user time of the ngspice run, as the bench prints it (transient_cpu_s). One run of about 208 periods estimates the rms to within about 5 % (one sigma, 1 / sqrt(2 (N - 1))). The last column gives the figure of the earlier bench, which started from rest with EN stepped at 10 ns and counted from 2 us (signoff run of 2026-12-23, commit da2cdab).
+The figures below come from `signoff sim signoff/relaxation_clock.toml jitter --corner CORNER --samples 0 -j 1` on the extracted tile, run on 2026-12-24 in a clone of commit 0660b10 with the rise source of this section uncommitted (signoff 1.6c, ngspice-45), while four to six other simulations shared the machine's eight cores. The CPU time is that of the whole `signoff sim`, user and system time by `/usr/bin/time`, and of the transient as the bench prints it (transient_cpu_s). One run of about 215 periods estimates the rms to within about 5 % (one sigma, 1 / sqrt(2 (N - 1))).
 
-| corner | jitter_pct | rms (ps) | period (ns) | periods | transient CPU (s) | from rest, counted from 2 us |
-|---|---|---|---|---|---|---|
-| tt | 0.0789 | 81.3 | 103.10 | 207 | 325 | 0.0784 % |
-| slow | 0.1031 | 127.6 | 123.80 | 208 | 390 | 0.0994 % |
-| fast | 0.0657 | 55.0 | 83.68 | 209 | 269 | 0.0684 % |
+| corner | seed | jitter_pct | rms (ps) | period (ns) | periods | worst fit | run CPU (s) | transient CPU (s) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 1 | 0.0709 | 73.3 | 103.45 | 213 | 13.0 % | 465.8 | 455.1 |
+| slow | 1 | 0.0806 | 99.9 | 123.92 | 215 | 16.3 % | 576.1 | 549.9 |
+| slow | 2 | 0.0890 | 110.3 | 123.91 | 215 | 16.3 % | 562.5 | |
+| fast | 1 | 0.0591 | 49.8 | 84.18 | 215 | 13.6 % | 374.5 | 363.8 |
 
-Each figure lies within the 5 % resolution of the earlier one (+0.6 %, +3.7 % and -4.0 %). The noise draws fall on other periods than before, so the two benches are two draws of the same jitter. The slow corner now reads 0.1031 %, 3 % over the 0.1 % limit of the stretch row, where the earlier bench read 0.0994 %. Both lie within one run's uncertainty of the limit, so the slow corner sits on it. The stretch row gates nothing, and the miss stands in signoff/pending as the project's row `aeglay:stretch:jitter`. The slow corner has the smallest threshold source of the three, but its period is the longest and its ramp current the lowest.
+`signoff sim --seed` does not draw other noise. With `--samples 0` every run's header sets `.option seed=1` and SIGNOFF_SEED is empty, whatever `--seed` says, so a run at slow with `--seed 1` repeated the one above exactly (the same header, the same waveform.txt byte for byte, 585.1 CPU s). The second seed came from `scripts/step_study.py --run RUN --benches jitter --points slow --seeds 2 --steps 0.1 --jobs 1`, which ran the slow run's transient deck again with the header's seed set to 2. Its CPU time is that of ngspice and the measurement.
+
+The slow corner reads 0.0806 % and 0.0890 % with the two seeds, 19 % and 11 % under the 0.1 % limit of the stretch row. The two seeds differ by 10 %, 1.5 times the one-sigma spread of the difference between two runs (6.8 %). On the schematic the slow corner read 0.1031 % (signoff run of commit 68935fb on 2026-12-23), and the earlier bench from rest read 0.0994 %. Why the extracted tile reads lower at slow was not traced. The stretch row is met at every corner in these runs. At tt and fast, the pinned run of commit a3abcea read 0.0631 % and 0.0577 % on its tile, without the rise source.
+
+The rise source adds little to the jitter. The slow run's transient deck, run again by hand with signoff's start-up file, seed 1 and the rise amplitude set to 0, and measured by `python3 -m aeglay.measure jitter`, read 0.0796 % against 0.0806 %, and its 215 periods followed those of the full run with a correlation of 0.96. The rise source thus adds about 0.013 % in quadrature at slow. What it mends is the sizing, which stopped the bench at slow.
 
 ### Checks of the bench
 
@@ -258,13 +274,13 @@ The pre-charged start was held to the same test. Runs without noise (`--scale 0`
 
 The slow corner settles last, although its gate line NG sits at 0.774 V, close to the 0.78 V of `.ic`. The bias levels that `.ic` holds are those of tt, 27 C, so some other node starts farther from its level at slow, 85 C. Which one was not traced.
 
-`tests/test_jitter_sizing.py` holds the sizing to .noise on two static cases. In `tests/cases/noise_rc.sp`, a 10 kohm resistor with 1 pF, .noise integrates to kT/C within 0.1 %, and a trrandom current sized from it gives a transient variance of 0.984 times the .noise density integrated over the same band (weighed by the spectrum of a sample held for one draw). The same run with the density doubled or halved reads 2.0 or 0.5 and must fail the 20 % tolerance. In `tests/cases/noise_core.sp`, relaxation_core held the same way at tt, the summed variance of B1 and B2 is 0.91 of .noise (drawn every 1 ns over 1.5 us), and the C_T current averaged over 50 ns windows, about one ramp, is 1.03 of .noise (drawn every 5 ns over 12 us). The windowed check resolves about 10 %. Over six seeds it read 0.93 to 1.18, so it catches a factor of 2 and not a small error.
+`tests/test_jitter_sizing.py` holds the sizing to .noise on two static cases. In `tests/cases/noise_rc.sp`, a 10 kohm resistor with 1 pF, .noise integrates to kT/C within 0.1 %, and a trrandom current sized from it gives a transient variance of 0.984 times the .noise density integrated over the same band (weighed by the spectrum of a sample held for one draw). The same run with the density doubled or halved reads 2.0 or 0.5 and must fail the 20 % tolerance. In `tests/cases/noise_core.sp`, relaxation_core held the same way at tt, with the rise sources of `benches/jitter.sp` placed in a copy of the deck, the summed variance of B1 and B2 is 0.96 of .noise (drawn every 1 ns over 1.5 us), and the C_T current averaged over 50 ns windows, about one ramp, is 1.03 of .noise (drawn every 5 ns over 12 us). The windowed check resolves about 10 %. Over six seeds it read 0.93 to 1.18, so it catches a factor of 2 and not a small error. The rise sources alone, at 4e-24 A^2/Hz, give B1 and B2 a variance of 1.02 times that of their transimpedance weighed by the high-pass and the hold of one draw, and 2.03 and 0.51 with the density doubled or halved, which must fail. On tables of four sources of known density, the sizing finds each density within 1e-5, and it fails when one frequency of the ramp or either base is 2 or 0.5 times the sources' density. A density 1.45 times the sources' at one frequency leaves a fit error of 28.7 to 29.6 % and passes, and 1.5 times leaves 31 to 32 % and fails, at either base and in the ramp band.
 
 ### Cost
 
-A whole run at a corner costs 270 to 390 CPU seconds, nearly all of it the transient, and the three corners about 17 CPU minutes with the sizing (2.1 to 3.8 s each). The pre-charged start saves little, because the 200 periods and not the start make the transient. At slow the transient now runs 27.46 us in place of 27.96 us, 1.8 % shorter. The two benches were run side by side on 2026-12-23, each by `signoff sim signoff/relaxation_clock.toml jitter --schematic --samples 0 --corner slow` on a core of its own while other simulations shared the machine, the earlier one in a worktree of commit bb5ee11. The transient took 425.9 s from rest and 422.4 s from the pre-charged start, 0.8 % less, and read 0.0994 % and 0.1031 %.
+On the extracted tile of commit 0660b10 with the rise source, a whole run at a corner cost 375 to 576 CPU seconds, nearly all of it the transient, and the three corners 23.6 CPU minutes (Measurement). The sizing took 2.1 s at tt, 3.0 s at fast and 16.4 s at slow. Why slow takes longer was not traced. The rise sources draw at the times of the other four, so they add no breakpoints. The pre-charged start saves little, because the 200 periods and not the start make the transient. At slow the transient then ran 27.46 us in place of 27.96 us, 1.8 % shorter. The two benches were run side by side on 2026-12-23, each by `signoff sim signoff/relaxation_clock.toml jitter --schematic --samples 0 --corner slow` on a core of its own while other simulations shared the machine, the earlier one in a worktree of commit bb5ee11. The transient took 425.9 s from rest and 422.4 s from the pre-charged start, 0.8 % less, and read 0.0994 % and 0.1031 %.
 
-The draws every 1 ns cost about 20 % (3 us at tt took 38.2 s with them and 31.8 s without), because ngspice restarts its step at each draw. Without them, 200 periods after the settling still cost about 240 s at tt at the 0.1 ns maximum step. About 150 periods at every corner would fit in 12 CPU minutes, with a one-sigma uncertainty of about 6 %, but the slow corner sits on its limit, so the bench keeps 200.
+The draws every 1 ns cost about 20 % (3 us at tt took 38.2 s with them and 31.8 s without), because ngspice restarts its step at each draw. Without them, 200 periods after the settling still cost about 240 s at tt at the 0.1 ns maximum step. About 150 periods at every corner would fit in 12 CPU minutes, with a one-sigma uncertainty of about 6 %, but the slow corner reads within 20 % of its limit, so the bench keeps 200.
 
 ## Where the time goes
 

@@ -1,6 +1,6 @@
 # Corner crossings of the relaxation clock
 
-The frequency of `relaxation_clock` is set by the rppd reference resistor, the cap_cmim timing capacitor and the V_BE of the npn13G2, while its hv MOS devices carry the mirror, the comparator and the start-up. The locked corners tt, slow and fast move all of these one way, so this study runs the crossings that the specification's ranges allow, where passives, transistors and supply move apart. It was run once on the schematic, outside CI, because the tile is not drawn yet.
+The frequency of `relaxation_clock` is set by the rppd reference resistor, the cap_cmim timing capacitor and the V_BE of the npn13G2, while its hv MOS devices carry the mirror, the comparator and the start-up. The locked corners tt, slow and fast move all of these one way, so this study runs the crossings that the specification's ranges allow, where passives, transistors and supply move apart. It runs once, outside CI, on the extracted filled tile, as signoff extracts it. It was first run on the schematic, before the tile was drawn, and those results follow the tile's.
 
 ## Points
 
@@ -24,27 +24,84 @@ The comparator, the buffer and the start-up set the hv NMOS against the hv PMOS,
 
 ## Running the study
 
-Run the study from the repository's root after `make netlist`:
+Run the study from the repository's root after `make layout netlist`:
 
 ```
-signoff sim signoff/crossings.toml oscillation startup stress --schematic --samples 0 -j 3 --out build/crossings \
-    --corner slow,slow_2v75,fast_2v25,mos_slow_passives_fast_2v25,mos_slow_passives_fast_2v75,mos_fast_passives_slow_2v25,mos_fast_passives_slow_2v75,mos_slow_hbt_fast,mos_fast_hbt_slow,slow_hbt_fast,fast_hbt_slow
+signoff sim signoff/crossings.toml oscillation startup stress --samples 0 -j 3 --out build/crossings \
+    --corner slow,slow_2v75,fast_2v25,mos_slow_passives_fast_2v25,mos_slow_passives_fast_2v75,mos_fast_passives_slow_2v25,mos_fast_passives_slow_2v75,mos_slow_hbt_fast,mos_fast_hbt_slow,slow_hbt_fast,fast_hbt_slow,sf_passives_slow_2v25,fs_passives_slow_2v25,sf_passives_fast_2v75,fs_passives_fast_2v75
 ```
 
-The four hv MOS crossings were run on their own:
+signoff extracts the filled tile, build/gds/relaxation_clock.gds, and runs every bench on its netlist, with the same 1 Tohm to ground on every node as `signoff/relaxation_clock.toml`. Add `--schematic` to run the schematic instead. `--samples 0` leaves out the Monte Carlo row duty_mismatch, which is not part of the study. Each run's deck, log and waveform are placed in `build/crossings/spec`, and spec/values.csv holds every figure. The configuration repeats the benches of `signoff/relaxation_clock.toml` without the hand ratio, because `aeglay.analysis` knows only the locked corners. For the same reason the crossings are not compared with the hand analysis. signoff also runs the oscillation bench once more at each corner's own temperature for the supply_current row, which adds 15 runs that repeat the 27 C figures (85 C for `slow`).
 
-```
-signoff sim signoff/crossings.toml oscillation startup stress --schematic --samples 0 -j 3 --out build/crossings_sf_fs \
-    --corner sf_passives_slow_2v25,fs_passives_slow_2v25,sf_passives_fast_2v75,fs_passives_fast_2v75
-```
+On the extracted tile the whole study took 22 min 8 s on three cores (2026-12-24), while a Monte Carlo run and a start-up study shared the machine.
 
-`--samples 0` leaves out the Monte Carlo row duty_mismatch, which is not part of the study. Each run's deck, log and waveform are placed in `build/crossings/spec`. The configuration repeats the benches of `signoff/relaxation_clock.toml` without the hand ratio, because `aeglay.analysis` knows only the locked corners. For the same reason the crossings are not compared with the hand analysis. signoff also runs the oscillation bench once more at each corner's own temperature for the supply_current row, which adds 11 runs that repeat the 27 C figures (85 C for `slow`).
+## Results on the extracted tile
 
-The full run under Results took 63.4 CPU minutes (21 min 47 s on three cores), of which 21.9 went to 44 runs of the older 2.8 us oscillation bench. The current oscillation bench took 13.6 CPU minutes for the same 44 runs, so the whole study now takes about 55 CPU minutes, or 19 minutes on three cores. One run takes about 19 s for oscillation, 41 s for startup and 40 s for stress.
+The figures below come from the `signoff sim` run above on the extracted filled tile of commit 2dda039 on 2026-12-24 (signoff 1.6c, ngspice-45), every transient at the 0.2 ns step. Its tile is that of the signoff run of commit febc057 (doc/relaxation_clock.md, Results), whose figures at the locked corners it repeats exactly for `slow`.
 
-The four hv MOS crossings took 24.5 CPU minutes (1460 s user and 9 s system, by `/usr/bin/time`) and 8 min 27 s on three cores, while a Monte Carlo run shared the machine.
+| crossing | MOS | HBT | res | cap | vdd (V) | temp (C) | freq_mhz | duty_error_pp | startup_us | vce_max_v |
+|---|---|---|---|---|---|---|---|---|---|---|
+| `slow` | ss | wcs | wcs | wcs | 2.25 | -40 | 8.109 | -0.26 | 1.43 | 1.230 |
+| `slow` | ss | wcs | wcs | wcs | 2.25 | 27 | 8.073 | -0.11 | 1.54 | 1.054 |
+| `slow` | ss | wcs | wcs | wcs | 2.25 | 85 | 8.064 | +0.17 | 1.51 | 0.945 |
+| `slow_2v75` | ss | wcs | wcs | wcs | 2.75 | -40 | 8.109 | -0.09 | 1.13 | 1.228 |
+| `slow_2v75` | ss | wcs | wcs | wcs | 2.75 | 27 | 8.075 | +0.10 | 1.15 | 1.057 |
+| `slow_2v75` | ss | wcs | wcs | wcs | 2.75 | 85 | 8.065 | +0.44 | 1.18 | 0.954 |
+| `fast_2v25` | ff | bcs | bcs | bcs | 2.25 | -40 | 11.882 | -0.37 | 1.15 | 1.213 |
+| `fast_2v25` | ff | bcs | bcs | bcs | 2.25 | 27 | 11.803 | -0.17 | 1.20 | 1.038 |
+| `fast_2v25` | ff | bcs | bcs | bcs | 2.25 | 85 | 11.758 | +0.20 | 1.35 | 0.929 |
+| `mos_slow_passives_fast_2v25` | ss | wcs | bcs | bcs | 2.25 | -40 | 11.868 | -0.33 | 1.30 | 1.238 |
+| `mos_slow_passives_fast_2v25` | ss | wcs | bcs | bcs | 2.25 | 27 | 11.769 | -0.15 | 1.41 | 1.065 |
+| `mos_slow_passives_fast_2v25` | ss | wcs | bcs | bcs | 2.25 | 85 | 11.712 | +0.16 | 1.52 | 0.948 |
+| `mos_slow_passives_fast_2v75` | ss | wcs | bcs | bcs | 2.75 | -40 | 11.864 | -0.13 | 1.06 | 1.236 |
+| `mos_slow_passives_fast_2v75` | ss | wcs | bcs | bcs | 2.75 | 27 | 11.773 | +0.09 | 1.18 | 1.064 |
+| `mos_slow_passives_fast_2v75` | ss | wcs | bcs | bcs | 2.75 | 85 | 11.721 | +0.48 | 1.24 | 0.959 |
+| `mos_fast_passives_slow_2v25` | ff | bcs | wcs | wcs | 2.25 | -40 | 8.121 | -0.28 | 1.25 | 1.204 |
+| `mos_fast_passives_slow_2v25` | ff | bcs | wcs | wcs | 2.25 | 27 | 8.093 | -0.12 | 1.28 | 1.034 |
+| `mos_fast_passives_slow_2v25` | ff | bcs | wcs | wcs | 2.25 | 85 | 8.097 | +0.20 | 1.33 | 0.926 |
+| `mos_fast_passives_slow_2v75` | ff | bcs | wcs | wcs | 2.75 | -40 | 8.127 | -0.04 | 0.97 | 1.203 |
+| `mos_fast_passives_slow_2v75` | ff | bcs | wcs | wcs | 2.75 | 27 | 8.098 | +0.19 | 1.09 | 1.042 |
+| `mos_fast_passives_slow_2v75` | ff | bcs | wcs | wcs | 2.75 | 85 | 8.102 | +0.55 | 1.13 | 0.935 |
+| `mos_slow_hbt_fast` | ss | bcs | typ | typ | 2.25 | -40 | 9.748 | -0.30 | 1.31 | 1.209 |
+| `mos_slow_hbt_fast` | ss | bcs | typ | typ | 2.25 | 27 | 9.693 | -0.13 | 1.40 | 1.029 |
+| `mos_slow_hbt_fast` | ss | bcs | typ | typ | 2.25 | 85 | 9.640 | +0.21 | 1.39 | 0.923 |
+| `mos_fast_hbt_slow` | ff | wcs | typ | typ | 2.75 | -40 | 9.711 | -0.05 | 0.98 | 1.232 |
+| `mos_fast_hbt_slow` | ff | wcs | typ | typ | 2.75 | 27 | 9.658 | +0.15 | 0.99 | 1.064 |
+| `mos_fast_hbt_slow` | ff | wcs | typ | typ | 2.75 | 85 | 9.643 | +0.53 | 1.16 | 0.962 |
+| `slow_hbt_fast` | ss | bcs | wcs | wcs | 2.25 | -40 | 8.133 | -0.27 | 1.42 | 1.205 |
+| `slow_hbt_fast` | ss | bcs | wcs | wcs | 2.25 | 27 | 8.100 | -0.11 | 1.51 | 1.030 |
+| `slow_hbt_fast` | ss | bcs | wcs | wcs | 2.25 | 85 | 8.065 | +0.22 | 1.47 | 0.898 |
+| `fast_hbt_slow` | ff | wcs | bcs | bcs | 2.75 | -40 | 11.857 | -0.07 | 0.89 | 1.236 |
+| `fast_hbt_slow` | ff | wcs | bcs | bcs | 2.75 | 27 | 11.769 | +0.15 | 0.99 | 1.065 |
+| `fast_hbt_slow` | ff | wcs | bcs | bcs | 2.75 | 85 | 11.722 | +0.54 | 1.15 | 0.964 |
+| `sf_passives_slow_2v25` | sf | wcs | wcs | wcs | 2.25 | -40 | 8.106 | -0.07 | 1.39 | 1.230 |
+| `sf_passives_slow_2v25` | sf | wcs | wcs | wcs | 2.25 | 27 | 8.072 | +0.12 | 1.47 | 1.054 |
+| `sf_passives_slow_2v25` | sf | wcs | wcs | wcs | 2.25 | 85 | 8.071 | +0.45 | 1.42 | 0.946 |
+| `fs_passives_slow_2v25` | fs | wcs | wcs | wcs | 2.25 | -40 | 8.099 | -0.47 | 1.35 | 1.229 |
+| `fs_passives_slow_2v25` | fs | wcs | wcs | wcs | 2.25 | 27 | 8.068 | -0.35 | 1.41 | 1.053 |
+| `fs_passives_slow_2v25` | fs | wcs | wcs | wcs | 2.25 | 85 | 8.068 | -0.14 | 1.46 | 0.948 |
+| `sf_passives_fast_2v75` | sf | bcs | bcs | bcs | 2.75 | -40 | 11.895 | +0.14 | 0.98 | 1.212 |
+| `sf_passives_fast_2v75` | sf | bcs | bcs | bcs | 2.75 | 27 | 11.814 | +0.43 | 1.00 | 1.038 |
+| `sf_passives_fast_2v75` | sf | bcs | bcs | bcs | 2.75 | 85 | 11.766 | +0.95 | 1.14 | 0.937 |
+| `fs_passives_fast_2v75` | fs | bcs | bcs | bcs | 2.75 | -40 | 11.892 | -0.40 | 0.95 | 1.211 |
+| `fs_passives_fast_2v75` | fs | bcs | bcs | bcs | 2.75 | 27 | 11.812 | -0.19 | 1.04 | 1.038 |
+| `fs_passives_fast_2v75` | fs | bcs | bcs | bcs | 2.75 | 85 | 11.765 | +0.15 | 1.17 | 0.937 |
 
-## Results
+The supply current is stated at tt only (200 uA), and the crossings draw 82.7 to 133.9 uA at their own temperature.
+
+No crossing misses a row. The table holds each row's worst figure at the crossings against that of the locked corners.
+
+| row | limit | locked corners, worst | crossings, worst | where | margin at the crossings |
+|---|---|---|---|---|---|
+| frequency, high end | 12 MHz | 11.890 MHz | 11.895 MHz | `sf_passives_fast_2v75`, -40 C | 0.87 % |
+| frequency, low end | 8 MHz | 8.064 MHz | 8.064 MHz | `slow`, 85 C, the locked corner | 0.80 % |
+| duty_corners | +-2 pp | +0.60 pp | +0.95 pp | `sf_passives_fast_2v75`, 85 C | 1.05 pp |
+| startup | 2 us | 1.54 us | 1.54 us | `slow`, 27 C, the locked corner | 0.46 us |
+| vce_margin | 1.4 V | 1.230 V | 1.238 V | `mos_slow_passives_fast_2v25`, -40 C | 0.162 V |
+
+The frequency follows the passives, and every crossing lies within 0.05 % of the locked corners' range of 8.064 to 11.890 MHz. The only point beyond it is `sf_passives_fast_2v75` at -40 C, 0.005 MHz above the fast corner. Transistors slow with passives fast run at 11.71 to 11.87 MHz, and transistors fast with passives slow at 8.09 to 8.13 MHz, so the slow and fast corners, where the MOS devices and the HBT move with the passives, still bound the frequency. The duty moves with the hv NMOS against the hv PMOS, as on the schematic, and reaches +0.95 pp with sf, fast passives and 85 C, against +0.60 pp on the tile (and +0.60 pp at the same crossing on the schematic). The start-up is slowest at the locked slow corner, 27 C. The highest V_CE lies 8 mV above that of the locked corners. No crossing becomes a corner of `signoff/relaxation_clock.toml`, because every figure stays inside its row, and each would add about 12 CPU minutes to every CI run.
+
+## Results on the schematic
 
 The figures below come from three `signoff sim` runs of `signoff/crossings.toml` on the schematic on 2026-12-23 (signoff 1.6c, ngspice-45). The oscillation figures come from a run of the oscillation bench alone on commit c3d9046. The start-up and stress figures come from the full run, made on commit c43e704 just before the oscillation bench changed. The netlist of the block and the start-up and stress measurements in `aeglay/measure.py` are the same in both commits. The start-up and stress decks gained their 20 mV hold on C_T after that run (see Misses), and only the two points marked * were run again with it. On the older oscillation bench (2.8 us, 8 periods) the full run's frequencies lay within 0.11 % and its duty figures within 0.01 pp of those below.
 
@@ -88,7 +145,7 @@ The supply current is stated at tt only (200 uA), and the crossings draw 78.4 to
 
 ### hv NMOS against hv PMOS
 
-The figures below come from one `signoff sim` run of `signoff/crossings.toml` on the schematic on 2026-12-23 (signoff 1.6c, ngspice-45, commit 68935fb), with the command under Running the study. The start-up and stress decks are those with the 20 mV hold on C_T.
+The figures below come from one `signoff sim` run of `signoff/crossings.toml` on the schematic on 2026-12-23 (signoff 1.6c, ngspice-45, commit 68935fb), with the command under Running the study and `--schematic`, the hv MOS crossings on their own. The start-up and stress decks are those with the 20 mV hold on C_T.
 
 | crossing | MOS | HBT | res | cap | vdd (V) | temp (C) | freq_mhz | duty_error_pp | supply_ua | startup_us | vce_max_v |
 |---|---|---|---|---|---|---|---|---|---|---|---|
@@ -115,7 +172,7 @@ No point misses a row. Three rows come out worse than at the locked corners, who
 | startup | 2 us | 1.47 us | 1.67 us | 0.20 us | `fs_passives_slow_2v25`, 85 C |
 | vce_margin | 1.4 V | 1.241 V | 1.239 V | not worse | `sf_passives_slow_2v25` and `fs_passives_slow_2v25`, -40 C |
 
-The duty moves with the hv NMOS against the hv PMOS. With sf it rises to +0.27 pp and +0.60 pp at 85 C, and with fs it falls to -0.18 pp, against +0.43 pp at the locked fast corner. The comparator's NMOS pair and PMOS mirrors and the buffer's inverters set the skew between the edges of CLK, and a mixed corner unbalances them. The start-up is slowest with fs, slow passives and 85 C. fs has the slower hv PMOS, and both the kick that lifts Y and the sense that ends the kick are hv PMOS devices. It keeps 0.33 us of the 2 us row. The frequency moves by less than 0.1 % from the locked corners, and the two extremes of the block now sit at the mixed corners. Every figure stays inside its row, so no crossing becomes a corner of `signoff/relaxation_clock.toml`. The frequency row has the least margin, so the extracted tile must be run at these four crossings again.
+The duty moves with the hv NMOS against the hv PMOS. With sf it rises to +0.27 pp and +0.60 pp at 85 C, and with fs it falls to -0.18 pp, against +0.43 pp at the locked fast corner. The comparator's NMOS pair and PMOS mirrors and the buffer's inverters set the skew between the edges of CLK, and a mixed corner unbalances them. The start-up is slowest with fs, slow passives and 85 C. fs has the slower hv PMOS, and both the kick that lifts Y and the sense that ends the kick are hv PMOS devices. It keeps 0.33 us of the 2 us row. The frequency moves by less than 0.1 % from the locked corners, and the two extremes of the block now sit at the mixed corners. Every figure stays inside its row, so no crossing becomes a corner of `signoff/relaxation_clock.toml`. The frequency row has the least margin, so the extracted tile was run at these four crossings again (Results on the extracted tile, above).
 
 ### Comparison with the locked corners
 

@@ -4,8 +4,8 @@ The relaxation clock's tile is built from matched groups that aeglay draws as ce
 
 | cell | devices | matched as | size (um) | area (um2) | first drawn (um2) |
 |---|---|---|---|---|---|
-| `npn_pair` | Q1, Q2, two units each | common centroid, ABBA | 42.60 x 13.35 | 568.71 | 812.01 |
-| `cascode_pair` | Q5, Q6, two units each | common centroid, ABBA | 42.60 x 12.71 | 541.45 | 751.25 |
+| `npn_pair` | Q1, Q2, two units each | common centroid, ABBA | 42.60 x 15.27 | 650.50 | 812.01 |
+| `cascode_pair` | Q5, Q6, two units each | common centroid, ABBA | 42.60 x 13.35 | 568.71 | 751.25 |
 | `follower_clamps` | Q3, Q4, D1, D2, one unit each | mirror images about the row's centre | 42.60 x 11.43 | 486.92 | 629.73 |
 | `reference_npn` | QREF, eight units of Nx = 4 | one array | 124.90 x 11.43 | 1427.6 | 1823.9 |
 | `bias_npn` | QRF, DW1, DW2, one unit each | unmatched neighbours | 35.90 x 12.07 | 433.31 | 583.9 |
@@ -15,16 +15,16 @@ The relaxation clock's tile is built from matched groups that aeglay draws as ce
 | `load_strings` | R_A1, R_B1, R_A2, R_B2, 2 + 3 units of 1 x 15.2 um rppd a side | R_A1 and R_A2, and R_B1 and R_B2, on the row's centre | 20.12 x 23.78 | 478.45 | 640.57 |
 | `reference_resistor` | R_REF, eight units of 1 x 54.67 um rppd in series | one array | 16.04 x 61.33 | 983.73 | 1109.6 |
 | `cascode_resistor` | R_CAS, 0.5 x 155 um rppd folded by three bends | none | 5.38 x 43.22 | 232.52 | 314.23 |
-| `timing_cap` | C_T, four cap_cmim units of 22.355 um | the two units whose top plate is E1 with the two whose top plate is E2, on one centroid, in one ABBA row | 122.93 x 24.78 | 3045.5 | 3255.0 as 2 x 2 |
+| `timing_cap` | C_T, four cap_cmim units of 21.615 um | the two units whose top plate is E1 with the two whose top plate is E2, on one centroid, in one ABBA row | 122.92 x 23.42 | 2954.5 | 3255.0 as 2 x 2 |
 
-The areas are signoff's `CELL.area_um2` figures from `signoff run signoff/relaxation_clock.toml --only drc,lvs,pex` on 2026-12-24 (signoff 1.6c), on the cells of commit d63e3dc. The first-drawn areas are the same figures of 2026-12-23 on the cells of commit 2c96d00, 17,069 um2 in all, against 14,507 um2 now. The cells were compacted for the tile: every bus is 0.4 um wide at the wide-line space (Mn.e), and each ring stands 0.6 um outside what its cell holds, where it stood 1 um outside. Guard rings stay separate, so neighbouring cells keep at least the Activ space (Act.b, 0.21 um) between their rings.
+The areas are signoff's `CELL.area_um2` figures from `signoff run signoff/relaxation_clock.toml --only drc,lvs,pex` on 2026-12-24 (signoff 1.6c), on the cells of commit d63e3dc, and for `npn_pair`, `cascode_pair` and `timing_cap` from the signoff run of commit febc057, after the buses were parted by side and C_T re-centred. The first-drawn areas are the same figures of 2026-12-23 on the cells of commit 2c96d00, 17,069 um2 in all, against 14,507 um2 now. The cells were compacted for the tile: every bus is 0.4 um wide at the wide-line space (Mn.e), and each ring stands 0.6 um outside what its cell holds, where it stood 1 um outside. Guard rings stay separate, so neighbouring cells keep at least the Activ space (Act.b, 0.21 um) between their rings.
 
-The npn13G2 cells now take 1.64 to 1.99 times the bounding box of their units, dummies included, where they took 2.1 to 2.8 times. Nearly all of what remains is height: each cell is 2.4 um wider than its row, and 4.3 to 6.2 um taller, from the buses above and below the row and the ring.
+The npn13G2 cells now take 1.64 to 2.28 times the bounding box of their units, dummies included, where they took 2.1 to 2.8 times. Nearly all of what remains is height: each cell is 2.4 um wider than its row, and 4.3 to 8.2 um taller, from the buses above and below the row and the ring. `npn_pair` and `cascode_pair` carry free tracks between the buses of their two sides (Rows of npn13G2, below), which cost 1.92 and 0.64 um of height.
 
 | cell | units | bounding box of the units (um2) | cell over units |
 |---|---|---|---|
-| `npn_pair` | 6 | 40.20 x 7.11 = 285.8 | 1.99 |
-| `cascode_pair` | 6 | 285.8 | 1.89 |
+| `npn_pair` | 6 | 40.20 x 7.11 = 285.8 | 2.28 |
+| `cascode_pair` | 6 | 285.8 | 1.99 |
 | `follower_clamps` | 6 | 285.8 | 1.70 |
 | `reference_npn` | 10 | 122.50 x 7.11 = 871.0 | 1.64 |
 | `bias_npn` | 5 | 33.50 x 7.11 = 238.2 | 1.82 |
@@ -52,6 +52,8 @@ Each npn13G2 cell is one row of units of one Nx, drawn by `aeglay/layout/npn_gro
 | base | Metal1, down from the base contact | Metal2, below the row |
 
 Every strap of a terminal runs to the farthest track of that terminal, whichever bus it lands on, so that all units are wired alike. The buses of a common-centroid group's nets run the whole row, so that both devices see the same wiring. Other nets run only over the units that use them, and nets whose spans do not meet share a track. In a mirror group the units right of the row's centre are placed as mirror images of those on the left, straps included, so that Q3 and Q4, and D1 and D2, see mirrored wiring. A diode (base on its collector, as D1, D2, QRF, DW1 and DW2) is tied by a Metal1 bar beside its emitter and needs no base bus. A bus of the ring's own net (the emitters of QREF and DW2) runs into the ring's sides and meets its Metal1 there. A net that has buses both above and below the row is joined by a Metal3 strap clear of the emitter straps.
+
+A cell may give its bus order instead (`NpnGroupSize.bus_order`), the nets of each side from the row outward, with free tracks where it leaves one. `npn_pair` runs C1, a free track, E1, E2, a free track and C2 above the row, and B1, a free track and B2 below it. `cascode_pair` runs L1, C1, a free track, C2 and L2. So no bus of one side runs beside a bus of the other side at the least space, where each such pair coupled about 8 fF, which a switching edge sees twice because the two sides swing opposite ways (doc/analysis.md, Frequency window). The order must name each bus of its side once, and `validate()` refuses one that does not.
 
 The dummies have collector, base and emitter shorted together and to the ring's Metal1. The guard ring (`aeglay.layout.guard_ring.surround`) is a closed frame of pSD Activ 0.5 um wide with one row of contacts and Metal1 over it, drawn 0.6 um outside everything that the cell holds.
 
@@ -124,11 +126,13 @@ So R_A1 and R_A2 share a centroid, R_B1 and R_B2 share it too, and with them the
 
 signoff's extracted netlist writes the device back as the PCell's own stripe and bends (`rppd l=37.865u w=0.5u b=3`), which the kit's model simulates with its bends. The PCell's own estimate is 79,086 ohm for this drawing against 79,784 ohm for the straight 155 um, so the extracted R_CAS is 0.87 % lower than the schematic's. R_CAS sets VCAS, whose margin (doc/relaxation_clock.md) is far wider than that.
 
+Both ends of the resistor come out below it, each on a Metal2 bus, the left end (VDD) on the upper bus and the right end (VCAS) on the lower one. Each bus runs from its own end outward to the cell's edge, so neither lies over the other, and the tile's router reaches each with a via stack from above. While both buses ran the full width of the cell, the one way into VCAS passed under VDD's bus, and the tile's VCAS pin found no track once C_T was re-centred (doc/relaxation_clock.md, Floorplan).
+
 ## cap_cmim array
 
 ![timing_cap](primitives_timing_cap.png)
 
-`aeglay/layout/cap_array.py` draws `timing_cap`, the four cap_cmim units of C_T (22.355 um), from an `aeglay.cells.CapArraySize`. They sit in one ABBA row, with the top plates on E1, E2, E2 and E1 and each bottom plate on the other net, as the schematic draws the units each way round. So the two units whose top plate is E1 and the two whose top plate is E2 share the row's centre. A narrow cap_cmim dummy of 7.7 x 22.355 um, both plates on VSS, closes each end of the row (design review, finding 14). The dummies are as wide as it takes for the MIM of the row to span the eleven tail units and their dummies under it in the tile.
+`aeglay/layout/cap_array.py` draws `timing_cap`, the four cap_cmim units of C_T (21.615 um), from an `aeglay.cells.CapArraySize`. They sit in one ABBA row, with the top plates on E1, E2, E2 and E1 and each bottom plate on the other net, as the schematic draws the units each way round. So the two units whose top plate is E1 and the two whose top plate is E2 share the row's centre. A narrow cap_cmim dummy of 8.255 x 21.615 um, both plates on VSS, closes each end of the row (design review, finding 14). The dummies are as wide as it takes for the MIM of the row to span the eleven tail units and their dummies under it in the tile. `CapArraySize.span` gives that span (119.445 um), and the generator widens the dummies to what the units and their gaps leave of it, a grid step short at most, so that a new size of C_T keeps the span.
 
 | position | dummy | 1 | 2 | 3 | 4 | dummy |
 |---|---|---|---|---|---|---|
@@ -190,12 +194,12 @@ The figures below come from `signoff run signoff/relaxation_clock.toml --only dr
 | `cascode_resistor` | no violation | 1 device and 3 ports match | 15.11 fF |
 | `timing_cap` | no violation | 4 devices and 3 ports match | 63.09 fF |
 
-The extracted wiring of each net of `npn_pair`, summed over every capacitor on it in signoff's pex netlist of the same run, is given below. The compacted buses stand at the least space, so each bus couples most to its neighbours, and C2's bus runs beside E1's. The collectors differ by 6.6 fF and the emitters by 6.3 fF, 0.2 % of the 2.98 pF timing capacitor on the emitters. In the tile the duty stays within +-0.44 pp at every corner (doc/relaxation_clock.md, Results).
+The extracted wiring of each net of `npn_pair`, summed over every capacitor on it in signoff's pex netlist, is given below, from the run above and from the signoff run of commit febc057, after the buses were parted by side. In the first, the compacted buses stood at the least space in the order C1, C2, E1, E2, so each bus coupled most to its neighbours, C2's bus ran beside E1's and C1's beside C2's. In the second, C1, E1, E2 and C2 run from the row outward with a free track between each collector and its emitter, and a free track parts B1 from B2. The cell's wiring fell to 35.17 fF, C1 to C2 to 0.40 fF and B1 to B2 to 2.32 fF. E1 and E2 still couple 8.27 fF, across the 2.82 pF of C_T.
 
-| net | Q1 | Q2 |
-|---|---|---|
-| collector | 11.8 fF | 18.4 fF |
-| base | 11.3 fF | 11.7 fF |
-| emitter | 19.1 fF | 12.8 fF |
+| net | Q1, first run | Q2, first run | Q1, commit febc057 | Q2, commit febc057 |
+|---|---|---|---|---|
+| collector | 11.8 fF | 18.4 fF | 7.07 fF | 7.16 fF |
+| base | 11.3 fF | 11.7 fF | 5.74 fF | 6.18 fF |
+| emitter | 19.1 fF | 12.8 fF | 13.58 fF | 13.38 fF |
 
 The plan's area table (architecture, The tile) counts the PCells' own bounding boxes: 3,140 um2 for the 20 hv NMOS units, 950 um2 for the hv PMOS devices and 1,411 um2 for the npn13G2 devices. After compaction the cells above come to 15,554 um2. The tile lays C_T over the tail mirror and places the cells and the devices of no group in 18,296 um2 (doc/relaxation_clock.md, Layout).

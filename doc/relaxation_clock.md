@@ -51,16 +51,16 @@ EN low holds the PMOS line P and VCAS at VDD and pulls Y, the gate line NG and t
 
 `aeglay/layout/relaxation_clock.py` draws the tile as one top cell `relaxation_clock` with the primitive cells as subcells, into build/drawn/relaxation_clock.gds. The fill step then writes the filled tile, build/gds/relaxation_clock.gds, which signoff judges (Fill, below). It draws each cell at the tile's sizes, places it at the corner that `FLOORPLAN` in `aeglay/blocks/relaxation_clock.py` gives, draws the loop capacitor CY and the four ports, joins every net with the router (doc/router.md) and labels every net in the top cell. It refuses a floorplan in which two cells overlap or a corner lies off the 5 nm grid. C_T is the one cell that may lie over another (`STACKED`). It must overlap the tail mirror and no other cell, and its MIM must span the Activ of every unit of the tail mirror, dummies included. CY must lie wholly over `tail_sources` (`LOOP_CAPACITOR_OVER`). `make pictures` writes the picture above from the GDS.
 
-The tile measures 143.27 x 117.83 um, 16,881 um2 (signoff's `relaxation_clock.area_um2`, `signoff run --only drc,lvs,pex` of 2026-12-24 on commit 55daad2), 15.6 % inside the 20,000 um2 of the area row and 119 um2 inside the plan's 17,000 um2.
+The tile measures 143.27 x 117.71 um, 16,864 um2 (signoff's `relaxation_clock.area_um2`, `signoff run` of 2026-12-24 on commit febc057), 15.7 % inside the 20,000 um2 of the area row and 136 um2 inside the plan's 17,000 um2.
 
 ### Floorplan
 
 | cell | holds | corner (um) | size (um) |
 |---|---|---|---|
 | `tail_mirror` | MT1, MT2 and MR in one row (doc/primitives.md) | 0, 0 | 122.26 x 23.08 |
-| `timing_cap` | C_T in one ABBA row, its MIM centred over the tail mirror's units | -0.33, -0.115 | 122.93 x 24.78 |
+| `timing_cap` | C_T in one ABBA row, its MIM centred over the tail mirror's units | -0.33, 0.255 | 122.92 x 23.42 |
 | `reference_resistor` | R_REF | 124.10, 0 | 16.04 x 61.33 |
-| `npn_pair`, `cascode_pair`, `follower_clamps` | Q1 and Q2, Q5 and Q6, Q3, Q4, D1 and D2 | 0, 26.20 / 40.75 / 54.66 | 42.60 wide |
+| `npn_pair`, `cascode_pair`, `follower_clamps` | Q1 and Q2, Q5 and Q6, Q3, Q4, D1 and D2 | 0, 25.00 / 40.75 / 54.66 | 42.60 x 15.27 / 13.35 / 11.43 |
 | `load_strings` | R_A and R_B of both sides | 0, 67.29 | 20.12 x 23.78 |
 | `comparator_nmos` | MCN3, MCP1, MCP2, MCN4, MENC | 21.65, 67.29 | 18.95 x 11.67 |
 | `comparator_pmos` | MCL1, MCM1, MCM2, MCL2 | 21.65, 80.16 | 19.62 x 8.81 |
@@ -78,6 +78,8 @@ The tile measures 143.27 x 117.83 um, 16,881 um2 (signoff's `relaxation_clock.ar
 
 The tail mirror's one matched row runs along the bottom of the tile with C_T over it, and R_REF stands at its right end. The core (the npn rows, the load strings and the comparator) stands over the left end of C_T, so that E1, E2, B1 and B2 stay short, and the comparator sits beside the load strings. The mirror's single units, with CY over them, the reference's mirror and the bias rows fill the right, the logic sits by the right edge, and QREF, the widest row, closes the top. The devices that belong to no matched group are drawn by `aeglay/layout/device_row.py` in rows of one MOS kind, each in a ring of ties, grouped by function so that no bias device shares a row with a switching one. VDD and VSS are Metal2 pins on the left edge, at 50 and 30 um, and EN and CLK on the right edge above R_CAS, at 112 and 108 um. The cells stand 0.9 to 1.5 um apart, and the routing area reaches 1.4 um beyond them (`MARGIN`). The router's grid starts at that edge, so the margin sets where its tracks fall on the cells' pins. VDD and VSS route last, and a wire of an earlier net could take the only way into a short supply bus between other buses of its cell, so the Metal3 over every VDD and VSS pin smaller than 1.5 x 1.5 um, and the tracks over CY's bottom plate, are held for their own net (`SMALL_PIN`). Without that hold, margins of 1.0, 1.2, 1.6 and 1.8 um each left a pin without a free track, and the tail_widened fault's copy, whose tail mirror is taller, did not route at 1.4 um (the CI run pinned to two cores on commit f100fef). With it, 1.0, 1.4 and 1.6 um route and 1.2 and 1.8 um still leave the VCAS pin of R_CAS without a track. The margin is a tuned value that a new floorplan may have to find again.
 
+The grid starts at a fixed corner, (-1.73, -1.515) um (`ROUTING_CORNER`), or whole track pitches beyond it where a copy's cells reach farther, so its tracks fall on the same lines in the tile and in every fault copy. The corner is where the margin put it while C_T's row reached to -0.115 um. The re-centred C_T is 1.36 um shorter, and with the grid following the cells, the VCAS pin of R_CAS found no track, in the tile and in the copies of tail_widened and ring_deleted (signoff run of 2026-12-24 on commit 0660b10). R_CAS's two buses used to run the full width of the cell, one over the other, so a via stack to the lower one (VCAS) had to pass the upper one (VDD), whose Metal3 is held for VDD. Each bus now runs from its own end of the resistor outward, and the tile and all six layout copies route. The router also closes two corners of one net that stand diagonally closer than the space (`Router.corner_patches`), which the closing by half the space leaves open. One such pair of VSS boxes on Metal3, 20 nm apart both ways at (0.44, 0.655) um, failed M3.b in the tile of commit 0660b10.
+
 ### Placements tried
 
 | placement | tile (um) | area (um2) |
@@ -87,16 +89,17 @@ The tail mirror's one matched row runs along the bottom of the tile with C_T ove
 | C_T's pins on its joins between the plates, cells 4.9 um lower, 2 um margin | 145.37 x 120.40 | 17,502 |
 | R_REF and R_CAS 0.9 um to the left, the left column's spaces 1.2 um, a 1.4 um margin (commit d63e3dc) | 143.27 x 118.17 | 16,930 |
 | C_T's MIM centred over the mirror's units by the tile builder (commits f100fef and 55daad2) | 143.27 x 117.83 | 16,881 |
+| C_T of 21.615 um, the buses of `npn_pair` and `cascode_pair` parted by side, `npn_pair` 1.2 um lower (commit febc057) | 143.27 x 117.71 | 16,864 |
 
 The one-row matched mirror is what C_T's one row needs, but on its own it saved little. The legs that carried C_T's pins out of its top edge stood 4.9 um above the plates, so C_T and the mirror took a band 29.7 um tall across the tile, and the cells above could start only above it. With the pins on the Metal5 tabs of the joins between the plates, where via stacks rise through the VSS plane, the band is 24.8 um tall. The last 570 um2 came from the spaces between cells and the routing margin.
 
 ### VSS plane
 
-A solid VSS plane on Metal4 lies under C_T, between its bottom plates and the tail mirror's wiring. It covers C_T's Metal5 and the dummies' bar, 3,024 um2, and reaches the bar through 296 Via4. The row of C_T is 24.8 um tall, under the 30 um of Metal4 that would need slits (Slt.c.M4), so the plane needs none, and the kit refuses slits under MIM (Slt.e1) anyway. The router keeps Metal4 under C_T and under CY for VSS alone, except for a 1 um window around each of C_T's pins. The plane is cut back by the wide-metal space (Mn.f) from the Metal4 pads of the two via stacks that rise to E1 and E2, so it has two openings, alike for both nets.
+A solid VSS plane on Metal4 lies under C_T, between its bottom plates and the tail mirror's wiring. It covers C_T's Metal5 and the dummies' bar (3,024 um2 on the tile of commit 55daad2) and reaches the bar through a row of Via4. The row of C_T is 23.4 um tall, under the 30 um of Metal4 that would need slits (Slt.c.M4), so the plane needs none, and the kit refuses slits under MIM (Slt.e1) anyway. The router keeps Metal4 under C_T and under CY for VSS alone, except for a 1 um window around each of C_T's pins. The plane is cut back by the wide-metal space (Mn.f) from the Metal4 pads of the two via stacks that rise to E1 and E2, so it has two openings, alike for both nets.
 
-`make check-plane` (`aeglay.checks.plane`) reads the filled tile and fails where a shape of any net but VSS lies on Metal4 within C_T's MIM, other than a via stack pad of E1 or E2 (a pad with a Via3 and a Via4, no larger than 2 x 2 um), or where the plane leaves an opening that holds no such stack. On this tile it reads 2,664 um2 of VSS under the 2,670 um2 of C_T's MIM, with 2 via stack openings. A copy with an NG wire on Metal4 in a cut of the plane fails, and so does a copy with an empty opening (tests/test_plane.py).
+`make check-plane` (`aeglay.checks.plane`) reads the filled tile and fails where a shape of any net but VSS lies on Metal4 within C_T's MIM, other than a via stack pad of E1 or E2 (a pad with a Via3 and a Via4, no larger than 2 x 2 um), or where the plane leaves an opening that holds no such stack. On the tile of commit febc057 it reads 2,576 um2 of VSS under the 2,582 um2 of C_T's MIM, with 2 via stack openings. A copy with an NG wire on Metal4 in a cut of the plane fails, and so does a copy with an empty opening (tests/test_plane.py).
 
-The plane adds the bottom plates' capacitance to each emitter. By hand from Magic's extraction rules (ihp-sg13g2-extract.tech, its first style: Metal5 over Metal4 67.225 aF/um2 and 49.517 aF/um of edge, Metal5 over substrate 7.136 aF/um2 and 27.527 aF/um), `aeglay.checks.plane` reads each net's Metal5 under C_T from the tile and gives the figures below. `scripts/plane_capacitance.py` extracts the filled tile with signoff and a copy of it without the plane, and writes both figures to tests/cases/plane_capacitance.csv (signoff extract of 2026-12-24, commit 55daad2). The test holds what the plane adds in extraction to the hand figure within 30 %, and fails the extracted figures doubled and halved.
+The plane adds the bottom plates' capacitance to each emitter. The figures of this part belong to the tile of commit 55daad2, with C_T of 22.355 um. By hand from Magic's extraction rules (ihp-sg13g2-extract.tech, its first style: Metal5 over Metal4 67.225 aF/um2 and 49.517 aF/um of edge, Metal5 over substrate 7.136 aF/um2 and 27.527 aF/um), `aeglay.checks.plane` reads each net's Metal5 under C_T from the tile and gives the figures below. `scripts/plane_capacitance.py` extracts the filled tile with signoff and a copy of it without the plane, and writes both figures to tests/cases/plane_capacitance.csv (signoff extract of 2026-12-24, commit 55daad2). The test holds what the plane adds in extraction to the hand figure within 30 %, and fails the extracted figures doubled and halved.
 
 | net | Metal5 under C_T | to the plane by hand | to the substrate by hand | to VSS, extracted with the plane | without it | added | added by hand |
 |---|---|---|---|---|---|---|---|
@@ -105,12 +108,12 @@ The plane adds the bottom plates' capacitance to each emitter. By hand from Magi
 
 The extraction adds about 9 fF more than the hand figure, because without the plane the plates couple partly to the mirror's wiring below, which the hand figure leaves out. The two nets gain the same to within 0.3 fF, so the plane does not move the duty.
 
-The hand analysis takes the plane into C_E of the block (`PLANE_CAPACITANCE`, 84.5 fF, in `aeglay.analysis.relaxation.block`), which lowers the hand frequency by 1.32 % at tt, 27 C (9.746 to 9.618 MHz). The oscillation bench on the two extracted netlists (`signoff sim` with the oscillation bench, --corner tt --at temp=27, 2026-12-24, commit f100fef) reads 8.829 MHz without the plane and 8.781 MHz with it, 0.55 % lower. The simulated shift is less than half of the analysis's. The extracted netlists show why only in part: the plane adds 72.2 fF to all of E1's capacitance and 73.2 fF to E2's, but also takes 2.5 fF off E1 to E2, and the rest of the difference lies in how the switching emitters share C_E, which the analysis holds through one fitted constant. This was not taken apart further.
+The hand analysis takes the plane into C_E of the block (`PLANE_CAPACITANCE`, 84.5 fF, in `aeglay.analysis.relaxation.block`), which lowers the hand frequency by 1.32 % at tt, 27 C (9.746 to 9.618 MHz). The oscillation bench on the two extracted netlists (`signoff sim` with the oscillation bench, --corner tt --at temp=27, 2026-12-24, commit f100fef) reads 8.829 MHz without the plane and 8.781 MHz with it, 0.55 % lower. The simulated shift is less than half of the analysis's. The extracted netlists show why only in part: the plane adds 72.2 fF to all of E1's capacitance and 73.2 fF to E2's, but also takes 2.5 fF off E1 to E2, and the rest of the difference lies in how the switching emitters share C_E, which the analysis holds through one fitted constant. This was not taken apart further. The analysis now reads the plane with the rest of the emitters' wiring from the run's extracted netlist, and keeps `PLANE_CAPACITANCE` for the schematic (doc/analysis.md, The whole block).
 
 ### Departures from the plan
 
-- The wires of B1 and B2, C1 and C2, L1 and L2, and T1 and T2 are not drawn as mirror images. The router mirrors a pair only about an axis of a placement that is itself mirrored, and the core's cells stand beside each other, not about an axis. Their wiring to ground differs by more than the plan's 10 % (Extraction, below). This stands in signoff/pending as `aeglay:tile:wiring_balance`.
-- C_T's dummies are 7.7 um wide, not 3 um, so that its MIM spans the tail mirror's end dummies.
+- The wires of B1 and B2, C1 and C2, L1 and L2, and T1 and T2 are not drawn as mirror images. The router mirrors a pair only about an axis of a placement that is itself mirrored, and the core's cells stand beside each other, not about an axis. The wiring of B1 and B2, and of T1 and T2, to ground differs by more than the plan's 10 % (Extraction, below). This stands in signoff/pending as `aeglay:tile:wiring_balance`.
+- C_T's dummies are 8.255 um wide, not 3 um, so that its MIM spans the tail mirror's end dummies. The row keeps a MIM span of 119.445 um (`TIMING_CAP_SPAN`), and the dummies take up what the units and gaps leave of it, so a new size of C_T keeps the span.
 
 ### Routing
 
@@ -126,22 +129,22 @@ Every net that the router joins carries a text label on its largest Metal2 or Me
 
 ### Extraction
 
-signoff extracts the filled tile with Magic (parasitics "c") and gives `relaxation_clock.wiring_fF` = 1,280 fF (`signoff run --only drc,lvs,pex` on commit 55daad2). The wiring of the core's nets follows, from `scripts/net_capacitance.py` on signoff's extraction of the filled and of the drawn tile (`signoff extract`, 2026-12-24, commit 55daad2). The total sums every capacitor on the net.
+signoff extracts the filled tile with Magic (parasitics "c") and gives `relaxation_clock.wiring_fF` = 1,253 fF (`signoff run` of 2026-12-24 on commit febc057). The wiring of the core's nets follows, from `aeglay.wiring` on the same run's extracted netlist, beside that of the tile of commit 55daad2, before C_T was re-centred and the buses of `npn_pair` and `cascode_pair` were parted by side (doc/analysis.md, Frequency window). The total sums every capacitor on the net.
 
-| net | to VSS | to its other side | total | total before fill |
+| net | to VSS | to its other side | total | total on commit 55daad2 |
 |---|---|---|---|---|
-| E1 | 99.1 fF | 37.5 fF | 153.2 fF | 164.3 fF |
-| E2 | 103.7 fF | 37.5 fF | 148.4 fF | 159.6 fF |
-| B1 | 9.6 fF | 8.8 fF | 24.4 fF | 24.4 fF |
-| B2 | 12.3 fF | 8.8 fF | 29.3 fF | 29.6 fF |
-| C1 | 5.6 fF | 16.5 fF | 34.1 fF | 34.1 fF |
-| C2 | 5.7 fF | 16.5 fF | 33.2 fF | 33.3 fF |
-| L1 | 4.4 fF | 8.7 fF | 18.3 fF | 18.3 fF |
-| L2 | 3.4 fF | 8.7 fF | 23.3 fF | 23.3 fF |
+| E1 | 95.3 fF | 38.7 fF | 144.8 fF | 153.2 fF |
+| E2 | 98.5 fF | 38.7 fF | 146.0 fF | 148.4 fF |
+| B1 | 10.0 fF | 2.9 fF | 19.1 fF | 24.4 fF |
+| B2 | 12.5 fF | 2.9 fF | 24.1 fF | 29.3 fF |
+| C1 | 6.5 fF | 2.8 fF | 23.9 fF | 34.1 fF |
+| C2 | 6.2 fF | 2.8 fF | 22.5 fF | 33.2 fF |
+| L1 | 4.8 fF | 0.9 fF | 19.1 fF | 18.3 fF |
+| L2 | 5.2 fF | 0.9 fF | 17.5 fF | 23.3 fF |
 | T1 | 2.0 fF | 0.8 fF | 4.8 fF | 4.8 fF |
 | T2 | 2.9 fF | 0.8 fF | 7.4 fF | 7.4 fF |
 
-E1 and E2 differ to VSS by 4.5 %, and C1 and C2 by 2.4 %. B1 and B2 differ by 24.1 %, L1 and L2 by 27.2 % and T1 and T2 by 38.5 %, over the plan's 10 % (Departures from the plan, above). Against the 2 x 2 tile of commit 0decafb, E1 and E2 lost 8.8 fF across C_T (46.3 to 37.5 fF) and kept about the same to VSS, because the one row puts the same bottom plate area over the plane. The fill takes about 11 fF off E1 and E2 in the extraction and moves the other nets by less than 0.4 fF (Fill, below). The study below was worked out on the 2 x 2 tile before fill (commit 61faa13).
+The couplings between the two sides fell from 16.5 to 2.8 fF (C1 and C2), from 8.8 to 2.9 fF (B1 and B2) and from 8.7 to 0.9 fF (L1 and L2). Each collector now couples about 8.6 fF to its own clamp node in `cascode_pair`, which swings the same way at a switch. E1 and E2 differ to VSS by 3.3 %, C1 and C2 by 3.9 % and L1 and L2 by 6.7 %. B1 and B2 differ by 22.3 % and T1 and T2 by 38.0 %, over the plan's 10 % (Departures from the plan, above). The fill takes about 11 fF off E1 and E2 in the extraction and moves the other nets by less than 0.4 fF (Fill, below). The study below was worked out on the 2 x 2 tile before fill (commit 61faa13), and doc/analysis.md (Frequency window) repeats it on the one-row tile.
 
 The extracted tile runs 10 % slower than the schematic, 8.729 against 9.699 MHz at tt, 27 C. To find which wiring does it, the extracted netlist was simulated at tt, 27 C with the capacitors of some nets taken out (ngspice, 3 us from the oscillation bench's start, frequency over the rising edges after 1.1 us).
 
@@ -195,62 +198,80 @@ Signoff's extraction still sees the fill as shields. On the filled tile of commi
 
 ## Results
 
-The figures below come from `signoff run signoff/relaxation_clock.toml` on 2026-12-24 (signoff 1.6c, ngspice-45) on the extracted filled tile of commit a3abcea, in the CI run pinned to two cores (Benches, below), with every transient bench but the jitter bench at the 0.2 ns maximum step (doc/benches.md, Maximum step). The tile is the one of commit 55daad2, whose run at 0.1 ns read each figure within the step study's changes of these. Beside them stand the same command's figures on the filled 2 x 2 tile of commit 066abbe (its pinned CI run of 2026-12-23) and on the schematic (commit a1ddb78, before the tile existed). Each row holds at tt, slow and fast, each at -40, 27 and 85 C.
+The figures below come from `signoff run signoff/relaxation_clock.toml` on 2026-12-24 (signoff 1.6c, ngspice-45) on the extracted filled tile of commit febc057, with C_T re-centred at 21.615 um (doc/analysis.md, Frequency window). Every transient bench but the jitter bench runs at the 0.2 ns maximum step (doc/benches.md, Maximum step). Beside them stand the same command's figures on the one-row tile before the re-centring (C_T of 22.355 um, the pinned CI run of commit a3abcea) and on the schematic (commit a1ddb78, before the tile existed). Each row holds at tt, slow and fast, each at -40, 27 and 85 C. The margin is the distance from the worst figure to the limit.
 
-| row | limit | one-row tile, worst | 2 x 2 tile | schematic | state |
-|---|---|---|---|---|---|
-| frequency | 8 to 12 MHz | 7.281 and 10.869 MHz (slow, 85 C and fast, -40 C) | 7.241 and 10.824 MHz | 8.055 and 11.953 MHz | missed at slow |
-| duty_mismatch, mean +- 3 sigma of 30 samples | +-2 pp | -1.00 to +0.98 pp | -0.87 to +0.86 pp | -0.64 to +0.88 pp | met |
-| duty_corners | +-2 pp | +0.54 pp (fast, 85 C) | +0.43 pp | +0.43 pp | met |
-| supply_current | 200 uA | 113.5 uA | 112.5 uA | 112.1 uA | met |
-| line_sensitivity | +-5 %/V | -0.27 %/V (slow, 85 C) | +0.13 %/V | +0.18 %/V | met |
-| startup | 2 us | 1.56 us (slow, 85 C) | 1.52 us | 1.47 us | met |
-| area | 20,000 um2 | 16,881 um2 | 18,296 um2 | | met |
-| vce_margin | 1.4 V | 1.235 V (slow, -40 C) | 1.235 V | 1.241 V | met |
-| temperature_drift (stretch) | 2 % | 1.57 % (fast) | 1.70 % | 0.30 % | met |
-| jitter (stretch) | 0.1 % of the period | 0.0631 % at tt, 0.0577 % at fast, slow not measured | 0.0645 % and 0.0565 % | 0.1031 % (slow) | open |
-| hand_formula (project) | 0.9 to 1.1 | 0.908 to 0.927 | 0.889 to 0.911 | 0.992 to 1.010 | met |
-| duty_anchor (project) | 2.1 to 2.7 pp | +2.37 pp | +2.38 pp | +2.46 pp | met |
+| row | limit | extracted tile, worst | margin | tile before re-centring | schematic | state |
+|---|---|---|---|---|---|---|
+| frequency | 8 to 12 MHz | 8.064 and 11.890 MHz (slow, 85 C and fast, -40 C) | 0.80 % and 0.92 % | 7.281 and 10.869 MHz | 8.055 and 11.953 MHz | met |
+| duty_mismatch, mean +- 3 sigma of 30 samples | +-2 pp | -0.99 to +0.99 pp | 1.01 pp | -1.00 to +0.98 pp | -0.64 to +0.88 pp | met |
+| duty_corners | +-2 pp | +0.60 pp (fast, 85 C) | 1.40 pp | +0.54 pp | +0.43 pp | met |
+| supply_current | 200 uA | 114.2 uA | 85.8 uA | 113.5 uA | 112.1 uA | met |
+| line_sensitivity | +-5 %/V | +0.14 %/V (fast, -40 C) | 4.86 %/V | -0.27 %/V | +0.18 %/V | met |
+| startup | 2 us | 1.54 us (slow, 27 C) | 0.46 us | 1.56 us | 1.47 us | met |
+| area | 20,000 um2 | 16,864 um2 | 3,136 um2 | 16,881 um2 | | met |
+| vce_margin | 1.4 V | 1.230 V (slow, -40 C) | 0.170 V | 1.235 V | 1.241 V | met |
+| temperature_drift (stretch) | 2 % | 0.68 % (fast) | 1.32 % | 1.57 % | 0.30 % | met |
+| jitter (stretch) | 0.1 % of the period | 0.0806 % (slow) | 0.0194 % | 0.0631 % at tt, 0.0577 % at fast, slow not measured | 0.1031 % (slow) | met |
+| hand_formula (project) | 0.9 to 1.1 | 0.944 to 0.953 with the plane alone | 0.044 | 0.908 to 0.927 | 0.992 to 1.010 | met |
+| duty_anchor (project) | 2.1 to 2.7 pp | +2.39 pp | 0.29 pp | +2.37 pp | +2.46 pp | met |
 
-The frequency at each point follows, in MHz, on the one-row tile, on the 2 x 2 tile and on the schematic. doc/frequency_temperature.png draws the schematic's.
+Every binding row is met on the extracted tile, so `relaxation_clock:spec:frequency` left signoff/pending, and with it `relaxation_clock:faults:timing_cap_open_frequency`, which signoff now judges (Planted faults, below). The frequency at each point follows, in MHz, on the re-centred tile, on the tile before it and on the schematic. doc/frequency_temperature.png draws the schematic's.
 
 | corner | -40 C | 27 C | 85 C |
 |---|---|---|---|
-| tt | 8.899 / 8.866 / 9.717 | 8.782 / 8.738 / 9.699 | 8.686 / 8.632 / 9.707 |
-| slow (ss, wcs, 2.25 V) | 7.428 / 7.403 / 8.061 | 7.346 / 7.312 / 8.055 | 7.281 / 7.241 / 8.073 |
-| fast (ff, bcs, 2.75 V) | 10.869 / 10.824 / 11.953 | 10.701 / 10.642 / 11.917 | 10.561 / 10.487 / 11.910 |
+| tt | 9.725 / 8.899 / 9.717 | 9.671 / 8.782 / 9.699 | 9.649 / 8.686 / 9.707 |
+| slow (ss, wcs, 2.25 V) | 8.109 / 7.428 / 8.061 | 8.073 / 7.346 / 8.055 | 8.064 / 7.281 / 8.073 |
+| fast (ff, bcs, 2.75 V) | 11.890 / 10.869 / 11.953 | 11.810 / 10.701 / 11.917 | 11.766 / 10.561 / 11.910 |
 
-The one-row tile runs 0.3 to 0.7 % faster than the 2 x 2 tile at every point, as E1 and E2 lost 8.8 fF across C_T and B1 and B2 carry 3 to 7 fF less (Layout, Extraction). The frequency row still misses at slow at all three temperatures, 9 % below the schematic, and stands in signoff/pending until C_T is chosen again from the extracted frequency. The spread between slow, 85 C and fast, -40 C is 1.493, inside the window of 1.5, so the re-centring can place both ends inside the row.
+The re-centred tile runs 0.3 % below the schematic at tt, 27 C, with a spread of 1.4746 between slow, 85 C and fast, -40 C, against 1.493 before. The frequency now falls slightly with temperature at every corner (0.44 to 0.68 %), where on the tile before it fell by up to 1.57 %. The smaller wiring on the switching nodes, whose delay goes as 1 / I_T (doc/analysis.md, After extraction), is what changed.
 
-hand_formula is met at every point (0.908 to 0.927), where it missed at five points on the 2 x 2 tile, because the analysis now takes the plane into C_E (Layout, VSS plane). Its row left signoff/pending. The plane moves the hand frequency by 1.32 % where it moves the simulated one by 0.55 %, so part of the gain is the analysis' own, and the ratio still lies 7 to 9 % under one, from the wiring that the analysis does not hold.
+The jitter bench now measures all three corners. Its sizing missed the .noise density at B2 by 37 % at slow near 282 MHz, where the induced gate noise of the follower sink MF2 makes the density rise, and a white source cannot follow it. A source shaped by a first-order high-pass at 150 MHz at each base now takes that rise, and the worst fit is 13.0 % at tt, 16.3 % at slow and 13.6 % at fast, inside the 30 % that the sizing accepts (doc/benches.md, Jitter). On the extracted tile of commit 0660b10, whose timing nets are those of this run, the bench read 0.0709 % at tt, 0.0806 % at slow and 0.0591 % at fast (`signoff sim`, 2026-12-24). A second draw at slow (ngspice seed 2, by `scripts/step_study.py --seeds 2`) read 0.0890 %, 10 % above the first, against 0.0994 % and 0.1031 % for two runs on the schematic. So `aeglay:stretch:jitter` left signoff/pending.
 
-The duty rows moved by up to 0.13 pp and the line sensitivity by 0.4 %/V at slow, 85 C, each well inside its limit. The drift reads 1.12 to 1.57 % in place of 1.24 to 1.70 %.
-
-The jitter bench reads 0.0631 % at tt and 0.0577 % at fast, from 207 and 210 periods, at 0.1 ns as before. At slow the fitted sources miss the .noise densities by 32 % inside their bands, over the 30 % that the sizing accepts, so the bench stops and slow is not measured, as on the 2 x 2 tile. The row stands in signoff/pending as `aeglay:stretch:jitter`. On the 2 x 2 tile two runs of one netlist at tt read 15 % apart, so the change from 0.0645 % is within what one record resolves.
+hand_formula read 0.944 to 0.953 in this run, with the analysis holding the VSS plane and no other wiring. The analysis now takes C_T, C_E and the switch delay's node capacitance from the run's netlist (doc/analysis.md, The whole block), and on the same extracted tile reads 0.992 to 1.025 at the nine points (`signoff sim` of the oscillation bench on commit 0660b10, whose timing nets' wiring is the same).
 
 ### Monte Carlo
 
 The 30 samples of duty_mismatch have a mean of +0.12 pp and a sigma of 0.25 pp (doc/duty_samples.png). A longer run, `make mc RUNS=300 SEED=7`, drew 300 other samples (ngspice seeds 70001 to 70300) and gave a mean of +0.06 pp, a sigma of 0.20 pp and mean +- 3 sigma of -0.55 to +0.67 pp. Its frequency has a sigma of 0.097 MHz (1.0 %) about 9.69 MHz. doc/monte_carlo.md holds that report with its histograms. Its latest run, on commit bb5ee11, repeated these figures exactly and took 6584 CPU s for 304 runs on 4 cores, 21.7 s a run while other simulations shared the machine (5737 CPU s in the first run).
 
+### Start-up over mismatch
+
+The longest start-up of the nine points is 1.54 us at slow, 27 C. `signoff/startup_mismatch.toml` runs the start-up bench there over 20 mismatch samples of the extracted tile, with signoff's fixed seeds 1 to 20, and judges mean + 3 sigma against the 2 us of the startup row. You run it once, outside CI:
+
+```
+signoff sim signoff/startup_mismatch.toml startup --corner slow --samples 20 -j 1 --out build/startup_mismatch
+```
+
+On commit 2dda039 (2026-12-24) it took 599 CPU s on one core, with the three points of the startup row that it repeats.
+
+| figure | value |
+|---|---|
+| mean of 20 samples | 1.536 us |
+| sigma | 0.029 us |
+| mean + 3 sigma | 1.623 us, 0.377 us inside 2 us |
+| worst sample | 1.576 us, sample 2 (seed 2) |
+| least sample | 1.424 us |
+
+Mean + 3 sigma stays 0.38 us inside the limit, so the start-up circuit was left as it is.
+
 ### Crossings
 
-doc/crossings.md runs the oscillation, start-up and stress benches at fifteen crossings of process, passives, HBT and supply, four of them with the hv MOS corners sf and fs. No crossing misses a row. The frequency follows the passives. The mixed hv MOS corners take it 0.007 MHz above and 0.006 MHz below the locked corners' 8.055 to 11.953 MHz, the duty to +0.60 pp and the start-up to 1.67 us.
+doc/crossings.md runs the oscillation, start-up and stress benches on the extracted tile at fifteen crossings of process, passives, HBT and supply, four of them with the hv MOS corners sf and fs (`signoff sim` on commit 2dda039, 2026-12-24). No crossing misses a row. The frequency follows the passives. Only sf with fast passives at 2.75 V, -40 C lies beyond the locked corners' 8.064 to 11.890 MHz, at 11.895 MHz, 0.87 % inside the row. The mixed hv MOS corners take the duty to +0.95 pp, and the start-up and V_CE stay at 1.54 us and 1.238 V. On the schematic the same study took the frequency 0.007 MHz above and 0.006 MHz below its locked corners, the duty to +0.60 pp and the start-up to 1.67 us.
 
 ### Planted faults
 
 | fault | planted by | caught by | figure in report.json |
 |---|---|---|---|
-| tail_widened | tests/faults/tail_widened.patch draws each unit of the E1 tail 18.88 um wide in place of 16 um, in the schematic and in the tail mirror of the layout | duty_mismatch | mean +- 3 sigma of +3.49 to +4.93 pp |
-| duty_edges_swapped | tests/faults/duty_edges_swapped.patch swaps the rising and falling crossings | duty_anchor | -2.38 pp |
+| tail_widened | tests/faults/tail_widened.patch draws each unit of the E1 tail 18.88 um wide in place of 16 um, in the schematic and in the tail mirror of the layout | duty_mismatch | mean +- 3 sigma of +3.16 to +5.17 pp |
+| duty_edges_swapped | tests/faults/duty_edges_swapped.patch swaps the rising and falling crossings | duty_anchor | -2.39 pp |
 | timing_cap_open | tests/faults/timing_cap_open.patch leaves C_T's E2 pin off the router in the tile generator | LVS | 37 nets in the layout against 36 in the schematic, E2 split from the E2 plates of C_T |
-| timing_cap_open_frequency | the same patch | frequency, not judged yet | the oscillation bench read 0 MHz at all nine points on the 2 x 2 tile |
+| timing_cap_open_frequency | the same patch | frequency | 0 MHz at all nine points |
 | ring_deleted, dummy_deleted, ring_spacing_cut | patches to the guard ring, the pair's row and the npn13G2 row generator (doc/primitives.md) | the matching check on every primitive cell and the tile, DRC | "no guard ring", "no dummy at the right end", bias_npn/M1.b |
 
-The figures are those of the pinned CI run on commit 55daad2 (Benches, below). Each layout fault rebuilds every cell and the tile in its copy (`make -B layout`), and tail_widened and both timing_cap_open entries rebuild the tile, because signoff simulates the extracted tile. A layout fault changes the size of some cells in its copy, so the tile builder centres C_T over the tail mirror's units itself, and holds the tracks over the supplies' small pins, so that every copy still draws and routes. Without these, ring_deleted failed in its build on commit d63e3dc and tail_widened on commit f100fef, which signoff counts as no catch.
+The figures are those of the signoff run of commit febc057 (Results, above). Each layout fault rebuilds every cell and the tile in its copy (`make -B layout`), and tail_widened and both timing_cap_open entries rebuild the tile, because signoff simulates the extracted tile. A layout fault changes the size of some cells in its copy, so the tile builder centres C_T over the tail mirror's units itself, and holds the tracks over the supplies' small pins, so that every copy still draws and routes. The router's grid starts at the same corner in every copy (Floorplan, above). Without these, ring_deleted failed in its build on commit d63e3dc and tail_widened on commit f100fef, and both again on commit 0660b10, which signoff counts as no catch.
 
 With tail_widened the E1 tail carries 1.18 times the current of the E2 tail. CLK is high while Q1 conducts, and that half period ends when the E2 tail has ramped C_T, so the duty moves by 1.18 / 2.18 - 0.5 = +4.13 pp. On the extracted tile at tt, 27 C the patch read +4.17 pp (signoff sim on the patched copy, 2026-12-23) against -0.02 pp without it, a shift of +4.19 pp. Before the tile existed the patch widened the schematic alone, which signoff no longer simulates once the layout exists, so the patch now widens the units in the tail mirror too. They are drawn from a PCell 18 % wider with their Activ lowered so that its top stays put, and the patched tile is still clean in DRC and LVS.
 
-With C_T's E2 plates cut off, the clock stops and the oscillation bench reads 0 MHz at every point, so the frequency row fails on a number. A floating plate has no operating point (ngspice stopped on "timestep too small" at tt, 85 C in a first try), so `rshunt=1e12` stands in [spice] options. On the extracted tile it moved the frequency at tt, 27 C from 8.72929 to 8.72936 MHz (+0.001 %, the oscillation bench's deck from the CI run rerun without the option) and the duty by 0.00002 pp. signoff judges a fault only by an item that goes from pass to fail, and the frequency row already misses at slow without the fault, so `timing_cap_open_frequency` stands in signoff/pending until the row is met.
+With C_T's E2 plates cut off, the clock stops and the oscillation bench reads 0 MHz at every point, so the frequency row fails on a number. A floating plate has no operating point (ngspice stopped on "timestep too small" at tt, 85 C in a first try), so `rshunt=1e12` stands in [spice] options. On the extracted tile it moved the frequency at tt, 27 C from 8.72929 to 8.72936 MHz (+0.001 %, the oscillation bench's deck from the CI run rerun without the option) and the duty by 0.00002 pp. signoff judges a fault only by an item that goes from pass to fail. Until the re-centring the frequency row missed at slow without the fault, and `timing_cap_open_frequency` stood in signoff/pending. Since commit febc057 the row holds without the fault and fails with it, 0 MHz at all nine points.
 
 ## Benches
 
