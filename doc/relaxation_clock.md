@@ -215,7 +215,7 @@ The figures below come from `signoff run signoff/relaxation_clock.toml` on 2026-
 | hand_formula (project) | 0.9 to 1.1 | 0.944 to 0.953 with the plane alone | 0.044 | 0.908 to 0.927 | 0.992 to 1.010 | met |
 | duty_anchor (project) | 2.1 to 2.7 pp | +2.39 pp | 0.29 pp | +2.37 pp | +2.46 pp | met |
 
-Every binding row is met on the extracted tile, so `relaxation_clock:spec:frequency` left signoff/pending, and with it `relaxation_clock:faults:timing_cap_open_frequency`, which signoff now judges (Planted faults, below). The frequency at each point follows, in MHz, on the re-centred tile, on the tile before it and on the schematic. doc/frequency_temperature.png draws the schematic's.
+Every binding row is met on the extracted tile, so `relaxation_clock:spec:frequency` left signoff/pending, and with it `relaxation_clock:faults:timing_cap_open_frequency`, which signoff now judges (Planted faults, below). The frequency at each point follows, in MHz, on the re-centred tile, on the tile before it and on the schematic. doc/frequency_temperature.png draws the re-centred tile's (`make plots` on the signoff run of commit febc057).
 
 | corner | -40 C | 27 C | 85 C |
 |---|---|---|---|
@@ -231,7 +231,17 @@ hand_formula read 0.944 to 0.953 in this run, with the analysis holding the VSS 
 
 ### Monte Carlo
 
-The 30 samples of duty_mismatch have a mean of +0.12 pp and a sigma of 0.25 pp (doc/duty_samples.png). A longer run, `make mc RUNS=300 SEED=7`, drew 300 other samples (ngspice seeds 70001 to 70300) and gave a mean of +0.06 pp, a sigma of 0.20 pp and mean +- 3 sigma of -0.55 to +0.67 pp. Its frequency has a sigma of 0.097 MHz (1.0 %) about 9.69 MHz. doc/monte_carlo.md holds that report with its histograms. Its latest run, on commit bb5ee11, repeated these figures exactly and took 6584 CPU s for 304 runs on 4 cores, 21.7 s a run while other simulations shared the machine (5737 CPU s in the first run).
+The 30 samples of duty_mismatch give -0.99 to +0.99 pp as mean +- 3 sigma on the extracted tile (signoff run of commit febc057, doc/duty_samples.png). A longer run, `make mc RUNS=300 SEED=11 CORES=2` on commit 2dda039 (2026-12-24), drew 300 other samples of the extracted tile (ngspice seeds 110001 to 110300) and gave the figures below, beside those of 300 samples of the schematic (`make mc RUNS=300 SEED=7`, commit bb5ee11). doc/monte_carlo.md holds the tile's report with its histograms.
+
+| figure | extracted tile, seed 11 | schematic, seed 7 |
+|---|---|---|
+| duty_error_pp mean | -0.05 pp | +0.06 pp |
+| duty_error_pp sigma | 0.34 pp | 0.20 pp |
+| duty_error_pp mean +- 3 sigma | -1.07 to +0.96 pp, 0.93 pp inside the row | -0.55 to +0.67 pp |
+| worst duty sample | -1.21 pp (seed 110064) | +0.68 pp (seed 70144) |
+| freq_mhz mean and sigma | 9.662 MHz, 0.092 MHz (0.96 %) | 9.693 MHz, 0.097 MHz (1.0 %) |
+
+The run took 5,637 CPU s for 304 runs on 2 cores, 18.5 s a run, while the crossing study and the start-up study shared the machine for its first 20 minutes. The duty's sigma on the extracted tile is 1.7 times that of the schematic, and the 30 samples of signoff's run agree with it (about 0.33 pp). Why the extracted tile spreads more was not traced. The row keeps 0.93 pp of margin.
 
 ### Start-up over mismatch
 
