@@ -12,7 +12,7 @@ The first block is the 10 MHz emitter-coupled relaxation clock (2.5 V) of a UHF/
 | `timing_cap` | C_T as four cap_cmim units in common centroid, with narrow dummies (doc/primitives.md) | drawn, DRC, LVS and extraction clean in `signoff run`; E1 and E2 wiring equal to ground |
 | `router_demo` | kit devices joined only by the Manhattan router (doc/router.md) | drawn, DRC, LVS and extraction clean in `signoff run` |
 | `relaxation_core` | the clock's oscillator core, with an ideal reference current in its bench (doc/analysis.md) | schematic and nine-point bench, within 2.3 % of the hand analysis |
-| `relaxation_clock` | the tag's reference clock (doc/relaxation_clock.md) | one-row tile of 16,864 um2 drawn and filled, DRC with density, LVS and extraction clean; C_T re-centred on the extraction, and every binding row met there at nine points: frequency (8.064 to 11.890 MHz), duty_mismatch, duty_corners, supply_current, line_sensitivity, startup, area and vce_margin, with the project rows hand_formula and duty_anchor; of the stretch rows temperature_drift is met and jitter is not measured at slow (signoff run of commit febc057, 2026-12-24; signoff/pending) |
+| `relaxation_clock` | the tag's reference clock (doc/relaxation_clock.md) | one-row tile of 16,864 um2 drawn and filled, DRC with density, LVS and extraction clean; C_T re-centred on the extraction, and every binding row met there at nine points: frequency (8.064 to 11.890 MHz), duty_mismatch, duty_corners, supply_current, line_sensitivity, startup, area and vce_margin, with the project rows hand_formula and duty_anchor; both stretch rows, temperature_drift and jitter, are met at every corner (pinned CI run of commit 6a3de3c, 2026-12-24, SIGNOFF PASS; signoff/pending) |
 | `ring_clock` | the quadrature CML ring clock of the next release | its locked limits are copied to `signoff/ring_clock.limits.toml`; no configuration includes them yet and nothing is built (signoff/pending) |
 
 ## Set-up
@@ -24,7 +24,7 @@ make         # build every layout and netlist, then signoff run signoff/relaxati
 make test    # run the tests
 ```
 
-Both create a Python environment in `build/venv` with the dependencies pinned in `pyproject.toml`. The sign-off checks every cell and the tile and simulates every bench of the relaxation clock on the extracted tile at nine points and 30 Monte Carlo samples, and the planted faults. The whole of `.ci/run` pinned to 2 cores took 32 min 12 s and 59.4 CPU minutes (commit a3abcea, 2026-12-24), and the sign-off step of it 30 min 37 s, so `make` takes about as long on 2 cores (doc/benches.md, Where the time goes). The machine must also provide KLayout, ngspice, Magic, Netgen, the ihp-sg13g2 kit under `PDK_ROOT` (default `/opt/pdk`) and `signoff`. `.ci/run` checks that each of them is present, then runs the same steps as CI.
+Both create a Python environment in `build/venv` with the dependencies pinned in `pyproject.toml`. The sign-off checks every cell and the tile and simulates every bench of the relaxation clock on the extracted tile at nine points and 30 Monte Carlo samples, and the planted faults. The whole of `.ci/run` pinned to 2 cores took 40 min 51 s and 74.3 CPU minutes (commit 6a3de3c, 2026-12-24), and the sign-off step of it 38 min 40 s, so `make` takes about as long on 2 cores (doc/benches.md, Where the time goes). The machine must also provide KLayout, ngspice, Magic, Netgen, the ihp-sg13g2 kit under `PDK_ROOT` (default `/opt/pdk`) and `signoff`. `.ci/run` checks that each of them is present, then runs the same steps as CI.
 
 ## Sign-off
 
@@ -36,7 +36,7 @@ The project needs the `signoff` command, which is its sign-off. It runs the kit'
 | SIGNOFF OPEN | everything that failed is listed in `signoff/pending`, so the block is not signed off |
 | SIGNOFF FAIL | something failed that is not listed |
 
-`signoff/pending` holds every row of the specification that is not met or not built yet, with its reason. It also holds a row `aeglay:build:PART` for each part of the specification that does not exist yet. The parts and their files are listed in `tests/cases/parts.csv`, and `make test` fails when a part's files exist while its row stands, or when a file is missing and no row stands. The list is empty only when everything is built and met. CI prints it on every run.
+`signoff/pending` holds every row of the specification that is not met or not built yet, with its reason. It also holds a row `aeglay:build:PART` for each part of the specification that does not exist yet. The parts and their files are listed in `tests/cases/parts.csv`, and `make test` fails when a part's files exist while its row stands, or when a file is missing and no row stands. The list is empty only when everything is built and met. CI prints it on every run. signoff judges only the rows named `relaxation_clock`, so it can end in SIGNOFF PASS while rows of the project's own (`aeglay:`) still stand. Since commit 6a3de3c it does: the relaxation clock's checks, rows and faults are signed off, and the open list holds the parts not built yet, two plan items of the tile, one of CI and one review case. No release is cut while the list holds a row.
 
 ## Other targets
 

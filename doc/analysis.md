@@ -180,7 +180,7 @@ C_T was then chosen as on the schematic, from the extracted frequency at tt, 27 
 | slow | 8.109 | 8.073 | 8.064 |
 | fast | 11.890 | 11.810 | 11.766 |
 
-The crossing study (doc/crossings.md) found the block's extremes at the mixed hv MOS corners, 8.049 MHz with fs and slow passives at 2.25 V, 27 C, and 11.960 MHz with sf and fast passives at 2.75 V, -40 C. That is a spread of 1.486, 0.007 MHz above and 0.006 MHz below the locked corners.
+The crossing study (doc/crossings.md) found the block's extremes at the mixed hv MOS corners, 8.049 MHz with fs and slow passives at 2.25 V, 27 C, and 11.960 MHz with sf and fast passives at 2.75 V, -40 C. That is a spread of 1.486, 0.007 MHz above and 0.006 MHz below the locked corners. On the re-centred extracted tile the same study found only sf with fast passives at 2.75 V, -40 C beyond the locked corners, at 11.895 MHz, 0.87 % inside the row, and nothing below 8.064 MHz (doc/crossings.md, Results on the extracted tile).
 
 ## The whole block
 

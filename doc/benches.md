@@ -284,7 +284,7 @@ The draws every 1 ns cost about 20 % (3 us at tt took 38.2 s with them and 31.8 
 
 ## Where the time goes
 
-The table below comes from the whole `.ci/run` on a fresh clone of commit a3abcea, pinned to two cores (`taskset -c 0,1`, HOME empty, beside ../shared) on 2026-12-24. It took 32 min 12 s of wall time and 3,566 CPU s (59.4 CPU minutes, 3,501 s user and 65 s system by `/usr/bin/time`), and ended in SIGNOFF OPEN with exit 0. `scripts/cpu_profile.py record` ran it on a third core and read every process under it from /proc every 0.1 s, and `scripts/cpu_profile.py table` gave each process's CPU time to the bench or fault whose folder it names, or else to the step of .ci/run that started it.
+The table below comes from the whole `.ci/run` on a fresh clone of commit 6a3de3c, pinned to two cores (`taskset -c 0,1`, HOME empty, beside ../shared) on 2026-12-24. It took 40 min 51 s of wall time and 4,460 CPU s (74.3 CPU minutes, 4,384 s user and 76 s system by `/usr/bin/time`), and ended in SIGNOFF PASS with exit 0. A Monte Carlo run on two other cores shared the machine for its first 17 minutes. `scripts/cpu_profile.py record` ran it on a third core and read every process under it from /proc every 0.1 s, and `scripts/cpu_profile.py table` gave each process's CPU time to the bench or fault whose folder it names, or else to the step of .ci/run that started it.
 
 ```
 taskset -c 2 build/venv/bin/python scripts/cpu_profile.py record --out profile.json -- \
@@ -292,36 +292,38 @@ taskset -c 2 build/venv/bin/python scripts/cpu_profile.py record --out profile.j
 build/venv/bin/python scripts/cpu_profile.py table profile.json --run build/signoff/relaxation_clock
 ```
 
-| item | ngspice runs | CPU (s) |
-|---|---|---|
-| Python environment (pip, already installed) | 0 | 17.7 |
-| layouts and netlists | 0 | 59.2 |
-| tests (518) | 6 | 35.7 |
-| own checks (matching, fill keep-out, plane) | 0 | 1.8 |
-| signoff DRC with density | 0 | 21.3 |
-| signoff LVS and extraction | 0 | 5.6 |
-| signoff itself (copies, netlists, judging) | 0 | 19.5 |
-| bench oscillation (nine points, tt for the supply row, 30 samples) | 40 | 565.1 |
-| bench line | 9 | 300.1 |
-| bench startup | 9 | 223.8 |
-| bench stress | 9 | 335.4 |
-| bench drift | 3 | 131.7 |
-| bench anchor | 1 | 13.2 |
-| bench jitter at 0.1 ns (sizing and transient, slow stops in the sizing) | 5 | 958.7 |
-| fault ring_deleted | 0 | 59.6 |
-| fault dummy_deleted | 0 | 61.7 |
-| fault ring_spacing_cut | 0 | 77.4 |
-| fault tail_widened | 30 | 476.7 |
-| fault duty_edges_swapped | 1 | 16.2 |
-| fault timing_cap_open | 0 | 32.4 |
-| fault timing_cap_open_frequency | 9 | 149.9 |
-| clean copy of the command faults, and processes of no item | 0 | 1.0 |
-| sum of the items | 122 | 3,563.7 |
-| reaped by the run's root process and seen in no sample | | 2.7 |
-| the run, by its own accounting | | 3,566.4 |
+| item | ngspice runs | CPU (s) | on commit a3abcea |
+|---|---|---|---|
+| Python environment (pip, already installed) | 0 | 24.2 | 17.7 |
+| layouts and netlists | 0 | 80.8 | 59.2 |
+| tests (583, 518 before) | 10 | 50.7 | 35.7 |
+| own checks (matching, fill keep-out, plane) | 0 | 2.3 | 1.8 |
+| signoff DRC with density | 0 | 21.7 | 21.3 |
+| signoff LVS and extraction | 0 | 5.4 | 5.6 |
+| signoff itself (copies, netlists, judging) | 0 | 22.0 | 19.5 |
+| bench oscillation (nine points, tt for the supply row, 30 samples) | 40 | 702.2 | 565.1 |
+| bench line | 9 | 308.1 | 300.1 |
+| bench startup | 9 | 215.3 | 223.8 |
+| bench stress | 9 | 305.3 | 335.4 |
+| bench drift | 3 | 147.6 | 131.7 |
+| bench anchor | 1 | 18.0 | 13.2 |
+| bench jitter at 0.1 ns (sizing and transient, all three corners) | 6 | 1,472.2 | 958.7, slow stopped in the sizing |
+| fault ring_deleted | 0 | 75.1 | 59.6 |
+| fault dummy_deleted | 0 | 70.5 | 61.7 |
+| fault ring_spacing_cut | 0 | 89.6 | 77.4 |
+| fault tail_widened | 30 | 560.8 | 476.7 |
+| fault duty_edges_swapped | 1 | 17.7 | 16.2 |
+| fault timing_cap_open | 0 | 40.3 | 32.4 |
+| fault timing_cap_open_frequency | 9 | 225.5 | 149.9 |
+| clean copy of the command faults, and processes of no item | 0 | 1.5 | 1.0 |
+| sum of the items | 127 | 4,456.8 | 3,563.7 |
+| reaped by the run's root process and seen in no sample | | 2.8 | 2.7 |
+| the run, by its own accounting | | 4,459.6 | 3,566.4 |
 
-The items sum to within 0.1 % of the run. The jitter bench counts its own CPU time too, and printed 510.8 s of transient and 2.5 s of sizing at tt and 425.9 s and 4.0 s at fast, 943.2 s in all, against the 958.7 s above, which also holds the sizing at slow and Python's start. The benches take 2,528 CPU s, 71 % of the run, and the faults 874 s, 25 %. The jitter bench is the largest single item, 27 % of the run, and the 30 Monte Carlo samples of tail_widened, which follow one another on one core, are the longest fault.
+The items sum to within 0.1 % of the run. The jitter bench printed 442.7 s of transient at tt, 557.4 s at slow and 441.5 s at fast, 1,441.6 s in all. The benches take 3,169 CPU s, 71 % of the run, and the faults 1,081 s, 24 %. The signoff step took 38 min 40 s, of which the benches took 1,673 s and the faults 644 s.
 
-The run before it, on commit 5d13256 with the jitter bench at 0.2 ns as well, took 28 min 39 s and 3,138 CPU s, with 591.5 CPU s of jitter. Keeping the jitter bench at 0.1 ns (Maximum step) costs 3 min 33 s of pinned wall time, and the jitter bench 367 CPU s more. The worst figures of the other rows, and the frequency at each of the nine points, are equal in the two runs, and the CPU times of the other items moved by less than 50 s each.
+The run is 8 min 39 s longer than that of commit a3abcea, over the plan's 35 minutes for the relaxation clock alone, and stands in signoff/pending as `aeglay:ci:pinned_time`. Most of the 893 CPU s more lies in three items. The jitter bench now measures slow, whose transient is the longest (+514 s). The oscillation runs hold 10 % more periods in their fixed window at the re-centred frequency, and the 30 samples of tail_widened with them (+137 s and +84 s). The open-C_T fault's nine runs cost 76 s more. No bench, corner or sample was cut to win the time back, because the 35 minutes are the plan's share of CI's 60 and no limit of the specification.
+
+The run of commit 5d13256, with the jitter bench at 0.2 ns as well, took 28 min 39 s and 3,138 CPU s, with 591.5 CPU s of jitter. Keeping the jitter bench at 0.1 ns (Maximum step) costs 3 min 33 s of pinned wall time, and the jitter bench 367 CPU s more. The worst figures of the other rows, and the frequency at each of the nine points, are equal in the two runs, and the CPU times of the other items moved by less than 50 s each.
 
 Against the run of commit c6e463f with every bench at 0.1 ns (53 min 8 s, 95.3 CPU minutes), the signoff step's benches went from 2,003 s to 1,289 s of wall time and its faults from 1,080 s to 545 s. No row, corner, sample, period count or fault changed.

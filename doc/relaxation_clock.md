@@ -198,7 +198,7 @@ Signoff's extraction still sees the fill as shields. On the filled tile of commi
 
 ## Results
 
-The figures below come from `signoff run signoff/relaxation_clock.toml` on 2026-12-24 (signoff 1.6c, ngspice-45) on the extracted filled tile of commit febc057, with C_T re-centred at 21.615 um (doc/analysis.md, Frequency window). Every transient bench but the jitter bench runs at the 0.2 ns maximum step (doc/benches.md, Maximum step). Beside them stand the same command's figures on the one-row tile before the re-centring (C_T of 22.355 um, the pinned CI run of commit a3abcea) and on the schematic (commit a1ddb78, before the tile existed). Each row holds at tt, slow and fast, each at -40, 27 and 85 C. The margin is the distance from the worst figure to the limit.
+The figures below come from `signoff run signoff/relaxation_clock.toml` on 2026-12-24 (signoff 1.6c, ngspice-45) on the extracted filled tile, with C_T re-centred at 21.615 um (doc/analysis.md, Frequency window), in the CI run pinned to two cores on a fresh clone of commit 6a3de3c (Benches, below), which ended in SIGNOFF PASS. Every figure but the hand ratio and the jitter equals that of the signoff run of commit febc057, whose tile is the same. Every transient bench but the jitter bench runs at the 0.2 ns maximum step (doc/benches.md, Maximum step). Beside them stand the same command's figures on the one-row tile before the re-centring (C_T of 22.355 um, the pinned CI run of commit a3abcea) and on the schematic (commit a1ddb78, before the tile existed). Each row holds at tt, slow and fast, each at -40, 27 and 85 C. The margin is the distance from the worst figure to the limit.
 
 | row | limit | extracted tile, worst | margin | tile before re-centring | schematic | state |
 |---|---|---|---|---|---|---|
@@ -212,7 +212,7 @@ The figures below come from `signoff run signoff/relaxation_clock.toml` on 2026-
 | vce_margin | 1.4 V | 1.230 V (slow, -40 C) | 0.170 V | 1.235 V | 1.241 V | met |
 | temperature_drift (stretch) | 2 % | 0.68 % (fast) | 1.32 % | 1.57 % | 0.30 % | met |
 | jitter (stretch) | 0.1 % of the period | 0.0806 % (slow) | 0.0194 % | 0.0631 % at tt, 0.0577 % at fast, slow not measured | 0.1031 % (slow) | met |
-| hand_formula (project) | 0.9 to 1.1 | 0.944 to 0.953 with the plane alone | 0.044 | 0.908 to 0.927 | 0.992 to 1.010 | met |
+| hand_formula (project) | 0.9 to 1.1 | 0.992 to 1.025 (fast, 85 C) | 0.075 | 0.908 to 0.927 | 0.992 to 1.010 | met |
 | duty_anchor (project) | 2.1 to 2.7 pp | +2.39 pp | 0.29 pp | +2.37 pp | +2.46 pp | met |
 
 Every binding row is met on the extracted tile, so `relaxation_clock:spec:frequency` left signoff/pending, and with it `relaxation_clock:faults:timing_cap_open_frequency`, which signoff now judges (Planted faults, below). The frequency at each point follows, in MHz, on the re-centred tile, on the tile before it and on the schematic. doc/frequency_temperature.png draws the re-centred tile's (`make plots` on the signoff run of commit febc057).
@@ -225,9 +225,9 @@ Every binding row is met on the extracted tile, so `relaxation_clock:spec:freque
 
 The re-centred tile runs 0.3 % below the schematic at tt, 27 C, with a spread of 1.4746 between slow, 85 C and fast, -40 C, against 1.493 before. The frequency now falls slightly with temperature at every corner (0.44 to 0.68 %), where on the tile before it fell by up to 1.57 %. The smaller wiring on the switching nodes, whose delay goes as 1 / I_T (doc/analysis.md, After extraction), is what changed.
 
-The jitter bench now measures all three corners. Its sizing missed the .noise density at B2 by 37 % at slow near 282 MHz, where the induced gate noise of the follower sink MF2 makes the density rise, and a white source cannot follow it. A source shaped by a first-order high-pass at 150 MHz at each base now takes that rise, and the worst fit is 13.0 % at tt, 16.3 % at slow and 13.6 % at fast, inside the 30 % that the sizing accepts (doc/benches.md, Jitter). On the extracted tile of commit 0660b10, whose timing nets are those of this run, the bench read 0.0709 % at tt, 0.0806 % at slow and 0.0591 % at fast (`signoff sim`, 2026-12-24). A second draw at slow (ngspice seed 2, by `scripts/step_study.py --seeds 2`) read 0.0890 %, 10 % above the first, against 0.0994 % and 0.1031 % for two runs on the schematic. So `aeglay:stretch:jitter` left signoff/pending.
+The jitter bench now measures all three corners. Its sizing missed the .noise density at B2 by 37 % at slow near 282 MHz, where the induced gate noise of the follower sink MF2 makes the density rise, and a white source cannot follow it. A source shaped by a first-order high-pass at 150 MHz at each base now takes that rise, and the worst fit is 13.0 % at tt, 16.3 % at slow and 13.6 % at fast, inside the 30 % that the sizing accepts (doc/benches.md, Jitter). In this run the bench read 0.0709 % at tt, 0.0806 % at slow and 0.0591 % at fast, from 213 to 215 periods, the same as in a `signoff sim` of each corner on the tile of commit 0660b10. A second draw at slow on that tile (ngspice seed 2, by `scripts/step_study.py --seeds 2`) read 0.0890 %, 10 % above the first, against 0.0994 % and 0.1031 % for two runs on the schematic. So `aeglay:stretch:jitter` left signoff/pending.
 
-hand_formula read 0.944 to 0.953 in this run, with the analysis holding the VSS plane and no other wiring. The analysis now takes C_T, C_E and the switch delay's node capacitance from the run's netlist (doc/analysis.md, The whole block), and on the same extracted tile reads 0.992 to 1.025 at the nine points (`signoff sim` of the oscillation bench on commit 0660b10, whose timing nets' wiring is the same).
+hand_formula reads 0.992 to 1.025. The analysis takes C_T, C_E and the switch delay's node capacitance from the run's extracted netlist (doc/analysis.md, The whole block), with one constant fitted at tt, 27 C, where the ratio is 1.000. In the signoff run of commit febc057, with the VSS plane held by hand and no other wiring, it read 0.944 to 0.953.
 
 ### Monte Carlo
 
@@ -297,11 +297,13 @@ With C_T's E2 plates cut off, the clock stops and the oscillation bench reads 0 
 
 Every transient bench but the jitter bench runs with a maximum step of 0.2 ns, the largest at which the figures held against 0.1 ns. The jitter bench keeps 0.1 ns, because at fast its figure moved by more than the spread between seeds (doc/benches.md, Maximum step). The times on the tile are user and system CPU seconds of one ngspice thread, from `scripts/step_study.py` on the decks of the signoff run of commit 26ef062 on 2026-12-24, while six to eight runs shared the machine's eight cores. The schematic's are those of 2026-12-23, by `/usr/bin/time`. On the extracted tile a run at 0.1 ns costs 1.2 to 1.5 times what it cost on the schematic, because the netlist adds 481 capacitors and the shorted dummies, which the schematic leaves out. The oscillation, line, drift and anchor benches start with the bias pre-charged (doc/benches.md), which brought one oscillation run on the schematic from 31 s to 18 s.
 
-On the extracted filled tile the jitter bench sizes its sources in a few CPU s and then runs the transient, which took 510.8 s at tt and 425.9 s at fast in the pinned CI run of commit a3abcea (slow stopped in the sizing), 309.5 s and 264.9 s at 0.2 ns in that of commit 5d13256, 478.4 s and 377.5 s in that of commit 066abbe, and 420.8 s and 345.7 s before fill (commit 61faa13). On the schematic, in its run of 2026-12-23, it took 325 s at tt, 390 s at slow and 269 s at fast.
+On the extracted filled tile the jitter bench sizes its sources in a few CPU s (16 s at slow) and then runs the transient, which took 442.7 s at tt, 557.4 s at slow and 441.5 s at fast in the pinned CI run of commit 6a3de3c on the re-centred tile, 510.8 s at tt and 425.9 s at fast in the pinned CI run of commit a3abcea (slow stopped in the sizing), 309.5 s and 264.9 s at 0.2 ns in that of commit 5d13256, 478.4 s and 377.5 s in that of commit 066abbe, and 420.8 s and 345.7 s before fill (commit 61faa13). On the schematic, in its run of 2026-12-23, it took 325 s at tt, 390 s at slow and 269 s at fast.
 
 A whole `signoff run` makes 40 oscillation runs (nine points, tt for the supply row and 30 Monte Carlo samples), nine runs of line, startup and stress, three of drift and jitter and one of the anchor, and then the planted faults: the anchor under duty_edges_swapped, 30 oscillation runs under tail_widened, nine under timing_cap_open_frequency, and a rebuild of the tile in six copies (with every cell in the three layout faults' copies). Each fault's copy runs on one core, so tail_widened, whose 30 samples follow one another, sets the length of the faults step. The tile's own checks cost 20.5 CPU s of DRC, 2.4 s of LVS and 2.6 s of extraction (one core, `signoff run --only` on a configuration of the tile alone, 2026-12-23), and drawing it costs about 17 CPU s and filling it 6.3 CPU s. Each layout fault's copy draws every cell and draws and fills the tile again (`make -B layout`, 45.6 CPU s user in one serial run on 2026-12-23), and each copy of timing_cap_open and tail_widened draws and fills the tile (`make -B build/gds/relaxation_clock.gds`, 23.1 CPU s).
 
-The whole of `.ci/run` on a fresh clone pinned to two cores (`taskset -c 0,1`, HOME empty, beside ../shared) took 32 min 12 s of wall time and 59.4 CPU minutes (3,501 s user, 65 s system, by `/usr/bin/time`) on commit a3abcea on 2026-12-24, with every transient bench but the jitter bench at 0.2 ns, while nothing but its CPU profile ran on the machine. It ended in SIGNOFF OPEN with exit 0, 2 min 48 s inside the plan's 35 minutes for the relaxation clock alone, so `aeglay:ci:pinned_time` left signoff/pending. The layout build took 41 s, the 518 tests 36 s, and the signoff step 30 min 37 s, of which DRC with density took 43 s, LVS and extraction 30 s each, the benches 1,289 s and the planted faults 545 s. doc/benches.md, Where the time goes, gives the CPU time of every bench and fault in that run. The run of commit 5d13256, with the jitter bench at 0.2 ns too, took 28 min 39 s and 52.3 CPU minutes.
+The whole of `.ci/run` on a fresh clone pinned to two cores (`taskset -c 0,1`, HOME empty, beside ../shared) took 40 min 51 s of wall time and 74.3 CPU minutes (4,384 s user, 76 s system, by `/usr/bin/time`) on commit 6a3de3c on 2026-12-24, on the re-centred tile with the jitter bench measuring all three corners, while a Monte Carlo run on two other cores shared the machine for its first 17 minutes. It ended in SIGNOFF PASS with exit 0, within CI's 60 minutes but 5 min 51 s over the plan's 35 minutes for the relaxation clock alone, so `aeglay:ci:pinned_time` stands in signoff/pending again. The layout build took 55 s, the 583 tests 51 s and the signoff step 38 min 40 s, of which DRC with density, LVS and extraction took 46 s each, the benches 1,673 s and the planted faults 644 s. doc/benches.md, Where the time goes, gives the CPU time of every item against the run before.
+
+The same pinned run on commit a3abcea took 32 min 12 s of wall time and 59.4 CPU minutes (3,501 s user, 65 s system, by `/usr/bin/time`) on commit a3abcea on 2026-12-24, with every transient bench but the jitter bench at 0.2 ns, while nothing but its CPU profile ran on the machine. It ended in SIGNOFF OPEN with exit 0, 2 min 48 s inside the plan's 35 minutes, while the frequency row still missed at slow and the jitter bench stopped at slow. The layout build took 41 s, the 518 tests 36 s, and the signoff step 30 min 37 s, of which DRC with density took 43 s, LVS and extraction 30 s each, the benches 1,289 s and the planted faults 545 s. The run of commit 5d13256, with the jitter bench at 0.2 ns too, took 28 min 39 s and 52.3 CPU minutes.
 
 Before the 0.2 ns step, the same pinned run took 53 min 8 s of wall time and 95.3 CPU minutes (5635 s user, 86 s system, by `/usr/bin/time`) on commit c6e463f on 2026-12-24, with the one-row tile, while nothing else ran on the machine. It ended in SIGNOFF OPEN with exit 0, within CI's 60 minutes but 3 min 8 s over the plan's ceiling of 50 minutes, and stood in signoff/pending as `aeglay:ci:pinned_time`. The layout build took 46 s, the 477 tests 36 s, and the signoff step 51 min 26 s, of which DRC with density, LVS and extraction took 47 s each, the benches 2003 s and the planted faults 1080 s. The jitter transient took 469.4 s at tt and 427.5 s at fast. The same run on commit 55daad2, while this session's tests and extractions ran on the other six cores for its first minutes, took 50 min 40 s and 90.8 CPU minutes, with 1941 s of benches and 984 s of faults, and gave the same figures. Against the 2 x 2 tile the benches took 86 to 148 s more and the faults 129 to 225 s more, although the extracted netlist holds fewer capacitors (481 against 510) and the jitter transients took no longer. That run was not profiled.
 
