@@ -83,7 +83,11 @@ def summary(path, nets, ground=GROUND):
     Net names compare without case, because Magic writes some nets in lower case. The result is keyed
     by the names as given.
     """
-    table = capacitors(path)
+    return sums_of(capacitors(path), path, nets, ground)
+
+
+def sums_of(table, path, nets, ground=GROUND):
+    """summary() of a netlist's capacitors already read, path naming it in errors."""
     if not table:
         raise CapacitanceError(f"{path} holds no capacitor")
     keys = {net.lower(): net for net in nets}
@@ -115,7 +119,8 @@ def core_wiring(path, ground=GROUND):
     A schematic holds no capacitor but still names every one of the ten nets, so an empty or cut
     netlist fails rather than passing for one.
     """
-    if not capacitors(path):
+    table = capacitors(path)
+    if not table:
         words = {word.lower() for _, line in statements(path) if not line.lstrip().startswith("*")
                  for word in line.split()}
         missing = [net for net in CORE_NETS if net.lower() not in words]
@@ -123,7 +128,7 @@ def core_wiring(path, ground=GROUND):
             raise CapacitanceError(f"{path} holds no capacitor and does not name {', '.join(missing)}, "
                                    "so it is neither an extraction nor the schematic")
         return None
-    sums = summary(path, CORE_NETS, ground)
+    sums = sums_of(table, path, CORE_NETS, ground)
     return {net: NetWiring(sums[net]["ground"], sums[net][OTHER_SIDE[net]], sums[net]["total"]) for net in CORE_NETS}
 
 

@@ -134,14 +134,11 @@ def bus_tracks(row, columns):
     tracks = {}
     for side, first, direction in (("above", row.frame.top + space, 1),
                                    ("below", row.frame.bottom - space - track, -1)):
-        chosen, _ = pcell.tracks(sides[side], space)
+        # Take the cell's own order where it gives one (validate() holds it to these nets)
         order = (size.bus_order or {}).get(side)
-        if order is not None:
-            # Take the given order, which keeps the buses of the two sides of a pair apart
-            listed = [net for net in order if net is not None]
-            if sorted(listed) != sorted(sides[side]):
-                raise kit.KitError(f"{size.cell}: the bus order {', '.join(listed)} is not the nets "
-                                   f"{', '.join(sorted(sides[side]))} of the buses {side} the row")
+        if order is None:
+            chosen, _ = pcell.tracks(sides[side], space)
+        else:
             chosen = {net: index for index, net in enumerate(order) if net is not None}
         tracks[side] = {}
         for net, (start, stop) in sides[side].items():
