@@ -14,9 +14,11 @@ MATCHED := npn_pair cascode_pair follower_clamps reference_npn bias_npn tail_mir
 	load_strings reference_resistor timing_cap
 CELLS := $(MATCHED) tail_sources cascode_resistor router_demo relaxation_clock
 NETLISTS := $(CELLS) relaxation_core
-SOURCES := $(wildcard aeglay/*.py aeglay/*/*.py scripts/*.py)
+# The extraction package reads layouts and draws none
+SOURCES := $(filter-out aeglay/extract/%,$(wildcard aeglay/*.py aeglay/*/*.py scripts/*.py))
 
-.PHONY: all layout netlist check-matching check-fill check-plane signoff test venv clean core fixtures mc plots pictures route-cases
+.PHONY: all layout netlist check-matching check-fill check-plane check-kpex kpex-compare kpex-venv signoff test venv \
+	clean core fixtures mc plots pictures route-cases
 
 all: signoff
 
@@ -25,6 +27,18 @@ venv: $(VENV)/installed
 $(VENV)/installed: pyproject.toml
 	$(PYTHON_BASE) -m venv $(VENV)
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -e '.[test,plot]'
+	touch $@
+
+# klayout-pex installs on Python 3.12 only, so it gets an environment of its own
+KPEX_PYTHON ?= $(firstword $(wildcard /usr/bin/python3.12 /usr/local/bin/python3.12 /root/.pyenv/versions/3.12*/bin/python3.12))
+KPEX_VENV := build/kpex-venv
+kpex-venv: $(KPEX_VENV)/installed
+$(KPEX_VENV)/installed: requirements-kpex.txt
+	@test -n "$(KPEX_PYTHON)" || { echo "make: klayout-pex needs Python 3.12 and none was found; set KPEX_PYTHON" >&2; exit 1; }
+	@$(KPEX_PYTHON) -c 'import sys; sys.exit(sys.version_info[:2] != (3, 12))' || \
+		{ echo "make: $(KPEX_PYTHON) is not Python 3.12, which klayout-pex 0.6.12 needs" >&2; exit 1; }
+	$(KPEX_PYTHON) -m venv $(KPEX_VENV)
+	$(KPEX_VENV)/bin/python -m pip install --quiet --disable-pip-version-check -r requirements-kpex.txt
 	touch $@
 
 # Layouts and schematics
@@ -61,6 +75,21 @@ check-fill: build/gds/relaxation_clock.gds $(VENV)/installed
 # Only VSS on Metal4 under C_T, as one plane
 check-plane: build/gds/relaxation_clock.gds $(VENV)/installed
 	$(PYTHON) -m aeglay.checks.plane build/gds/relaxation_clock.gds
+
+# klayout-pex's extraction of the filled tile, with the floating fill taken out
+build/kpex/relaxation_clock/relaxation_clock.spice: build/gds/relaxation_clock.gds $(KPEX_VENV)/installed $(VENV)/installed
+	$(PYTHON) -m aeglay.extract.klayout_pex build/gds/relaxation_clock.gds --out build/kpex/relaxation_clock
+
+# Oscillation bench on klayout-pex's netlist at tt, 27 C, held to the frequency row
+check-kpex: build/kpex/relaxation_clock/relaxation_clock.spice
+	$(PYTHON) -m aeglay.extract.resimulate $< --corners tt --out build/kpex/oscillation --judge
+
+# Both extractions side by side at the three corners, after a signoff run (doc/extraction.md)
+kpex-compare: build/kpex/relaxation_clock/relaxation_clock.spice
+	$(PYTHON) -m aeglay.extract.structures --out build/kpex/structures --table build/kpex/structures.csv
+	$(PYTHON) -m aeglay.extract.resimulate $< --corners tt,slow,fast --jobs 3 --out build/kpex/oscillation
+	$(PYTHON) -m aeglay.extract.compare --signoff build/signoff/relaxation_clock --kpex build/kpex/relaxation_clock \
+		--runs build/kpex/oscillation
 
 # Sign-off of everything built
 signoff: layout netlist check-matching check-fill check-plane
@@ -133,7 +162,7 @@ route-cases: $(VENV)/installed
 	TMPDIR=$(abspath build/tmp/pictures) $(KLAYOUT) -zz -r scripts/layout_picture.py \
 		-rd gds=build/route_cases/route_case_118.gds -rd png=doc/router_case_118.png -rd size=900
 
-test: layout $(VENV)/installed
+test: layout $(VENV)/installed $(KPEX_VENV)/installed
 	$(PYTHON) -m pytest -v -s
 
 clean:

@@ -49,6 +49,18 @@ def spiceinit(kit=KIT):
     return kit_root(kit) / "libs.tech" / "ngspice" / ".spiceinit"
 
 
+def corner_lines(point_corner, temp):
+    """The model, temperature and supply lines of a deck at one corner of the specification."""
+    return [
+        f".lib cornerMOShv.lib mos_{point_corner.process}",
+        f".lib cornerHBT.lib hbt_{point_corner.hbt}",
+        f".lib cornerRES.lib res_{point_corner.res}",
+        f".lib cornerCAP.lib cap_{point_corner.cap}",
+        f".temp {temp:g}",
+        f".param vdd={point_corner.vdd:g}",
+    ]
+
+
 # Layers and rules
 
 @lru_cache(maxsize=None)

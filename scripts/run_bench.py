@@ -29,14 +29,7 @@ class BenchError(RuntimeError):
 
 def header(point_corner, temp, parameters, netlist):
     """Return the lines that a run adds after the deck's title: models, temperature, parameters, DUT."""
-    lines = [
-        f".lib cornerMOShv.lib mos_{point_corner.process}",
-        f".lib cornerHBT.lib hbt_{point_corner.hbt}",
-        f".lib cornerRES.lib res_{point_corner.res}",
-        f".lib cornerCAP.lib cap_{point_corner.cap}",
-        f".temp {temp:g}",
-        f".param vdd={point_corner.vdd:g}",
-    ]
+    lines = kit.corner_lines(point_corner, temp)
     lines += [f".param {name}={value}" for name, value in parameters.items()]
     if netlist:
         lines.append(f".include {netlist.name}")

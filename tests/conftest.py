@@ -18,7 +18,8 @@ def progress(message):
     print(f"  .. {message}", flush=True)
 
 
-SOURCES = sorted((ROOT / "aeglay").rglob("*.py")) + [ROOT / "scripts" / "build_layout.py"]
+SOURCES = sorted(path for path in (ROOT / "aeglay").rglob("*.py") if "extract" not in path.parts) + [
+    ROOT / "scripts" / "build_layout.py"]
 # Cells that make fills after drawing them
 FILLED = ("relaxation_clock",)
 

@@ -24,7 +24,7 @@ make         # build every layout and netlist, then signoff run signoff/relaxati
 make test    # run the tests
 ```
 
-Both create a Python environment in `build/venv` with the dependencies pinned in `pyproject.toml`. The sign-off checks every cell and the tile and simulates every bench of the relaxation clock on the extracted tile at nine points and 30 Monte Carlo samples, and the planted faults. The whole of `.ci/run` pinned to 2 cores took 40 min 51 s and 74.3 CPU minutes (commit 6a3de3c, 2026-12-24), and the sign-off step of it 38 min 40 s, so `make` takes about as long on 2 cores (doc/benches.md, Where the time goes). The machine must also provide KLayout, ngspice, Magic, Netgen, the ihp-sg13g2 kit under `PDK_ROOT` (default `/opt/pdk`) and `signoff`. `.ci/run` checks that each of them is present, then runs the same steps as CI.
+Both create a Python environment in `build/venv` with the dependencies pinned in `pyproject.toml`. The sign-off checks every cell and the tile and simulates every bench of the relaxation clock on the extracted tile at nine points and 30 Monte Carlo samples, and the planted faults. The whole of `.ci/run` pinned to 2 cores took 40 min 51 s and 74.3 CPU minutes (commit 6a3de3c, 2026-12-24), and the sign-off step of it 38 min 40 s, so `make` takes about as long on 2 cores (doc/benches.md, Where the time goes). The machine must also provide KLayout, ngspice, Magic, Netgen, the ihp-sg13g2 kit under `PDK_ROOT` (default `/opt/pdk`), `signoff` and Python 3.12. `make test` and CI make a second environment, `build/kpex-venv`, on Python 3.12 for klayout-pex, the project's second extraction (doc/extraction.md), and stop with a message when no Python 3.12 is found (`KPEX_PYTHON=` names one). `.ci/run` checks that each of them is present, then runs the same steps as CI.
 
 ## Sign-off
 
@@ -52,6 +52,8 @@ The project needs the `signoff` command, which is its sign-off. It runs the kit'
 | `make pictures` | draws the pictures of the primitive cells in doc/primitives.md and of the tile in doc/relaxation_clock.md from their GDS |
 | `build/venv/bin/python scripts/step_study.py` | runs the decks of the last `signoff run` again at other maximum steps and prints each figure's change (doc/benches.md, Maximum step) |
 | `build/venv/bin/python scripts/cpu_profile.py` | records the CPU time of every process of a command such as `.ci/run`, and tabulates it by bench and fault (doc/benches.md, Where the time goes) |
+| `make check-kpex` | extracts the filled tile with klayout-pex and runs the oscillation bench on it at tt, 27 C, failing outside the frequency row; CI runs it (doc/extraction.md) |
+| `make kpex-compare` | after a `signoff run`, holds klayout-pex to the hand figures of the plate, line and resistor structures and puts its net capacitances and frequencies at tt, slow and fast beside signoff's (doc/extraction.md) |
 | `make plots` | draws the datasheet plots doc/frequency_temperature.png and doc/duty_samples.png from the last `signoff run` |
 
 ## Layout of the repository
@@ -71,6 +73,7 @@ The project needs the `signoff` command, which is its sign-off. It runs the kit'
 | `aeglay/checks/routing.py` | opens and shorts of a routed cell against its nets |
 | `aeglay/checks/parts.py` | holds `signoff/pending` to the parts table `tests/cases/parts.csv` |
 | `benches/` | ngspice decks: the block's benches, the core bench and the device decks behind the analysis |
+| `aeglay/extract/` | the klayout-pex driver, the reduction of floating nets, the plate, line and resistor structures with their hand figures, and the re-simulation on klayout-pex's netlist |
 | `aeglay/measure.py` | waveform measurements, run as each bench's post script |
 | `aeglay/noise.py` | the jitter bench: noise sources sized from .noise, and the transient that measures the jitter |
 | `scripts/` | layout, netlist and bench run scripts, the Monte Carlo report and the datasheet plots, which the Makefile calls, and the studies of the plane, the transient step and the CPU time of a run |

@@ -194,7 +194,7 @@ The fill step prints the density that each layer reaches, counted as the kit's d
 
 Fill reaches every minimum, so no VDD or VSS mesh is drawn on Metal4 or TopMetal2 beyond the VSS plane under C_T. TopMetal2 keeps the least margin, 0.9 %, and Activ, which has no second pass, 1.1 %. The fill step takes about 6 CPU s.
 
-Signoff's extraction still sees the fill as shields. On the filled tile of commit 55daad2 it gives E1 and E2 10.5 and 10.7 fF less to VSS than on the drawn tile (99.1 and 103.7 fF against 109.6 and 114.4 fF, `signoff extract` of both, 2026-12-24), and the other timing nets move by less than 0.4 fF. On the tile before this one (commit 066abbe), taking the fill of one layer out of the filled GDS showed where it comes from: without the Metal1, Metal2 or Metal3 fill each net regained about 4 fF, and without the fill of Activ to Metal3 inside the tail mirror's frame all of it. That is the fill within Magic's side halo of 8 um (ihp-sg13g2-extract.tech) of the tails' drain buses of E1 and E2. What the floating fill really couples to E1 and E2 is not known until klayout-pex, which sees fill, measures it, so this stands in signoff/pending as `aeglay:tile:fill_coupling`.
+Signoff's extraction still sees the fill as shields. On the filled tile of commit 55daad2 it gives E1 and E2 10.5 and 10.7 fF less to VSS than on the drawn tile (99.1 and 103.7 fF against 109.6 and 114.4 fF, `signoff extract` of both, 2026-12-24), and the other timing nets move by less than 0.4 fF. On the tile before this one (commit 066abbe), taking the fill of one layer out of the filled GDS showed where it comes from: without the Metal1, Metal2 or Metal3 fill each net regained about 4 fF, and without the fill of Activ to Metal3 inside the tail mirror's frame all of it. That is the fill within Magic's side halo of 8 um (ihp-sg13g2-extract.tech) of the tails' drain buses of E1 and E2. klayout-pex, which sees the fill, gives E1 and E2 0.3 and 0.8 fF more with the fill than without, and 0.13 % lower frequency at tt, 27 C (doc/extraction.md, Fill). signoff's extraction cannot be made to see it, so this stands in signoff/pending as `aeglay:tile:fill_coupling`, with `make check-kpex` as the check that sees the fill.
 
 ## Results
 
