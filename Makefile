@@ -84,12 +84,16 @@ build/kpex/relaxation_clock/relaxation_clock.spice: build/gds/relaxation_clock.g
 check-kpex: build/kpex/relaxation_clock/relaxation_clock.spice
 	$(PYTHON) -m aeglay.extract.resimulate $< --corners tt --out build/kpex/oscillation --judge
 
-# Both extractions side by side at the three corners, after a signoff run (doc/extraction.md)
+# Both extractions side by side at the three corners, and klayout-pex before and after fill, after a
+# signoff run (doc/extraction.md)
 kpex-compare: build/kpex/relaxation_clock/relaxation_clock.spice
 	$(PYTHON) -m aeglay.extract.structures --out build/kpex/structures --table build/kpex/structures.csv
 	$(PYTHON) -m aeglay.extract.resimulate $< --corners tt,slow,fast --jobs 3 --out build/kpex/oscillation
+	$(PYTHON) -m aeglay.extract.klayout_pex build/drawn/relaxation_clock.gds --out build/kpex/drawn
+	$(PYTHON) -m aeglay.extract.resimulate build/kpex/drawn/relaxation_clock.spice --corners tt \
+		--out build/kpex/drawn_oscillation
 	$(PYTHON) -m aeglay.extract.compare --signoff build/signoff/relaxation_clock --kpex build/kpex/relaxation_clock \
-		--runs build/kpex/oscillation
+		--runs build/kpex/oscillation --drawn build/kpex/drawn --drawn-runs build/kpex/drawn_oscillation
 
 # Sign-off of everything built
 signoff: layout netlist check-matching check-fill check-plane

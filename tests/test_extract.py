@@ -182,8 +182,9 @@ def test_block_netlist_garbled_fails(tmp_path):
     text = (CASES / "kpex_block.spice").read_text()
     for broken, message in ((text.replace("Cext_5 NG P 0.5f", "Cext_5 NG P"), "cannot read"),
                             (text.replace("Cext_5 NG P 0.5f", "L1 NG P 1n"), "not a capacitor"),
-                            (text.replace("Cext_5 NG P 0.5f", "Cext_5 NG P half"), "not a number"),
-                            (text.replace(".ENDS relaxation_clock", ""), "no .ENDS")):
+                            (text.replace("Cext_5 NG P 0.5f", "Cext_5 NG P half"), "not a capacitance"),
+                            (text.replace(".ENDS relaxation_clock", ""), "no .ENDS"),
+                            (text.replace(".SUBCKT relaxation_clock", ".SUBCKT other"), "0 subcircuits")):
         path = tmp_path / "broken.spice"
         path.write_text(broken)
         with pytest.raises(kpex.ExtractionError, match=message):
@@ -332,3 +333,22 @@ def test_signoff_figures(tmp_path):
 @pytest.mark.parametrize("value,reference,expected", [(10.1, 10.0, 1.0), (10.0, 10.1, -0.990099)])
 def test_difference_sign(value, reference, expected):
     assert compare.difference_pct(value, reference) == pytest.approx(expected, rel=1e-5)
+
+
+def test_net_table_against_magic(tmp_path):
+    progress("kpex_block.spice beside a small Magic netlist")
+    magic = tmp_path / "magic.spice"
+    magic.write_text("* Magic\nC1 E1 VSS 10f\nC2 E2 VSS 12.5f\nC3 B1 VSS 1f\nC4 B2 VSS 2f\n")
+    block = tmp_path / "block.spice"
+    block.write_text(kpex.block_netlist(CASES / "kpex_block.spice", "relaxation_clock") + "C90 B1 VSS 0.5f\nC91 B2 VSS 3f\n")
+    table = tmp_path / "table.csv"
+    table.write_text((CASES / "kpex_table.csv").read_text() + "C9;B2;VSS;3;\n")
+    rows = {row["net"]: row for row in compare.net_table(magic, table, block)}
+    # E1 sees 24.2 fF to E2 and 2 fF in series with 2 fF to VSS once the floating net goes
+    assert rows["E1"]["kpex_reduced"] == pytest.approx(25.2)
+    assert rows["E1"]["kpex"] == pytest.approx(25.7)
+    assert rows["E1"]["difference_pct"] == pytest.approx(152.0)
+    assert rows["B2"]["difference_pct"] == pytest.approx(50.0)
+    magic.write_text("* Magic\nC1 E1 VSS 10f\nC2 E2 VSS 12.5f\nC3 B1 VSS 1f\n")
+    with pytest.raises(compare.ComparisonError, match="B2"):
+        compare.net_table(magic, table, block)

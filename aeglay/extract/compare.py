@@ -5,6 +5,7 @@ import sys
 from pathlib import Path
 
 from aeglay import wiring
+from aeglay.analysis import relaxation
 from aeglay.extract import klayout_pex as kpex, resimulate
 
 NETS = kpex.COMPARED_NETS
@@ -40,10 +41,27 @@ def frequency_table(values, runs, corners, temp=TEMP):
     rows = []
     for name in corners:
         folder = Path(runs) / f"{name}_{temp:g}"
-        point_corner = resimulate.relaxation.corner(name)
+        point_corner = relaxation.corner(name)
         ours = resimulate.measured(folder, point_corner)
         rows.append({"corner": name, "magic": magic[name], "kpex": ours["freq_mhz"],
                      "difference_pct": difference_pct(ours["freq_mhz"], magic[name])})
+    return rows
+
+
+def fill_table(filled_netlist, drawn_netlist, filled_runs, drawn_runs, nets=NETS, temp=TEMP):
+    """Each net's total and the frequency at tt on klayout-pex's netlists of the drawn and the filled tile."""
+    try:
+        filled = wiring.summary(filled_netlist, nets)
+        drawn = wiring.summary(drawn_netlist, nets)
+    except wiring.CapacitanceError as error:
+        raise ComparisonError(str(error)) from error
+    rows = [{"item": net, "unit": "fF", "drawn": drawn[net]["total"] * 1e15, "filled": filled[net]["total"] * 1e15}
+            for net in nets]
+    point_corner = relaxation.corner("tt")
+    frequencies = [resimulate.measured(Path(folder) / f"tt_{temp:g}", point_corner)["freq_mhz"]
+                   for folder in (drawn_runs, filled_runs)]
+    rows.append({"item": f"frequency at tt, {temp:g} C", "unit": "MHz", "drawn": frequencies[0],
+                 "filled": frequencies[1]})
     return rows
 
 
@@ -53,9 +71,11 @@ def main(argv=None):
     parser.add_argument("--kpex", type=Path, default=Path("build/kpex/relaxation_clock"))
     parser.add_argument("--runs", type=Path, default=Path("build/kpex/oscillation"))
     parser.add_argument("--corners", default="tt,slow,fast")
+    parser.add_argument("--drawn", type=Path, help="klayout-pex's folder of the drawn tile, before fill")
+    parser.add_argument("--drawn-runs", type=Path, help="the oscillation runs on the drawn tile's netlist")
     arguments = parser.parse_args(argv)
 
-    print("| net | Magic (fF) | klayout-pex, fill as drawn (fF) | klayout-pex, fill taken out (fF) | difference |")
+    print("| net | Magic (fF) | klayout-pex, as extracted (fF) | klayout-pex, fill reduced (fF) | difference |")
     print("|---|---|---|---|---|")
     for row in net_table(arguments.signoff / "netlists" / "relaxation_clock.spice",
                          arguments.kpex / "relaxation_clock.csv", arguments.kpex / "relaxation_clock.spice"):
@@ -67,6 +87,16 @@ def main(argv=None):
     corners = [name.strip() for name in arguments.corners.split(",") if name.strip()]
     for row in frequency_table(arguments.signoff / "spec" / "values.csv", arguments.runs, corners):
         print(f"| {row['corner']} | {row['magic']:.3f} | {row['kpex']:.3f} | {row['difference_pct']:+.2f} % |")
+    if arguments.drawn:
+        if not arguments.drawn_runs:
+            raise ComparisonError("--drawn needs --drawn-runs")
+        print()
+        print("| klayout-pex, fill reduced | drawn tile | filled tile | change |")
+        print("|---|---|---|---|")
+        for row in fill_table(arguments.kpex / "relaxation_clock.spice", arguments.drawn / "relaxation_clock.spice",
+                              arguments.runs, arguments.drawn_runs):
+            print(f"| {row['item']} | {row['drawn']:.3f} {row['unit']} | {row['filled']:.3f} {row['unit']} | "
+                  f"{row['filled'] - row['drawn']:+.3f} {row['unit']} |")
     return 0
 
 

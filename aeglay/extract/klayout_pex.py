@@ -10,6 +10,7 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
+from aeglay import wiring
 from aeglay.extract import reduce
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -152,25 +153,6 @@ def capacitance_between(elements, first, second):
 
 # Netlist for the benches
 
-def statements(text):
-    """Lines of a SPICE text with continuation lines joined."""
-    lines = []
-    for line in text.splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:].strip()
-        else:
-            lines.append(line)
-    return lines
-
-
-def farads(text, where):
-    """A capacitance such as 1.88068f in farads."""
-    scale = {"f": 1e-15, "a": 1e-18, "p": 1e-12}
-    if text and text[-1].lower() in scale:
-        return number(text[:-1], where) * scale[text[-1].lower()]
-    return number(text, where)
-
-
 def node_name(raw, ground="VSS"):
     """A name that ngspice reads for one of klayout-pex's nets.
 
@@ -198,9 +180,10 @@ def block_netlist(path, cell, ports=BLOCK_PORTS, nets=BENCH_NETS, reduce_floatin
     exactly (aeglay.extract.reduce), because some 3,000 floating fill nets slow the transient many times.
     """
     path = Path(path)
-    if not path.is_file():
-        raise ExtractionError(f"there is no netlist {path}")
-    lines = statements(path.read_text(errors="replace"))
+    try:
+        lines = [line for _, line in wiring.statements(path)]
+    except wiring.CapacitanceError as error:
+        raise ExtractionError(str(error)) from error
     starts = [index for index, line in enumerate(lines) if line.split()[:2] and line.split()[0].upper() == ".SUBCKT"
               and line.split()[1] == cell]
     if len(starts) != 1:
@@ -235,7 +218,11 @@ def block_netlist(path, cell, ports=BLOCK_PORTS, nets=BENCH_NETS, reduce_floatin
         if kind == "C":
             if len(words) != 4:
                 raise ExtractionError(f"{path}: cannot read '{line}'")
-            capacitors.append((node_name(words[1]), node_name(words[2]), farads(words[3], f"{path}: '{line}'")))
+            try:
+                farads = wiring.value(words[3], f"{path}: '{line}'")
+            except wiring.CapacitanceError as error:
+                raise ExtractionError(str(error)) from error
+            capacitors.append((node_name(words[1]), node_name(words[2]), farads))
         elif kind == "X":
             nodes = [word for word in words[1:] if "=" not in word]
             parameters = [word for word in words[1:] if "=" in word]
@@ -243,19 +230,19 @@ def block_netlist(path, cell, ports=BLOCK_PORTS, nets=BENCH_NETS, reduce_floatin
                 raise ExtractionError(f"{path}: cannot read '{line}'")
             model = nodes.pop()
             name = "X" + re.sub(r"\W", "", words[0][1:])
-            devices.append([name] + [node_name(node) for node in nodes] + [model] + parameters)
+            devices.append((name, [node_name(node) for node in nodes], model, parameters))
         else:
             raise ExtractionError(f"{path}: the element '{words[0]}' is not a capacitor or a device")
 
     # Take out the nets that only capacitors touch (fill and other floating metal)
-    kept = set(mapped) | {node for device in devices for node in device[1:] if "=" not in node}
+    kept = set(mapped) | {node for _, nodes, _, _ in devices for node in nodes}
     floating = 0
     if reduce_floating:
         try:
             capacitors, floating = reduce.eliminate(capacitors, kept)
         except reduce.ReductionError as error:
             raise ExtractionError(f"{path}: {error}") from error
-    body = [" ".join(device) for device in devices]
+    body = [" ".join([name] + nodes + [model] + parameters) for name, nodes, model, parameters in devices]
     body += [f"C{number} {first} {second} {value:.6g}" for number, (first, second, value)
              in enumerate(capacitors, start=1)]
 

@@ -82,7 +82,17 @@ At the ends of the frequency row, klayout-pex's netlist runs at 11.987 MHz (fast
 
 ### Fill
 
-klayout-pex extracted the drawn tile too, before fill, with the same driver. The fill adds 0.3 fF to E1, 0.8 fF to E2, 0.7 fF to B1 and 0.7 fF to B2 (fill reduced, as the bench sees it), and lowers the frequency at tt, 27 C from 9.756 to 9.743 MHz, by 0.13 %. Magic's extraction instead takes about 11 fF off E1 and E2 once the fill is in (doc/relaxation_clock.md, Fill), because it counts the fill as a shield without capacitance. signoff's figures therefore carry that error, about 0.4 % of C_T, on the fast side. This stays open in signoff/pending as `aeglay:tile:fill_coupling`, a limit of signoff's extraction, with `make check-kpex` in CI as the check that sees the fill.
+`make kpex-compare` also extracts the drawn tile, before fill, with the same driver, and runs the bench on it at tt, 27 C. The table gives klayout-pex's figures with the fill reduced, as the bench sees them (commit @COMMIT@, 2026-12-24).
+
+| klayout-pex | drawn tile | filled tile | change |
+|---|---|---|---|
+| E1 | 135.971 fF | 136.261 fF | +0.289 fF |
+| E2 | 135.348 fF | 136.146 fF | +0.798 fF |
+| B1 | 15.998 fF | 16.744 fF | +0.746 fF |
+| B2 | 20.561 fF | 21.231 fF | +0.670 fF |
+| frequency at tt, 27 C | 9.755 MHz | 9.743 MHz | -0.013 MHz |
+
+The fill that stands 2 um or more from the timing nets (doc/relaxation_clock.md, Fill) adds less than 1 fF to each of them and lowers the frequency by 0.13 %. Magic's extraction instead takes about 11 fF off E1 and E2 once the fill is in, because it counts the fill as a shield without capacitance (doc/relaxation_clock.md, Fill). signoff's figures therefore carry that error, about 0.4 % of C_T, towards a higher frequency. This stays open in signoff/pending as `aeglay:tile:fill_coupling`, a limit of signoff's extraction, with `make check-kpex` in CI as the check that sees the fill.
 
 ## In CI
 
