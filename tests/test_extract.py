@@ -1,6 +1,7 @@
 # klayout-pex driver, test structures and reduction
 import os
 import subprocess
+import sys
 
 import pytest
 
@@ -126,6 +127,16 @@ def test_factor_of_two_is_caught(extracted):
 
 
 # Driver
+
+@pytest.mark.parametrize("python,message", [("", "none was found"), (sys.executable, "is not Python 3.12")])
+def test_make_needs_python_312(python, message):
+    progress(f"make kpex-venv with KPEX_PYTHON='{python}'")
+    # Both checks stop the recipe before the environment is touched
+    result = subprocess.run(["make", "-B", "--no-print-directory", f"KPEX_PYTHON={python}", "build/kpex-venv/installed"],
+                            cwd=ROOT, capture_output=True, text=True, timeout=60)
+    assert result.returncode != 0
+    assert message in result.stderr
+
 
 def test_driver_fails_on_a_missing_layout(tmp_path):
     progress("no GDS")

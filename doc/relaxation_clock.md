@@ -144,6 +144,8 @@ signoff extracts the filled tile with Magic (parasitics "c") and gives `relaxati
 | T1 | 2.0 fF | 0.8 fF | 4.8 fF | 4.8 fF |
 | T2 | 2.9 fF | 0.8 fF | 7.4 fF | 7.4 fF |
 
+klayout-pex extracts the same filled tile as the project's second view (doc/extraction.md). It gives E1 and E2 6 to 7 % less in total than Magic, most of it in their coupling to each other (24.4 against 38.7 fF), and the bench runs 0.7 to 0.8 % faster on its netlist at 27 C.
+
 The couplings between the two sides fell from 16.5 to 2.8 fF (C1 and C2), from 8.8 to 2.9 fF (B1 and B2) and from 8.7 to 0.9 fF (L1 and L2). Each collector now couples about 8.6 fF to its own clamp node in `cascode_pair`, which swings the same way at a switch. E1 and E2 differ to VSS by 3.3 %, C1 and C2 by 3.9 % and L1 and L2 by 6.7 %. B1 and B2 differ by 22.3 % and T1 and T2 by 38.0 %, over the plan's 10 % (Departures from the plan, above). The fill takes about 11 fF off E1 and E2 in the extraction and moves the other nets by less than 0.4 fF (Fill, below). The study below was worked out on the 2 x 2 tile before fill (commit 61faa13), and doc/analysis.md (Frequency window) repeats it on the one-row tile.
 
 The extracted tile runs 10 % slower than the schematic, 8.729 against 9.699 MHz at tt, 27 C. To find which wiring does it, the extracted netlist was simulated at tt, 27 C with the capacitors of some nets taken out (ngspice, 3 us from the oscillation bench's start, frequency over the rising edges after 1.1 us).
