@@ -22,6 +22,7 @@ STEPS = (
     ("check-fill", re.compile(r"aeglay\.checks\.fill")),
     ("check-plane", re.compile(r"aeglay\.checks\.plane")),
     ("layouts and netlists", re.compile(r"build_layout\.py|build_netlist\.py|layout/fill\.py")),
+    ("klayout-pex", re.compile(r"aeglay\.extract\.")),
 )
 FAULT = re.compile(r"/faults/([A-Za-z0-9_]+)/")
 BENCH = re.compile(r"/spec/([A-Za-z0-9_]+)/")

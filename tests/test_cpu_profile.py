@@ -54,6 +54,19 @@ def test_items_by_path_copy_and_parent(run_folder):
     assert runs == {"bench oscillation": 1, "fault tail_widened": 1}
 
 
+def test_klayout_pex_step(run_folder):
+    progress("extraction and re-simulation of make check-kpex")
+    profile = {"cpu_s": 32.0, "root": 1, "processes": [
+        process(1, 0, 1.0, "bash .ci/run"),
+        process(2, 1, 1.0, "build/venv/bin/python -m aeglay.extract.klayout_pex build/gds/relaxation_clock.gds"),
+        process(3, 2, 25.0, "build/kpex-venv/bin/python build/kpex-venv/bin/kpex extract --pdk ihp_sg13g2"),
+        process(4, 1, 0.5, "build/venv/bin/python -m aeglay.extract.resimulate --corners tt --judge"),
+        process(5, 4, 4.5, "ngspice -b run.sp", folder="/work/main/build/kpex/oscillation/tt_27", name="ngspice"),
+    ]}
+    items, _ = cpu_profile.attribute(profile, run_folder)
+    assert items == {"other": 1.0, "klayout-pex": 31.0}
+
+
 def test_root_reaps_what_no_sample_saw(run_folder):
     profile = ci_profile(60.0)
     profile["processes"][0]["children_cpu"] = 59.0
