@@ -84,11 +84,13 @@ build/kpex/relaxation_clock/relaxation_clock.spice: build/gds/relaxation_clock.g
 check-kpex: build/kpex/relaxation_clock/relaxation_clock.spice
 	$(PYTHON) -m aeglay.extract.resimulate $< --corners tt --out build/kpex/oscillation --judge
 
-# Both extractions side by side at the three corners, and klayout-pex before and after fill, after a
-# signoff run (doc/extraction.md)
+# Both extractions side by side at the three corners, klayout-pex at the ends of the frequency row and
+# before and after fill, after a signoff run (doc/extraction.md)
 kpex-compare: build/kpex/relaxation_clock/relaxation_clock.spice
 	$(PYTHON) -m aeglay.extract.structures --out build/kpex/structures --table build/kpex/structures.csv
 	$(PYTHON) -m aeglay.extract.resimulate $< --corners tt,slow,fast --jobs 3 --out build/kpex/oscillation
+	$(PYTHON) -m aeglay.extract.resimulate $< --corners fast --temp -40 --out build/kpex/ends
+	$(PYTHON) -m aeglay.extract.resimulate $< --corners slow --temp 85 --out build/kpex/ends
 	$(PYTHON) -m aeglay.extract.klayout_pex build/drawn/relaxation_clock.gds --out build/kpex/drawn
 	$(PYTHON) -m aeglay.extract.resimulate build/kpex/drawn/relaxation_clock.spice --corners tt \
 		--out build/kpex/drawn_oscillation
