@@ -43,7 +43,7 @@ The hand figures come from the nominal entries of the kit's Magic extraction rul
 | Metal1 edge onto Metal2 (sideoverlap) | 31.073 aF/um |
 | sheet resistance of Metal1 and Metal2 | 110 and 88 mohm/sq |
 
-Each figure must lie within 10 % of its hand figure, which catches a factor of 2 and a swapped plate. The table comes from `make kpex-compare` on commit @COMMIT@ (2026-12-24).
+Each figure must lie within 10 % of its hand figure, which catches a factor of 2 and a swapped plate. The table comes from `make kpex-compare` on commit 3bd5a7d (2026-12-24).
 
 | structure | hand figure | klayout-pex | ratio |
 |---|---|---|---|
@@ -61,7 +61,7 @@ The plates agree to the last digit, so klayout-pex's technology carries the same
 
 ## On the tile
 
-The figures below come from `make kpex-compare` beside the `signoff run` of the same tree, commit @COMMIT@ (2026-12-24). The total of a net sums every capacitor on it. klayout-pex's column "as extracted" counts the capacitors to the floating fill at their own value, and "fill reduced" gives what the bench sees once the fill is eliminated.
+The figures below come from `make kpex-compare` on commit 3bd5a7d, beside the `signoff run` of `.ci/run` on a clean clone of commit 7fa6582 in the same tree (2026-12-24). The two commits draw the same layouts. The total of a net sums every capacitor on it. klayout-pex's column "as extracted" counts the capacitors to the floating fill at their own value, and "fill reduced" gives what the bench sees once the fill is eliminated.
 
 | net | Magic | klayout-pex, as extracted | klayout-pex, fill reduced | difference |
 |---|---|---|---|---|
@@ -76,13 +76,13 @@ The figures below come from `make kpex-compare` beside the `signoff run` of the 
 | slow | 8.073 MHz | 8.129 MHz | +0.69 % |
 | fast | 11.810 MHz | 11.905 MHz | +0.81 % |
 
-The frequencies differ by less than 1 %. Most of the difference in E1 and E2 lies in their coupling to each other, 24.4 fF in klayout-pex against 38.7 fF in Magic, which adds straight to C_T. To VSS klayout-pex gives E1 and E2 5.3 and 3.8 fF more than Magic. B1 and B2 are 2.3 and 2.9 fF lighter. The hand formula with each extraction's wiring (`aeglay.analysis.relaxation.block` at tt, 27 C) gives 9.671 MHz on Magic's and 9.795 MHz on klayout-pex's, +1.3 %, of which C_T with the coupling (2.856 against 2.841 pF) makes +0.5 % and the lighter switching nets the rest. The simulation moves the same way, by +0.75 %. Which extraction is nearer the silicon was not studied.
+The frequencies differ by less than 1 %. Most of the difference in E1 and E2 lies in their coupling to each other, 24.4 fF in klayout-pex against 38.7 fF in Magic, which adds straight to C_T. To VSS klayout-pex gives E1 and E2 5.3 and 3.8 fF more than Magic. B1 and B2 are 2.3 and 2.8 fF lighter. The hand formula with each extraction's wiring from the same two netlists (`aeglay.analysis.relaxation.block` at tt, 27 C) gives 9.671 MHz on Magic's and 9.795 MHz on klayout-pex's, +1.3 %, of which C_T with the coupling (2.856 against 2.841 pF) makes +0.5 % and the lighter switching nets the rest. The simulation moves the same way, by +0.75 %. Which extraction is nearer the silicon was not studied.
 
-At the ends of the frequency row, klayout-pex's netlist runs at 11.987 MHz (fast, -40 C) and 8.133 MHz (slow, 85 C). Both are inside 8 to 12 MHz, with margins of 0.11 % and 1.7 % against 0.92 % and 0.80 % on signoff's extraction, so the centring of C_T on Magic's netlist leaves little room at the high end in this second view.
+At the ends of the frequency row, klayout-pex's netlist runs at 11.985 MHz (fast, -40 C) and 8.133 MHz (slow, 85 C) in the same run. Both are inside 8 to 12 MHz, with margins of 0.12 % and 1.7 % against 0.92 % and 0.80 % on signoff's extraction, so the centring of C_T on Magic's netlist leaves little room at the high end in this second view.
 
 ### Fill
 
-`make kpex-compare` also extracts the drawn tile, before fill, with the same driver, and runs the bench on it at tt, 27 C. The table gives klayout-pex's figures with the fill reduced, as the bench sees them (commit @COMMIT@, 2026-12-24).
+`make kpex-compare` also extracts the drawn tile, before fill, with the same driver, and runs the bench on it at tt, 27 C. The table gives klayout-pex's figures with the fill reduced, as the bench sees them (the same run).
 
 | klayout-pex | drawn tile | filled tile | change |
 |---|---|---|---|
