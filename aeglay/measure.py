@@ -322,7 +322,7 @@ def jitter(folder, arguments):
     return {"jitter_pct": spread.jitter_pct, "period_ns": spread.period * 1e9, "jitter_periods": spread.periods}
 
 
-def main(argv=None):
+def parser():
     parser = argparse.ArgumentParser(description="Measure a bench's waveform and print its figures.")
     parser.add_argument("bench", choices=["oscillation", "line", "startup", "stress", "drift", "jitter"])
     parser.add_argument("--folder", type=Path, help="run folder (default: $SIGNOFF_DIR)")
@@ -336,7 +336,11 @@ def main(argv=None):
     parser.add_argument("--high", type=float, default=2.75)
     parser.add_argument("--hand", action="store_true", help="also print hand_ratio against the analysis")
     parser.add_argument("--netlist", type=Path, help="the run's netlist for --hand (default: cells.spice in the folder)")
-    arguments = parser.parse_args(argv)
+    return parser
+
+
+def main(argv=None):
+    arguments = parser().parse_args(argv)
 
     folder = arguments.folder or Path(environment("SIGNOFF_DIR", "."))
     benches = {"oscillation": oscillation, "line": line, "startup": start, "stress": stress, "drift": temperature,

@@ -363,3 +363,28 @@ def test_net_table_against_magic(tmp_path):
     magic.write_text("* Magic\nC1 E1 VSS 10f\nC2 E2 VSS 12.5f\nC3 B1 VSS 1f\n")
     with pytest.raises(compare.ComparisonError, match="B2"):
         compare.net_table(magic, table, block)
+
+
+def test_window_follows_the_signoff_bench():
+    arguments = resimulate.window()
+    progress(f"until {arguments.until}, start {arguments.start}, periods {arguments.periods}")
+    assert (arguments.until, arguments.start, arguments.periods, arguments.hand) == (1.8e-6, 1.1e-6, 4, False)
+
+
+@pytest.mark.parametrize("text,message", [
+    ("[[bench]]\nname = \"line\"\npost = \"python3 -m aeglay.measure line\"\n", "no single oscillation bench"),
+    ("[[bench]]\nname = \"oscillation\"\npost = \"python3 -m other oscillation\"\n", "is not aeglay.measure"),
+    ("[[bench]]\nname = \"oscillation\"\npost = \"python3 -m aeglay.measure oscillation --periods four\"\n",
+     "cannot read"),
+    ("[[bench]\n", "cannot read"),
+])
+def test_window_fails_on_a_bad_configuration(tmp_path, text, message):
+    config = tmp_path / "clock.toml"
+    config.write_text(text)
+    with pytest.raises(resimulate.ResimulationError, match=message):
+        resimulate.window(config)
+
+
+def test_window_fails_without_a_configuration(tmp_path):
+    with pytest.raises(resimulate.ResimulationError, match="cannot read"):
+        resimulate.window(tmp_path / "none.toml")

@@ -4,12 +4,12 @@ import argparse
 import csv
 import os
 import re
+import shlex
 import subprocess
 import sys
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
-from types import SimpleNamespace
 
 from aeglay import kit, measure
 from aeglay.analysis import relaxation
@@ -21,21 +21,42 @@ LIMITS = ROOT / "signoff" / "relaxation_clock.limits.toml"
 FREQUENCY_ROW = "frequency"
 WHERE = re.compile(r"^(\w+) temp=(-?\d+(?:\.\d*)?)$")
 
-# Measure as signoff's oscillation bench does (signoff/relaxation_clock.toml)
-WINDOW = SimpleNamespace(file="waveform.txt", until=1.8e-6, start=1.1e-6, periods=4, hand=False, netlist=None)
+BENCH = "oscillation"
 
 
 class ResimulationError(RuntimeError):
     """A run that could not be made or measured, or a figure outside its row."""
 
 
-def spice_options(config=CONFIG):
-    """The [spice] options of the project's signoff configuration, so both extractions run alike."""
+def configuration(config=CONFIG):
     try:
-        data = tomllib.loads(Path(config).read_text())
+        return tomllib.loads(Path(config).read_text())
     except (OSError, tomllib.TOMLDecodeError) as error:
         raise ResimulationError(f"cannot read {config}: {error}") from error
-    return data.get("spice", {}).get("options", "")
+
+
+def spice_options(config=CONFIG):
+    """The [spice] options of the project's signoff configuration, so both extractions run alike."""
+    return configuration(config).get("spice", {}).get("options", "")
+
+
+def window(config=CONFIG):
+    """The arguments of aeglay.measure in the oscillation bench's post script, so both runs measure alike.
+
+    The hand ratio is left out, because it reads signoff's own run folder.
+    """
+    benches = [bench for bench in configuration(config).get("bench", []) if bench.get("name") == BENCH]
+    if len(benches) != 1 or "post" not in benches[0]:
+        raise ResimulationError(f"{config} holds no single {BENCH} bench with a post script")
+    words = shlex.split(benches[0]["post"])
+    if "aeglay.measure" not in words or words[words.index("aeglay.measure") + 1:][:1] != [BENCH]:
+        raise ResimulationError(f"the {BENCH} bench's post script in {config} is not aeglay.measure {BENCH}")
+    try:
+        arguments = measure.parser().parse_args(words[words.index("aeglay.measure") + 1:])
+    except SystemExit:
+        raise ResimulationError(f"cannot read the {BENCH} bench's post script in {config}") from None
+    arguments.hand = False
+    return arguments
 
 
 def prepare(folder, netlist, point_corner, temp, options):
@@ -60,18 +81,19 @@ def simulate(folder, point_corner):
     return measured(folder, point_corner)
 
 
-def measured(folder, point_corner):
+def measured(folder, point_corner, config=CONFIG):
     """Figures of the waveform in a run folder."""
+    arguments = window(config)
+    arguments.vdd = point_corner.vdd
     try:
-        return measure.oscillation(Path(folder), SimpleNamespace(**vars(WINDOW), vdd=point_corner.vdd))
+        return measure.oscillation(Path(folder), arguments)
     except measure.MeasureError as error:
         raise ResimulationError(f"{folder}: {error}") from error
 
 
 def frequency_row(limits=LIMITS):
     """Least and greatest frequency of the specification's frequency row."""
-    data = tomllib.loads(Path(limits).read_text())
-    rows = [row for row in data.get("spec", []) if row.get("name") == FREQUENCY_ROW]
+    rows = [row for row in configuration(limits).get("spec", []) if row.get("name") == FREQUENCY_ROW]
     if len(rows) != 1 or "min" not in rows[0] or "max" not in rows[0]:
         raise ResimulationError(f"{limits} holds no single frequency row with min and max")
     return float(rows[0]["min"]), float(rows[0]["max"])
