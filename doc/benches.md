@@ -284,7 +284,7 @@ The draws every 1 ns cost about 20 % (3 us at tt took 38.2 s with them and 31.8 
 
 ## Where the time goes
 
-The table below comes from the whole `.ci/run` on a fresh clone of commit 6a3de3c, pinned to two cores (`taskset -c 0,1`, HOME empty, beside ../shared) on 2026-12-24. It took 40 min 51 s of wall time and 4,460 CPU s (74.3 CPU minutes, 4,384 s user and 76 s system by `/usr/bin/time`), and ended in SIGNOFF PASS with exit 0. A Monte Carlo run on two other cores shared the machine for its first 17 minutes. `scripts/cpu_profile.py record` ran it on a third core and read every process under it from /proc every 0.1 s, and `scripts/cpu_profile.py table` gave each process's CPU time to the bench or fault whose folder it names, or else to the step of .ci/run that started it.
+The table below comes from the whole `.ci/run` on a fresh clone of commit 2f45d49, pinned to two cores (`taskset -c 0,1`, HOME empty, beside ../shared) on 2026-12-24. No other run shared the machine, apart from 12 s of the extraction tests during its klayout-pex step. It took 48 min 15 s of wall time and 4,982 CPU s (83.0 CPU minutes, 4,899 s user and 83 s system by `/usr/bin/time`), and ended in SIGNOFF PASS with exit 0. `scripts/cpu_profile.py record` ran it on a third core and read every process under it from /proc every 0.1 s, and `scripts/cpu_profile.py table` gave each process's CPU time to the bench or fault whose folder it names, or else to the step of .ci/run that started it.
 
 ```
 taskset -c 2 build/venv/bin/python scripts/cpu_profile.py record --out profile.json -- \
@@ -292,37 +292,38 @@ taskset -c 2 build/venv/bin/python scripts/cpu_profile.py record --out profile.j
 build/venv/bin/python scripts/cpu_profile.py table profile.json --run build/signoff/relaxation_clock
 ```
 
-| item | ngspice runs | CPU (s) | on commit a3abcea |
+| item | ngspice runs | CPU (s) | on commit 6a3de3c |
 |---|---|---|---|
-| Python environment (pip, already installed) | 0 | 24.2 | 17.7 |
-| layouts and netlists | 0 | 80.8 | 59.2 |
-| tests (583, 518 before) | 10 | 50.7 | 35.7 |
-| own checks (matching, fill keep-out, plane) | 0 | 2.3 | 1.8 |
-| signoff DRC with density | 0 | 21.7 | 21.3 |
-| signoff LVS and extraction | 0 | 5.4 | 5.6 |
-| signoff itself (copies, netlists, judging) | 0 | 22.0 | 19.5 |
-| bench oscillation (nine points, tt for the supply row, 30 samples) | 40 | 702.2 | 565.1 |
-| bench line | 9 | 308.1 | 300.1 |
-| bench startup | 9 | 215.3 | 223.8 |
-| bench stress | 9 | 305.3 | 335.4 |
-| bench drift | 3 | 147.6 | 131.7 |
-| bench anchor | 1 | 18.0 | 13.2 |
-| bench jitter at 0.1 ns (sizing and transient, all three corners) | 6 | 1,472.2 | 958.7, slow stopped in the sizing |
-| fault ring_deleted | 0 | 75.1 | 59.6 |
-| fault dummy_deleted | 0 | 70.5 | 61.7 |
-| fault ring_spacing_cut | 0 | 89.6 | 77.4 |
-| fault tail_widened | 30 | 560.8 | 476.7 |
-| fault duty_edges_swapped | 1 | 17.7 | 16.2 |
-| fault timing_cap_open | 0 | 40.3 | 32.4 |
-| fault timing_cap_open_frequency | 9 | 225.5 | 149.9 |
-| clean copy of the command faults, and processes of no item | 0 | 1.5 | 1.0 |
-| sum of the items | 127 | 4,456.8 | 3,563.7 |
-| reaped by the run's root process and seen in no sample | | 2.8 | 2.7 |
-| the run, by its own accounting | | 4,459.6 | 3,566.4 |
+| Python environment (pip, both environments already listed) | 0 | 48.8 | 24.2 |
+| layouts and netlists | 0 | 59.1 | 80.8 |
+| tests (644, 583 before) | 11 | 54.7 | 50.7 |
+| klayout-pex (extraction of the filled tile, bench at tt, 27 C) | 1 | 318.0 | |
+| own checks (matching, fill keep-out, plane) | 0 | 2.5 | 2.3 |
+| signoff DRC with density | 0 | 26.4 | 21.7 |
+| signoff LVS and extraction | 0 | 6.8 | 5.4 |
+| signoff itself (copies, netlists, judging) | 0 | 25.8 | 22.0 |
+| bench oscillation (nine points, tt for the supply row, 30 samples) | 40 | 783.9 | 702.2 |
+| bench line | 9 | 306.2 | 308.1 |
+| bench startup | 9 | 247.1 | 215.3 |
+| bench stress | 9 | 377.2 | 305.3 |
+| bench drift | 3 | 150.5 | 147.6 |
+| bench anchor | 1 | 14.4 | 18.0 |
+| bench jitter at 0.1 ns (sizing and transient, all three corners) | 6 | 1,566.9 | 1,472.2 |
+| fault ring_deleted | 0 | 63.3 | 75.1 |
+| fault dummy_deleted | 0 | 67.2 | 70.5 |
+| fault ring_spacing_cut | 0 | 79.0 | 89.6 |
+| fault tail_widened | 30 | 532.5 | 560.8 |
+| fault duty_edges_swapped | 1 | 17.1 | 17.7 |
+| fault timing_cap_open | 0 | 33.3 | 40.3 |
+| fault timing_cap_open_frequency | 9 | 196.7 | 225.5 |
+| clean copy of the command faults, and processes of no item | 0 | 1.1 | 1.5 |
+| sum of the items | 129 | 4,978.3 | 4,456.8 |
+| reaped by the run's root process and seen in no sample | | 3.6 | 2.8 |
+| the run, by its own accounting | | 4,981.9 | 4,459.6 |
 
-The items sum to within 0.1 % of the run. The jitter bench printed 442.7 s of transient at tt, 557.4 s at slow and 441.5 s at fast, 1,441.6 s in all. The benches take 3,169 CPU s, 71 % of the run, and the faults 1,081 s, 24 %. The signoff step took 38 min 40 s, of which the benches took 1,673 s and the faults 644 s.
+The items sum to within 0.1 % of the run. The benches take 3,446 CPU s, 69 % of the run, the faults 990 s, 20 %, and the klayout-pex step 318 s, 6 %. The klayout-pex step took 5 min 16 s of wall time on one core, and the signoff step 40 min 34 s.
 
-The run is 8 min 39 s longer than that of commit a3abcea, over the plan's 35 minutes for the relaxation clock alone, and stands in signoff/pending as `aeglay:ci:pinned_time`. Most of the 893 CPU s more lies in three items. The jitter bench now measures slow, whose transient is the longest (+514 s). The oscillation runs hold 10 % more periods in their fixed window at the re-centred frequency, and the 30 samples of tail_widened with them (+137 s and +84 s). The open-C_T fault's nine runs cost 76 s more. No bench, corner or sample was cut to win the time back, because the 35 minutes are the plan's share of CI's 60 and no limit of the specification.
+The run is 7 min 24 s longer than that of commit 6a3de3c, 13 min 15 s over the plan's 35 minutes for the relaxation clock alone, and stands in signoff/pending as `aeglay:ci:pinned_time`. Of the 522 CPU s more, the klayout-pex step takes 318 s and its environment's install 25 s. The benches took 282 s more with the same decks, netlists and figures, and the faults 91 s less, which is the spread between two runs of the same benches rather than a change of them. A run of commit 7fa6582 beside a second CI run on five other cores took 50 min 11 s and 5,294 CPU s. No bench, corner or sample was cut to win the time back, because the 35 minutes are the plan's share of CI's 60 and no limit of the specification.
 
 The run of commit 5d13256, with the jitter bench at 0.2 ns as well, took 28 min 39 s and 3,138 CPU s, with 591.5 CPU s of jitter. Keeping the jitter bench at 0.1 ns (Maximum step) costs 3 min 33 s of pinned wall time, and the jitter bench 367 CPU s more. The worst figures of the other rows, and the frequency at each of the nine points, are equal in the two runs, and the CPU times of the other items moved by less than 50 s each.
 

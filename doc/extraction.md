@@ -96,4 +96,4 @@ The fill that stands 2 um or more from the timing nets (doc/relaxation_clock.md,
 
 ## In CI
 
-`.ci/run` makes `build/kpex-venv` next to the project's own environment and runs `make check-kpex` after the tests. The tests run the structures through klayout-pex (tests/test_extract.py), so `make test` needs `build/kpex-venv` too. On commit @COMMIT@ `make check-kpex` took 4 min 27 s and 266 CPU s on one core, of which the extraction takes about 240 s and the transient at tt 25 s. It printed 9.7429 MHz.
+`.ci/run` makes `build/kpex-venv` next to the project's own environment and runs `make check-kpex` after the tests. The tests run the structures through klayout-pex (tests/test_extract.py), so `make test` needs `build/kpex-venv` too. In the CI run of commit 2f45d49 pinned to two cores, `make check-kpex` took 5 min 16 s and 318 CPU s on one core, of which the transient at tt takes 24 s. It printed 9.7429 MHz (doc/benches.md, Where the time goes). The structures take about 12 s of the tests.
