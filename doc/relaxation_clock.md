@@ -303,7 +303,7 @@ On the extracted filled tile the jitter bench sizes its sources in a few CPU s (
 
 A whole `signoff run` makes 40 oscillation runs (nine points, tt for the supply row and 30 Monte Carlo samples), nine runs of line, startup and stress, three of drift and jitter and one of the anchor, and then the planted faults: the anchor under duty_edges_swapped, 30 oscillation runs under tail_widened, nine under timing_cap_open_frequency, and a rebuild of the tile in six copies (with every cell in the three layout faults' copies). Each fault's copy runs on one core, so tail_widened, whose 30 samples follow one another, sets the length of the faults step. The tile's own checks cost 20.5 CPU s of DRC, 2.4 s of LVS and 2.6 s of extraction (one core, `signoff run --only` on a configuration of the tile alone, 2026-12-23), and drawing it costs about 17 CPU s and filling it 6.3 CPU s. Each layout fault's copy draws every cell and draws and fills the tile again (`make -B layout`, 45.6 CPU s user in one serial run on 2026-12-23), and each copy of timing_cap_open and tail_widened draws and fills the tile (`make -B build/gds/relaxation_clock.gds`, 23.1 CPU s).
 
-The whole of `.ci/run` on a fresh clone pinned to two cores (`taskset -c 0,1`, HOME empty, beside ../shared) took 48 min 15 s of wall time and 83.0 CPU minutes (4,899 s user, 83 s system, by `/usr/bin/time`) on commit 2f45d49 on 2026-12-24, with the klayout-pex extraction of the filled tile and its bench at tt added (doc/extraction.md). It ended in SIGNOFF PASS with exit 0, within CI's 60 minutes but 13 min 15 s over the plan's 35 minutes for the relaxation clock alone, so `aeglay:ci:pinned_time` stands in signoff/pending. The layout build took 54 s, the 644 tests 54 s, the klayout-pex step 5 min 16 s and the signoff step 40 min 34 s. The run of commit 6a3de3c, before klayout-pex, took 40 min 51 s. doc/benches.md, Where the time goes, gives the CPU time of every item against that run.
+The whole of `.ci/run` on a fresh clone pinned to two cores (`taskset -c 0,1`, HOME empty, beside ../shared) took 48 min 15 s of wall time and 83.0 CPU minutes (4,899 s user, 83 s system, by `/usr/bin/time`) on commit 2f45d49 on 2026-12-24, with the klayout-pex extraction of the filled tile and its bench at tt added (doc/extraction.md). It ended in SIGNOFF PASS with exit 0, within CI's 60 minutes but 13 min 15 s over the plan's 35 minutes for the relaxation clock alone, so `aeglay:ci:pinned_time` stands in signoff/pending. The layout build took 40 s, the 644 tests 54 s, the klayout-pex step 5 min 16 s and the signoff step 40 min 34 s. The run of commit 6a3de3c, before klayout-pex, took 40 min 51 s. doc/benches.md, Where the time goes, gives the CPU time of every item against that run.
 
 The same pinned run on commit a3abcea took 32 min 12 s of wall time and 59.4 CPU minutes (3,501 s user, 65 s system, by `/usr/bin/time`) on commit a3abcea on 2026-12-24, with every transient bench but the jitter bench at 0.2 ns, while nothing but its CPU profile ran on the machine. It ended in SIGNOFF OPEN with exit 0, 2 min 48 s inside the plan's 35 minutes, while the frequency row still missed at slow and the jitter bench stopped at slow. The layout build took 41 s, the 518 tests 36 s, and the signoff step 30 min 37 s, of which DRC with density took 43 s, LVS and extraction 30 s each, the benches 1,289 s and the planted faults 545 s. The run of commit 5d13256, with the jitter bench at 0.2 ns too, took 28 min 39 s and 52.3 CPU minutes.
 
