@@ -130,19 +130,12 @@ def read_table(path):
 
 def net_totals(elements, nets, path="the table"):
     """Total capacitance on each named net in farads, every capacitor on it counted once."""
-    totals = {net: 0.0 for net in nets}
-    seen = set()
-    for element in elements:
-        if element.farads is None or element.first == element.second:
-            continue
-        for node in (element.first, element.second):
-            if node in totals:
-                totals[node] += element.farads
-                seen.add(node)
-    missing = [net for net in nets if net not in seen]
-    if missing:
-        raise ExtractionError(f"{path} has no capacitor on {', '.join(missing)}")
-    return totals
+    table = [(element.first, element.second, element.farads) for element in elements if element.farads is not None]
+    try:
+        sums = wiring.sums_of(table, path, nets)
+    except wiring.CapacitanceError as error:
+        raise ExtractionError(str(error)) from error
+    return {net: sums[net]["total"] for net in nets}
 
 
 def capacitance_between(elements, first, second):
@@ -172,7 +165,7 @@ def node_name(raw, ground="VSS"):
     return name
 
 
-def block_netlist(path, cell, ports=BLOCK_PORTS, nets=BENCH_NETS, reduce_floating=True):
+def block_netlist(path, cell, ports=BLOCK_PORTS, nets=BENCH_NETS):
     """klayout-pex's netlist of a cell, wrapped in a subcircuit with the block's port order.
 
     Every net of klayout-pex's subcircuit becomes a net of the same name inside the wrapper, so the
@@ -236,12 +229,10 @@ def block_netlist(path, cell, ports=BLOCK_PORTS, nets=BENCH_NETS, reduce_floatin
 
     # Take out the nets that only capacitors touch (fill and other floating metal)
     kept = set(mapped) | {node for _, nodes, _, _ in devices for node in nodes}
-    floating = 0
-    if reduce_floating:
-        try:
-            capacitors, floating = reduce.eliminate(capacitors, kept)
-        except reduce.ReductionError as error:
-            raise ExtractionError(f"{path}: {error}") from error
+    try:
+        capacitors, floating = reduce.eliminate(capacitors, kept)
+    except reduce.ReductionError as error:
+        raise ExtractionError(f"{path}: {error}") from error
     body = [" ".join([name] + nodes + [model] + parameters) for name, nodes, model, parameters in devices]
     body += [f"C{number} {first} {second} {value:.6g}" for number, (first, second, value)
              in enumerate(capacitors, start=1)]
