@@ -4,23 +4,18 @@ import importlib.util
 import json
 import math
 import shutil
-import sys
 
 import pytest
 
+from aeglay import reports
+from aeglay.reports import ReportError, Sample
 from conftest import ROOT, progress
 
-sys.path.insert(0, str(ROOT / "scripts"))
+# The script, for its command line
 SPEC = importlib.util.spec_from_file_location("monte_carlo", ROOT / "scripts" / "monte_carlo.py")
 monte_carlo = importlib.util.module_from_spec(SPEC)
-sys.modules["monte_carlo"] = monte_carlo
 SPEC.loader.exec_module(monte_carlo)
-PLOTS_SPEC = importlib.util.spec_from_file_location("plots", ROOT / "scripts" / "plots.py")
-plots = importlib.util.module_from_spec(PLOTS_SPEC)
-PLOTS_SPEC.loader.exec_module(plots)
 
-Sample = monte_carlo.Sample
-MonteCarloError = monte_carlo.MonteCarloError
 # post.log of the first four samples of make mc RUNS=300 SEED=7 on commit bb5ee11, as signoff sim left them
 SEED_7 = ROOT / "tests" / "cases" / "monte_carlo_seed7"
 POST = "freq_mhz = {freq}\nduty_error_pp = {duty}\nrising_count = 14\nsupply_ua = 112.1\nhand_ratio = 0.99\n"
@@ -28,7 +23,7 @@ POST = "freq_mhz = {freq}\nduty_error_pp = {duty}\nrising_count = 14\nsupply_ua 
 
 def samples_of(duties, frequencies=None, seed=0):
     frequencies = frequencies or [9.7] * len(duties)
-    seeds = monte_carlo.sample_seeds(seed, len(duties))
+    seeds = reports.sample_seeds(seed, len(duties))
     return [Sample(number, sample_seed, frequency, duty)
             for number, (sample_seed, frequency, duty) in enumerate(zip(seeds, frequencies, duties), start=1)]
 
@@ -44,7 +39,7 @@ def write_run(folder, duties, frequencies=None, seed=0, bounds=None):
     for name in ("tt", "tt_temp_-40", "tt_temp_27", "tt_temp_85"):
         (bench / name).mkdir()
     if bounds is None:
-        duty = monte_carlo.spread(samples, "duty_error_pp", centre=0.0)
+        duty = reports.spread(samples, "duty_error_pp", centre=0.0)
         bounds = (duty.low, duty.high)
     with open(folder / "spec" / "values.csv", "w", newline="") as stream:
         table = csv.writer(stream)
@@ -58,7 +53,7 @@ def write_run(folder, duties, frequencies=None, seed=0, bounds=None):
 
 def test_statistics_by_hand():
     progress("mean and sample sigma of 1, 2, 3, 4 against a hand calculation")
-    duty = monte_carlo.spread(samples_of([1.0, 2.0, 3.0, 4.0]), "duty_error_pp", centre=0.0)
+    duty = reports.spread(samples_of([1.0, 2.0, 3.0, 4.0]), "duty_error_pp", centre=0.0)
     # Squared deviations 2.25 + 0.25 + 0.25 + 2.25 = 5 over n - 1 = 3
     sigma = math.sqrt(5 / 3)
     assert duty.mean == pytest.approx(2.5, abs=1e-12)
@@ -72,7 +67,7 @@ def test_worst_duty_in_both_orders():
     progress("largest |duty| is the negative sample, listed either way round")
     samples = samples_of([0.5, -0.6, 0.1])
     for order in (samples, samples[::-1]):
-        worst = monte_carlo.spread(order, "duty_error_pp", centre=0.0).worst
+        worst = reports.spread(order, "duty_error_pp", centre=0.0).worst
         assert (worst.number, worst.seed, worst.duty_error_pp) == (2, 2, -0.6)
 
 
@@ -80,7 +75,7 @@ def test_worst_frequency_in_both_orders():
     progress("frequency farthest from the mean, listed either way round")
     samples = samples_of([0.0, 0.0, 0.0], [9.6, 9.7, 9.95])
     for order in (samples, samples[::-1]):
-        worst = monte_carlo.spread(order, "freq_mhz").worst
+        worst = reports.spread(order, "freq_mhz").worst
         assert (worst.number, worst.freq_mhz) == (3, 9.95)
 
 
@@ -88,33 +83,33 @@ def test_equal_distance_picks_lowest_sample():
     progress("duty +0.4 and -0.4: the lower sample number in both orders")
     samples = samples_of([0.1, 0.4, -0.4])
     for order in (samples, samples[::-1]):
-        assert monte_carlo.spread(order, "duty_error_pp", centre=0.0).worst.number == 2
+        assert reports.spread(order, "duty_error_pp", centre=0.0).worst.number == 2
 
 
 def test_one_sample_fails():
     progress("one sample gives no sigma")
-    with pytest.raises(MonteCarloError, match="no sigma"):
-        monte_carlo.spread(samples_of([0.3]), "duty_error_pp")
+    with pytest.raises(ReportError, match="no sigma"):
+        reports.spread(samples_of([0.3]), "duty_error_pp")
 
 
 def test_seeds():
     progress("ngspice seeds of signoff's draws")
-    assert monte_carlo.sample_seeds(0, 3) == [1, 2, 3]
-    assert monte_carlo.sample_seeds(7, 2) == [70001, 70002]
-    assert monte_carlo.sample_seeds(-7, 1) == [70001]
-    assert monte_carlo.sample_seeds(100_007, 1) == [70001]
+    assert reports.sample_seeds(0, 3) == [1, 2, 3]
+    assert reports.sample_seeds(7, 2) == [70001, 70002]
+    assert reports.sample_seeds(-7, 1) == [70001]
+    assert reports.sample_seeds(100_007, 1) == [70001]
 
 
 # Committed samples
 
 def test_committed_samples_by_hand():
     progress("four samples of the seed 7 run against a hand calculation")
-    samples = monte_carlo.read_samples(SEED_7, 7, 4)
+    samples = reports.read_samples(SEED_7, 7, 4)
     assert [sample.seed for sample in samples] == [70001, 70002, 70003, 70004]
 
     # Duty: sum 0.4426 + 0.114329 + 0.0870807 - 0.00136555 = 0.64264415, mean 0.1606610375
     # Deviations +0.28193896, -0.04633204, -0.07358034, -0.16202659, squares summed 0.11330292
-    duty = monte_carlo.spread(samples, "duty_error_pp", centre=0.0)
+    duty = reports.spread(samples, "duty_error_pp", centre=0.0)
     sigma = math.sqrt(0.11330292 / 3)
     assert duty.mean == pytest.approx(0.1606610375, abs=1e-9)
     assert duty.sigma == pytest.approx(0.194339, abs=1e-6)
@@ -124,7 +119,7 @@ def test_committed_samples_by_hand():
     assert (duty.worst.number, duty.worst.duty_error_pp) == (1, 0.4426)
 
     # Frequency: mean 38.88490 / 4 = 9.721225 MHz, squares summed 0.0169689, sample 3 farthest below
-    frequency = monte_carlo.spread(samples, "freq_mhz")
+    frequency = reports.spread(samples, "freq_mhz")
     assert frequency.mean == pytest.approx(9.721225, abs=1e-9)
     assert frequency.sigma == pytest.approx(math.sqrt(0.0169689 / 3), abs=1e-6)
     assert (frequency.worst.number, frequency.worst.freq_mhz) == (3, 9.61043)
@@ -135,8 +130,8 @@ def test_committed_samples_with_a_garbled_figure_fail(tmp_path):
     shutil.copytree(SEED_7, tmp_path / "run")
     post = tmp_path / "run" / "spec" / "oscillation" / "tt_sample_70002" / "post.log"
     post.write_text(post.read_text().replace("duty_error_pp = 0.114329", "duty_error_pp = 0.11.4329"))
-    with pytest.raises(MonteCarloError, match="sample 2 \\(ngspice seed 70002\\).*not a number"):
-        monte_carlo.read_samples(tmp_path / "run", 7, 4)
+    with pytest.raises(ReportError, match="sample 2 \\(ngspice seed 70002\\).*not a number"):
+        reports.read_samples(tmp_path / "run", 7, 4)
 
 
 # Per-sample figures
@@ -145,7 +140,7 @@ def test_post_log_is_read(tmp_path):
     progress("post.log with every figure")
     path = tmp_path / "post.log"
     path.write_text(POST.format(freq=9.63422, duty=0.1391))
-    assert monte_carlo.read_post(path) == {"duty_error_pp": 0.1391, "freq_mhz": 9.63422}
+    assert reports.read_post(path) == {"duty_error_pp": 0.1391, "freq_mhz": 9.63422}
 
 
 @pytest.mark.parametrize("text, message", [
@@ -162,41 +157,41 @@ def test_bad_post_log_fails(tmp_path, text, message):
     progress(f"post.log that reads {text.strip()[:40]!r}")
     path = tmp_path / "post.log"
     path.write_text(text)
-    with pytest.raises(MonteCarloError, match=message):
-        monte_carlo.read_post(path)
+    with pytest.raises(ReportError, match=message):
+        reports.read_post(path)
 
 
 def test_missing_post_log_fails(tmp_path):
     progress("no post.log")
-    with pytest.raises(MonteCarloError, match="no post.log"):
-        monte_carlo.read_post(tmp_path / "post.log")
+    with pytest.raises(ReportError, match="no post.log"):
+        reports.read_post(tmp_path / "post.log")
 
 
 def test_samples_are_read(tmp_path):
     progress("three samples at seed 7")
     written = write_run(tmp_path, [0.1, -0.2, 0.3], [9.6, 9.7, 9.8], seed=7)
-    assert monte_carlo.read_samples(tmp_path, 7, 3) == written
+    assert reports.read_samples(tmp_path, 7, 3) == written
 
 
 def test_fewer_samples_fail(tmp_path):
     progress("three samples where four were asked for")
     write_run(tmp_path, [0.1, -0.2, 0.3])
-    with pytest.raises(MonteCarloError, match="sample 4 \\(ngspice seed 4\\): no folder"):
-        monte_carlo.read_samples(tmp_path, 0, 4)
+    with pytest.raises(ReportError, match="sample 4 \\(ngspice seed 4\\): no folder"):
+        reports.read_samples(tmp_path, 0, 4)
 
 
 def test_other_samples_fail(tmp_path):
     progress("three samples where two were asked for")
     write_run(tmp_path, [0.1, -0.2, 0.3])
-    with pytest.raises(MonteCarloError, match="not asked for"):
-        monte_carlo.read_samples(tmp_path, 0, 2)
+    with pytest.raises(ReportError, match="not asked for"):
+        reports.read_samples(tmp_path, 0, 2)
 
 
 def test_other_seed_fails(tmp_path):
     progress("samples of seed 0 read as seed 7")
     write_run(tmp_path, [0.1, -0.2, 0.3])
-    with pytest.raises(MonteCarloError, match="not asked for"):
-        monte_carlo.read_samples(tmp_path, 7, 3)
+    with pytest.raises(ReportError, match="not asked for"):
+        reports.read_samples(tmp_path, 7, 3)
 
 
 def test_every_failed_sample_is_named(tmp_path):
@@ -205,8 +200,8 @@ def test_every_failed_sample_is_named(tmp_path):
     bench = tmp_path / "spec" / "oscillation"
     (bench / "tt_sample_2" / "post.log").unlink()
     (bench / "tt_sample_4" / "post.log").write_text("measure: ERROR 8 periods hold 7 falling edges\n")
-    with pytest.raises(MonteCarloError) as error:
-        monte_carlo.read_samples(tmp_path, 0, 4)
+    with pytest.raises(ReportError) as error:
+        reports.read_samples(tmp_path, 0, 4)
     assert "2 of 4 samples" in str(error.value)
     assert "sample 2 (ngspice seed 2)" in str(error.value)
     assert "sample 4 (ngspice seed 4)" in str(error.value)
@@ -214,8 +209,8 @@ def test_every_failed_sample_is_named(tmp_path):
 
 def test_no_bench_folder_fails(tmp_path):
     progress("folder without spec/oscillation")
-    with pytest.raises(MonteCarloError, match="no .*oscillation"):
-        monte_carlo.read_samples(tmp_path, 0, 3)
+    with pytest.raises(ReportError, match="no .*oscillation"):
+        reports.read_samples(tmp_path, 0, 3)
 
 
 # Signoff's row
@@ -223,22 +218,22 @@ def test_no_bench_folder_fails(tmp_path):
 def test_signoff_bounds_are_read(tmp_path):
     progress("duty_mismatch rows of values.csv")
     write_run(tmp_path, [0.1, -0.2, 0.3], bounds=(0.8, -0.4))
-    assert monte_carlo.signoff_bounds(tmp_path, 3) == (-0.4, 0.8)
+    assert reports.signoff_bounds(tmp_path, 3) == (-0.4, 0.8)
 
 
 def test_signoff_bounds_of_another_count_fail(tmp_path):
     progress("duty_mismatch over 3 samples read as 30")
     write_run(tmp_path, [0.1, -0.2, 0.3])
-    with pytest.raises(MonteCarloError, match="not over 30 samples"):
-        monte_carlo.signoff_bounds(tmp_path, 30)
+    with pytest.raises(ReportError, match="not over 30 samples"):
+        reports.signoff_bounds(tmp_path, 30)
 
 
 def test_missing_signoff_row_fails(tmp_path):
     progress("values.csv without duty_mismatch")
     (tmp_path / "spec").mkdir()
     (tmp_path / "spec" / "values.csv").write_text("row,where,value,unit,netlist\nfrequency,tt temp=27,9.7,MHz,schematic\n")
-    with pytest.raises(MonteCarloError, match="0 duty_mismatch rows"):
-        monte_carlo.signoff_bounds(tmp_path, 3)
+    with pytest.raises(ReportError, match="0 duty_mismatch rows"):
+        reports.signoff_bounds(tmp_path, 3)
 
 
 # Report
@@ -296,7 +291,7 @@ def test_report_of_short_run_fails(tmp_path):
     write_run(tmp_path, [0.1, -0.5, 0.3])
     write_run_file(tmp_path)
     (tmp_path / "spec" / "oscillation" / "tt_sample_3" / "post.log").unlink()
-    with pytest.raises(MonteCarloError, match="sample 3"):
+    with pytest.raises(ReportError, match="sample 3"):
         monte_carlo.main(["--out", str(tmp_path), "--report-only"])
     assert not (tmp_path / "report.md").exists()
 
@@ -304,20 +299,20 @@ def test_report_of_short_run_fails(tmp_path):
 def test_report_without_run_file_fails(tmp_path):
     progress("run folder without run.json")
     write_run(tmp_path, [0.1, -0.5, 0.3])
-    with pytest.raises(MonteCarloError, match="run.json"):
+    with pytest.raises(ReportError, match="run.json"):
         monte_carlo.main(["--out", str(tmp_path), "--report-only"])
 
 
 def test_publish_takes_no_new_seed(tmp_path):
     progress("--publish with --seed")
-    with pytest.raises(MonteCarloError, match="--runs and --seed"):
+    with pytest.raises(ReportError, match="--runs and --seed"):
         monte_carlo.main(["--out", str(tmp_path), "--publish", "--seed", "3"])
 
 
 def test_signoff_run_folder_is_refused():
     progress("a new run into the last signoff run's folder")
-    with pytest.raises(MonteCarloError, match="last signoff run"):
-        monte_carlo.run_signoff(monte_carlo.SIGNOFF_RUN, 2, 0, 1)
+    with pytest.raises(ReportError, match="last signoff run"):
+        monte_carlo.run_signoff(reports.SIGNOFF_RUN, 2, 0, 1)
 
 
 # Datasheet plots
@@ -337,7 +332,7 @@ def nine_points():
 def test_frequency_plot(tmp_path):
     progress("frequency against temperature from nine points")
     write_values(tmp_path, nine_points())
-    plots.frequency_plot(tmp_path, tmp_path / "frequency_temperature.png")
+    reports.frequency_plot(tmp_path, tmp_path / "frequency_temperature.png")
     assert 0 < (tmp_path / "frequency_temperature.png").stat().st_size < 60_000
 
 
@@ -346,8 +341,8 @@ def test_frequency_plot_without_a_point_fails(tmp_path):
     points = nine_points()
     del points[("fast", 85)]
     write_values(tmp_path, points)
-    with pytest.raises(MonteCarloError, match="fast 85 C"):
-        plots.frequency_plot(tmp_path, tmp_path / "frequency_temperature.png")
+    with pytest.raises(ReportError, match="fast 85 C"):
+        reports.frequency_plot(tmp_path, tmp_path / "frequency_temperature.png")
 
 
 @pytest.mark.parametrize("value", ["9.7.1", "nan", ""])
@@ -356,12 +351,12 @@ def test_frequency_plot_with_garbled_value_fails(tmp_path, value):
     points = nine_points()
     points[("tt", 27)] = value
     write_values(tmp_path, points)
-    with pytest.raises(MonteCarloError, match="number"):
-        plots.frequency_plot(tmp_path, tmp_path / "frequency_temperature.png")
+    with pytest.raises(ReportError, match="number"):
+        reports.frequency_plot(tmp_path, tmp_path / "frequency_temperature.png")
 
 
 def test_duty_plot(tmp_path):
     progress("duty against sample number from three samples")
     write_run(tmp_path, [0.1, -0.5, 0.3])
-    plots.duty_plot(tmp_path, tmp_path / "duty_samples.png", 3, 0)
+    reports.duty_plot(tmp_path, tmp_path / "duty_samples.png", 3, 0)
     assert 0 < (tmp_path / "duty_samples.png").stat().st_size < 60_000

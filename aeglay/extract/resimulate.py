@@ -1,7 +1,6 @@
 """Oscillation bench on klayout-pex's netlist."""
 
 import argparse
-import csv
 import os
 import re
 import shlex
@@ -11,7 +10,7 @@ import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from aeglay import kit, measure
+from aeglay import kit, measure, reports
 from aeglay.analysis import relaxation
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -110,25 +109,23 @@ def judge(frequency_mhz, row):
 def signoff_figures(values, corners, temp, row=FREQUENCY_ROW):
     """A row's figure in signoff's spec/values.csv at each corner and one temperature."""
     path = Path(values)
-    if not path.is_file():
-        raise ResimulationError(f"there is no {path}, so signoff's figures are unknown")
+    try:
+        table = reports.read_values(path)
+    except reports.ReportError as error:
+        raise ResimulationError(f"{error}, so signoff's figures are unknown") from None
     found = {}
-    with open(path, newline="") as stream:
-        for number, entry in enumerate(csv.DictReader(stream), start=2):
-            if entry.get("row") != row:
-                continue
-            match = WHERE.match(entry.get("where") or "")
-            if not match:
-                raise ResimulationError(f"{path}:{number}: cannot read the point '{entry.get('where')}'")
-            name, at = match.group(1), float(match.group(2))
-            if name not in corners or at != temp:
-                continue
-            if name in found:
-                raise ResimulationError(f"{path}:{number}: {name} at {at:g} C appears twice")
-            try:
-                found[name] = float(entry.get("value") or "")
-            except ValueError:
-                raise ResimulationError(f"{path}:{number}: '{entry.get('value')}' is not a number") from None
+    for number, entry in enumerate(table, start=2):
+        if entry.row != row:
+            continue
+        match = WHERE.match(entry.where)
+        if not match:
+            raise ResimulationError(f"{path}:{number}: cannot read the point '{entry.where}'")
+        name, at = match.group(1), float(match.group(2))
+        if name not in corners or at != temp:
+            continue
+        if name in found:
+            raise ResimulationError(f"{path}:{number}: {name} at {at:g} C appears twice")
+        found[name] = entry.value
     missing = [name for name in corners if name not in found]
     if missing:
         raise ResimulationError(f"{path} has no {row} figure at {', '.join(missing)}, {temp:g} C")
