@@ -14,13 +14,16 @@ MATCHED := npn_pair cascode_pair follower_clamps reference_npn bias_npn tail_mir
 	load_strings reference_resistor timing_cap
 CELLS := $(MATCHED) tail_sources cascode_resistor router_demo relaxation_clock
 NETLISTS := $(CELLS) relaxation_core
-# The extraction package reads layouts and draws none
-SOURCES := $(filter-out aeglay/extract/%,$(wildcard aeglay/*.py aeglay/*/*.py scripts/*.py))
+# The extraction and view packages and the reports read layouts and runs, and draw none
+SOURCES := $(filter-out aeglay/extract/% aeglay/views/% aeglay/reports.py,$(wildcard aeglay/*.py aeglay/*/*.py scripts/*.py))
 
 .PHONY: all layout netlist check-matching check-fill check-plane check-kpex kpex-compare kpex-venv signoff test venv \
-	clean core fixtures mc plots pictures route-cases
+	clean core fixtures mc plots pictures route-cases views build-views run-commit
 
-all: signoff
+# Sign off first, then write the views from that run
+all:
+	$(MAKE) signoff
+	$(MAKE) views
 
 # Python environment with the pinned dependencies
 venv: $(VENV)/installed
@@ -98,8 +101,37 @@ kpex-compare: build/kpex/relaxation_clock/relaxation_clock.spice
 		--runs build/kpex/oscillation --drawn build/kpex/drawn --drawn-runs build/kpex/drawn_oscillation
 
 # Sign-off of everything built
-signoff: layout netlist check-matching check-fill check-plane
+signoff: layout netlist check-matching check-fill check-plane build/lef/relaxation_clock.lef \
+		build/views/relaxation_clock.sym run-commit
 	$(SIGNOFF) run signoff/relaxation_clock.toml
+
+# Record the commit beside the run, so that the views generated from it can name it. A file that
+# git does not ignore and does not track marks the tree dirty too.
+run-commit:
+	mkdir -p build/signoff
+	echo "$$(git rev-parse --short HEAD)$$(test -z "$$(git status --porcelain)" || echo -dirty)" \
+		> build/signoff/relaxation_clock.commit
+
+# xschem symbol, written from the block's port table
+build/views/relaxation_clock.sym: aeglay/views/symbol.py aeglay/blocks/relaxation_clock.py $(VENV)/installed
+	$(PYTHON) -m aeglay.views.symbol --output $@
+
+# LEF abstract of the filled tile, which signoff's lef check judges and [[rebuilt]] holds to the committed one
+build/lef/relaxation_clock.lef: build/gds/relaxation_clock.gds aeglay/views/lef.py $(VENV)/installed
+	$(PYTHON) -m aeglay.views.lef $< --output $@
+
+# Verilog model and datasheet from the last signoff run, beside the symbol and the LEF in build/
+VIEWS_RUN ?= build/signoff/relaxation_clock
+build-views: build/views/relaxation_clock.sym build/lef/relaxation_clock.lef
+	$(PYTHON) -m aeglay.views.verilog $(VIEWS_RUN) --output build/views/relaxation_clock.v
+	$(PYTHON) -m aeglay.views.datasheet $(VIEWS_RUN) --output build/views/datasheet.md --plots build/views
+
+# Copy the four views to where they are committed
+views: build-views
+	cp build/views/relaxation_clock.sym build/views/relaxation_clock.v views/
+	cp build/lef/relaxation_clock.lef lef/
+	cp build/views/datasheet.md doc/datasheet.md
+	cp build/views/frequency_temperature.png build/views/duty_samples.png doc/
 
 # Core oscillation at the nine points of the specification
 # Each run folder under build/runs gets the kit's .spiceinit, and run_bench.py sets PDK=ihp-sg13g2.

@@ -66,7 +66,7 @@ These nine findings are those of the plan's first review (Design review of the r
 Second review of the plan
 -------------------------
 
-These two findings are those of the plan's second review (Design review of the relaxation clock plan, Second review). Both are now covered by the benches of the whole schematic and the measurement tests. Only the datasheet's statement of the load is still open.
+These two findings are those of the plan's second review (Design review of the relaxation clock plan, Second review). Both are covered by the benches of the whole schematic and the measurement tests, and the datasheet states the load.
 
 .. list-table::
    :header-rows: 1
@@ -86,12 +86,12 @@ These two findings are those of the plan's second review (Design review of the r
      - Every bench runs CLK unloaded, though the block is budgeted to drive 100 fF. With 50 uA up and 150 uA down at the slow corner, 100 fF adds 1.5 ns of edge skew, 1.2 pp of duty error at 8 MHz, and the supply figure omits the load current.
      - medium
      - Every deck loads CLK with 100 fF to VSS outside the DUT, and the datasheet states the load (doc/benches.md).
-     - ``test_deck_follows_the_bench_rules`` holds every signoff deck, the jitter deck among them, to ``cload CLK 0 100f`` as its only capacitor. Every bench of the signoff run of 2026-12-23 ran with that load. The duty at the corners stayed within +0.43 pp and the supply figure of 112.1 uA at tt includes the load current. The datasheet that must state the load is not built yet, so the open row ``aeglay:review:clk_load`` stands for it.
+     - ``test_deck_follows_the_bench_rules`` holds every signoff deck, the jitter deck among them, to ``cload CLK 0 100f`` as its only capacitor. Every bench of the signoff run of 2026-12-23 ran with that load. The duty at the corners stayed within +0.43 pp and the supply figure of 112.1 uA at tt includes the load current. The datasheet (doc/datasheet.md, Operating conditions) states the 100 fF, read from the decks that signoff's benches name, and its generator fails where the decks carry unequal loads or none (``test_bad_loads_fail`` in tests/test_datasheet.py).
 
 Third review of the plan
 ------------------------
 
-These five findings are those of the plan's third review (Design review of the relaxation clock plan, Third review), which read the plan as amended for the as-built schematic and the layout stage. Findings 12 and 16 concern parts that are not built yet. Each names the open row that stands for its part in signoff/pending and the test or run that will cover it.
+These five findings are those of the plan's third review (Design review of the relaxation clock plan, Third review), which read the plan as amended for the as-built schematic and the layout stage. Each names the test or run that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -106,7 +106,7 @@ These five findings are those of the plan's third review (Design review of the r
      - The tile gets no fill. The kit's fill macros fill only inside the holes of an EdgeSeal ring (39/0), and filler.py finds them through $PDK, which is sky130A here, so nothing is drawn. Unfilled, a 17,000 um2 tile has no TopMetal2, about 12 % TopMetal1 and 14 % Metal5 against minima of 25 %, 25 % and 35 %. Magic's technology leaves fill out of its metal planes, so signoff's extraction would not see the fill's coupling.
      - high
      - The layout build runs the kit's macros with PDK=ihp-sg13g2 on a scratch copy with a temporary EdgeSeal frame and keeps only the fill shapes, or uses the kit's Magic fill generator. Fill is kept out only next to the C_T plates and the npn13G2 devices, and at least 2 um from E1, E2, B1, B2, T1, T2, L1, L2, C1 and C2. VDD and VSS meshes on Metal4 and TopMetal2 make up the rest, and klayout-pex measures what the fill couples to the timing nets.
-     - Built (doc/relaxation_clock.md, Fill). The layout build runs the kit's three macros on a scratch copy with a temporary EdgeSeal frame and the keep-outs as nofill, and a second pass of rectangles by the kit's filler rules brings Metal1, Metal2, Metal3 and TopMetal2 to their minima, so no mesh is drawn beyond the VSS plane under C_T. The tile's drc with density = true passes in ``signoff run``. Two points of the finding did not hold when checked: Magic's technology reads the nofill purposes as obstructions that hide the npn devices from extraction, so nofill stands only in the scratch copy, and it takes fill as a conductor, which takes 12 fF off E1 and E2 (open row ``aeglay:tile:fill_coupling``). klayout-pex's per-net figures with and without fill stay open (row ``aeglay:build:extraction``).
+     - Built (doc/relaxation_clock.md, Fill). The layout build runs the kit's three macros on a scratch copy with a temporary EdgeSeal frame and the keep-outs as nofill, and a second pass of rectangles by the kit's filler rules brings Metal1, Metal2, Metal3 and TopMetal2 to their minima, so no mesh is drawn beyond the VSS plane under C_T. The tile's drc with density = true passes in ``signoff run``. Two points of the finding did not hold when checked: Magic's technology reads the nofill purposes as obstructions that hide the npn devices from extraction, so nofill stands only in the scratch copy, and it takes fill as a conductor, which takes 12 fF off E1 and E2 (open row ``aeglay:tile:fill_coupling``). klayout-pex, which sees the fill, gives E1 and E2 0.3 and 0.8 fF more with it than without (doc/extraction.md, Fill).
    * - 13
      - Groups of single units can never pass the centroid check. Q3, Q4, D1 and D2 are one unit each, so Q3 and Q4 sit at least 6.70 um (1,340 grid steps) apart, and the NMOS mirror holds single units too (follower sources, VCAS source, replica, MNJ, MNG). A check that ran on every group would fail a correct layout.
      - medium
@@ -126,7 +126,7 @@ These five findings are those of the plan's third review (Design review of the r
      - The ADC divider was sized for 10 MHz. 9.70 MHz / 6667 is 1,454.9 Hz, 3 % below the 1.5 kHz ECG rate at the typical corner.
      - low
      - The datasheet derives the ratio from the signed-off typical frequency (6467 at 9.70 MHz, 1,499.9 Hz).
-     - Not built. A test of the datasheet generator will cover it. Open row ``aeglay:build:datasheet``.
+     - ``test_division_ratio`` in tests/test_datasheet.py gives 6467 for 9.70 MHz and 6667 for 10.00 MHz, with the rates each gives. doc/datasheet.md (ADC clock) derives the ratio from the typical frequency of its signoff run.
 
 Fourth review of the plan
 -------------------------

@@ -18,7 +18,9 @@ def progress(message):
     print(f"  .. {message}", flush=True)
 
 
-SOURCES = sorted(path for path in (ROOT / "aeglay").rglob("*.py") if "extract" not in path.parts) + [
+# The extraction and view packages and the reports draw nothing
+SOURCES = sorted(path for path in (ROOT / "aeglay").rglob("*.py")
+                 if not {"extract", "views"} & set(path.parts) and path.name != "reports.py") + [
     ROOT / "scripts" / "build_layout.py"]
 # Cells that make fills after drawing them
 FILLED = ("relaxation_clock",)

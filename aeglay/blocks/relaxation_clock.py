@@ -9,7 +9,24 @@ from aeglay.cells import (DUMMY, CapArraySize, DeviceRowSize, FoldedResistorSize
 from aeglay.record import ARRAY, COMMON_CENTROID, MIRROR, RESISTOR_ARRAY
 from aeglay.circuit import Circuit
 
-CLOCK_PORTS = ["VDD", "VSS", "EN", "CLK"]
+
+@dataclass(frozen=True)
+class Port:
+    """A port of the block, as the symbol, the LEF, the Verilog model and the datasheet state it."""
+    name: str
+    direction: str              # supply, input or output
+    function: str
+    use: str = "signal"         # power or ground for a supply
+
+
+# Ports in the subcircuit's order
+PORT_TABLE = (
+    Port("VDD", "supply", "2.5 V, 2.25 to 2.75 V", use="power"),
+    Port("VSS", "supply", "ground and substrate", use="ground"),
+    Port("EN", "input", "CMOS level; high enables the clock, low removes every bias current and holds CLK low"),
+    Port("CLK", "output", "CMOS clock, 0 to VDD, high while Q1 conducts; budgeted to drive 100 fF"),
+)
+CLOCK_PORTS = [port.name for port in PORT_TABLE]
 
 
 @dataclass(frozen=True)

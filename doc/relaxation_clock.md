@@ -285,6 +285,52 @@ With tail_widened the E1 tail carries 1.18 times the current of the E2 tail. CLK
 
 With C_T's E2 plates cut off, the clock stops and the oscillation bench reads 0 MHz at every point, so the frequency row fails on a number. A floating plate has no operating point (ngspice stopped on "timestep too small" at tt, 85 C in a first try), so `rshunt=1e12` stands in [spice] options. On the extracted tile it moved the frequency at tt, 27 C from 8.72929 to 8.72936 MHz (+0.001 %, the oscillation bench's deck from the CI run rerun without the option) and the duty by 0.00002 pp. signoff judges a fault only by an item that goes from pass to fail. Until the re-centring the frequency row missed at slow without the fault, and `timing_cap_open_frequency` stood in signoff/pending. Since commit febc057 the row holds without the fault and fails with it, 0 MHz at all nine points.
 
+## Hand-over views
+
+You take the clock into a chip through four views. Each is written by a generator in `aeglay/views/` from the port table (`PORT_TABLE` in `aeglay/blocks/relaxation_clock.py`), from the filled tile or from one signoff run, and each is tested in the tool that reads it. `make views` writes all four from the last `signoff run` and copies them to where they are committed, and `make build-views` writes them to `build/` only, as CI does after its signoff run. `make` runs the sign-off and then `make views`.
+
+| view | file | written from | tested by |
+|---|---|---|---|
+| xschem symbol | `views/relaxation_clock.sym` | the port table | tests/test_symbol.py in xschem 3.4.7 with the kit's xschemrc, and signoff's rebuilt check |
+| LEF abstract | `lef/relaxation_clock.lef` | the filled tile's GDS | signoff's lef and rebuilt checks, and tests/test_lef.py |
+| Verilog model | `views/relaxation_clock.v` | the frequency, duty and start-up at tt, 27 C of a signoff run | the testbench tests/cases/relaxation_clock_tb.v in Icarus Verilog 13 (tests/test_verilog_model.py) |
+| datasheet | `doc/datasheet.md` | spec/values.csv and report.json of a signoff run | tests/test_datasheet.py |
+
+The model and the datasheet name the run they come from. `make signoff` and CI record the commit beside the run folder (`build/signoff/relaxation_clock.commit`), and the generators refuse a run without that record, a values file that lacks a row or a point of the configuration, and a figure that is not a number (`aeglay.reports`). The run is named dirty where the tree held uncommitted changes, and the changed files are named where report.json's hashes of a tracked input differ from the commit's.
+
+### Symbol
+
+The symbol is a box with VDD on top, VSS below, EN on the left and CLK on the right. Its pins are numbered in the subcircuit's order (`sim_pinnumber` 1 to 4), and its `format` is `@name @pinlist @symname`, so a schematic that places it as x1 netlists as `x1 VDD VSS EN CLK relaxation_clock`. It carries `spice_sym_def`, so xschem writes no empty subcircuit for it, and you include the block's netlist (`build/netlist/relaxation_clock.spice`, or signoff's extracted one) in your testbench. The kit's xschemrc needs `PDK=ihp-sg13g2` in the environment, because the machine's default kit is another. The test places the symbol in tests/cases/relaxation_clock_symbol.sch and netlists it with `xschem -n -s -q -x --rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/xschem/xschemrc`, and a copy without the VSS pin gives a line that no longer matches.
+
+### LEF
+
+The abstract is a CLASS BLOCK of 143.27 x 117.71 um, the bounding box of every shape of the filled tile, which is also the box of signoff's area figure. The tile's left edge lies at -1.73 um in its GDS, so the LEF has ORIGIN 1.73 0 and its FOREIGN reference carries the same offset. KLayout's LEF reader then places the GDS on the pins exactly.
+
+| pin | direction | use | Metal2 box (um) |
+|---|---|---|---|
+| VDD | INOUT | POWER | -1.73, 50 to -0.53, 50.6 |
+| VSS | INOUT | GROUND | -1.73, 30 to -0.53, 30.6 |
+| EN | INPUT | SIGNAL | 140.34, 112 to 141.54, 112.6 |
+| CLK | OUTPUT | SIGNAL | 140.34, 108 to 141.54, 108.6 |
+
+The pins stand on the tile's left and right edges and are reached on Metal2 from outside. An obstruction covers every metal layer from Metal1 to TopMetal2 over the whole tile, except for a gap of 0.24 um around each pin on Metal2, open to the edge, which is the kit's Metal2 space for a wire as wide as the pin. `python -m aeglay.views.lef --check LEF GDS` traces the tile's metal and fails where a pin leaves its own net's metal, touches another net or lies under an obstruction. signoff's lef check judges the committed file against the tile, and its rebuilt check holds it equal to the one that `make` has just written.
+
+### Verilog model
+
+The model has three parameters, taken at tt, 27 C from the run it names.
+
+| parameter | meaning | from |
+|---|---|---|
+| FREQ_MHZ | frequency of CLK | freq_mhz of the frequency row |
+| DUTY | share of the period for which CLK is high, in % | 50 plus duty_error_pp of the duty_corners row |
+| STARTUP_US | delay from EN rising to the first rising edge of CLK | startup_us of the startup row |
+
+CLK is low while EN is low, and also while EN is x or z. When EN rises, the first rising edge follows STARTUP_US later, and CLK then runs at FREQ_MHZ with DUTY. EN falling stops the clock at once, also during the start-up. The testbench measures the start-up, 20 periods and their high times against the model's own parameters within 2 ps (1 ps of rounding of the model's two delays in a period and one 1 ps step of resolution), and checks EN low at every stage. The tests move each expected figure 3 ps either way and see it fail. The model uses `disable` from a second process, which Icarus runs and Verilator 5.046 and Yosys do not read, so it serves simulation in Icarus only. Its delays are rounded to 1 ps, so its period can be up to 1 ps off (about 10 ppm).
+
+### Datasheet
+
+doc/datasheet.md holds the port table, the operating conditions with the load on CLK, every row of the configuration with its limit, worst figure, point and margin, the Monte Carlo and corner plots, the layout and the ADC division ratio. Its generator picks the worst figure of a row as the one with the least margin to its limits, and among equal margins the lower value. It reads the load from every deck that signoff's benches name and fails where the decks carry unequal loads or none. The ratio is the typical frequency over the 1.5 kHz ECG rate, rounded to the nearest whole number (design review finding 16). The plots in doc/ come from the same run (`frequency_temperature.png` and `duty_samples.png`), and doc/monte_carlo.md, the longer Monte Carlo, is named by the run its own table gives.
+
 ## Benches
 
 | bench | deck | figures | CPU time of one run at tt, 27 C on the extracted filled tile, 0.1 ns | at 0.2 ns | on the schematic, 0.1 ns |
