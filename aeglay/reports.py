@@ -449,7 +449,8 @@ def netlists(table, name):
 
 
 def source(folder):
-    """A line that names the run behind a plot: folder, signoff version and the time values.csv was written."""
+    """A line that names the run behind a plot: its commit where one is recorded beside it, else its folder,
+    with the signoff version and the time values.csv was written."""
     report = Path(folder) / "report.json"
     version = ""
     if report.is_file():
@@ -457,8 +458,10 @@ def source(folder):
             version = f"signoff {json.loads(report.read_text()).get('version', '?')} "
         except json.JSONDecodeError:
             version = ""
+    record = Path(folder).parent / f"{Path(folder).name}.commit"
+    run = f"of commit {record.read_text().strip()}" if record.is_file() else f"in {shown(folder)}"
     written = datetime.fromtimestamp((Path(folder) / "spec" / "values.csv").stat().st_mtime, timezone.utc)
-    return f"{version}run in {shown(folder)}, values.csv written {written:%Y-%m-%d %H:%M} UTC"
+    return f"{version}run {run}, values.csv written {written:%Y-%m-%d %H:%M} UTC"
 
 
 def frequency_plot(folder, path, tool="plots"):

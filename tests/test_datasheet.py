@@ -12,7 +12,7 @@ from aeglay.blocks.relaxation_clock import PORT_TABLE
 from aeglay.reports import ReportError
 from aeglay.views import datasheet
 
-# spec/values.csv and report.json of a whole signoff run of the relaxation clock, copied unchanged
+# spec/values.csv and report.json of the signoff run of commit b249b0d in the CI run pinned to two cores, copied unchanged
 FIXTURE = ROOT / "tests" / "fixtures" / "signoff_run"
 DOC = ROOT / "doc" / "datasheet.md"
 HEADER = ["row", "where", "value", "unit", "netlist"]

@@ -12,7 +12,7 @@ The first block is the 10 MHz emitter-coupled relaxation clock (2.5 V) of a UHF/
 | `timing_cap` | C_T as four cap_cmim units in common centroid, with narrow dummies (doc/primitives.md) | drawn, DRC, LVS and extraction clean in `signoff run`; E1 and E2 wiring equal to ground |
 | `router_demo` | kit devices joined only by the Manhattan router (doc/router.md) | drawn, DRC, LVS and extraction clean in `signoff run` |
 | `relaxation_core` | the clock's oscillator core, with an ideal reference current in its bench (doc/analysis.md) | schematic and nine-point bench, within 2.3 % of the hand analysis |
-| `relaxation_clock` | the tag's reference clock (doc/relaxation_clock.md) | one-row tile of 16,864 um2 drawn and filled, DRC with density, LVS and extraction clean; C_T re-centred on the extraction, and every binding row met there at nine points: frequency (8.064 to 11.890 MHz), duty_mismatch, duty_corners, supply_current, line_sensitivity, startup, area and vce_margin, with the project rows hand_formula and duty_anchor; both stretch rows, temperature_drift and jitter, are met at every corner (pinned CI runs of commits 6a3de3c and 2f45d49, 2026-12-24, SIGNOFF PASS; signoff/pending); a second extraction with klayout-pex runs 0.7 to 0.8 % faster and stays inside the frequency row (doc/extraction.md) |
+| `relaxation_clock` | the tag's reference clock (doc/relaxation_clock.md) | one-row tile of 16,864 um2 drawn and filled, DRC with density, LVS and extraction clean; C_T re-centred on the extraction, and every binding row met there at nine points: frequency (8.064 to 11.890 MHz), duty_mismatch, duty_corners, supply_current, line_sensitivity, startup, area and vce_margin, with the project rows hand_formula and duty_anchor; both stretch rows, temperature_drift and jitter, are met at every corner (pinned CI runs of commits 6a3de3c and 2f45d49, 2026-12-24, and b249b0d, 2026-12-25, SIGNOFF PASS; signoff/pending); a second extraction with klayout-pex runs 0.7 to 0.8 % faster and stays inside the frequency row (doc/extraction.md) |
 | hand-over views | the relaxation clock's xschem symbol (`views/relaxation_clock.sym`), LEF abstract (`lef/relaxation_clock.lef`), behavioural Verilog model (`views/relaxation_clock.v`) and datasheet (`doc/datasheet.md`), each written by a generator in `aeglay/views/` and tested in the tool that reads it (doc/relaxation_clock.md, Hand-over views) | the LEF judged by signoff's lef check, LEF and symbol held to their generators by `[[rebuilt]]`, model and datasheet generated from a named signoff run |
 | `ring_clock` | the quadrature CML ring clock of the next release | its locked limits are copied to `signoff/ring_clock.limits.toml`; no configuration includes them yet and nothing is built (signoff/pending) |
 
@@ -25,7 +25,7 @@ make         # build every layout and netlist, signoff run signoff/relaxation_cl
 make test    # run the tests
 ```
 
-Both create a Python environment in `build/venv` with the dependencies pinned in `pyproject.toml`. The sign-off checks every cell and the tile and simulates every bench of the relaxation clock on the extracted tile at nine points and 30 Monte Carlo samples, and the planted faults. The whole of `.ci/run` pinned to 2 cores took 48 min 15 s and 83.0 CPU minutes (commit 2f45d49, 2026-12-24), and the sign-off step of it 40 min 34 s, so `make` takes about as long on 2 cores (doc/benches.md, Where the time goes). The machine must also provide KLayout, ngspice, Magic, Netgen, xschem, Icarus Verilog (iverilog and vvp), the ihp-sg13g2 kit under `PDK_ROOT` (default `/opt/pdk`), `signoff` and Python 3.12. `make test` and CI make a second environment, `build/kpex-venv`, on Python 3.12 for klayout-pex, the project's second extraction (doc/extraction.md), and stop with a message when no Python 3.12 is found (`KPEX_PYTHON=` names one). `.ci/run` checks that each of them is present, then runs the same steps as CI.
+Both create a Python environment in `build/venv` with the dependencies pinned in `pyproject.toml`. The sign-off checks every cell and the tile and simulates every bench of the relaxation clock on the extracted tile at nine points and 30 Monte Carlo samples, and the planted faults. The whole of `.ci/run` pinned to 2 cores took 46 min 20 s and 80.5 CPU minutes (commit b249b0d, 2026-12-25), and the sign-off step of it 39 min 3 s, so `make` takes about as long on 2 cores (doc/benches.md, Where the time goes). The machine must also provide KLayout, ngspice, Magic, Netgen, xschem, Icarus Verilog (iverilog and vvp), the ihp-sg13g2 kit under `PDK_ROOT` (default `/opt/pdk`), `signoff` and Python 3.12. `make test` and CI make a second environment, `build/kpex-venv`, on Python 3.12 for klayout-pex, the project's second extraction (doc/extraction.md), and stop with a message when no Python 3.12 is found (`KPEX_PYTHON=` names one). `.ci/run` checks that each of them is present, then runs the same steps as CI.
 
 ## Sign-off
 

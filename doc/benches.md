@@ -325,6 +325,8 @@ The items sum to within 0.1 % of the run. The benches take 3,446 CPU s, 69 % of 
 
 The run is 7 min 24 s longer than that of commit 6a3de3c, 13 min 15 s over the plan's 35 minutes for the relaxation clock alone, and stands in signoff/pending as `aeglay:ci:pinned_time`. Of the 522 CPU s more, the klayout-pex step takes 318 s and its environment's install 25 s. The benches took 282 s more with the same decks, netlists and figures, and the faults 91 s less, which is the spread between two runs of the same benches rather than a change of them. A run of commit 7fa6582 beside a second CI run on five other cores took 50 min 11 s and 5,294 CPU s. No bench, corner or sample was cut to win the time back, because the 35 minutes are the plan's share of CI's 60 and no limit of the specification.
 
+The same pinned run on a fresh clone of commit b249b0d (2026-12-25, HOME empty, in /tmp, so that signoff's lock check had no ../shared to compare and read N/A), with the hand-over views, took 46 min 20 s of wall time and 4,833 CPU s (80.5 CPU minutes, 4,783 s user and 50 s system by `/usr/bin/time`), and ended in SIGNOFF PASS with exit 0. It was not profiled item by item. Its steps took 42 s for the Python environments, 49 s for the layouts, netlists, LEF and symbol, 64 s for the 766 tests, 4 min 40 s for klayout-pex, 39 min 3 s for signoff (DRC 32 s, LVS and extraction 42 s each, spec 1,757 s, faults 583 s) and 1 s for the Verilog model and the datasheet. The views add the lef and rebuilt checks, which take under a second, and 122 tests. The run is 1 min 55 s shorter than that of commit 2f45d49, within the spread between two runs of the same benches, and 14 min 20 s over the plan's 32 minutes for the relaxation clock.
+
 The run of commit 5d13256, with the jitter bench at 0.2 ns as well, took 28 min 39 s and 3,138 CPU s, with 591.5 CPU s of jitter. Keeping the jitter bench at 0.1 ns (Maximum step) costs 3 min 33 s of pinned wall time, and the jitter bench 367 CPU s more. The worst figures of the other rows, and the frequency at each of the nine points, are equal in the two runs, and the CPU times of the other items moved by less than 50 s each.
 
 Against the run of commit c6e463f with every bench at 0.1 ns (53 min 8 s, 95.3 CPU minutes), the signoff step's benches went from 2,003 s to 1,289 s of wall time and its faults from 1,080 s to 545 s. No row, corner, sample, period count or fault changed.

@@ -313,7 +313,7 @@ The abstract is a CLASS BLOCK of 143.27 x 117.71 um, the bounding box of every s
 | EN | INPUT | SIGNAL | 140.34, 112 to 141.54, 112.6 |
 | CLK | OUTPUT | SIGNAL | 140.34, 108 to 141.54, 108.6 |
 
-The pins stand on the tile's left and right edges and are reached on Metal2 from outside. An obstruction covers every metal layer from Metal1 to TopMetal2 over the whole tile, except for a gap of 0.24 um around each pin on Metal2, open to the edge, which is the kit's Metal2 space for a wire as wide as the pin. `python -m aeglay.views.lef --check LEF GDS` traces the tile's metal and fails where a pin leaves its own net's metal, touches another net or lies under an obstruction. signoff's lef check judges the committed file against the tile, and its rebuilt check holds it equal to the one that `make` has just written.
+The pins stand on the tile's left and right edges and are reached on Metal2 from outside. An obstruction covers every metal layer from Metal1 to TopMetal2 over the whole tile, except for a gap of 0.24 um around each pin on Metal2, open to the edge, which is the kit's Metal2 space for a wire as wide as the pin. `python -m aeglay.views.lef --check LEF GDS` traces the tile's metal and fails where a pin leaves its own net's metal, touches another net or lies under an obstruction. signoff's lef check judges the committed file against the tile, and its rebuilt check holds it equal to the one that `make` has just written. In the signoff run of commit b249b0d (the CI run pinned to two cores, 2026-12-25) the lef check found 0 pieces of metal under no PIN or OBS, 4 pins and a size of 143.27 by 117.71 um, and rebuilt found the committed LEF and symbol equal to the built ones.
 
 ### Verilog model
 
@@ -349,7 +349,7 @@ On the extracted filled tile the jitter bench sizes its sources in a few CPU s (
 
 A whole `signoff run` makes 40 oscillation runs (nine points, tt for the supply row and 30 Monte Carlo samples), nine runs of line, startup and stress, three of drift and jitter and one of the anchor, and then the planted faults: the anchor under duty_edges_swapped, 30 oscillation runs under tail_widened, nine under timing_cap_open_frequency, and a rebuild of the tile in six copies (with every cell in the three layout faults' copies). Each fault's copy runs on one core, so tail_widened, whose 30 samples follow one another, sets the length of the faults step. The tile's own checks cost 20.5 CPU s of DRC, 2.4 s of LVS and 2.6 s of extraction (one core, `signoff run --only` on a configuration of the tile alone, 2026-12-23), and drawing it costs about 17 CPU s and filling it 6.3 CPU s. Each layout fault's copy draws every cell and draws and fills the tile again (`make -B layout`, 45.6 CPU s user in one serial run on 2026-12-23), and each copy of timing_cap_open and tail_widened draws and fills the tile (`make -B build/gds/relaxation_clock.gds`, 23.1 CPU s).
 
-The whole of `.ci/run` on a fresh clone pinned to two cores (`taskset -c 0,1`, HOME empty, beside ../shared) took 48 min 15 s of wall time and 83.0 CPU minutes (4,899 s user, 83 s system, by `/usr/bin/time`) on commit 2f45d49 on 2026-12-24, with the klayout-pex extraction of the filled tile and its bench at tt added (doc/extraction.md). It ended in SIGNOFF PASS with exit 0, within CI's 60 minutes but 13 min 15 s over the plan's 35 minutes for the relaxation clock alone, so `aeglay:ci:pinned_time` stands in signoff/pending. The layout build took 40 s, the 644 tests 54 s, the klayout-pex step 5 min 16 s and the signoff step 40 min 34 s. The run of commit 6a3de3c, before klayout-pex, took 40 min 51 s. doc/benches.md, Where the time goes, gives the CPU time of every item against that run.
+The whole of `.ci/run` on a fresh clone pinned to two cores (`taskset -c 0,1`, HOME empty, beside ../shared) took 48 min 15 s of wall time and 83.0 CPU minutes (4,899 s user, 83 s system, by `/usr/bin/time`) on commit 2f45d49 on 2026-12-24, with the klayout-pex extraction of the filled tile and its bench at tt added (doc/extraction.md). It ended in SIGNOFF PASS with exit 0, within CI's 60 minutes but 13 min 15 s over the plan's 35 minutes for the relaxation clock alone, so `aeglay:ci:pinned_time` stands in signoff/pending. The layout build took 40 s, the 644 tests 54 s, the klayout-pex step 5 min 16 s and the signoff step 40 min 34 s. The run of commit 6a3de3c, before klayout-pex, took 40 min 51 s. doc/benches.md, Where the time goes, gives the CPU time of every item against that run. The same run on commit b249b0d (2026-12-25), with the hand-over views, took 46 min 20 s and 80.5 CPU minutes, gave the worst figures of the Results table above and ended in SIGNOFF PASS, 14 min 20 s over the plan's 32 minutes for the relaxation clock (doc/benches.md, Where the time goes).
 
 The same pinned run on commit a3abcea took 32 min 12 s of wall time and 59.4 CPU minutes (3,501 s user, 65 s system, by `/usr/bin/time`) on commit a3abcea on 2026-12-24, with every transient bench but the jitter bench at 0.2 ns, while nothing but its CPU profile ran on the machine. It ended in SIGNOFF OPEN with exit 0, 2 min 48 s inside the plan's 35 minutes, while the frequency row still missed at slow and the jitter bench stopped at slow. The layout build took 41 s, the 518 tests 36 s, and the signoff step 30 min 37 s, of which DRC with density took 43 s, LVS and extraction 30 s each, the benches 1,289 s and the planted faults 545 s. The run of commit 5d13256, with the jitter bench at 0.2 ns too, took 28 min 39 s and 52.3 CPU minutes.
 
