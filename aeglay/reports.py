@@ -126,6 +126,11 @@ def rows(table):
     return found
 
 
+def point(corner, temp):
+    """A point as values.csv names it, such as 'tt temp=27'."""
+    return f"{corner} temp={temp:g}"
+
+
 def points(table, row):
     """The points at which signoff measures a row, as values.csv names them.
 
@@ -140,7 +145,7 @@ def points(table, row):
         return [corners[0]]
     temps = row.get("at", {}).get("temp")
     if temps:
-        return [f"{corner} temp={temp:g}" for corner in corners for temp in temps]
+        return [point(corner, temp) for corner in corners for temp in temps]
     return list(corners)
 
 

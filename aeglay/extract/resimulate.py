@@ -2,7 +2,6 @@
 
 import argparse
 import os
-import re
 import shlex
 import subprocess
 import sys
@@ -18,7 +17,6 @@ DECK = ROOT / "benches" / "oscillation.sp"
 CONFIG = ROOT / "signoff" / "relaxation_clock.toml"
 LIMITS = ROOT / "signoff" / "relaxation_clock.limits.toml"
 FREQUENCY_ROW = "frequency"
-WHERE = re.compile(r"^(\w+) temp=(-?\d+(?:\.\d*)?)$")
 
 BENCH = "oscillation"
 
@@ -117,7 +115,7 @@ def signoff_figures(values, corners, temp, row=FREQUENCY_ROW):
     for number, entry in enumerate(table, start=2):
         if entry.row != row:
             continue
-        match = WHERE.match(entry.where)
+        match = reports.POINT.match(entry.where)
         if not match:
             raise ResimulationError(f"{path}:{number}: cannot read the point '{entry.where}'")
         name, at = match.group(1), float(match.group(2))

@@ -256,7 +256,7 @@ def frequency_table(run, table):
     corners = [corner["name"] for corner in table.get("corner", [])]
     lines = ["| corner | " + " | ".join(f"{temp:g} C" for temp in temps) + " |", "|---" * (len(temps) + 1) + "|"]
     for corner in corners:
-        cells = [f"{run.figure(FREQUENCY_ROW, f'{corner} temp={temp:g}'):.3f} MHz" for temp in temps]
+        cells = [f"{run.figure(FREQUENCY_ROW, reports.point(corner, temp)):.3f} MHz" for temp in temps]
         lines.append(f"| {corner} | " + " | ".join(cells) + " |")
     return lines
 
@@ -294,7 +294,7 @@ def datasheet(run, table, own, load, monte_carlo):
     mean, sigma, low, high = duty_spread(run)
     frequency = rows[FREQUENCY_ROW]
     frequencies = run.figures(FREQUENCY_ROW)
-    typical_hz = run.figure(FREQUENCY_ROW, f"{TYPICAL[0]} temp={TYPICAL[1]:g}") * 1e6
+    typical_hz = run.figure(FREQUENCY_ROW, reports.point(*TYPICAL)) * 1e6
     ratio = division_ratio(typical_hz)
     nominal = division_ratio(NOMINAL_HZ)
     rate, nominal_rate = divided_rate(typical_hz, ratio), divided_rate(typical_hz, nominal)

@@ -10,7 +10,7 @@ from aeglay import reports
 from aeglay.blocks.relaxation_clock import PORT_TABLE
 
 MODULE = "relaxation_clock"
-POINT = "tt temp=27"
+POINT = reports.point("tt", 27)
 DIRECTIONS = {"supply": "inout", "input": "input", "output": "output"}
 IDENTIFIER = re.compile(r"^[A-Za-z_][A-Za-z0-9_]*$")
 
