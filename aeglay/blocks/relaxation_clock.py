@@ -24,7 +24,8 @@ PORT_TABLE = (
     Port("VDD", "supply", "2.5 V, 2.25 to 2.75 V", use="power"),
     Port("VSS", "supply", "ground and substrate", use="ground"),
     Port("EN", "input", "CMOS level; high enables the clock, low removes every bias current and holds CLK low"),
-    Port("CLK", "output", "CMOS clock, 0 to VDD, high while Q1 conducts; budgeted to drive 100 fF"),
+    Port("CLK", "output", "CMOS clock, 0 to VDD, high while Q1 conducts once the clock runs, and high from EN "
+         "rising until the core runs; budgeted to drive 100 fF"),
 )
 CLOCK_PORTS = [port.name for port in PORT_TABLE]
 

@@ -20,6 +20,7 @@ ADC_RATE_HZ = 1500.0
 NOMINAL_HZ = 10e6
 FREQUENCY_ROW = "frequency"
 DUTY_ROW = "duty_mismatch"
+SUPPLY_ROW = "supply_current"
 AREA_ROW = "area"
 TYPICAL = ("tt", 27)
 SIGNOFF_SEED = 0
@@ -331,8 +332,15 @@ def datasheet(run, table, own, load, monte_carlo):
         f"and from {temp_low:g} to {temp_high:g} C. The figures hold with {load * 1e15:g} fF from CLK to VSS, "
         "which every bench deck places. A larger load slows the edges of CLK and moves its duty.",
         "",
-        "The sign-off runs every row at the three corners below. A row that names temperatures runs each corner "
-        f"at {temps} C in place of the corner's own temperature.",
+        f"Hold EN low until VDD has reached {supply_low:g} V, and take it low whenever VDD falls below "
+        f"{supply_low:g} V. With EN high below {supply_low:g} V the replica loop pulls VCAS down, and the cascodes "
+        "Q5 and Q6 see a V_CE past the npn13G2's 1.6 V rating.",
+        "",
+        "The sign-off runs the rows at the three corners below. A row that names temperatures runs each corner "
+        f"at {temps} C in place of the corner's own temperature. {DUTY_ROW} runs at {TYPICAL[0]}, {TYPICAL[1]} C "
+        f"alone, and {SUPPLY_ROW} at {listed(rows[SUPPLY_ROW]['corners'])}. Away from {TYPICAL[0]} the duty's "
+        "spread grows, and at ff, 85 C, 2.75 V its mean + 3 sigma over mismatch was seen past 2 pp "
+        "(doc/relaxation_clock.md, Results).",
         "",
         *corners_table(table),
         "",

@@ -12,7 +12,7 @@ The first block is the 10 MHz emitter-coupled relaxation clock (2.5 V) of a UHF/
 | `timing_cap` | C_T as four cap_cmim units in common centroid, with narrow dummies (doc/primitives.md) | drawn, DRC, LVS and extraction clean in `signoff run`; E1 and E2 wiring equal to ground |
 | `router_demo` | kit devices joined only by the Manhattan router (doc/router.md) | drawn, DRC, LVS and extraction clean in `signoff run` |
 | `relaxation_core` | the clock's oscillator core, with an ideal reference current in its bench (doc/analysis.md) | schematic and nine-point bench, within 2.3 % of the hand analysis |
-| `relaxation_clock` | the tag's reference clock (doc/relaxation_clock.md) | one-row tile of 16,864 um2 drawn and filled, DRC with density, LVS and extraction clean; C_T re-centred on the extraction, and every binding row met there at nine points: frequency (8.064 to 11.890 MHz), duty_mismatch, duty_corners, supply_current, line_sensitivity, startup, area and vce_margin, with the project rows hand_formula and duty_anchor; both stretch rows, temperature_drift and jitter, are met at every corner (pinned CI runs of commits 6a3de3c and 2f45d49, 2026-12-24, and b249b0d, 2026-12-25, SIGNOFF PASS; signoff/pending); a second extraction with klayout-pex runs 0.7 to 0.8 % faster and stays inside the frequency row (doc/extraction.md) |
+| `relaxation_clock` | the tag's reference clock (doc/relaxation_clock.md) | one-row tile of 16,864 um2 drawn and filled, DRC with density, LVS and extraction clean; C_T re-centred on the extraction, and every binding row met there at nine points: frequency (8.064 to 11.890 MHz), duty_corners, line_sensitivity, startup and vce_margin, with duty_mismatch at tt, 27 C, supply_current at tt, and area, and the project rows hand_formula at nine points and duty_anchor at tt; both stretch rows, temperature_drift and jitter, are met at every corner (pinned CI runs of commits 6a3de3c and 2f45d49, 2026-12-24, and b249b0d, 2026-12-25, SIGNOFF PASS; signoff/pending); a second extraction with klayout-pex runs 0.7 to 0.8 % faster and stays inside the frequency row (doc/extraction.md) |
 | hand-over views | the relaxation clock's xschem symbol (`views/relaxation_clock.sym`), LEF abstract (`lef/relaxation_clock.lef`), behavioural Verilog model (`views/relaxation_clock.v`) and datasheet (`doc/datasheet.md`), each written by a generator in `aeglay/views/` and tested in the tool that reads it (doc/relaxation_clock.md, Hand-over views) | the LEF judged by signoff's lef check, LEF and symbol held to their generators by `[[rebuilt]]`, model and datasheet generated from a named signoff run |
 | `ring_clock` | the quadrature CML ring clock of the next release | its locked limits are copied to `signoff/ring_clock.limits.toml`; no configuration includes them yet and nothing is built (signoff/pending) |
 

@@ -13,13 +13,15 @@ The signoff run of commit b249b0d on 2026-12-25 ended in SIGNOFF PASS (signoff 1
 | VDD | supply | 2.5 V, 2.25 to 2.75 V |
 | VSS | supply | ground and substrate |
 | EN | input | CMOS level; high enables the clock, low removes every bias current and holds CLK low |
-| CLK | output | CMOS clock, 0 to VDD, high while Q1 conducts; budgeted to drive 100 fF |
+| CLK | output | CMOS clock, 0 to VDD, high while Q1 conducts once the clock runs, and high from EN rising until the core runs; budgeted to drive 100 fF |
 
 ## Operating conditions
 
 You can run the clock from 2.25 to 2.75 V (2.5 V typical) and from -40 to 85 C. The figures hold with 100 fF from CLK to VSS, which every bench deck places. A larger load slows the edges of CLK and moves its duty.
 
-The sign-off runs every row at the three corners below. A row that names temperatures runs each corner at -40, 27 and 85 C in place of the corner's own temperature.
+Hold EN low until VDD has reached 2.25 V, and take it low whenever VDD falls below 2.25 V. With EN high below 2.25 V the replica loop pulls VCAS down, and the cascodes Q5 and Q6 see a V_CE past the npn13G2's 1.6 V rating.
+
+The sign-off runs the rows at the three corners below. A row that names temperatures runs each corner at -40, 27 and 85 C in place of the corner's own temperature. duty_mismatch runs at tt, 27 C alone, and supply_current at tt. Away from tt the duty's spread grows, and at ff, 85 C, 2.75 V its mean + 3 sigma over mismatch was seen past 2 pp (doc/relaxation_clock.md, Results).
 
 | corner | MOS process | resistors | capacitors | HBT | supply | temperature |
 |---|---|---|---|---|---|---|

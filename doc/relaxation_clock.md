@@ -9,7 +9,7 @@
 | VDD | supply | 2.5 V, 2.25 to 2.75 V |
 | VSS | supply | ground and substrate |
 | EN | input | CMOS level; high enables the clock, low removes every bias current and holds CLK low |
-| CLK | output | CMOS clock, 0 to VDD, high while Q1 conducts; budgeted to drive 100 fF |
+| CLK | output | CMOS clock, 0 to VDD, high while Q1 conducts once the clock runs, and high from EN rising until the core runs; budgeted to drive 100 fF |
 
 ## Circuit
 
@@ -44,6 +44,8 @@ An hv NMOS differential pair (MCP1, MCP2) compares B1 and B2 with a tail of two 
 ### Enable
 
 EN low holds the PMOS line P and VCAS at VDD and pulls Y, the gate line NG and the comparator output CO to VSS. Every bias current stops, VCAS stays high while the tails come up, and the NAND holds CLK low.
+
+Hold EN low until VDD has reached 2.25 V, and take it low whenever VDD falls below 2.25 V. With EN high below 2.25 V the replica loop pulls VCAS down, and the cascodes Q5 and Q6 see a V_CE past the npn13G2's 1.6 V rating.
 
 ## Layout
 
@@ -200,7 +202,7 @@ Signoff's extraction still sees the fill as shields. On the filled tile of commi
 
 ## Results
 
-The figures below come from `signoff run signoff/relaxation_clock.toml` on 2026-12-24 (signoff 1.6c, ngspice-45) on the extracted filled tile, with C_T re-centred at 21.615 um (doc/analysis.md, Frequency window), in the CI run pinned to two cores on a fresh clone of commit 6a3de3c (Benches, below), which ended in SIGNOFF PASS. Every figure but the hand ratio and the jitter equals that of the signoff run of commit febc057, whose tile is the same. Every transient bench but the jitter bench runs at the 0.2 ns maximum step (doc/benches.md, Maximum step). Beside them stand the same command's figures on the one-row tile before the re-centring (C_T of 22.355 um, the pinned CI run of commit a3abcea) and on the schematic (commit a1ddb78, before the tile existed). Each row holds at tt, slow and fast, each at -40, 27 and 85 C. The margin is the distance from the worst figure to the limit.
+The figures below come from `signoff run signoff/relaxation_clock.toml` on 2026-12-24 (signoff 1.6c, ngspice-45) on the extracted filled tile, with C_T re-centred at 21.615 um (doc/analysis.md, Frequency window), in the CI run pinned to two cores on a fresh clone of commit 6a3de3c (Benches, below), which ended in SIGNOFF PASS. Every figure but the hand ratio and the jitter equals that of the signoff run of commit febc057, whose tile is the same. Every transient bench but the jitter bench runs at the 0.2 ns maximum step (doc/benches.md, Maximum step). Beside them stand the same command's figures on the one-row tile before the re-centring (C_T of 22.355 um, the pinned CI run of commit a3abcea) and on the schematic (commit a1ddb78, before the tile existed). Each row that names temperatures holds at tt, slow and fast, each at -40, 27 and 85 C. duty_mismatch runs at tt, 27 C alone, and supply_current at tt. Away from tt the duty's spread grows, and at ff, 85 C, 2.75 V its mean + 3 sigma over mismatch was seen past 2 pp. `signoff sim signoff/relaxation_clock.toml oscillation --corner fast --at temp=85 --samples 40` on commit 2cb077d (2026-12-25, signoff's seeds 1 to 40) read a mean of +0.54 pp, a sigma of 0.57 pp and a mean + 3 sigma of +2.24 pp over 36 of the 40 samples. The other 4 failed, because ngspice found no operating point for them, so signoff reported the row there as not measured. The margin is the distance from the worst figure to the limit.
 
 | row | limit | extracted tile, worst | margin | tile before re-centring | schematic | state |
 |---|---|---|---|---|---|---|
@@ -323,9 +325,9 @@ The model has three parameters, taken at tt, 27 C from the run it names.
 |---|---|---|
 | FREQ_MHZ | frequency of CLK | freq_mhz of the frequency row |
 | DUTY | share of the period for which CLK is high, in % | 50 plus duty_error_pp of the duty_corners row |
-| STARTUP_US | delay from EN rising to the first rising edge of CLK | startup_us of the startup row |
+| STARTUP_US | delay from EN rising to the first period of the settled clock | startup_us of the startup row |
 
-CLK is low while EN is low, and also while EN is x or z. When EN rises, the first rising edge follows STARTUP_US later, and CLK then runs at FREQ_MHZ with DUTY. EN falling stops the clock at once, also during the start-up. The testbench measures the start-up, 20 periods and their high times against the model's own parameters within 2 ps (1 ps of rounding of the model's two delays in a period and one 1 ps step of resolution), and checks EN low at every stage. The tests move each expected figure 3 ps either way and see it fail. The model uses `disable` from a second process, which Icarus runs and Verilator 5.046 and Yosys do not read, so it serves simulation in Icarus only. Its delays are rounded to 1 ps, so its period can be up to 1 ps off (about 10 ppm).
+CLK is low while EN is low, and also while EN is x or z. When EN rises, the model's first rising edge follows STARTUP_US later, and CLK then runs at FREQ_MHZ with DUTY. The block itself drives CLK high at once when EN rises and holds it high until its core runs, and the low phase after that pulse is shorter than a settled one. The model leaves this start out, so logic that must not see it should ignore CLK for STARTUP_US after EN rises. EN falling stops the clock at once, also during the start-up. The testbench measures the start-up, 20 periods and their high times against the model's own parameters within 2 ps (1 ps of rounding of the model's two delays in a period and one 1 ps step of resolution), and checks EN low at every stage. The tests move each expected figure 3 ps either way and see it fail. The model uses `disable` from a second process, which Icarus runs and Verilator 5.046 and Yosys do not read, so it serves simulation in Icarus only. Its delays are rounded to 1 ps, so its period can be up to 1 ps off (about 10 ppm).
 
 ### Datasheet
 
